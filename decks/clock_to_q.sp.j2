@@ -1,0 +1,3 @@
+* {{ title }}: clock to output
+{% include "edge.sp.j2" %}
+.end

@@ -1,0 +1,3 @@
+* {{ title }}: input charge over one edge
+{% include "edge.sp.j2" %}
+.end

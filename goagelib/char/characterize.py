@@ -1,0 +1,327 @@
+# Cell characterization with grid refinement
+
+import concurrent.futures
+import multiprocessing
+import os
+import threading
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from goagelib import corners, ngspice
+from goagelib.char import bench, kitdata, static
+
+# refinement bound: half the sign-off's 5% or 2 ps
+REFINE_PERCENT = 2.5
+REFINE_SECONDS = 1e-12
+
+# sign-off bound, past which an arc is left out
+ARC_PERCENT = 5.0
+ARC_SECONDS = 2e-12
+
+# checks of midpoints, of which all but the last may insert points
+CHECK_ROUNDS = 3
+
+# longest index that refinement may grow, which keeps a cell's file small
+MAX_INDEX = 12
+
+CELLS = Path(__file__).resolve().parents[2] / "cells"
+
+
+class CharacterizationError(RuntimeError):
+    """A cell that could not be characterized."""
+
+
+def description(cell):
+    """Cell description from cells/CELL.toml."""
+    path = CELLS / f"{cell}.toml"
+    if not path.exists():
+        raise CharacterizationError(f"cell {cell} has no description {path}")
+    with path.open("rb") as handle:
+        return tomllib.load(handle)
+
+
+@dataclass
+class Job:
+    """Points of one deck, run in order by one worker."""
+
+    deck: bench.Deck
+    points: list
+    smallest_slew: float
+    thresholds: dict
+
+
+@dataclass
+class ArcResult:
+    """Tables of one arc on its refined grid, in seconds and farads."""
+
+    arc: dict
+    template: str
+    slews: list
+    loads: list
+    tables: dict = field(default_factory=dict)
+    worst_error: dict = field(default_factory=dict)
+    inserted: dict = field(default_factory=dict)
+
+
+def _run_job(job):
+    """Run a job's points in order in this worker's session.
+
+    Each point's step cap follows the output transition already measured at
+    its load, so points run from the smallest slew upwards.
+    """
+    results = {}
+    simulated = 0
+    transitions = {}
+    for slew, load in sorted(job.points, key=lambda point: (point[1], point[0])):
+        cap = bench.max_step(slew, job.smallest_slew, transitions.get(load))
+        before = ngspice.session().runs if ngspice._session is not None else 0
+        values = bench.run_point(job.deck, slew, load, cap, job.thresholds)
+        after = ngspice.session().runs if ngspice._session is not None else 0
+        simulated += after - before
+        transitions.setdefault(load, values["transition"])
+        results[(slew, load)] = values
+    return results, simulated
+
+
+def _worker_start(run_root):
+    os.environ["OMP_NUM_THREADS"] = "1"
+    ngspice.session(run_root)
+
+
+class Runner:
+    """A pool of worker processes for one netlist and corner."""
+
+    def __init__(self, workers, run_root="build/runs"):
+        self.workers = max(1, workers)
+        self.simulated = 0
+        self.lock = threading.Lock()
+        context = multiprocessing.get_context("spawn")
+        self.pool = concurrent.futures.ProcessPoolExecutor(
+            max_workers=self.workers, mp_context=context,
+            initializer=_worker_start, initargs=(run_root,))
+
+    def run(self, jobs):
+        """Run jobs and return their results in order."""
+        futures = [self.pool.submit(_run_job, job) for job in jobs]
+        results = []
+        for future in futures:
+            values, simulated = future.result()
+            with self.lock:
+                self.simulated += simulated
+            results.append(values)
+        return results
+
+    def map(self, function, items):
+        """Run a function that returns (values, simulated) on each item."""
+        futures = [self.pool.submit(function, item) for item in items]
+        results = []
+        for future in futures:
+            values, simulated = future.result()
+            with self.lock:
+                self.simulated += simulated
+            results.append(values)
+        return results
+
+    def close(self):
+        self.pool.shutdown()
+
+
+def _split(points, parts):
+    """Split points into balanced jobs by load, keeping each load together."""
+    loads = sorted({point[1] for point in points})
+    chunks = [loads[index::parts] for index in range(parts)]
+    return [[point for point in points if point[1] in chunk] for chunk in chunks if chunk]
+
+
+def _bilinear(slews, loads, table, slew, load):
+    """Bilinear interpolation on a table, as a timing tool does."""
+    slews, loads, table = np.asarray(slews), np.asarray(loads), np.asarray(table)
+    i = int(np.clip(np.searchsorted(slews, slew) - 1, 0, len(slews) - 2))
+    j = int(np.clip(np.searchsorted(loads, load) - 1, 0, len(loads) - 2))
+    x = (slew - slews[i]) / (slews[i + 1] - slews[i])
+    y = (load - loads[j]) / (loads[j + 1] - loads[j])
+    return float((1 - x) * (1 - y) * table[i, j] + x * (1 - y) * table[i + 1, j]
+                 + (1 - x) * y * table[i, j + 1] + x * y * table[i + 1, j + 1])
+
+
+def _excess(interpolated, measured, percent, seconds):
+    """How far an error lies past its bound, as a share of the bound."""
+    bound = max(abs(measured) * percent / 100.0, seconds)
+    return abs(interpolated - measured) / bound
+
+
+def table_names(edge):
+    """Delay and transition tables of an output edge."""
+    return (f"cell_{edge['output']}", f"{edge['output']}_transition")
+
+
+class ArcCharacterizer:
+    """Measures one arc on its kit grid and refines the grid."""
+
+    def __init__(self, cell, arc, netlist, corner, header, runner, workers):
+        self.cell = cell
+        self.arc = arc
+        self.corner = corner
+        self.runner = runner
+        self.workers = workers
+        self.thresholds = header.measurement_thresholds()
+        self.description = description(cell)
+
+        # take the arc's grid from its own kit tables
+        grid = kitdata.arc_grid(cell, corner["name"], arc["pin"], arc["related_pin"], arc["timing_type"])
+        self.slews = [value * header.time_scale for value in grid["slews"]]
+        self.loads = [value * header.capacitance_scale for value in grid["loads"]]
+        self.template = grid["template"]
+        self.smallest_slew = self.slews[0]
+
+        # render one deck for every edge and prologue
+        self.decks = []
+        for edge_index, edge in enumerate(arc["edge"]):
+            for prologue_index, prologue in enumerate(edge["prologues"]):
+                key = bench.Edge(cell=cell, pin=arc["pin"], related_pin=arc["related_pin"],
+                                 bench=arc["bench"], output=edge["output"], input=edge["input"],
+                                 prologue=tuple(prologue), index=prologue_index)
+                self.decks.append((edge_index, bench.render(self.description, key, netlist, corner)))
+        self.measured = {}
+
+    def measure(self, points):
+        """Simulate points that have no result yet, on every deck."""
+        missing = sorted({point for point in points if point not in self.measured})
+        if not missing:
+            return
+        jobs, owners = [], []
+        for deck_number, (edge_index, deck) in enumerate(self.decks):
+            share = max(1, min(len(missing), self.workers // max(1, len(self.decks)) or 1))
+            for part in _split(missing, share):
+                jobs.append(bench_job(deck, part, self.smallest_slew, self.thresholds))
+                owners.append(deck_number)
+        for deck_number, results in zip(owners, self.runner.run(jobs)):
+            for point, values in results.items():
+                self.measured.setdefault(point, {})[deck_number] = values
+
+    def value(self, point, edge_index):
+        """Delay and transition of an edge at a point, each the largest over side states."""
+        candidates = [self.measured[point][number] for number, (index, _) in enumerate(self.decks)
+                      if index == edge_index]
+        return (max(values["delay"] for values in candidates),
+                max(values["transition"] for values in candidates))
+
+    def tables(self, slews, loads):
+        """Tables of every edge on a grid."""
+        result = {}
+        for edge_index, edge in enumerate(self.arc["edge"]):
+            delay_name, transition_name = table_names(edge)
+            delays = np.zeros((len(slews), len(loads)))
+            transitions = np.zeros_like(delays)
+            for i, slew in enumerate(slews):
+                for j, load in enumerate(loads):
+                    delays[i, j], transitions[i, j] = self.value((slew, load), edge_index)
+            result[delay_name], result[transition_name] = delays, transitions
+        return result
+
+    def check(self, axis, intervals):
+        """Worst excess of each interval's midpoint over the refinement bound."""
+        if axis == "slew":
+            points = {interval: [((interval[0] + interval[1]) / 2, load) for load in self.loads]
+                      for interval in intervals}
+        else:
+            points = {interval: [(slew, (interval[0] + interval[1]) / 2) for slew in self.slews]
+                      for interval in intervals}
+        self.measure([point for group in points.values() for point in group])
+        tables = self.tables(self.slews, self.loads)
+        worst = {}
+        for interval, group in points.items():
+            excess = 0.0
+            for point in group:
+                for edge_index, edge in enumerate(self.arc["edge"]):
+                    measured = self.value(point, edge_index)
+                    for name, value in zip(table_names(edge), measured):
+                        interpolated = _bilinear(self.slews, self.loads, tables[name], *point)
+                        excess = max(excess, _excess(interpolated, value, REFINE_PERCENT, REFINE_SECONDS))
+            worst[interval] = excess
+        return worst
+
+    def run(self):
+        """Measure the kit grid, then refine it where interpolation misses."""
+        self.measure([(slew, load) for slew in self.slews for load in self.loads])
+        checked = {"slew": {}, "load": {}}
+        inserted = {"slew": [], "load": []}
+        for round_number in range(CHECK_ROUNDS):
+            last = round_number == CHECK_ROUNDS - 1
+            grown = False
+            for axis in ("slew", "load"):
+                index = self.slews if axis == "slew" else self.loads
+                intervals = [interval for interval in zip(index[:-1], index[1:])
+                             if interval not in checked[axis]]
+                if not intervals:
+                    continue
+                checked[axis].update(self.check(axis, intervals))
+                misses = [interval for interval in intervals if checked[axis][interval] > 1.0]
+                if last or not misses:
+                    continue
+
+                # insert midpoints while the index stays within its length
+                room = MAX_INDEX - len(index)
+                for low, high in sorted(misses, key=lambda item: -checked[axis][item])[:max(room, 0)]:
+                    index.append((low + high) / 2)
+                    inserted[axis].append((low + high) / 2)
+                    del checked[axis][(low, high)]
+                    grown = True
+                index.sort()
+            if grown:
+                self.measure([(slew, load) for slew in self.slews for load in self.loads])
+            elif not last:
+                break
+
+        # keep the worst remaining error of each axis, as a share of the sign-off bound
+        result = ArcResult(arc=self.arc, template=self.template, slews=list(self.slews), loads=list(self.loads),
+                           tables=self.tables(self.slews, self.loads), inserted=inserted)
+        for axis in ("slew", "load"):
+            index = self.slews if axis == "slew" else self.loads
+            remaining = [checked[axis].get(interval, 0.0) for interval in zip(index[:-1], index[1:])]
+            result.worst_error[axis] = max(remaining) * REFINE_PERCENT / ARC_PERCENT
+        return result
+
+
+def bench_job(deck, points, smallest_slew, thresholds):
+    return Job(deck=deck, points=list(points), smallest_slew=smallest_slew, thresholds=thresholds)
+
+
+def characterize(cell, corner_name, netlist, workers=None, run_root="build/runs"):
+    """Characterize one cell at one corner and return its measured data."""
+    corner = corners.get(corner_name)
+    header = kitdata.header(cell, corner_name)
+    workers = workers or os.cpu_count() or 1
+    cell_description = description(cell)
+    runner = Runner(workers, run_root)
+
+    # run every arc and the static benches side by side on one pool
+    try:
+        characterizers = [ArcCharacterizer(cell, arc, netlist, corner, header, runner, workers)
+                          for arc in cell_description["arc"]]
+        with concurrent.futures.ThreadPoolExecutor(len(characterizers) + 2) as threads:
+            arc_futures = [threads.submit(item.run) for item in characterizers]
+            capacitance_future = threads.submit(static.pin_capacitances, cell_description, cell,
+                                                netlist, corner, header, runner)
+            leakage_future = threads.submit(static.leakage_states, cell_description, cell,
+                                            netlist, corner, header, runner)
+            arcs = [future.result() for future in arc_futures]
+            capacitances = capacitance_future.result()
+            leakages = leakage_future.result()
+    finally:
+        runner.close()
+    return {
+        "cell": cell,
+        "corner": corner,
+        "header": header,
+        "description": cell_description,
+        "arcs": arcs,
+        "capacitances": capacitances,
+        "leakages": leakages,
+        "area": kitdata.cell_area(cell),
+        "netlist": str(netlist),
+        "runs": runner.simulated,
+    }

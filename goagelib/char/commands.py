@@ -1,0 +1,103 @@
+# Characterization subcommands
+
+import json
+import os
+import sys
+import time
+from pathlib import Path
+
+from goagelib import corners
+from goagelib.char import characterize
+from goagelib.liberty import cell_library
+
+# cells and corners that the CI sample rebuilds, and the most runs it may take
+SAMPLE_CELLS = ["sg13g2_dfrbp_2"]
+SAMPLE_CORNERS = ["typ_1p20V_25C_eol"]
+SAMPLE_RUN_BUDGET = 1500
+
+
+def register(subparsers):
+    """Add the characterize and sample subcommands."""
+    parser = subparsers.add_parser("characterize", help="characterize cells at corners into lib/")
+    parser.add_argument("--cells", nargs="+", required=True, help="kit cell names")
+    parser.add_argument("--corners", nargs="+", required=True, help="corner names of the specification")
+    parser.add_argument("--out", default="lib", help="folder of the per-corner Liberty files")
+    parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help="worker processes")
+    parser.set_defaults(func=run_characterize)
+
+    parser = subparsers.add_parser("sample", help="rebuild the CI sample into build/sample")
+    parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help="worker processes")
+    parser.add_argument("--budget", type=int, default=SAMPLE_RUN_BUDGET, help="most simulator runs")
+    parser.set_defaults(func=run_sample)
+
+
+def netlist_path(cell, corner):
+    return Path("build/netlist") / corner / f"{cell}.sp"
+
+
+def build(cells, corner_names, out, jobs, run):
+    """Characterize and write each cell at each corner; return the run count."""
+    total = 0
+    for corner_name in corner_names:
+        corner = corners.get(corner_name)
+        for cell in cells:
+            netlist = netlist_path(cell, corner_name)
+            if not netlist.exists():
+                raise characterize.CharacterizationError(
+                    f"netlist {netlist} is missing: run 'goagelib netlists' first")
+            start = time.monotonic()
+            print(f"characterize {cell} at {corner_name} with {jobs} workers", flush=True)
+            data = characterize.characterize(cell, corner_name, netlist, workers=jobs)
+            total += data["runs"]
+
+            # leave out arcs that miss the sign-off bound, and list them
+            kept, missed = [], []
+            for result in data["arcs"]:
+                worst = max(result.worst_error.values())
+                name = f"{result.arc['pin']}/{result.arc['related_pin']}/{result.arc['timing_type']}"
+                print(f"  {name}: {len(result.slews)} slews by {len(result.loads)} loads, "
+                      f"worst midpoint error {worst * 100:.0f}% of the sign-off bound", flush=True)
+                (kept if worst <= 1.0 else missed).append(result)
+            for result in missed:
+                print(f"  left out {result.arc['pin']}/{result.arc['related_pin']} "
+                      f"{result.arc['timing_type']}: misses the sign-off bound", flush=True)
+            data["arcs"] = kept
+
+            # write the library and a short record of the run
+            path = Path(out) / corner_name / f"{cell}.lib"
+            aging = "aged by the stress-probability method" if corner["aged"] else ""
+            size = cell_library.write(data, path, run, aging)
+            record = {
+                "cell": cell, "corner": corner_name, "runs": data["runs"],
+                "seconds": round(time.monotonic() - start, 1), "bytes": size,
+                "arcs": [{"pin": r.arc["pin"], "related_pin": r.arc["related_pin"],
+                          "timing_type": r.arc["timing_type"], "slews": len(r.slews), "loads": len(r.loads),
+                          "worst_error_of_bound": max(r.worst_error.values()),
+                          "written": r in kept} for r in kept + missed],
+            }
+            report = Path("build/char") / corner_name / f"{cell}.json"
+            report.parent.mkdir(parents=True, exist_ok=True)
+            report.write_text(json.dumps(record, indent=1))
+            print(f"  wrote {path} ({size} bytes), {data['runs']} runs in {record['seconds']} s", flush=True)
+    return total
+
+
+def run_characterize(arguments):
+    command = f"goagelib characterize --cells {' '.join(arguments.cells)} --corners {' '.join(arguments.corners)}"
+    build(arguments.cells, arguments.corners, arguments.out, arguments.jobs, command)
+    return 0
+
+
+def run_sample(arguments):
+    """Rebuild the sample and fail past its run budget."""
+    start = time.monotonic()
+    command = (f"goagelib characterize --cells {' '.join(SAMPLE_CELLS)} "
+               f"--corners {' '.join(SAMPLE_CORNERS)}")
+    runs = build(SAMPLE_CELLS, SAMPLE_CORNERS, "build/sample", arguments.jobs, command)
+    seconds = time.monotonic() - start
+    print(f"sample: {runs} simulator runs in {seconds:.0f} s on {arguments.jobs} workers "
+          f"(budget {arguments.budget} runs)")
+    if runs > arguments.budget:
+        print(f"sample: {runs} runs exceed the budget of {arguments.budget}", file=sys.stderr)
+        return 1
+    return 0

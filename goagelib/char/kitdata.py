@@ -1,0 +1,168 @@
+# Header values and grids from the kit
+
+import re
+from dataclasses import dataclass
+
+from goagelib import kit
+from goagelib.liberty import tree
+
+# header attributes that every bench and every written file takes from the kit
+UNITS = ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit",
+         "leakage_power_unit")
+THRESHOLDS = (
+    "input_threshold_pct_rise", "input_threshold_pct_fall",
+    "output_threshold_pct_rise", "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+    "slew_derate_from_library",
+)
+SCALE = {"ns": 1e-9, "ps": 1e-12, "pf": 1e-12, "ff": 1e-15, "pw": 1e-12, "nw": 1e-9, "uw": 1e-6,
+         "v": 1.0, "mv": 1e-3, "ua": 1e-6, "ma": 1e-3, "kohm": 1e3, "ohm": 1.0}
+
+
+class KitDataError(RuntimeError):
+    """A header value or index that is missing or can't be read."""
+
+
+@dataclass
+class Header:
+    """Units, thresholds and templates of a kit library."""
+
+    corner: str
+    units: dict
+    capacitive_load_unit: tuple
+    thresholds: dict
+    values: dict
+    templates: list
+
+    @property
+    def time_scale(self):
+        return _unit_scale(self.units["time_unit"], "time_unit")
+
+    @property
+    def capacitance_scale(self):
+        number, unit = self.capacitive_load_unit
+        return float(number) * SCALE[unit.lower()]
+
+    @property
+    def leakage_scale(self):
+        return _unit_scale(self.units["leakage_power_unit"], "leakage_power_unit")
+
+    def measurement_thresholds(self):
+        """Thresholds in the form that the edge measurement takes."""
+        values = self.thresholds
+        return {
+            "input": {"rise": values["input_threshold_pct_rise"], "fall": values["input_threshold_pct_fall"]},
+            "output": {"rise": values["output_threshold_pct_rise"], "fall": values["output_threshold_pct_fall"]},
+            "slew_lower": {"rise": values["slew_lower_threshold_pct_rise"],
+                           "fall": values["slew_lower_threshold_pct_fall"]},
+            "slew_upper": {"rise": values["slew_upper_threshold_pct_rise"],
+                           "fall": values["slew_upper_threshold_pct_fall"]},
+            "slew_derate": values["slew_derate_from_library"],
+        }
+
+
+def _unit_scale(text, name):
+    found = re.fullmatch(r"\s*\"?\s*([0-9.eE+-]+)\s*([a-zA-Z]+)\s*\"?\s*", str(text))
+    if not found or found.group(2).lower() not in SCALE:
+        raise KitDataError(f"unit {name} = {text!r} can't be read")
+    return float(found.group(1)) * SCALE[found.group(2).lower()]
+
+
+def _number(group, name, source):
+    value = tree.get(group, name, None)
+    if value is None:
+        raise KitDataError(f"{source} lacks header attribute {name}")
+    try:
+        return float(str(value).strip('"'))
+    except ValueError:
+        raise KitDataError(f"{source}: {name} = {value!r} is not a number") from None
+
+
+def _index(group, name, source):
+    """Read an index vector as floats."""
+    attribute = tree.get_attr(group, name)
+    if attribute is None:
+        return None
+    text = ",".join(str(value) for value in attribute.values)
+    try:
+        return [float(item) for item in text.replace('"', "").split(",") if item.strip()]
+    except ValueError:
+        raise KitDataError(f"{source}: {name} of {group.kind} {group.args} can't be read") from None
+
+
+def header(cell, corner):
+    """Header of the kit library that serves a corner, read with one cell's slice."""
+    library = kit.kit_cell_library(cell, corner)
+    source = str(kit.liberty_path(corner))
+
+    # read units and thresholds
+    units = {}
+    for name in UNITS:
+        value = tree.get(library, name, None)
+        if value is None:
+            raise KitDataError(f"{source} lacks header attribute {name}")
+        units[name] = str(value).strip('"')
+        _unit_scale(units[name], name)
+    load_unit = tree.get_attr(library, "capacitive_load_unit")
+    if load_unit is None or len(load_unit.values) != 2:
+        raise KitDataError(f"{source} lacks capacitive_load_unit")
+    capacitive = (str(load_unit.values[0]), str(load_unit.values[1]).strip('"'))
+    if capacitive[1].lower() not in SCALE:
+        raise KitDataError(f"{source}: capacitive_load_unit {capacitive} can't be read")
+    thresholds = {name: _number(library, name, source) for name in THRESHOLDS}
+
+    # keep the templates with their index vectors
+    templates = []
+    for group in library.groups():
+        if group.kind in ("lu_table_template", "power_lut_template"):
+            variables = [str(tree.get(group, f"variable_{n}", "")) for n in (1, 2, 3)]
+            indexes = [_index(group, f"index_{n}", source) for n in (1, 2, 3)]
+            templates.append({"kind": group.kind, "name": str(group.args[0]),
+                              "variables": [v for v in variables if v],
+                              "indexes": [i for i in indexes if i is not None]})
+    values = {name: _number(library, name, source)
+              for name in ("default_max_transition", "default_max_capacitance")}
+    return Header(corner=corner, units=units, capacitive_load_unit=capacitive,
+                  thresholds=thresholds, values=values, templates=templates)
+
+
+def arc_grid(cell, corner, pin, related_pin, timing_type):
+    """Index vectors of a timing arc's kit tables, in library units.
+
+    A kit table may carry its own index in place of its template's, so each
+    arc's grid comes from its own tables. Only index vectors are read.
+    """
+    library = kit.kit_cell_library(cell, corner)
+    source = str(kit.liberty_path(corner))
+    cell_group = tree.require(library, "cell", cell)
+    templates = {template["name"]: template for template in header(cell, corner).templates}
+
+    pin_group = tree.find(cell_group, "pin", pin)
+    if pin_group is None:
+        raise KitDataError(f"{source}: cell {cell} has no pin {pin}")
+    for timing in pin_group.groups("timing"):
+        if (str(tree.get(timing, "related_pin", "")).strip('"') == related_pin
+                and str(tree.get(timing, "timing_type", "")) == timing_type):
+            for table in timing.groups():
+                template = templates.get(str(table.args[0]))
+                if template is None or len(template["indexes"]) < 2:
+                    continue
+                slews = _index(table, "index_1", source) or template["indexes"][0]
+                loads = _index(table, "index_2", source) or template["indexes"][1]
+                return {"template": template["name"], "slews": slews, "loads": loads}
+    raise KitDataError(f"{source}: cell {cell} pin {pin} has no {timing_type} table from {related_pin}")
+
+
+def cell_area(cell):
+    """Cell area in square micrometres from the kit's LEF SIZE."""
+    path = kit.kit_folder() / "libs.ref" / kit.STDCELL / "lef" / f"{kit.STDCELL}.lef"
+    text = path.read_text()
+    found = re.search(rf"^MACRO\s+{re.escape(cell)}\s*$(.*?)^END\s+{re.escape(cell)}\s*$",
+                      text, re.MULTILINE | re.DOTALL)
+    if not found:
+        raise KitDataError(f"cell {cell} is not in {path}")
+    size = re.search(r"SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", found.group(1))
+    if not size:
+        raise KitDataError(f"cell {cell} in {path} has no SIZE")
+    return float(size.group(1)) * float(size.group(2))

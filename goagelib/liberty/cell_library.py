@@ -1,0 +1,163 @@
+# Compact per-cell Liberty writer
+
+from pathlib import Path
+
+import jinja2
+
+from goagelib.liberty.model import LibertyError
+
+TEMPLATES = Path(__file__).resolve().parents[2] / "templates"
+
+# size past which a per-cell file is refused
+BYTE_BUDGET = 50 * 1024
+
+_environment = jinja2.Environment(
+    loader=jinja2.FileSystemLoader(str(TEMPLATES)),
+    undefined=jinja2.StrictUndefined,
+    trim_blocks=True,
+    lstrip_blocks=True,
+    keep_trailing_newline=True,
+)
+
+
+def number(value):
+    """Four significant digits, as short as they print."""
+    text = f"{value:.4g}"
+    if "e" in text:
+        mantissa, exponent = text.split("e")
+        text = f"{mantissa}e{int(exponent)}"
+    return "0" if text in ("-0", "0") else text
+
+
+def index_text(values):
+    return ",".join(number(value) for value in values)
+
+
+def rows_text(table):
+    """Value rows, one line each, unindented and without spaces."""
+    rows = ['"' + ",".join(number(value) for value in row) + '"' for row in table]
+    return ",\\\n".join(rows)
+
+
+def library_name(corner):
+    return f"goagelib_{corner['name']}"
+
+
+def render(data, run, aging=""):
+    """Text of one cell's library from characterized data in library units.
+
+    `data` holds cell, corner, header, description, arcs, capacitances and
+    leakages in SI units, as characterize returns them.
+    """
+    header = data["header"]
+    corner = data["corner"]
+    description = data["description"]
+    time_scale = header.time_scale
+    capacitance_scale = header.capacitance_scale
+    template_indexes = {template["name"]: template["indexes"] for template in header.templates}
+
+    # build output pins with their timing groups
+    timings = {}
+    for result in data["arcs"]:
+        arc = result.arc
+        slews = [value / time_scale for value in result.slews]
+        loads = [value / capacitance_scale for value in result.loads]
+        template = result.template
+        indexes = template_indexes[template]
+        tables = []
+        for edge in arc["edge"]:
+            for name in (f"cell_{edge['output']}", f"{edge['output']}_transition"):
+                tables.append({
+                    "name": name,
+                    "template": template,
+                    "index_1": None if _same(slews, indexes[0]) else index_text(slews),
+                    "index_2": None if _same(loads, indexes[1]) else index_text(loads),
+                    "rows": rows_text(result.tables[name] / time_scale),
+                })
+        order = {"cell_rise": 0, "rise_transition": 1, "cell_fall": 2, "fall_transition": 3}
+        tables.sort(key=lambda table: order[table["name"]])
+        timings.setdefault(arc["pin"], []).append({
+            "when": arc.get("when"),
+            "related_pin": arc["related_pin"],
+            "timing_sense": arc["timing_sense"],
+            "timing_type": arc["timing_type"],
+            "tables": tables,
+        })
+
+    # build every pin in the description's order
+    pins = []
+    for name, pin in description["pins"].items():
+        attributes = []
+        if pin["direction"] == "input":
+            if pin.get("clock"):
+                attributes.append(("clock", "true"))
+            if pin.get("nextstate_type"):
+                attributes.append(("nextstate_type", pin["nextstate_type"]))
+            capacitance = data["capacitances"][name]
+            rise, fall = capacitance["rise"] / capacitance_scale, capacitance["fall"] / capacitance_scale
+            attributes += [("capacitance", number((rise + fall) / 2)),
+                           ("rise_capacitance", number(rise)),
+                           ("fall_capacitance", number(fall)),
+                           ("max_transition", number(header.values["default_max_transition"]))]
+        else:
+            attributes.append(("function", f'"{pin["function"]}"'))
+            loads = [load for result in data["arcs"] if result.arc["pin"] == name for load in result.loads]
+            attributes.append(("max_capacitance", number(max(loads) / capacitance_scale)))
+        pins.append({"name": name, "direction": pin["direction"], "attributes": attributes,
+                     "timings": timings.get(name, [])})
+
+    # build the leakage states
+    leakage_scale = header.leakage_scale
+    states = [{"value": number(state["power"] / leakage_scale), "when": state["when"]}
+              for state in data["leakages"]]
+    average = sum(state["power"] for state in data["leakages"]) / len(data["leakages"])
+
+    ff = None
+    if "ff" in description:
+        group = description["ff"]
+        ff = {"variables": group["variables"],
+              "attributes": [(key, value) for key, value in group.items() if key != "variables"]}
+
+    cell = {
+        "name": data["cell"],
+        "area": number(data["area"]),
+        "leakage": number(average / leakage_scale),
+        "leakage_states": states,
+        "ff": ff,
+        "pins": pins,
+    }
+    text = _environment.get_template("library.lib.j2").render(
+        run=run,
+        netlist=data["netlist"],
+        aging=aging,
+        library=library_name(corner),
+        corner={"name": corner["name"], "temp": number(corner["temp"]), "vdd": number(corner["vdd"]),
+                "aged": corner["aged"]},
+        units=[(name, header.units[name]) for name in ("time_unit", "voltage_unit", "current_unit",
+                                                       "pulling_resistance_unit", "leakage_power_unit")],
+        capacitive_load_unit=header.capacitive_load_unit,
+        thresholds=[(name, number(value)) for name, value in header.thresholds.items()],
+        templates=[{"kind": template["kind"], "name": template["name"],
+                    "variables": template["variables"],
+                    "indexes": [index_text(index) for index in template["indexes"]]}
+                   for template in header.templates],
+        cell=cell,
+    )
+    return text
+
+
+def _same(values, index):
+    return len(values) == len(index) and all(number(a) == number(b) for a, b in zip(values, index))
+
+
+def write(data, path, run, aging=""):
+    """Write one cell's library, refusing a file over the byte budget."""
+    text = render(data, run, aging)
+    size = len(text.encode())
+    if size > BYTE_BUDGET:
+        raise LibertyError(f"{data['cell']} at {data['corner']['name']} would take {size} bytes, "
+                           f"over the {BYTE_BUDGET} byte budget of a per-cell file")
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return size

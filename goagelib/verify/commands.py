@@ -1,0 +1,99 @@
+# Verification subcommand
+
+import sys
+
+from goagelib.verify import aging_order, mapping, paths
+
+CHECKS = ("aging", "mapping", "path")
+
+# options that each check needs, by its attribute name
+NEEDS = {
+    "aging": ("fresh", "aged"),
+    "mapping": ("libraries",),
+    "path": ("path_library", "corner"),
+}
+
+
+def register(subparsers):
+    """Add the verify subcommand."""
+    parser = subparsers.add_parser(
+        "verify", help="check libraries: aging order, flip-flop mapping, timed path",
+        description="Run the project's own checks of written libraries. Without --only, "
+                    "each check whose options are given runs. Every item prints one line "
+                    "PASS or FAIL, and the exit status is 1 when any item fails or a check "
+                    "can't run.")
+    parser.add_argument("--fresh", metavar="LIB", help="fresh library of the aging order check")
+    parser.add_argument("--aged", metavar="LIB", help="aged library of the same corner family")
+    parser.add_argument("--libraries", nargs="+", metavar="GLOB",
+                        help="libraries that Yosys maps sta/designs/map.v with")
+    parser.add_argument("--path-library", metavar="LIB", help="library of the timed path check")
+    parser.add_argument("--corner", metavar="NAME", help="corner of the timed path check")
+    parser.add_argument("--path-netlist", metavar="NETLIST",
+                        help=f"netlist of the timed path (default {paths.NETLIST} "
+                             f"with cell {paths.CELL})")
+    parser.add_argument("--only", metavar="CHECKS",
+                        help=f"comma-separated checks to run, of {','.join(CHECKS)}")
+    parser.set_defaults(func=run)
+
+
+def selected_checks(arguments):
+    """Checks to run: those named by --only, else those whose options are given."""
+    if arguments.only is not None:
+        names = [name.strip() for name in arguments.only.split(",") if name.strip()]
+        unknown = [name for name in names if name not in CHECKS]
+        if unknown or not names:
+            raise ValueError(f"--only takes {','.join(CHECKS)}, not {arguments.only!r}")
+        return [name for name in CHECKS if name in names]
+    return [name for name in CHECKS
+            if any(getattr(arguments, option) is not None for option in NEEDS[name])]
+
+
+def _items(name, arguments):
+    """Items of one check, after making sure its options are given."""
+    missing = [option for option in NEEDS[name] if getattr(arguments, option) is None]
+    if missing:
+        options = " and ".join("--" + option.replace("_", "-") for option in missing)
+        raise ValueError(f"the {name} check needs {options}")
+    if name == "aging":
+        return aging_order.check(arguments.fresh, arguments.aged)
+    if name == "mapping":
+        return mapping.check(arguments.libraries)
+    return paths.check(arguments.path_library, arguments.corner, arguments.path_netlist)
+
+
+def run(arguments, out=None):
+    """Run the selected checks, print one line per item, and return the exit status."""
+    out = out or sys.stdout
+    try:
+        names = selected_checks(arguments)
+    except ValueError as error:
+        print(f"FAIL verify: {error}", file=out)
+        return 1
+    if not names:
+        print("FAIL verify: no check selected, give the options of at least one check", file=out)
+        return 1
+
+    failed = []
+    for name in names:
+
+        # A check that raises counts as failed, whatever the cause.
+        try:
+            items = _items(name, arguments)
+        except Exception as error:
+            print(f"FAIL {name}: could not run: {error}", file=out, flush=True)
+            failed.append(name)
+            continue
+        for item in items:
+            print(f"{'PASS' if item['passed'] else 'FAIL'} {item['name']}: {item['figures']}",
+                  file=out, flush=True)
+        misses = sum(not item["passed"] for item in items)
+        if misses or not items:
+            failed.append(name)
+        print(f"{name}: {len(items) - misses} of {len(items)} items pass", file=out, flush=True)
+
+    # give the overall result last
+    if failed:
+        print(f"VERIFY FAIL: {', '.join(failed)}", file=out)
+        return 1
+    print(f"VERIFY PASS: {', '.join(names)}", file=out)
+    return 0

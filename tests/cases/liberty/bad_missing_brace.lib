@@ -1,0 +1,7 @@
+library (bad) {
+  cell (x) {
+    area : 1;
+    pin (A) {
+      direction : input;
+  }
+}

@@ -1,0 +1,5 @@
+library (bad) {
+  cell (x) {
+    area : 1 ; )
+  }
+}

@@ -1,0 +1,31 @@
+library (goage_typ_1p20V_25C) {
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  capacitive_load_unit (1,pf);
+  nom_voltage : 1.2;
+  nom_temperature : 25;
+  lu_table_template (delay_2x2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.1");
+    index_2 ("0.001, 0.01");
+  }
+  /* cell a */
+  cell (cell_a) {
+    area : 1.5;
+    pin (A) { direction : input; capacitance : 0.002; }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      timing () {
+        related_pin : "A";
+        cell_rise (delay_2x2) {
+values ( \
+"0.011,0.021", \
+"0.012,0.022" \
+);
+        }
+      }
+    }
+  }
+}
