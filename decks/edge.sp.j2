@@ -2,7 +2,7 @@
 .lib cornerMOSlv.lib {{ models }}
 .include {{ netlist }}
 .temp {{ temp }}
-.param ramp={{ ramp }} stage={{ stage }}
+.param ramp={{ ramp }} stage={{ stage }} hold=0
 {% for output in outputs %}
 .param cload_{{ output | lower }}={{ minimum_load }}
 {% endfor %}
@@ -11,7 +11,7 @@
 Vvdd VDD 0 {{ vdd }}
 Vvss VSS 0 0
 
-* stimulus: a staged prologue that writes the state, then the swept edge
+* stimulus: held inputs or a staged prologue that writes the state, then the swept edge
 {% for source in sources %}
 V{{ source.pin }} {{ source.pin }} 0 pwl({{ source.points }})
 {% endfor %}
@@ -24,5 +24,10 @@ Xdut {{ ports | join(" ") }} {{ cell }}
 Cload_{{ output }} {{ output }} 0 {cload_{{ output | lower }}}
 {% endfor %}
 
+{% if initial %}
+* start in the state: the operating point holds these nodes, then lets go
+.ic {{ initial | join(" ") }}
+
+{% endif %}
 * end once the switching outputs have settled after the edge
 Bsettle settle 0 V = {{ settle_expression }}

@@ -178,12 +178,16 @@ class Circuit:
         self.text = text
         self.title = text.splitlines()[0]
 
-    def _prepare(self, parameters):
+    def _prepare(self, parameters, alters=()):
+        """Set a point's values: parameters need a reset, device alters don't."""
         if self.owner.circuit is not self:
             raise SimulationError(f"circuit {self.title} is no longer loaded")
         for name, value in parameters.items():
             self.owner.command(f"alterparam {name}={value:.9g}")
-        self.owner.command("reset")
+        if parameters:
+            self.owner.command("reset")
+        for line in alters:
+            self.owner.command(f"alter {line}")
 
     def _run(self, line):
         owner = self.owner
@@ -197,14 +201,15 @@ class Circuit:
         owner.runs += 1
         return printed
 
-    def transient(self, parameters, step, stop, max_step, vectors, stop_when=()):
+    def transient(self, parameters, step, stop, max_step, vectors, stop_when=(), alters=()):
         """Run one transient point and return the named vectors.
 
         Each stop_when condition ends the run early once it holds, which is
-        how a run ends after its outputs settle. The plot is destroyed at once.
+        how a run ends after its outputs settle. Each alter line changes a
+        device without reparsing the circuit. The plot is destroyed at once.
         """
         owner = self.owner
-        self._prepare(parameters)
+        self._prepare(parameters, alters)
         for condition in stop_when:
             owner.command(f"stop when {condition}")
         try:

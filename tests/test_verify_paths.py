@@ -147,6 +147,7 @@ def test_smaller_step_agrees(kit_files):
         assert abs(change) <= 0.005
 
 
+@pytest.mark.miss("miss:kit-path-tables")
 def test_kit_flip_flop_end_to_end(kit_files):
     # The kit's tables were not made by this project, so a miss here says
     # nothing about its own libraries. The bound stays at 10% all the same.

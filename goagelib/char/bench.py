@@ -6,16 +6,19 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
-from goagelib import cache, kit, ngspice
+from goagelib import cache, kit, logic, ngspice
 from goagelib.char import measure
 
 DECKS = Path(__file__).resolve().parents[2] / "decks"
 
-# prologue timing in seconds: each stage lasts long enough for a loaded output to
-# settle, and its edges take PROLOGUE_EDGE
-STAGE_BASE = 0.5e-9
-STAGE_PER_FARAD = 8e-9 / 1e-12
+# prologue timing in seconds: each stage lasts STAGE with edges of PROLOGUE_EDGE,
+# and a hold that grows with the load lets a loaded output settle before the edge
+STAGE = 0.5e-9
+HOLD_PER_FARAD = 8e-9 / 1e-12
 PROLOGUE_EDGE = 20e-12
+
+# start of the swept edge in a bench that starts in a preset state
+EDGE_START = 20e-12
 
 # longest a swept edge may take to settle before the run counts as failed
 SETTLE_LIMIT = 40e-9
@@ -27,7 +30,7 @@ SETTLED = 0.01
 MAX_STEP_CAP = 2.5e-12
 STEP_SHARE = 8
 
-MEASUREMENT = "edge-v1"
+MEASUREMENT = "edge-v3"
 
 _environment = jinja2.Environment(
     loader=jinja2.FileSystemLoader(str(DECKS)),
@@ -52,7 +55,8 @@ class Edge:
     bench: str
     output: str
     input: str
-    prologue: tuple
+    prologue: tuple = ()
+    state: tuple = ()
     index: int = 0
 
 
@@ -65,6 +69,7 @@ class Deck:
     corner: dict
     stages: int
     outputs: list
+    start: float = 0.0
     finals: dict = field(default_factory=dict)
 
 
@@ -103,10 +108,42 @@ def stimulus(inputs, prologue, related_pin, direction, vdd):
     if levels[related_pin] != before:
         raise BenchError(f"the prologue leaves {related_pin} at {levels[related_pin]}, "
                          f"so it can't {direction}")
-    points[related_pin].append(f"{{{stages}*stage}} {_value(before, vdd)}")
-    points[related_pin].append(f"{{{stages}*stage+ramp}} {_value(1 - before, vdd)}")
+    points[related_pin].append(f"{{{stages}*stage+hold}} {_value(before, vdd)}")
+    points[related_pin].append(f"{{{stages}*stage+hold+ramp}} {_value(1 - before, vdd)}")
     sources = [{"pin": pin, "points": " ".join(points[pin])} for pin in inputs]
     return sources, stages, levels
+
+
+def storage_levels(description, vector, stored):
+    """Logic level of every storage node and output in a state."""
+    values = dict(vector, IQ=stored, IQN=1 - stored)
+    levels = {}
+    for node, expression in description["stress"]["storage"].items():
+        levels[node] = logic.evaluate(expression, {**values, **levels})
+    for name, pin in description["pins"].items():
+        if pin["direction"] == "output":
+            levels[name] = logic.evaluate(pin["function"], values)
+    return levels
+
+
+def state_stimulus(inputs, state, related_pin, direction, vdd):
+    """Held inputs and the swept edge of a bench that starts in a given state."""
+    vector = dict(state)
+    missing = [pin for pin in inputs if pin not in vector]
+    if missing or "IQ" not in vector:
+        raise BenchError(f"the edge's state leaves {', '.join(missing + ['IQ'] * ('IQ' not in vector))} unset")
+    before = 0 if direction == "rise" else 1
+    if int(vector[related_pin]) != before:
+        raise BenchError(f"the edge's state holds {related_pin} at {vector[related_pin]}, so it can't {direction}")
+    sources = []
+    for pin in inputs:
+        level = _value(vector[pin], vdd)
+        if pin == related_pin:
+            points = f"0 {level} {EDGE_START:.6g} {level} {{{EDGE_START:.6g}+ramp}} {_value(1 - before, vdd)}"
+        else:
+            points = f"0 {level}"
+        sources.append({"pin": pin, "points": points})
+    return sources
 
 
 def render(description, edge, netlist, corner, settle=None):
@@ -121,7 +158,19 @@ def render(description, edge, netlist, corner, settle=None):
     ports = kit.subcircuit_ports(edge.cell)
     vdd = corner["vdd"]
 
-    sources, stages, _ = stimulus(inputs, edge.prologue, edge.related_pin, edge.input, vdd)
+    # start from a preset state, or write it through the pins
+    initial = []
+    if edge.state:
+        state = dict(edge.state)
+        sources = state_stimulus(inputs, edge.state, edge.related_pin, edge.input, vdd)
+        stages, start = 0, EDGE_START
+        vector = {pin: int(state[pin]) for pin in inputs}
+        for node, level in storage_levels(description, vector, int(state["IQ"])).items():
+            name = node if node in outputs else f"xdut.{node}"
+            initial.append(f"v({name})={_value(level, vdd)}")
+    else:
+        sources, stages, _ = stimulus(inputs, edge.prologue, edge.related_pin, edge.input, vdd)
+        start = None
     if settle is not None:
         settle = settle.format(stages=stages)
 
@@ -130,8 +179,11 @@ def render(description, edge, netlist, corner, settle=None):
     target = f"(v({edge.pin}) > {high:.6g})" if edge.output == "rise" else f"(v({edge.pin}) < {low:.6g})"
     others = [f"((v({name}) > {high:.6g}) + (v({name}) < {low:.6g}))"
               for name in outputs if name != edge.pin]
-    if settle is None:
-        settle = " * ".join([f"(time > {stages}*stage + ramp)", target, *others])
+    if settle is None and edge.state:
+        final = f"(v({edge.related_pin}) > {high:.6g})" if edge.input == "rise" else f"(v({edge.related_pin}) < {low:.6g})"
+        settle = " * ".join([final, target, *others])
+    elif settle is None:
+        settle = " * ".join([f"(time > {stages}*stage + hold + ramp)", target, *others])
 
     text = _environment.get_template(f"{edge.bench}.sp.j2").render(
         title=f"{edge.cell} {edge.related_pin} {edge.input} to {edge.pin} {edge.output} ({edge.index})",
@@ -140,15 +192,17 @@ def render(description, edge, netlist, corner, settle=None):
         temp=f"{corner['temp']:g}",
         vdd=f"{vdd:g}",
         ramp="100p",
-        stage=f"{STAGE_BASE:g}",
+        stage=f"{STAGE:g}",
         minimum_load="1e-18",
         outputs=outputs,
         sources=sources,
         ports=ports,
         cell=edge.cell,
         settle_expression=settle,
+        initial=initial,
     )
-    return Deck(text=text, edge=edge, corner=corner, stages=stages, outputs=outputs)
+    return Deck(text=text, edge=edge, corner=corner, stages=stages, outputs=outputs,
+                start=start if start is not None else 0.0)
 
 
 def max_step(slew, smallest_slew, output_transition=None):
@@ -166,17 +220,30 @@ def max_step(slew, smallest_slew, output_transition=None):
     return float(f"{step:.2g}")
 
 
-def stage_length(load):
-    """Length of one prologue stage at an output load."""
-    return STAGE_BASE + STAGE_PER_FARAD * load
+def hold_time(load):
+    """Wait after the prologue that lets an output at this load settle."""
+    return HOLD_PER_FARAD * load
 
 
 def point_parameters(deck, slew, load):
     """ngspice parameters of one point: the ramp and the loads."""
-    parameters = {"ramp": slew / 0.6, "stage": stage_length(load)}
+    parameters = {"ramp": slew / 0.6, "stage": STAGE, "hold": hold_time(load)}
     for output in deck.outputs:
         parameters[f"cload_{output.lower()}"] = load if output == deck.edge.pin else 1e-18
     return parameters
+
+
+def state_alters(deck, slew, load):
+    """Alter lines that set the swept ramp and every output load of a point."""
+    vdd = deck.corner["vdd"]
+    before = 0 if deck.edge.input == "rise" else 1
+    first, last = _value(before, vdd), _value(1 - before, vdd)
+    end = EDGE_START + slew / 0.6
+    lines = [f"@v{deck.edge.related_pin.lower()}[pwl] = [ 0 {first} {EDGE_START:.9g} {first} {end:.9g} {last} ]"]
+    for output in deck.outputs:
+        value = load if output == deck.edge.pin else 1e-18
+        lines.append(f"cload_{output.lower()} = {value:.9g}")
+    return lines
 
 
 def run_point(deck, slew, load, step_cap, thresholds, with_energy=False):
@@ -186,6 +253,8 @@ def run_point(deck, slew, load, step_cap, thresholds, with_energy=False):
     The result is cached by the key of the expanded deck and the point.
     """
     parameters = point_parameters(deck, slew, load)
+    if deck.edge.state:
+        parameters = {name: value for name, value in parameters.items() if name not in ("stage", "hold")}
     point = dict(parameters, step_cap=step_cap, energy=int(with_energy))
     digest = cache.key(deck.text, point, deck.corner, MEASUREMENT)
     stored = cache.load(digest)
@@ -195,15 +264,23 @@ def run_point(deck, slew, load, step_cap, thresholds, with_energy=False):
     vdd = deck.corner["vdd"]
     circuit = ngspice.session().load(deck.text)
     edge = deck.edge
-    edge_time = deck.stages * parameters["stage"]
+    if deck.edge.state:
+        edge_time = deck.start
+    else:
+        edge_time = deck.stages * parameters["stage"] + parameters["hold"]
     stop = edge_time + slew / 0.6 + SETTLE_LIMIT
     vectors = [f"v({edge.related_pin.lower()})", f"v({edge.pin.lower()})"]
     if with_energy:
         vectors.append("i(vvdd)")
+    # change a preset-state bench by device alters, which need no reset
+    alters = ()
+    if deck.edge.state:
+        alters = state_alters(deck, slew, load)
+        parameters = {}
     try:
         result = circuit.transient(parameters, step=min(step_cap, 1e-12), stop=stop,
                                    max_step=step_cap, vectors=vectors,
-                                   stop_when=["v(settle) > 0.5"])
+                                   stop_when=["v(settle) > 0.5"], alters=alters)
     except ngspice.SimulationError as error:
         raise BenchError(f"{deck.text.splitlines()[0]} at slew {slew:.4g} s, load {load:.4g} F: {error}")
     if not result["stopped"]:

@@ -177,13 +177,13 @@ class ArcCharacterizer:
         self.template = grid["template"]
         self.smallest_slew = self.slews[0]
 
-        # render one deck for every edge and prologue
+        # render one deck for every edge and side state
         self.decks = []
         for edge_index, edge in enumerate(arc["edge"]):
-            for prologue_index, prologue in enumerate(edge["prologues"]):
+            for state_index, state in enumerate(edge["states"]):
                 key = bench.Edge(cell=cell, pin=arc["pin"], related_pin=arc["related_pin"],
                                  bench=arc["bench"], output=edge["output"], input=edge["input"],
-                                 prologue=tuple(prologue), index=prologue_index)
+                                 state=tuple(sorted(state.items())), index=state_index)
                 self.decks.append((edge_index, bench.render(self.description, key, netlist, corner)))
         self.measured = {}
 

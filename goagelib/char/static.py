@@ -42,7 +42,7 @@ def _capacitance_run(task):
     """Charge drawn from one input's source over one edge, as a capacitance."""
     deck, pin, direction, slew = task
     vdd = deck.corner["vdd"]
-    parameters = {"ramp": slew / 0.6, "stage": bench.stage_length(0.0)}
+    parameters = {"ramp": slew / 0.6, "stage": bench.STAGE, "hold": 0.0}
     edge_time = deck.stages * parameters["stage"]
     stop = edge_time + slew / 0.6 + CHARGE_WINDOW
     outputs = [name.lower() for name in deck.outputs]
@@ -91,7 +91,7 @@ def pin_capacitances(description, cell, netlist, corner, header, runner):
                 stages.append({pin: 1})
             edge = bench.Edge(cell=cell, pin=pin, related_pin=pin, bench="pin_cap", output=direction,
                               input=direction, prologue=tuple(stages))
-            settle = f"(time > {{stages}}*stage + ramp + {CHARGE_WINDOW:.6g})"
+            settle = f"(time > {{stages}}*stage + hold + ramp + {CHARGE_WINDOW:.6g})"
             deck = bench.render(description, edge, netlist, corner, settle=settle)
             tasks.append((deck, pin, direction, slew))
     results = runner.map(_capacitance_run, tasks)

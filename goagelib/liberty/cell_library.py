@@ -30,7 +30,7 @@ def number(value):
 
 
 def index_text(values):
-    return ",".join(number(value) for value in values)
+    return ",".join(f"{value:.5g}" for value in values)
 
 
 def rows_text(table):

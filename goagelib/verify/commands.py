@@ -2,7 +2,7 @@
 
 import sys
 
-from goagelib.verify import aging_order, mapping, paths
+from goagelib.verify import aging_order, mapping, paths, pending
 
 CHECKS = ("aging", "mapping", "path")
 
@@ -34,6 +34,11 @@ def register(subparsers):
     parser.add_argument("--only", metavar="CHECKS",
                         help=f"comma-separated checks to run, of {','.join(CHECKS)}")
     parser.set_defaults(func=run)
+
+    parser = subparsers.add_parser(
+        "pending", help="print signoff/pending and fail where a row names an accuracy check")
+    parser.add_argument("path", nargs="?", default=str(pending.PENDING), help="pending list")
+    parser.set_defaults(func=lambda arguments: pending.main(arguments.path))
 
 
 def selected_checks(arguments):

@@ -1,0 +1,62 @@
+Design review
+=============
+
+This table keeps the faults that the design review found in the plan, with the fix that the project carries and the test or run that covers each one. Cases from later reviews follow in the same form. A row whose test comes with a later part of the work says which part brings it, and that part stands in ``signoff/pending``.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A new circuit for every bench reads the PSP models again (0.35 s, more than an 8 ns run of ``sg13g2_dfrbp_2``), and plots kept by ``remcirc`` grow a worker without bound.
+     - Blocks the budgets
+     - A worker loads one bench template as one circuit and runs its points with ``alterparam`` and ``reset``. Each plot is destroyed once read, and jobs are grouped by netlist, corner and template. A session holds one circuit at a time, because ``alterparam`` and ``reset`` on an older circuit replaced it by a copy of the newer one.
+     - ``tests/test_session.py`` (200 points, one model load, flat memory, and switching circuits), and the run count and time that ``make sample`` prints
+   * - 2
+     - The sign-off's ``netlist`` key is filled for every corner, so fresh corners would open files that don't exist.
+     - Blocks sign-off
+     - ``goagelib netlists`` writes all 30 files. A fresh corner's file is the kit's subcircuit unchanged, and the characterizer reads the same files.
+     - ``tests/test_netlist.py`` (device lines equal the kit's), and ``signoff run`` in CI
+   * - 3
+     - ``sg13g2_sdfbbp_1`` in the kit's formatting is 60 KB, past the 50 KB budget.
+     - Misses a requirement
+     - The compact writer prints four significant digits, unindented rows without spaces, one line per leakage state, and an index only where it differs from the template. Refinement stops at 12 points an axis, and the writer refuses a file over 50 KB, naming cell and corner.
+     - ``tests/test_cell_library.py``, which writes ``sg13g2_sdfbbp_1`` at ``slow_1p08V_150C_eol`` on 12 by 12 tables
+   * - 4
+     - A cache key without the included netlist leaves every aged result a stale hit after a new mission profile.
+     - Wrong numbers, silently
+     - The key covers the expanded deck with netlists inlined, the point, temperature, supply, model section, ``.spiceinit``, the OSDI files, libngspice and the kit's ``versions.txt``.
+     - ``tests/test_aging_sign.py`` (a 1 mV change of one ``VAGE`` source misses, and 125 C and 150 C keys differ)
+   * - 5
+     - Hidden-power ``when`` conditions swapped between the clock and data pins pass a power check at unseen points.
+     - The required fault stays uncaught
+     - A condition check in ``goagelib verify`` for every hidden-power group.
+     - Comes with hidden power, which stands in ``signoff/pending`` as ``spec:power:hidden`` and ``spec:fault:hidden-power-when-swapped``
+   * - 6
+     - The kit's output power tables of ``sg13g2_dfrbp_2`` hold half the load's C VDD squared, so one accounting can't match every kit table.
+     - Blocks the 40% gate
+     - The kit comparison fits each kit table's load slope and converts to its accounting.
+     - Comes with output internal power, which stands in ``signoff/pending`` as ``spec:power:internal`` and ``spec:report:kit-power-reason``
+   * - 7
+     - In ``sg13g2_dlhrq_1`` reset acts on qint_b alone, so at GATE=1, D=1, RESET_B=0 qint is high while Q is low, and a check that every storage node holds the forced state rejects a valid state.
+     - Blocks the aged latch netlists
+     - Each storage node has its own expected value, an expression of the pins and IQ, in the cell description.
+     - ``tests/test_stress.py`` (that vector of ``sg13g2_dlhrq_1``)
+   * - 8
+     - A 20 ps time step made a ``sg13g2_dfrbp_2`` slew 30% high.
+     - Wrong numbers or broken budgets
+     - The step cap is an eighth of the faster of the input ramp and the output edge, and 2.5 ps at the smallest grid slew. A 5 ps cap still moved the smallest slew by 0.6% when halved. Crossings are read on a local cubic spline, and a run ends once its outputs settle.
+     - ``tests/test_bench.py`` (halving the step at four points of the sample moves nothing by more than 0.5%)
+   * - 9
+     - Constraint tables with refinement and long bisections drove the CI sample past 60 minutes.
+     - CI fails
+     - The CI sample is ``sg13g2_dfrbp_2`` at ``typ_1p20V_25C_eol``, with a run budget that ``make sample`` enforces.
+     - ``make sample`` in CI, which prints its run count and time and fails past 1,500 runs
