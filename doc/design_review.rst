@@ -53,10 +53,37 @@ Plan review
    * - 8
      - A 20 ps time step made a ``sg13g2_dfrbp_2`` slew 30% high.
      - Wrong numbers or broken budgets
-     - The step cap is an eighth of the faster of the input ramp and the output edge, and 2.5 ps at the smallest grid slew. A 5 ps cap still moved the smallest slew by 0.6% when halved. Crossings are read on a local cubic spline, and a run ends once its outputs settle.
+     - The step cap is a twelfth of the faster of the input ramp and the output edge, and at most 2.5 ps at the smallest grid slew. A 5 ps cap still moved the smallest slew by 0.6% when halved, and an eighth of a 600 fF edge moved its delay by 0.48%. Crossings are read on a local cubic spline, and a run ends once its outputs settle.
      - ``tests/test_bench.py`` (halving the step at four points of the sample moves nothing by more than 0.5%)
    * - 9
      - Constraint tables with refinement and long bisections drove the CI sample past 60 minutes.
      - CI fails
      - The CI sample is ``sg13g2_dfrbp_2`` at ``typ_1p20V_25C_eol``, with a run budget that ``make sample`` enforces.
      - ``make sample`` in CI, which prints its run count and time and fails past 1,500 runs
+
+Second plan review
+------------------
+
+These cases came from a second reading of the plan. The first two concern power, which is not built yet, so their rules stand in the pending rows of that part until it comes with a test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A capture switches Q and Q_N of ``sg13g2_dfrbp_2`` in one event. Writing the whole supply energy on both pins lets OpenSTA count it twice, while every table-by-table comparison passes.
+     - Power reads double
+     - Split each event's energy between Q and Q_N so that their tables sum to it, and compare OpenSTA's total power for one toggling flip-flop with its supply energy.
+     - Comes with output internal power, ``spec:power:internal`` in ``signoff/pending``
+   * - 2
+     - A clock fall with D unlike Q switches the master while Q holds, and no hidden-power case holds that energy. A condition check that judges both edges of a group refuses the group that would.
+     - Energy is missing
+     - Add CLK fall energy for D unlike Q, and judge each hidden-power group only on the edges for which it gives energy.
+     - Comes with hidden power, ``spec:power:hidden`` in ``signoff/pending``
+
+The third case claimed that a profile with RESET_B high for 99.9% of life makes the aged clear delay shorter than the fresh one by far more than 1 ps, so that the aging order check would refuse a correct arc. It did not hold for ``sg13g2_dfrbp_2`` at ``typ_1p20V_25C_eol``. Under ``profiles/reset_rarely.toml`` the aged clear and preset arcs came out 8 ps to 35 ps slower than the fresh ones at 18.6 ps and 2.5 ns input slew, because every other transistor of the reset path ages too. ``tests/test_aging_profile.py`` runs that case and keeps it.

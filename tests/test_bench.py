@@ -37,7 +37,6 @@ def test_stimulus_refuses_bad_prologue(prologue, related_pin, direction, reason)
     print(f"{reason}: {refusal.value}")
 
 
-@pytest.mark.miss("miss:bench-unknown-related-pin")
 def test_stimulus_refuses_unknown_related_pin():
     with pytest.raises(bench.BenchError) as refusal:
         bench.stimulus(INPUTS, [{"RESET_B": 1, "D": 1, "CLK": 0}], "CLKX", "rise", VDD)
@@ -68,18 +67,18 @@ def test_falling_swept_edge():
 
 @pytest.mark.parametrize("slew, output_transition, expected, case", [
     (SMALLEST, None, 2.5e-12, "smallest slew, output unknown"),
-    (SMALLEST, 20.6e-12, 2.5e-12, "smallest slew, fastest Q of the sample"),
+    (SMALLEST, 36e-12, 2.5e-12, "smallest slew, 36 ps output"),
     (SMALLEST, 100e-12, 2.5e-12, "smallest slew, 100 ps output"),
     (SMALLEST, 1.3e-9, 2.5e-12, "smallest slew, 1.3 ns output"),
     (SMALLEST * 1.00005, 100e-12, 2.5e-12, "smallest slew within rounding"),
     (SMALLEST * 0.999, 100e-12, 2.5e-12, "just below the smallest slew"),
-    # ramp 31.03 ps, an eighth is 3.879 ps, printed to two digits
-    (SMALLEST * 1.001, 100e-12, 3.9e-12, "just above the smallest slew, ramp faster"),
-    (SMALLEST * 1.001, 24e-12, 3.0e-12, "just above the smallest slew, output faster"),
+    # ramp 31.03 ps, a twelfth is 2.586 ps, printed to two digits
+    (SMALLEST * 1.001, 100e-12, 2.6e-12, "just above the smallest slew, ramp faster"),
+    (SMALLEST * 1.001, 24e-12, 2.0e-12, "just above the smallest slew, output faster"),
     (SMALLEST * 1.001, None, 2.5e-12, "just above the smallest slew, output unknown"),
-    (SMALLEST, 8e-12, 1.0e-12, "smallest slew, output faster than the cap allows"),
-    (48e-12, 0.5e-9, 10e-12, "ramp of 80 ps faster"),
-    (2.5074e-9, 0.4e-9, 50e-12, "largest slew, output of 400 ps faster"),
+    (SMALLEST, 12e-12, 1.0e-12, "smallest slew, output faster than the cap allows"),
+    (48e-12, 0.5e-9, 6.7e-12, "ramp of 80 ps faster"),
+    (2.5074e-9, 0.48e-9, 40e-12, "largest slew, output of 480 ps faster"),
     (2.5074e-9, None, 2.5e-12, "largest slew, output unknown"),
 ])
 def test_max_step(slew, output_transition, expected, case):
@@ -98,6 +97,26 @@ def test_hold_and_point_parameters():
     assert bench.hold_time(0.0) == 0.0
     assert parameters == pytest.approx({"ramp": 100e-12, "stage": 0.5e-9, "hold": 4.8e-9,
                                         "cload_q": 0.6e-12, "cload_q_n": 1e-18}, rel=1e-12, abs=0)
+
+
+DIGEST = "ab" + "0" * 62
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), -float("inf"), "2e-11", None])
+def test_cache_refuses_value_that_is_not_finite(tmp_path, monkeypatch, value):
+    monkeypatch.setattr(cache, "CACHE_ROOT", tmp_path)
+    with pytest.raises(ValueError) as refusal:
+        cache.store(DIGEST, {"delay": 2.45e-10, "transition": value})
+    print(refusal.value)
+    assert cache.load(DIGEST) is None
+
+
+def test_cache_round_trip(tmp_path, monkeypatch):
+    monkeypatch.setattr(cache, "CACHE_ROOT", tmp_path)
+    values = {"delay": 2.454078478539099e-10, "transition": 2.129369865265945e-11, "end": 1.30775e-09}
+    cache.store(DIGEST, values)
+    print(cache.load(DIGEST))
+    assert cache.load(DIGEST) == values
 
 
 @pytest.fixture(scope="module")

@@ -72,14 +72,15 @@ def test_crossing_inside_step_after_start_is_found():
     assert found == pytest.approx(exact, abs=0.1e-12)
 
 
-@pytest.mark.miss("miss:measure-crossing-before-after")
 def test_crossing_just_before_after_is_skipped():
-    # place after 0.5 ps past the first of two rising edges, inside the same step
+    # build two rising edges 2 ns apart
     time = np.arange(0.0, 4e-9, COARSE_STEP)
     voltage = VDD / 2 * (1 + np.tanh((time - EDGE_CENTRE) / TAU))
     voltage = np.where(time < 2e-9, voltage, VDD / 2 * (1 + np.tanh((time - 3e-9) / TAU)))
     first = analytic_crossing(0.5, "rise")
     second = first + 2e-9
+
+    # start the search 0.5 ps past the first crossing, inside the same step
     after = first + 0.5e-12
     found = measure.crossing(time, voltage, 0.5 * VDD, "rise", after=after)
     print(f"after {after * 1e9:.4f} ns: crossing {found * 1e9:.5f} ns, "
@@ -91,20 +92,23 @@ def test_crossing_just_before_after_is_skipped():
 @pytest.mark.parametrize("direction", ["rise", "fall"])
 def test_missing_crossing_raises(direction):
     time, voltage = tanh_edge("fall" if direction == "rise" else "rise")
-    with pytest.raises(measure.MeasurementError):
+    with pytest.raises(measure.MeasurementError) as refusal:
         measure.crossing(time, voltage, 0.5 * VDD, direction)
+    print(refusal.value)
 
 
 def test_crossing_past_the_end_raises():
     time, voltage = tanh_edge("rise")
-    with pytest.raises(measure.MeasurementError):
+    with pytest.raises(measure.MeasurementError) as refusal:
         measure.crossing(time, voltage, 0.5 * VDD, "rise", after=EDGE_CENTRE + 5 * TAU)
+    print(refusal.value)
 
 
 def test_level_outside_swing_raises():
     time, voltage = tanh_edge("rise")
-    with pytest.raises(measure.MeasurementError):
+    with pytest.raises(measure.MeasurementError) as refusal:
         measure.crossing(time, voltage, 1.01 * VDD, "rise")
+    print(refusal.value)
 
 
 @pytest.mark.parametrize("time, voltage", [
@@ -114,14 +118,16 @@ def test_level_outside_swing_raises():
     ([], []),
 ])
 def test_garbled_vectors_raise(time, voltage):
-    with pytest.raises(measure.MeasurementError):
+    with pytest.raises(measure.MeasurementError) as refusal:
         measure.crossing(time, voltage, 0.5 * VDD, "rise")
+    print(f"{len(time)} times, {len(voltage)} voltages: {refusal.value}")
 
 
 def test_unknown_direction_is_refused():
     time, voltage = tanh_edge("rise")
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError) as refusal:
         measure.crossing(time, voltage, 0.5 * VDD, "up")
+    print(refusal.value)
 
 
 # The input rises from 1.0 ns to 1.1 ns and falls from 3.0 ns to 3.2 ns. The
@@ -178,8 +184,9 @@ def test_edge_without_output_transition_raises():
     # the output only rises after 1 ns, so a falling output edge there is missing
     time, input_voltage = ramps(INPUT_CORNERS)
     _, output_voltage = ramps(OUTPUT_CORNERS[:3])
-    with pytest.raises(measure.MeasurementError):
+    with pytest.raises(measure.MeasurementError) as refusal:
         measure.edge(time, input_voltage, output_voltage, VDD, "rise", "fall", KIT_THRESHOLDS)
+    print(refusal.value)
 
 
 @pytest.mark.parametrize("last, level, expected", [
@@ -212,5 +219,6 @@ def test_integral_of_constant():
 ])
 def test_integral_outside_run_raises(start, stop):
     time = np.linspace(0.0, 10e-9, 101)
-    with pytest.raises(measure.MeasurementError):
+    with pytest.raises(measure.MeasurementError) as refusal:
         measure.integral(time, np.ones_like(time), start, stop)
+    print(refusal.value)

@@ -106,7 +106,7 @@ def wavy(values, scale):
 
 
 def interval_excess(index, factor, other_factors):
-    """Worst midpoint excess of each interval of a separable model, by hand.
+    """Worst midpoint excess of each interval of a separable model, in closed form.
 
     The model is 100 ps times factor(index) times factor(other axis). On a
     separable model bilinear interpolation at a midpoint on a grid line of the

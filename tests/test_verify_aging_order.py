@@ -47,7 +47,7 @@ def test_aged_later_everywhere_passes():
 
     # the refined slew 0.11 has no fresh point, so 2 slews by 2 loads are compared
     assert cell_rise["points"] == 4
-    assert cell_rise["margin"] == pytest.approx(10e-12)
+    assert cell_rise["margin"] == pytest.approx(10e-12, rel=1e-6, abs=0)
     assert "least margin +10.0000 ps" in cell_rise["figures"]
 
 
@@ -74,7 +74,7 @@ def test_just_inside_the_limit_passes():
     items = aging_order.check(FRESH, INSIDE)
     show(items)
     assert not failures(items)
-    assert by_name(items, CELL_RISE)["margin"] == pytest.approx(-0.9e-12)
+    assert by_name(items, CELL_RISE)["margin"] == pytest.approx(-0.9e-12, rel=1e-6, abs=0)
 
 
 def test_exactly_at_the_limit_passes(tmp_path):
@@ -82,7 +82,7 @@ def test_exactly_at_the_limit_passes(tmp_path):
     at_limit.write_text(INSIDE.read_text().replace('"0.2950, 0.4291"', '"0.2950, 0.4290"'))
     items = aging_order.check(FRESH, at_limit)
     assert not failures(items)
-    assert by_name(items, CELL_RISE)["margin"] == pytest.approx(-1e-12)
+    assert by_name(items, CELL_RISE)["margin"] == pytest.approx(-1e-12, rel=1e-6, abs=0)
 
 
 def test_just_past_the_limit_fails():
@@ -91,8 +91,8 @@ def test_just_past_the_limit_fails():
     failed = failures(items)
     assert [item["name"] for item in failed] == [CELL_RISE, f"{CELL_RISE} at slew 0.2, load 0.1"]
     violation = failed[1]
-    assert violation["fresh"] == pytest.approx(430e-12)
-    assert violation["aged"] == pytest.approx(428.9e-12)
+    assert violation["fresh"] == pytest.approx(430e-12, rel=1e-6, abs=0)
+    assert violation["aged"] == pytest.approx(428.9e-12, rel=1e-6, abs=0)
     assert "aged 428.9000 ps below fresh 430.0000 ps by 1.1000 ps" in violation["figures"]
 
 

@@ -28,9 +28,9 @@ SETTLED = 0.01
 
 # step cap at the smallest grid slew, and the share of the faster edge otherwise
 MAX_STEP_CAP = 2.5e-12
-STEP_SHARE = 8
+STEP_SHARE = 12
 
-MEASUREMENT = "edge-v3"
+MEASUREMENT = "edge-v4"
 
 _environment = jinja2.Environment(
     loader=jinja2.FileSystemLoader(str(DECKS)),
@@ -83,6 +83,8 @@ def stimulus(inputs, prologue, related_pin, direction, vdd):
     Times are expressions of the parameter stage, the length of one stage.
     Returns the sources, the number of stages and the final input levels.
     """
+    if related_pin is not None and related_pin not in inputs:
+        raise BenchError(f"related pin {related_pin} is not an input")
     levels = {}
     points = {pin: [] for pin in inputs}
     for stage, settings in enumerate(prologue):
@@ -128,6 +130,8 @@ def storage_levels(description, vector, stored):
 
 def state_stimulus(inputs, state, related_pin, direction, vdd):
     """Held inputs and the swept edge of a bench that starts in a given state."""
+    if related_pin not in inputs:
+        raise BenchError(f"related pin {related_pin} is not an input")
     vector = dict(state)
     missing = [pin for pin in inputs if pin not in vector]
     if missing or "IQ" not in vector:
@@ -206,11 +210,12 @@ def render(description, edge, netlist, corner, settle=None):
 
 
 def max_step(slew, smallest_slew, output_transition=None):
-    """Step cap: an eighth of the faster of the input ramp and the output edge.
+    """Step cap: a twelfth of the faster of the input ramp and the output edge.
 
     Where the output edge is not known yet, and at the smallest grid slew,
     the cap is 2.5 ps. A 5 ps cap moved the smallest slew of sg13g2_dfrbp_2
-    by 0.6% when halved, and a 20 ps one by 30%.
+    by 0.6% when halved, and a 20 ps one by 30%. An eighth of a 600 fF edge
+    moved its delay by 0.48% when halved, too near the 0.5% bound.
     """
     ramp = slew / 0.6
     faster = ramp if output_transition is None else min(ramp, output_transition)

@@ -29,11 +29,17 @@ def crossing(time, voltage, level, direction, after=0.0):
     else:
         hits = np.nonzero(above[:-1] & ~above[1:])[0]
     hits = hits[time[hits + 1] > after]
-    if hits.size == 0:
-        raise MeasurementError(f"no {direction} through {level:.4g} V after {after:.4g} s")
-    index = hits[0]
 
-    # interpolate within the bracketing step
+    # take the first crossing that itself lies past the start
+    for index in hits:
+        found = _crossing_in_step(time, voltage, level, index)
+        if found >= after:
+            return found
+    raise MeasurementError(f"no {direction} through {level:.4g} V after {after:.4g} s")
+
+
+def _crossing_in_step(time, voltage, level, index):
+    """Crossing within one bracketing step, on a local spline where it finds one."""
     v0, v1 = voltage[index], voltage[index + 1]
     t0, t1 = time[index], time[index + 1]
     linear = float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
