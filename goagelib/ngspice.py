@@ -98,6 +98,10 @@ class Session:
             self.library.ngSpice_Init(*self._callbacks, None, None, None, None)
         finally:
             os.chdir(previous)
+
+        # keep model evaluation on one thread; ngspice's own default is two,
+        # which it sets over OMP_NUM_THREADS
+        self.command("set num_threads=1")
         self.version = self._read_version()
 
     def _on_text(self, text, ident, user):

@@ -24,9 +24,10 @@ create_clock -name clk -period 10 [get_ports clk]
 set_propagated_clock [get_clocks clk]
 set_input_transition $slew [get_ports clk]
 
-# report the arrival of each data edge at ff2/D
+# report the arrival of each data edge at ff2/D; the search takes unconstrained
+# paths too, so that a library without setup and hold still yields an arrival
 foreach edge {rise fall} {
-  set ends [find_timing_paths -${edge}_to [get_pins ff2/D] -path_delay max]
+  set ends [find_timing_paths -${edge}_to [get_pins ff2/D] -path_delay max -unconstrained]
   if {[llength $ends] != 1} {
     error "found [llength $ends] paths to ff2/D for the $edge edge, not one"
   }
