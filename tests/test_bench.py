@@ -96,7 +96,7 @@ def test_hold_and_point_parameters():
     assert bench.hold_time(0.6e-12) == pytest.approx(4.8e-9, rel=1e-12, abs=0)
     assert bench.hold_time(0.0) == 0.0
     assert parameters == pytest.approx({"ramp": 100e-12, "stage": 0.5e-9, "hold": 4.8e-9,
-                                        "cload_q": 0.6e-12, "cload_q_n": 1e-18}, rel=1e-12, abs=0)
+                                        "cload_q": 0.6e-12, "cload_q_n": 0.6e-12}, rel=1e-12, abs=0)
 
 
 DIGEST = "ab" + "0" * 62

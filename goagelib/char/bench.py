@@ -30,7 +30,7 @@ SETTLED = 0.01
 MAX_STEP_CAP = 2.5e-12
 STEP_SHARE = 12
 
-MEASUREMENT = "edge-v4"
+MEASUREMENT = "edge-v5"
 
 _environment = jinja2.Environment(
     loader=jinja2.FileSystemLoader(str(DECKS)),
@@ -231,10 +231,15 @@ def hold_time(load):
 
 
 def point_parameters(deck, slew, load):
-    """ngspice parameters of one point: the ramp and the loads."""
+    """ngspice parameters of one point: the ramp and the loads.
+
+    Every output carries the point's load. With Q_N of sg13g2_dfrbp_2 left
+    open, its fast edge coupled back through the gate of its driver and made
+    Q 20 ps slower at 173 fF than with both outputs loaded alike.
+    """
     parameters = {"ramp": slew / 0.6, "stage": STAGE, "hold": hold_time(load)}
     for output in deck.outputs:
-        parameters[f"cload_{output.lower()}"] = load if output == deck.edge.pin else 1e-18
+        parameters[f"cload_{output.lower()}"] = load
     return parameters
 
 
@@ -246,8 +251,7 @@ def state_alters(deck, slew, load):
     end = EDGE_START + slew / 0.6
     lines = [f"@v{deck.edge.related_pin.lower()}[pwl] = [ 0 {first} {EDGE_START:.9g} {first} {end:.9g} {last} ]"]
     for output in deck.outputs:
-        value = load if output == deck.edge.pin else 1e-18
-        lines.append(f"cload_{output.lower()} = {value:.9g}")
+        lines.append(f"cload_{output.lower()} = {load:.9g}")
     return lines
 
 
