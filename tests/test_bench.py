@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from goagelib import cache, corners
+from goagelib import cache, corners, kit
+from goagelib.aging import netlist, stress
 from goagelib.char import bench, characterize, kitdata
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -18,7 +19,6 @@ SMALLEST = 18.6e-12
 # sample of the step-halving check
 CELL = "sg13g2_dfrbp_2"
 CORNER = "typ_1p20V_25C_eol"
-NETLIST = ROOT / "build" / "netlist" / CORNER / f"{CELL}.sp"
 HALVING_BOUND = 0.005
 
 
@@ -128,13 +128,23 @@ def fresh_cache(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def sample():
+def aged_netlist(tmp_path_factory):
+    """The sample's aged netlist, written as the netlist stage writes it."""
+    folder = tmp_path_factory.mktemp("netlist")
+    print("writing the aged netlist under the default profile")
+    tsp = stress.analyse_cell(CELL, output_root=folder / "stress")
+    written = netlist.write_netlists([CELL], {CORNER: corners.get(CORNER, LIMITS)},
+                                     {CELL: stress.shifts(tsp)}, kit.KIT, output_root=folder)
+    return written[0]
+
+
+@pytest.fixture(scope="module")
+def sample(aged_netlist):
     """Arc characterizers of the step-halving sample, with their decks and kit grids.
 
     Each characterizer renders its decks as a characterization run does; the
     runner is left out, since the test runs each point itself.
     """
-    assert NETLIST.exists(), f"{NETLIST} is missing: run python3 -m goagelib netlists"
     description = characterize.description(CELL)
     corner = corners.get(CORNER, LIMITS)
     header = kitdata.header(CELL, CORNER)
@@ -143,7 +153,7 @@ def sample():
         key = (arc["pin"], arc["related_pin"], arc.get("when"))
         if key == ("Q", "CLK", None) or key == ("Q", "RESET_B", "!CLK"):
             arcs[arc["timing_type"]] = characterize.ArcCharacterizer(
-                CELL, arc, NETLIST, corner, header, runner=None, workers=1)
+                CELL, arc, aged_netlist, corner, header, runner=None, workers=1)
     return arcs
 
 

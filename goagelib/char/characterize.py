@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from goagelib import corners, ngspice
-from goagelib.char import bench, kitdata, static
+from goagelib.char import bench, constraint, kitdata, static
 
 # refinement bound: half the sign-off's 5% or 2 ps
 REFINE_PERCENT = 2.5
@@ -302,15 +302,18 @@ def characterize(cell, corner_name, netlist, workers=None, run_root="build/runs"
     try:
         characterizers = [ArcCharacterizer(cell, arc, netlist, corner, header, runner, workers)
                           for arc in cell_description["arc"]]
-        with concurrent.futures.ThreadPoolExecutor(len(characterizers) + 2) as threads:
+        with concurrent.futures.ThreadPoolExecutor(len(characterizers) + 3) as threads:
             arc_futures = [threads.submit(item.run) for item in characterizers]
             capacitance_future = threads.submit(static.pin_capacitances, cell_description, cell,
                                                 netlist, corner, header, runner)
             leakage_future = threads.submit(static.leakage_states, cell_description, cell,
                                             netlist, corner, header, runner)
+            constraint_future = threads.submit(constraint.characterize_constraints, cell_description,
+                                               cell, netlist, corner, header, runner)
             arcs = [future.result() for future in arc_futures]
             capacitances = capacitance_future.result()
             leakages = leakage_future.result()
+            constraints = constraint_future.result()
     finally:
         runner.close()
     return {
@@ -321,6 +324,7 @@ def characterize(cell, corner_name, netlist, workers=None, run_root="build/runs"
         "arcs": arcs,
         "capacitances": capacitances,
         "leakages": leakages,
+        "constraints": constraints,
         "area": kitdata.cell_area(cell),
         "netlist": str(netlist),
         "runs": runner.simulated,

@@ -13,7 +13,7 @@ from goagelib.liberty import cell_library
 # cells and corners that the CI sample rebuilds, and the most runs it may take
 SAMPLE_CELLS = ["sg13g2_dfrbp_2"]
 SAMPLE_CORNERS = ["typ_1p20V_25C_eol"]
-SAMPLE_RUN_BUDGET = 1500
+SAMPLE_RUN_BUDGET = 2500
 
 
 def register(subparsers):

@@ -154,6 +154,33 @@ def arc_grid(cell, corner, pin, related_pin, timing_type):
     raise KitDataError(f"{source}: cell {cell} pin {pin} has no {timing_type} table from {related_pin}")
 
 
+def table_grid(cell, corner, pin, related_pin, timing_type):
+    """Template and index vectors of any timing group's first kit table, in library units.
+
+    Unlike arc_grid it takes one-dimensional templates too, as pulse widths use.
+    """
+    library = kit.kit_cell_library(cell, corner)
+    source = str(kit.liberty_path(corner))
+    cell_group = tree.require(library, "cell", cell)
+    templates = {template["name"]: template for template in header(cell, corner).templates}
+
+    pin_group = tree.find(cell_group, "pin", pin)
+    if pin_group is None:
+        raise KitDataError(f"{source}: cell {cell} has no pin {pin}")
+    for timing in pin_group.groups("timing"):
+        if (str(tree.get(timing, "related_pin", "")).strip('"') == related_pin
+                and str(tree.get(timing, "timing_type", "")) == timing_type):
+            for table in timing.groups():
+                template = templates.get(str(table.args[0]))
+                if template is None:
+                    continue
+                indexes = []
+                for number, default in enumerate(template["indexes"], start=1):
+                    indexes.append(_index(table, f"index_{number}", source) or default)
+                return {"template": template["name"], "indexes": indexes}
+    raise KitDataError(f"{source}: cell {cell} pin {pin} has no {timing_type} table from {related_pin}")
+
+
 def cell_area(cell):
     """Cell area in square micrometres from the kit's LEF SIZE."""
     path = kit.kit_folder() / "libs.ref" / kit.STDCELL / "lef" / f"{kit.STDCELL}.lef"

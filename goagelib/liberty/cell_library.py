@@ -84,6 +84,32 @@ def render(data, run, aging=""):
             "tables": tables,
         })
 
+    # build constraint groups on the constrained input pins
+    for result in data.get("constraints", []):
+        entry = result["constraint"]
+        template = result["template"]
+        defaults = template_indexes[template]
+        indexes = [[value / time_scale for value in index] for index in result["indexes"]]
+        tables = []
+        for name in ("rise_constraint", "fall_constraint"):
+            if name not in result["tables"]:
+                continue
+            tables.append({
+                "name": name,
+                "template": template,
+                "index_1": None if _same(indexes[0], defaults[0]) else index_text(indexes[0]),
+                "index_2": (None if len(indexes) < 2 or _same(indexes[1], defaults[1])
+                            else index_text(indexes[1])),
+                "rows": rows_text(result["tables"][name] / time_scale),
+            })
+        timings.setdefault(entry["pin"], []).append({
+            "when": None,
+            "related_pin": entry["related_pin"],
+            "timing_sense": None,
+            "timing_type": entry["timing_type"],
+            "tables": tables,
+        })
+
     # build every pin in the description's order
     pins = []
     for name, pin in description["pins"].items():
