@@ -44,6 +44,8 @@ verify: netlists libraries
 	  --libraries 'lib/*/sg13g2_dfrbp_2.lib' 'build/lib/*.lib'
 	$(GOAGELIB) verify --only path --path-library build/lib/typ_1p20V_25C.lib --corner typ_1p20V_25C
 	$(GOAGELIB) verify --only path --path-library build/lib/typ_1p20V_25C_eol.lib --corner typ_1p20V_25C_eol
+	$(GOAGELIB) verify --only constraints --constraint-library build/lib/typ_1p20V_25C.lib --corner typ_1p20V_25C
+	$(GOAGELIB) verify --only constraints --constraint-library build/lib/typ_1p20V_25C_eol.lib --corner typ_1p20V_25C_eol
 
 test:
 	$(PYTHON) -m pytest -m "not miss"

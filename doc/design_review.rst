@@ -59,7 +59,7 @@ Plan review
      - Constraint tables with refinement and long bisections drove the CI sample past 60 minutes.
      - CI fails
      - Constraint searches start from the neighbouring grid point's result with a 50 ps bracket and stop at 1 ps, and constraint grids gain no midpoints. The CI sample is ``sg13g2_dfrbp_2`` at ``typ_1p20V_25C_eol``, with a run budget that ``make sample`` enforces.
-     - ``make sample`` in CI, which prints its run count and time and fails past 2,500 runs
+     - ``make sample`` in CI, which prints its run count and time and fails past 2,800 runs
 
 Second plan review
 ------------------

@@ -111,3 +111,40 @@ def test_pwl_points_follow_the_levels():
     text = constraint.pwl_points(0, [(1e-10, 5e-11, 1), (4e-10, 5e-11, 0)], 1.2)
     print(text)
     assert text == "0 0 1e-10 0 1.5e-10 1.2 4e-10 1.2 4.5e-10 0"
+
+
+# Unseen points and their comparison
+
+def test_unseen_points_leave_every_axis_and_the_last_interval():
+    indexes = [[1.0, 2.0, 4.0, 8.0], [10.0, 20.0, 40.0]]
+    points = constraint.unseen_points(indexes)
+    print(points)
+    assert points == [(1.5, 30.0), (6.0, 15.0)]
+    assert constraint.unseen_points([[1.0, 2.0, 4.0]]) == [(1.5,), (3.0,)]
+
+
+def test_interpolation_off_grid_in_both_axes_and_the_last_interval():
+    # corners all differ: 1, 2 on the first row, 4, 7 on the last
+    indexes = [[0.0, 1.0, 3.0], [0.0, 2.0]]
+    table = [[1.0, 2.0], [3.0, 5.0], [4.0, 7.0]]
+    value = constraint.interpolate(indexes, table, (2.0, 0.5))
+    # halfway between rows 1 and 2: 3.5 and 6.0; a quarter along the columns: 3.5 + 0.25 * 2.5
+    print(value)
+    assert value == pytest.approx(4.125, abs=1e-12)
+    assert constraint.interpolate([[0.0, 1.0, 3.0]], [[1.0, 3.0, 4.0]], (2.0,)) == pytest.approx(3.5)
+
+
+@pytest.mark.parametrize("written, direct, passes", [
+    (104.9e-12, 100e-12, True),
+    (105.1e-12, 100e-12, False),
+    (94.9e-12, 100e-12, False),
+    (100e-12, 105.1e-12, True),
+    (21.9e-12, 20e-12, True),
+    (22.1e-12, 20e-12, False),
+    (-22.1e-12, -20e-12, False),
+    (-20e-12, -22.1e-12, False),
+])
+def test_compare_bound_either_side_and_order(written, direct, passes):
+    error, passed = constraint.compare(written, direct)
+    print(f"written {written * 1e12:.1f} ps, direct {direct * 1e12:.1f} ps, error {error * 1e12:+.2f} ps")
+    assert passed is passes

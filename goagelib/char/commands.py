@@ -13,7 +13,7 @@ from goagelib.liberty import cell_library
 # cells and corners that the CI sample rebuilds, and the most runs it may take
 SAMPLE_CELLS = ["sg13g2_dfrbp_2"]
 SAMPLE_CORNERS = ["typ_1p20V_25C_eol"]
-SAMPLE_RUN_BUDGET = 2500
+SAMPLE_RUN_BUDGET = 2800
 
 
 def register(subparsers):
@@ -63,6 +63,22 @@ def build(cells, corner_names, out, jobs, run):
                       f"{result.arc['timing_type']}: misses the sign-off bound", flush=True)
             data["arcs"] = kept
 
+            # report constraint tables, leaving out those that miss at unseen points
+            left_out = []
+            for result in data.get("constraints", []):
+                entry = result["constraint"]
+                for name, records in result.get("unseen", {}).items():
+                    worst = max(records, key=lambda record: abs(record["error"]))
+                    label = f"{entry['pin']}/{entry['related_pin']}/{entry['timing_type']}/{name}"
+                    state = "left out" if name in result.get("missed", {}) else "written"
+                    print(f"  {label}: {state}, worst error at unseen points {worst['error'] * 1e12:+.1f} ps "
+                          f"(table {worst['table'] * 1e12:.1f} ps, direct {worst['direct'] * 1e12:.1f} ps)",
+                          flush=True)
+                    if name in result.get("missed", {}):
+                        left_out.append({"table": label, "error_ps": round(worst["error"] * 1e12, 1),
+                                         "table_ps": round(worst["table"] * 1e12, 1),
+                                         "direct_ps": round(worst["direct"] * 1e12, 1)})
+
             # write the library and a short record of the run
             path = Path(out) / corner_name / f"{cell}.lib"
             aging = "aged by the stress-probability method" if corner["aged"] else ""
@@ -74,6 +90,7 @@ def build(cells, corner_names, out, jobs, run):
                           "timing_type": r.arc["timing_type"], "slews": len(r.slews), "loads": len(r.loads),
                           "worst_error_of_bound": max(r.worst_error.values()),
                           "written": r in kept} for r in kept + missed],
+                "constraints_left_out": left_out,
             }
             report = Path("build/char") / corner_name / f"{cell}.json"
             report.parent.mkdir(parents=True, exist_ok=True)

@@ -4,6 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import RegularGridInterpolator
 
 from goagelib import cache, kit, ngspice
 from goagelib.char import bench, kitdata, measure
@@ -37,6 +38,38 @@ LOAD = 1e-15
 
 # distance of the edges in the reference run
 FAR = 2e-9
+
+# bound of a table against a direct search at an unseen point, as for delay
+BOUND_PERCENT = 5.0
+BOUND_SECONDS = 2e-12
+
+
+def unseen_points(indexes):
+    """Fixed off-grid points of a table: each axis's first and last interval.
+
+    A two-axis table gets the middle of the first interval of one axis with
+    the middle of the last interval of the other, in both pairings, so that
+    both axes and the last interval are off the grid.
+    """
+    middles = [[(index[0] + index[1]) / 2, (index[-2] + index[-1]) / 2] for index in indexes]
+    if len(indexes) == 1:
+        return [(value,) for value in middles[0]]
+    return [(middles[0][0], middles[1][1]), (middles[0][1], middles[1][0])]
+
+
+def interpolate(indexes, table, point):
+    """Linear or bilinear interpolation on a table, as a timing tool reads it."""
+    if len(indexes) == 1:
+        return float(np.interp(point[0], indexes[0], np.asarray(table)[0]))
+    grid = RegularGridInterpolator((indexes[0], indexes[1]), np.asarray(table, dtype=float))
+    return float(grid([point])[0])
+
+
+def compare(written, direct, percent=BOUND_PERCENT, seconds=BOUND_SECONDS):
+    """Error of a written value against a direct search, and whether it lies within bound."""
+    error = written - direct
+    bound = max(abs(direct) * percent / 100.0, seconds)
+    return error, abs(error) <= bound
 
 
 class ConstraintError(RuntimeError):
@@ -288,11 +321,7 @@ def characterize_constraints(description, cell, netlist, corner, header, runner)
         result = {"constraint": entry, "template": grid["template"], "indexes": indexes, "tables": {}}
         results.append(result)
         for table in entry["tables"]:
-            check = Check(cell=cell, pin=entry["pin"], related_pin=entry["related_pin"],
-                          timing_type=entry["timing_type"], table=table["name"],
-                          state=tuple(sorted(table["state"].items())), placement=table["placement"],
-                          output=table["output"], expect=table["expect"],
-                          measure_from=table.get("measure_from", 0))
+            check = _check(cell, entry, table)
             text = render(description, check, netlist, corner)
 
             # run a row per constrained slew, or the one row of a pulse table
@@ -310,4 +339,31 @@ def characterize_constraints(description, cell, netlist, corner, header, runner)
         table[row_number] = values
     for result in results:
         result["tables"] = {name: np.array(rows) for name, rows in result["tables"].items()}
+
+    # search each table again at fixed unseen points, and leave out those that miss
+    probes, owners = [], []
+    for result in results:
+        entry = result["constraint"]
+        for table in entry["tables"]:
+            check = _check(cell, entry, table)
+            text = render(description, check, netlist, corner)
+            for point in unseen_points(result["indexes"]):
+                written = interpolate(result["indexes"], result["tables"][table["name"]], point)
+                constrained, related = (point[0], point[1]) if len(point) == 2 else (point[0], point[0])
+                probes.append((text, check, corner, related, constrained, thresholds, written))
+                owners.append((result, table["name"], point, written))
+    for (result, name, point, written), direct in zip(owners, runner.map(search, probes)):
+        error, passed = compare(written, direct)
+        record = {"point": point, "table": written, "direct": direct, "error": error}
+        result.setdefault("unseen", {}).setdefault(name, []).append(record)
+        if not passed:
+            result.setdefault("missed", {})[name] = max(
+                abs(error), result.get("missed", {}).get(name, 0.0))
     return results
+
+
+def _check(cell, entry, table):
+    return Check(cell=cell, pin=entry["pin"], related_pin=entry["related_pin"],
+                 timing_type=entry["timing_type"], table=table["name"],
+                 state=tuple(sorted(table["state"].items())), placement=table["placement"],
+                 output=table["output"], expect=table["expect"], measure_from=table.get("measure_from", 0))

@@ -128,30 +128,16 @@ def header(cell, corner):
 
 
 def arc_grid(cell, corner, pin, related_pin, timing_type):
-    """Index vectors of a timing arc's kit tables, in library units.
+    """Slew and load index vectors of a timing arc's kit tables, in library units.
 
     A kit table may carry its own index in place of its template's, so each
     arc's grid comes from its own tables. Only index vectors are read.
     """
-    library = kit.kit_cell_library(cell, corner)
-    source = str(kit.liberty_path(corner))
-    cell_group = tree.require(library, "cell", cell)
-    templates = {template["name"]: template for template in header(cell, corner).templates}
-
-    pin_group = tree.find(cell_group, "pin", pin)
-    if pin_group is None:
-        raise KitDataError(f"{source}: cell {cell} has no pin {pin}")
-    for timing in pin_group.groups("timing"):
-        if (str(tree.get(timing, "related_pin", "")).strip('"') == related_pin
-                and str(tree.get(timing, "timing_type", "")) == timing_type):
-            for table in timing.groups():
-                template = templates.get(str(table.args[0]))
-                if template is None or len(template["indexes"]) < 2:
-                    continue
-                slews = _index(table, "index_1", source) or template["indexes"][0]
-                loads = _index(table, "index_2", source) or template["indexes"][1]
-                return {"template": template["name"], "slews": slews, "loads": loads}
-    raise KitDataError(f"{source}: cell {cell} pin {pin} has no {timing_type} table from {related_pin}")
+    grid = table_grid(cell, corner, pin, related_pin, timing_type)
+    if len(grid["indexes"]) < 2:
+        raise KitDataError(f"{kit.liberty_path(corner)}: the {timing_type} table of {cell} pin {pin} "
+                           f"has one index, not slews and loads")
+    return {"template": grid["template"], "slews": grid["indexes"][0], "loads": grid["indexes"][1]}
 
 
 def table_grid(cell, corner, pin, related_pin, timing_type):

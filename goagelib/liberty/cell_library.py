@@ -92,7 +92,7 @@ def render(data, run, aging=""):
         indexes = [[value / time_scale for value in index] for index in result["indexes"]]
         tables = []
         for name in ("rise_constraint", "fall_constraint"):
-            if name not in result["tables"]:
+            if name not in result["tables"] or name in result.get("missed", {}):
                 continue
             tables.append({
                 "name": name,
@@ -102,6 +102,8 @@ def render(data, run, aging=""):
                             else index_text(indexes[1])),
                 "rows": rows_text(result["tables"][name] / time_scale),
             })
+        if not tables:
+            continue
         timings.setdefault(entry["pin"], []).append({
             "when": None,
             "related_pin": entry["related_pin"],

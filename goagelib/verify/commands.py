@@ -2,15 +2,16 @@
 
 import sys
 
-from goagelib.verify import aging_order, mapping, paths, pending
+from goagelib.verify import aging_order, constraints, mapping, paths, pending
 
-CHECKS = ("aging", "mapping", "path")
+CHECKS = ("aging", "mapping", "path", "constraints")
 
 # options that each check needs, by its attribute name
 NEEDS = {
     "aging": ("fresh", "aged"),
     "mapping": ("libraries",),
     "path": ("path_library", "corner"),
+    "constraints": ("constraint_library", "corner"),
 }
 
 
@@ -31,6 +32,10 @@ def register(subparsers):
     parser.add_argument("--path-netlist", metavar="NETLIST",
                         help=f"netlist of the timed path (default {paths.NETLIST} "
                              f"with cell {paths.CELL})")
+    parser.add_argument("--constraint-library", metavar="LIB",
+                        help="library whose constraint tables are searched directly at unseen points")
+    parser.add_argument("--constraint-netlist", metavar="NETLIST",
+                        help="netlist of the constraint searches (default that of the corner)")
     parser.add_argument("--only", metavar="CHECKS",
                         help=f"comma-separated checks to run, of {','.join(CHECKS)}")
     parser.set_defaults(func=run)
@@ -42,15 +47,17 @@ def register(subparsers):
 
 
 def selected_checks(arguments):
-    """Checks to run: those named by --only, else those whose options are given."""
+    """Checks to run: those named by --only, else those whose first option is given.
+
+    The first option names the check's own input; --corner serves two checks.
+    """
     if arguments.only is not None:
         names = [name.strip() for name in arguments.only.split(",") if name.strip()]
         unknown = [name for name in names if name not in CHECKS]
         if unknown or not names:
             raise ValueError(f"--only takes {','.join(CHECKS)}, not {arguments.only!r}")
         return [name for name in CHECKS if name in names]
-    return [name for name in CHECKS
-            if any(getattr(arguments, option) is not None for option in NEEDS[name])]
+    return [name for name in CHECKS if getattr(arguments, NEEDS[name][0]) is not None]
 
 
 def _items(name, arguments):
@@ -63,6 +70,9 @@ def _items(name, arguments):
         return aging_order.check(arguments.fresh, arguments.aged)
     if name == "mapping":
         return mapping.check(arguments.libraries)
+    if name == "constraints":
+        netlist = arguments.constraint_netlist or paths.default_netlist(arguments.corner)
+        return constraints.check(arguments.constraint_library, arguments.corner, netlist)
     return paths.check(arguments.path_library, arguments.corner, arguments.path_netlist)
 
 

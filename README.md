@@ -46,6 +46,18 @@ At a fresh corner the netlist is the kit's subcircuit unchanged. At an end-of-li
 
 Each per-cell file in `lib/` is a whole library with its header, so you can read it alone. It is generated, names the command that made it, and stays under 50 KB.
 
+## What a library holds
+
+| group | Liberty | how it is measured |
+|---|---|---|
+| clock to output | `rising_edge` timing on Q and Q_N, cell_rise, cell_fall and both transitions | one edge of CLK from a preset state, every output loaded alike |
+| asynchronous clear and preset | `clear` on Q and `preset` on Q_N, split by a `when` on CLK | one edge of RESET_B from a preset state |
+| constraints | setup and hold of D, recovery and removal of RESET_B, pulse widths of CLK and RESET_B | bisection to 1 ps on the output's push-out past 10% |
+| pin capacitance | `capacitance`, `rise_capacitance`, `fall_capacitance` | charge over swing in a state where no output moves |
+| leakage | `leakage_power` with `when` for every state, and `cell_leakage_power` | operating point with each storage loop preset |
+
+Thresholds, units and index vectors come from the kit's shipped library of the matching corner. Timing grids gain midpoints where bilinear interpolation misses a simulated midpoint by more than 2.5% or 1 ps. A constraint table is searched again at fixed points between its grid points, and a table that misses those searches by more than 5% or 2 ps is left out of the library and listed in `signoff/pending` with its error.
+
 ## Corners
 
 | corner | process | VDD (V) | temperature (C) | netlist | state |
