@@ -195,3 +195,19 @@ def test_command_fails_without_its_options(capsys):
     status, out = run_command("--only", "aging", "--fresh", str(FRESH), capsys=capsys)
     assert status == 1
     assert "FAIL aging: could not run: the aging check needs --aged" in out
+
+
+def test_constraint_group_in_one_library_only_is_not_compared(tmp_path):
+    # a setup group written at the aged corner alone carries no delay table
+    fresh = CASES / "fresh.lib"
+    text = (CASES / "aged.lib").read_text()
+    marker = "pin (D) {"
+    assert marker in text, "the case library has no input pin D to hold the setup group"
+    setup = ('pin (D) {\ntiming () {\nrelated_pin : "CLK";\ntiming_type : setup_rising;\n'
+             'rise_constraint (scalar) {\nvalues ("0.05");\n}\n}\n')
+    aged = tmp_path / "aged.lib"
+    aged.write_text(text.replace(marker, setup, 1))
+    items = aging_order.check(fresh, aged)
+    print([item["name"] for item in items])
+    assert all(item["passed"] for item in items)
+    assert not any("setup_rising" in item["name"] for item in items)

@@ -118,8 +118,10 @@ def read_table(library, table):
 
 
 def timing_groups(library):
-    """Timing groups of every cell, keyed by cell, pin, related pin, timing type and when.
+    """Delay timing groups of every cell, keyed by cell, pin, related pin, timing type and when.
 
+    Only groups that hold a delay or transition table count, so constraint
+    groups, which a library may leave out at one corner, stay out of the check.
     A key that appears twice maps to a list of several groups, which the
     check reports, since it can't tell them apart.
     """
@@ -127,6 +129,8 @@ def timing_groups(library):
     for cell in library.groups("cell"):
         for pin in cell.groups("pin"):
             for timing in pin.groups("timing"):
+                if not any(table.kind in TABLES for table in timing.groups()):
+                    continue
                 related = " ".join(str(get(timing, "related_pin", "")).split())
                 timing_type = str(get(timing, "timing_type", "combinational"))
                 when = str(get(timing, "when", ""))
