@@ -1,6 +1,6 @@
 # Edge benches for timing and power
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import jinja2
@@ -70,7 +70,6 @@ class Deck:
     stages: int
     outputs: list
     start: float = 0.0
-    finals: dict = field(default_factory=dict)
 
 
 def _value(level, vdd):
@@ -255,16 +254,16 @@ def state_alters(deck, slew, load):
     return lines
 
 
-def run_point(deck, slew, load, step_cap, thresholds, with_energy=False):
+def run_point(deck, slew, load, step_cap, thresholds):
     """Simulate one point of an edge and measure it.
 
-    Returns delay and transition in seconds, plus the supply charge when asked.
+    Returns delay and transition in seconds, and the time at which the run ended.
     The result is cached by the key of the expanded deck and the point.
     """
     parameters = point_parameters(deck, slew, load)
     if deck.edge.state:
         parameters = {name: value for name, value in parameters.items() if name not in ("stage", "hold")}
-    point = dict(parameters, step_cap=step_cap, energy=int(with_energy))
+    point = dict(parameters, step_cap=step_cap)
     digest = cache.key(deck.text, point, deck.corner, MEASUREMENT)
     stored = cache.load(digest)
     if stored is not None:
@@ -279,8 +278,6 @@ def run_point(deck, slew, load, step_cap, thresholds, with_energy=False):
         edge_time = deck.stages * parameters["stage"] + parameters["hold"]
     stop = edge_time + slew / 0.6 + SETTLE_LIMIT
     vectors = [f"v({edge.related_pin.lower()})", f"v({edge.pin.lower()})"]
-    if with_energy:
-        vectors.append("i(vvdd)")
     # change a preset-state bench by device alters, which need no reset
     alters = ()
     if deck.edge.state:

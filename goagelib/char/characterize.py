@@ -77,10 +77,9 @@ def _run_job(job):
     transitions = {}
     for slew, load in sorted(job.points, key=lambda point: (point[1], point[0])):
         cap = bench.max_step(slew, job.smallest_slew, transitions.get(load))
-        before = ngspice.session().runs if ngspice._session is not None else 0
+        before = ngspice.session().runs
         values = bench.run_point(job.deck, slew, load, cap, job.thresholds)
-        after = ngspice.session().runs if ngspice._session is not None else 0
-        simulated += after - before
+        simulated += ngspice.session().runs - before
         transitions.setdefault(load, values["transition"])
         results[(slew, load)] = values
     return results, simulated
@@ -196,7 +195,8 @@ class ArcCharacterizer:
         for deck_number, (edge_index, deck) in enumerate(self.decks):
             share = max(1, min(len(missing), self.workers // max(1, len(self.decks)) or 1))
             for part in _split(missing, share):
-                jobs.append(bench_job(deck, part, self.smallest_slew, self.thresholds))
+                jobs.append(Job(deck=deck, points=list(part), smallest_slew=self.smallest_slew,
+                                thresholds=self.thresholds))
                 owners.append(deck_number)
         for deck_number, results in zip(owners, self.runner.run(jobs)):
             for point, values in results.items():
@@ -284,10 +284,6 @@ class ArcCharacterizer:
             remaining = [checked[axis].get(interval, 0.0) for interval in zip(index[:-1], index[1:])]
             result.worst_error[axis] = max(remaining) * REFINE_PERCENT / ARC_PERCENT
         return result
-
-
-def bench_job(deck, points, smallest_slew, thresholds):
-    return Job(deck=deck, points=list(points), smallest_slew=smallest_slew, thresholds=thresholds)
 
 
 def characterize(cell, corner_name, netlist, workers=None, run_root="build/runs"):
