@@ -81,6 +81,16 @@ def model_section(process):
     return f"mos_{process}"
 
 
+def deck_corner(corner, netlist):
+    """Template values that place a deck at a corner: model section, netlist, temperature, supply."""
+    return {
+        "models": model_section(corner["process"]),
+        "netlist": str(Path(netlist).resolve()),
+        "temp": f"{corner['temp']:g}",
+        "vdd": f"{corner['vdd']:g}",
+    }
+
+
 @lru_cache(maxsize=None)
 def _netlist_text():
     path = netlist_path()

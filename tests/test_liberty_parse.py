@@ -1,12 +1,13 @@
 # Liberty parser and writer tests
 
 import argparse
-import os
 import subprocess
 import time
 from pathlib import Path
 
 import pytest
+
+from kit_libraries import KIT_LIB_DIR, KIT_LIBS, PDK_ROOT
 
 from goagelib.liberty import (Attribute, Group, LibertyError, QStr, add_attr, cell_names, count, find,
                               find_all, get, get_attr, new_group, parse, parse_text, quote,
@@ -14,16 +15,6 @@ from goagelib.liberty import (Attribute, Group, LibertyError, QStr, add_attr, ce
 from goagelib.liberty.commands import register
 
 CASES = Path(__file__).parent / "cases" / "liberty"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-KIT_LIB_DIR = PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
-KIT_LIBS = [
-    "sg13g2_stdcell_fast_1p32V_m40C.lib",
-    "sg13g2_stdcell_fast_1p65V_m40C.lib",
-    "sg13g2_stdcell_slow_1p08V_125C.lib",
-    "sg13g2_stdcell_slow_1p35V_125C.lib",
-    "sg13g2_stdcell_typ_1p20V_25C.lib",
-    "sg13g2_stdcell_typ_1p50V_25C.lib",
-]
 KIT_TYP = KIT_LIB_DIR / "sg13g2_stdcell_typ_1p20V_25C.lib"
 GOOD_CASES = sorted(path.name for path in CASES.glob("*.lib") if not path.name.startswith("bad_"))
 

@@ -1,6 +1,5 @@
 # Shipped SG13G2 libraries against liberty-parser
 
-import os
 import re
 import time
 from dataclasses import dataclass
@@ -11,18 +10,10 @@ import pytest
 from liberty.parser import LibertyParserError, parse_liberty
 from liberty.types import EscapedString, WithUnit
 
+from kit_libraries import KIT_LIB_DIR, KIT_LIBS
+
 from goagelib.liberty import Group, LibertyError, QStr, parse
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-KIT_LIB_DIR = PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
-KIT_LIBS = [
-    "sg13g2_stdcell_fast_1p32V_m40C.lib",
-    "sg13g2_stdcell_fast_1p65V_m40C.lib",
-    "sg13g2_stdcell_slow_1p08V_125C.lib",
-    "sg13g2_stdcell_slow_1p35V_125C.lib",
-    "sg13g2_stdcell_typ_1p20V_25C.lib",
-    "sg13g2_stdcell_typ_1p50V_25C.lib",
-]
 DAMAGED_LIB = "sg13g2_stdcell_typ_1p20V_25C.lib"
 
 # Match the Liberty number syntax only. Python's float() would also take

@@ -361,10 +361,7 @@ def build_bench(text, description, corner, output_root=OUTPUT_ROOT):
     template = environment.from_string(TEMPLATE.read_text())
     deck = template.render(
         cell=name,
-        models=kit.model_section(corner["process"]),
-        netlist=_netlist_file(text, name, output_root),
-        temp=f"{corner['temp']:g}",
-        vdd=f"{corner['vdd']:g}",
+        **kit.deck_corner(corner, _netlist_file(text, name, output_root)),
         pins=bench_pins,
         ports=[_net(port, supplies) for port in ports],
     )

@@ -190,10 +190,7 @@ def render(description, edge, netlist, corner, settle=None):
 
     text = _environment.get_template(f"{edge.bench}.sp.j2").render(
         title=f"{edge.cell} {edge.related_pin} {edge.input} to {edge.pin} {edge.output} ({edge.index})",
-        models=kit.model_section(corner["process"]),
-        netlist=str(Path(netlist).resolve()),
-        temp=f"{corner['temp']:g}",
-        vdd=f"{vdd:g}",
+        **kit.deck_corner(corner, netlist),
         ramp="100p",
         stage=f"{STAGE:g}",
         minimum_load="1e-18",

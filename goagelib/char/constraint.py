@@ -1,7 +1,6 @@
 # Setup, hold, recovery, removal and pulse width
 
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 from scipy.interpolate import RegularGridInterpolator
@@ -188,10 +187,7 @@ def render(description, check, netlist, corner):
     template = bench._environment.get_template("constraint.sp.j2")
     return template.render(
         title=f"{check.cell} {check.timing_type} {check.table} of {check.pin} to {check.related_pin}",
-        models=kit.model_section(corner["process"]),
-        netlist=str(Path(netlist).resolve()),
-        temp=f"{corner['temp']:g}",
-        vdd=f"{vdd:g}",
+        **kit.deck_corner(corner, netlist),
         sources=sources,
         ports=kit.subcircuit_ports(check.cell),
         cell=check.cell,

@@ -1,7 +1,6 @@
 # Pin capacitance and leakage benches
 
 import itertools
-from pathlib import Path
 
 import numpy as np
 
@@ -137,10 +136,7 @@ def leakage_deck(description, cell, netlist, corner, vector, levels):
     template = bench._environment.get_template("leakage.sp.j2")
     text = template.render(
         title=f"{cell} leakage " + " ".join(f"{pin}={level}" for pin, level in vector.items()),
-        models=kit.model_section(corner["process"]),
-        netlist=str(Path(netlist).resolve()),
-        temp=f"{corner['temp']:g}",
-        vdd=f"{vdd:g}",
+        **kit.deck_corner(corner, netlist),
         sources=[{"pin": pin, "level": f"{vdd * level:g}"} for pin, level in vector.items()],
         ports=kit.subcircuit_ports(cell),
         cell=cell,

@@ -202,10 +202,7 @@ def render(netlist, corner, slew, header, cell=CELL):
 
     return _environment.get_template("path.sp.j2").render(
         title=f"{cell} path at {corner['name']}",
-        models=kit.model_section(corner["process"]),
-        netlist=str(Path(netlist).resolve()),
-        temp=f"{corner['temp']:g}",
-        vdd=f"{vdd:g}",
+        **kit.deck_corner(corner, netlist),
         sources=sources,
         instances=instances,
         cell=cell,
