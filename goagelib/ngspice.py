@@ -85,8 +85,6 @@ class Session:
         self.library = ctypes.CDLL(library_path())
         self.library.ngSpice_CurPlot.restype = ctypes.c_char_p
         self.library.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
-        self.library.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
-        self.library.ngSpice_AllVecs.argtypes = [ctypes.c_char_p]
         self._callbacks = (
             _SEND_CHAR(self._on_text),
             _SEND_STATUS(lambda text, ident, user: 0),
