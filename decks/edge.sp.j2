@@ -24,6 +24,11 @@ Xdut {{ ports | join(" ") }} {{ cell }}
 Cload_{{ output }} {{ output }} 0 {cload_{{ output | lower }}}
 {% endfor %}
 
+{% if window %}
+* power window: high once the swept ramp and its tail are over
+Vwindow window 0 pwl(0 0 1n 0 1.001n 1)
+
+{% endif %}
 {% if initial %}
 * start in the state: the operating point holds these nodes, then lets go
 .ic {{ initial | join(" ") }}

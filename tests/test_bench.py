@@ -21,6 +21,9 @@ CELL = "sg13g2_dfrbp_2"
 CORNER = "typ_1p20V_25C_eol"
 HALVING_BOUND = 0.005
 
+# least energy change that counts, against the 1 fJ of the unseen-point bound
+ENERGY_FLOOR = 0.1e-15
+
 
 @pytest.mark.parametrize("prologue, related_pin, direction, reason", [
     ([{"RESET_B": 0, "CLK": 0}, {"RESET_B": 1}], "CLK", "rise", "first stage leaves D unset"),
@@ -78,7 +81,9 @@ def test_falling_swept_edge():
     (SMALLEST * 1.001, None, 2.5e-12, "just above the smallest slew, output unknown"),
     (SMALLEST, 12e-12, 1.0e-12, "smallest slew, output faster than the cap allows"),
     (48e-12, 0.5e-9, 6.7e-12, "ramp of 80 ps faster"),
-    (2.5074e-9, 0.48e-9, 40e-12, "largest slew, output of 480 ps faster"),
+    (2.5074e-9, 0.48e-9, 10e-12, "largest slew, output of 480 ps, held to the energy cap"),
+    (72.72e-12, 0.2e-9, 10e-12, "ramp of 121.2 ps, a twelfth just past the energy cap"),
+    (68.4e-12, 0.2e-9, 9.5e-12, "ramp of 114 ps, a twelfth just under the energy cap"),
     (2.5074e-9, None, 2.5e-12, "largest slew, output unknown"),
 ])
 def test_max_step(slew, output_transition, expected, case):
@@ -188,5 +193,27 @@ def test_halving_step_moves_results_little(fresh_cache, sample, arc, slew_index,
             print(f"{arc} {deck.edge.pin} {deck.edge.output} ({deck.edge.index}) slew {slew * 1e12:.1f} ps "
                   f"load {load * 1e15:.1f} fF step {step * 1e12:.3g} ps: {name} {full[name] * 1e12:.3f} ps, "
                   f"at half step {half[name] * 1e12:.3f} ps, change {change:+.3%}")
+        change = half["energy"] - full["energy"]
+        print(f"  energy {full['energy'] * 1e15:.3f} fJ, at half step {half['energy'] * 1e15:.3f} fJ, "
+              f"change {change * 1e15:+.3f} fJ")
         for name in ("delay", "transition"):
             assert abs(half[name] / full[name] - 1) <= HALVING_BOUND
+        assert abs(change) <= max(HALVING_BOUND * abs(full["energy"]), ENERGY_FLOOR)
+
+
+def test_longer_tail_adds_little_energy(fresh_cache, sample, monkeypatch):
+    # the smallest slew and load end soonest, so the tail matters most there
+    characterizer = sample["rising_edge"]
+    slew, load = characterizer.slews[0], characterizer.loads[0]
+    step = bench.max_step(slew, slew)
+    for edge_index, deck in characterizer.decks:
+        short = bench.run_point(deck, slew, load, step, characterizer.thresholds)
+        monkeypatch.setattr(bench, "POWER_TAIL", 3 * bench.POWER_TAIL)
+        long = bench.run_point(deck, slew, load, step, characterizer.thresholds)
+        monkeypatch.undo()
+        change = long["energy"] - short["energy"]
+        print(f"{deck.edge.pin} {deck.edge.output}: window {short['window'] * 1e9:.2f} ns gives "
+              f"{short['energy'] * 1e15:.3f} fJ, window {long['window'] * 1e9:.2f} ns gives "
+              f"{long['energy'] * 1e15:.3f} fJ, change {change * 1e15:+.3f} fJ")
+        assert long["window"] > short["window"] + 1.5e-9
+        assert abs(change) <= max(HALVING_BOUND * abs(short["energy"]), ENERGY_FLOOR)

@@ -78,8 +78,13 @@ def test_split_keeps_each_load_together():
                 assert not loads[first] & loads[second]
 
 
-def model_characterizer(delay):
-    """An arc characterizer whose measurements come from a delay model.
+def flat_energy(slew, load):
+    """Internal energy that bilinear interpolation meets exactly."""
+    return 10e-15 + 2e-6 * slew + 5e-3 * load
+
+
+def model_characterizer(delay, energy=flat_energy):
+    """An arc characterizer whose measurements come from delay and energy models.
 
     The transition is half the delay. The constructor is bypassed, so no kit
     grid is read and nothing is simulated.
@@ -95,7 +100,9 @@ def model_characterizer(delay):
     def measure(points):
         for point in points:
             value = delay(*point)
-            item.measured.setdefault(point, {0: {"delay": value, "transition": value / 2}})
+            item.measured.setdefault(point, {0: {"delay": value, "transition": value / 2,
+                                                 "energy": energy(*point), "window": 1e-9, "switched": 1,
+                                                 "levels": {}}})
     item.measure = measure
     return item
 
@@ -171,3 +178,19 @@ def test_refinement_stops_at_longest_index():
                               for value in result.inserted[axis])]
         print(f"{axis}: interval {least} missed least, midpoints not inserted {skipped}")
         assert skipped == pytest.approx([(index[least] + index[least + 1]) / 2], rel=1e-12, abs=0)
+
+
+def test_refinement_inserts_load_midpoints_where_only_power_curves():
+    # delay straight in both axes, energy curved in load by 40 fJ over the grid
+    def delay(slew, load):
+        return 20e-12 + 0.1 * slew + 2e3 * load
+
+    def energy(slew, load):
+        return 20e-15 + 40e-15 * np.sqrt(load / KIT_LOADS[-1])
+
+    result = model_characterizer(delay, energy).run()
+    print(f"slews {len(result.slews)}, loads {[f'{value * 1e15:.2f}' for value in result.loads]} fF, "
+          f"inserted {result.inserted}")
+    assert result.inserted["slew"] == []
+    assert result.inserted["load"]
+    assert result.inserted["load"][0] == pytest.approx((KIT_LOADS[0] + KIT_LOADS[1]) / 2, rel=1e-12)

@@ -30,7 +30,17 @@ SETTLED = 0.01
 MAX_STEP_CAP = 2.5e-12
 STEP_SHARE = 12
 
-MEASUREMENT = "edge-v5"
+# step cap of every run, which the supply energy needs. At 1.26 ns input
+# slew a 83 ps step put the internal energy of sg13g2_dlhrq_1 2.3% high,
+# and 10 ps came within 0.04% of a 0.5 ps step.
+ENERGY_STEP_CAP = 10e-12
+
+# least time that a run goes on after the swept ramp ends. Internal nodes of
+# sg13g2_dfrbp_2 drew 1.7 fJ of a 32 fJ capture after Q had settled at 1 fF,
+# and a tail of 1 ns left under 0.1 fJ of it out.
+POWER_TAIL = 1e-9
+
+MEASUREMENT = "edge-v6"
 
 _environment = jinja2.Environment(
     loader=jinja2.FileSystemLoader(str(DECKS)),
@@ -47,7 +57,10 @@ class BenchError(RuntimeError):
 
 @dataclass(frozen=True)
 class Edge:
-    """One output transition caused by one swept input edge."""
+    """One output transition caused by one swept input edge.
+
+    An edge whose pin is None switches no output, as hidden power needs.
+    """
 
     cell: str
     pin: str
@@ -177,19 +190,24 @@ def render(description, edge, netlist, corner, settle=None):
     if settle is not None:
         settle = settle.format(stages=stages)
 
-    # settle once the input ramp is over and the measured output sits at its new rail
+    # settle once the input ramp and the power tail are over and every output sits at a rail
     high, low = (1 - SETTLED) * vdd, SETTLED * vdd
-    target = f"(v({edge.pin}) > {high:.6g})" if edge.output == "rise" else f"(v({edge.pin}) < {low:.6g})"
+    target = []
+    if edge.pin is not None:
+        target = [f"(v({edge.pin}) > {high:.6g})" if edge.output == "rise" else f"(v({edge.pin}) < {low:.6g})"]
     others = [f"((v({name}) > {high:.6g}) + (v({name}) < {low:.6g}))"
               for name in outputs if name != edge.pin]
     if settle is None and edge.state:
         final = f"(v({edge.related_pin}) > {high:.6g})" if edge.input == "rise" else f"(v({edge.related_pin}) < {low:.6g})"
-        settle = " * ".join([final, target, *others])
+        settle = " * ".join([final, "(v(window) > 0.5)", *target, *others])
     elif settle is None:
-        settle = " * ".join([f"(time > {stages}*stage + hold + ramp)", target, *others])
+        settle = " * ".join([f"(time > {stages}*stage + hold + ramp)", *target, *others])
 
     text = _environment.get_template(f"{edge.bench}.sp.j2").render(
-        title=f"{edge.cell} {edge.related_pin} {edge.input} to {edge.pin} {edge.output} ({edge.index})",
+        title=(f"{edge.cell} {edge.related_pin} {edge.input} to {edge.pin} {edge.output} ({edge.index})"
+               if edge.pin is not None else
+               f"{edge.cell} {edge.related_pin} {edge.input} with " + " ".join(
+                   f"{pin}={level}" for pin, level in edge.state if pin != edge.related_pin)),
         **kit.deck_corner(corner, netlist),
         ramp="100p",
         stage=f"{STAGE:g}",
@@ -200,6 +218,7 @@ def render(description, edge, netlist, corner, settle=None):
         cell=edge.cell,
         settle_expression=settle,
         initial=initial,
+        window=bool(edge.state),
     )
     return Deck(text=text, edge=edge, corner=corner, stages=stages, outputs=outputs,
                 start=start if start is not None else 0.0)
@@ -208,14 +227,15 @@ def render(description, edge, netlist, corner, settle=None):
 def max_step(slew, smallest_slew, output_transition=None):
     """Step cap: a twelfth of the faster of the input ramp and the output edge.
 
-    Where the output edge is not known yet, and at the smallest grid slew,
-    the cap is 2.5 ps. A 5 ps cap moved the smallest slew of sg13g2_dfrbp_2
+    It is never more than 10 ps, which the energy integral needs. Where the
+    output edge is not known yet, and at the smallest grid slew, the cap is
+    2.5 ps. A 5 ps cap moved the smallest slew of sg13g2_dfrbp_2
     by 0.6% when halved, and a 20 ps one by 30%. An eighth of a 600 fF edge
     moved its delay by 0.48% when halved, too near the 0.5% bound.
     """
     ramp = slew / 0.6
     faster = ramp if output_transition is None else min(ramp, output_transition)
-    step = faster / STEP_SHARE
+    step = min(faster / STEP_SHARE, ENERGY_STEP_CAP)
     if output_transition is None or slew <= smallest_slew * 1.0001:
         step = min(step, MAX_STEP_CAP)
     return float(f"{step:.2g}")
@@ -246,6 +266,8 @@ def state_alters(deck, slew, load):
     first, last = _value(before, vdd), _value(1 - before, vdd)
     end = EDGE_START + slew / 0.6
     lines = [f"@v{deck.edge.related_pin.lower()}[pwl] = [ 0 {first} {EDGE_START:.9g} {first} {end:.9g} {last} ]"]
+    closed = end + POWER_TAIL
+    lines.append(f"@vwindow[pwl] = [ 0 0 {closed:.9g} 0 {closed + 1e-12:.9g} 1 ]")
     for output in deck.outputs:
         lines.append(f"cload_{output.lower()} = {load:.9g}")
     return lines
@@ -254,27 +276,32 @@ def state_alters(deck, slew, load):
 def run_point(deck, slew, load, step_cap, thresholds):
     """Simulate one point of an edge and measure it.
 
-    Returns delay and transition in seconds, and the time at which the run ended.
-    The result is cached by the key of the expanded deck and the point.
+    Returns delay and transition in seconds where the edge switches a pin,
+    the supply energy of the window less the charge that rising outputs took
+    (energy, in joules), the window's length, the number of outputs that
+    switched, and every output's end level. The result is cached by the key
+    of the expanded deck and the point.
     """
     parameters = point_parameters(deck, slew, load)
     if deck.edge.state:
         parameters = {name: value for name, value in parameters.items() if name not in ("stage", "hold")}
-    point = dict(parameters, step_cap=step_cap)
+    point = dict(parameters, step_cap=step_cap, tail=POWER_TAIL)
     digest = cache.key(deck.text, point, deck.corner, MEASUREMENT)
     stored = cache.load(digest)
     if stored is not None:
-        return stored
+        return _unpacked(stored)
 
     vdd = deck.corner["vdd"]
     circuit = ngspice.session().load(deck.text)
     edge = deck.edge
+    where = f"{deck.text.splitlines()[0]} at slew {slew:.4g} s, load {load:.4g} F"
     if deck.edge.state:
         edge_time = deck.start
     else:
         edge_time = deck.stages * parameters["stage"] + parameters["hold"]
     stop = edge_time + slew / 0.6 + SETTLE_LIMIT
-    vectors = [f"v({edge.related_pin.lower()})", f"v({edge.pin.lower()})"]
+    outputs = {name: f"v({name.lower()})" for name in deck.outputs}
+    vectors = [f"v({edge.related_pin.lower()})", *outputs.values(), "i(vvdd)"]
     # change a preset-state bench by device alters, which need no reset
     alters = ()
     if deck.edge.state:
@@ -285,26 +312,55 @@ def run_point(deck, slew, load, step_cap, thresholds):
                                    max_step=step_cap, vectors=vectors,
                                    stop_when=["v(settle) > 0.5"], alters=alters)
     except ngspice.SimulationError as error:
-        raise BenchError(f"{deck.text.splitlines()[0]} at slew {slew:.4g} s, load {load:.4g} F: {error}")
+        raise BenchError(f"{where}: {error}")
     if not result["stopped"]:
-        raise BenchError(f"{deck.text.splitlines()[0]} at slew {slew:.4g} s, load {load:.4g} F: "
-                         f"{edge.pin} did not settle within {SETTLE_LIMIT:.3g} s of the edge")
+        settling = edge.pin or "the outputs"
+        raise BenchError(f"{where}: {settling} did not settle within {SETTLE_LIMIT:.3g} s of the edge")
 
-    # check that the output starts the edge at its old rail
+    # check that every output starts the edge at a rail
     time = result["time"]
-    before = float(np.interp(edge_time, time, result[vectors[1]]))
-    start_level = 0.0 if edge.output == "rise" else vdd
-    if abs(before - start_level) > SETTLED * vdd:
-        raise BenchError(f"{deck.text.splitlines()[0]} at slew {slew:.4g} s, load {load:.4g} F: "
-                         f"{edge.pin} sits at {before:.4g} V when the edge starts, not at its rail")
+    before = {name: float(np.interp(edge_time, time, result[vector])) for name, vector in outputs.items()}
+    after = {name: float(result[vector][-1]) for name, vector in outputs.items()}
+    for name, level in before.items():
+        if min(abs(level), abs(level - vdd)) > SETTLED * vdd:
+            raise BenchError(f"{where}: {name} sits at {level:.4g} V when the edge starts, not at a rail")
+    if edge.pin is not None:
+        start_level = 0.0 if edge.output == "rise" else vdd
+        if abs(before[edge.pin] - start_level) > SETTLED * vdd:
+            raise BenchError(f"{where}: {edge.pin} sits at {before[edge.pin]:.4g} V when the edge starts, "
+                             f"not at its rail")
+
+    # count the switched outputs; a hidden-power edge must switch none
+    switched = [name for name in outputs if abs(after[name] - before[name]) > 0.5 * vdd]
+    if edge.pin is None and switched:
+        raise BenchError(f"{where}: {', '.join(switched)} switched, so the edge is no hidden power")
+
+    # take supply energy over the window, less the charge that rising outputs drew
+    try:
+        supply = -vdd * measure.integral(time, result["i(vvdd)"], edge_time, float(time[-1]))
+    except measure.MeasurementError as error:
+        raise BenchError(f"{where}: {error}")
+    loads = sum(load * vdd * (after[name] - before[name]) for name in switched if after[name] > before[name])
+    values = {"energy": supply - loads, "supply": supply, "window": float(time[-1]) - edge_time,
+              "switched": len(switched), "end": float(time[-1])}
+    values.update({f"level_{name}": int(after[name] > vdd / 2) for name in outputs})
 
     # measure delay and transition from the start of the swept edge
-    try:
-        delay, transition = measure.edge(
-            result["time"], result[vectors[0]], result[vectors[1]], vdd,
-            edge.input, edge.output, thresholds, after=edge_time)
-    except measure.MeasurementError as error:
-        raise BenchError(f"{deck.text.splitlines()[0]} at slew {slew:.4g} s, load {load:.4g} F: {error}")
-    values = {"delay": delay, "transition": transition, "end": float(result["time"][-1])}
+    if edge.pin is not None:
+        try:
+            delay, transition = measure.edge(
+                time, result[vectors[0]], result[outputs[edge.pin]], vdd,
+                edge.input, edge.output, thresholds, after=edge_time)
+        except measure.MeasurementError as error:
+            raise BenchError(f"{where}: {error}")
+        values.update(delay=delay, transition=transition)
     cache.store(digest, values)
-    return values
+    return _unpacked(values)
+
+
+def _unpacked(values):
+    """Measurements with the output end levels gathered under levels."""
+    result = {name: value for name, value in values.items() if not name.startswith("level_")}
+    result["levels"] = {name[len("level_"):]: value for name, value in values.items()
+                        if name.startswith("level_")}
+    return result

@@ -11,11 +11,14 @@ from pathlib import Path
 import numpy as np
 
 from goagelib import corners, ngspice
-from goagelib.char import bench, constraint, kitdata, static
+from goagelib.char import bench, constraint, kitdata, power, static
 
 # refinement bound: half the sign-off's 5% or 2 ps
 REFINE_PERCENT = 2.5
 REFINE_SECONDS = 1e-12
+
+# refinement bound of power: half the unseen-point bound of 5% or 1 fJ
+REFINE_JOULES = 0.5e-15
 
 # sign-off bound, past which an arc is left out
 ARC_PERCENT = 5.0
@@ -64,6 +67,7 @@ class ArcResult:
     tables: dict = field(default_factory=dict)
     worst_error: dict = field(default_factory=dict)
     inserted: dict = field(default_factory=dict)
+    power: dict = field(default_factory=dict)
 
 
 def _run_job(job):
@@ -80,7 +84,7 @@ def _run_job(job):
         before = ngspice.session().runs
         values = bench.run_point(job.deck, slew, load, cap, job.thresholds)
         simulated += ngspice.session().runs - before
-        transitions.setdefault(load, values["transition"])
+        transitions.setdefault(load, values.get("transition"))
         results[(slew, load)] = values
     return results, simulated
 
@@ -209,6 +213,36 @@ class ArcCharacterizer:
         return (max(values["delay"] for values in candidates),
                 max(values["transition"] for values in candidates))
 
+    def energy(self, point, edge_index, leakages=None):
+        """Internal energy of an edge at a point, the mean over side states.
+
+        Without leakages the end state's leakage is left in, which moves no
+        value by more than a few hundredths of a femtojoule and serves
+        refinement.
+        """
+        shares = []
+        for number, (index, deck) in enumerate(self.decks):
+            if index != edge_index:
+                continue
+            values = self.measured[point][number]
+            leakage = 0.0
+            if leakages is not None:
+                leakage = power.state_leakage(
+                    leakages, power.end_values(self.description, deck.edge, values["levels"]))
+            shares.append(power.internal_energy(values, leakage))
+        return float(np.mean(shares))
+
+    def power_tables(self, leakages):
+        """Output power tables of every edge on the refined grid, in joules."""
+        result = {}
+        for edge_index, edge in enumerate(self.arc["edge"]):
+            table = np.zeros((len(self.slews), len(self.loads)))
+            for i, slew in enumerate(self.slews):
+                for j, load in enumerate(self.loads):
+                    table[i, j] = self.energy((slew, load), edge_index, leakages)
+            result[f"{edge['output']}_power"] = table
+        return result
+
     def tables(self, slews, loads):
         """Tables of every edge on a grid."""
         result = {}
@@ -232,6 +266,8 @@ class ArcCharacterizer:
                       for interval in intervals}
         self.measure([point for group in points.values() for point in group])
         tables = self.tables(self.slews, self.loads)
+        energies = [np.array([[self.energy((slew, load), edge_index) for load in self.loads]
+                              for slew in self.slews]) for edge_index in range(len(self.arc["edge"]))]
         worst = {}
         for interval, group in points.items():
             excess = 0.0
@@ -241,6 +277,9 @@ class ArcCharacterizer:
                     for name, value in zip(table_names(edge), measured):
                         interpolated = _bilinear(self.slews, self.loads, tables[name], *point)
                         excess = max(excess, _excess(interpolated, value, REFINE_PERCENT, REFINE_SECONDS))
+                    interpolated = _bilinear(self.slews, self.loads, energies[edge_index], *point)
+                    excess = max(excess, _excess(interpolated, self.energy(point, edge_index),
+                                                 REFINE_PERCENT, REFINE_JOULES))
             worst[interval] = excess
         return worst
 
@@ -298,8 +337,11 @@ def characterize(cell, corner_name, netlist, workers=None, run_root="build/runs"
     try:
         characterizers = [ArcCharacterizer(cell, arc, netlist, corner, header, runner, workers)
                           for arc in cell_description["arc"]]
-        with concurrent.futures.ThreadPoolExecutor(len(characterizers) + 3) as threads:
+        hidden = power.HiddenCharacterizer(cell_description, cell, netlist, corner, header, runner,
+                                           min(characterizers[0].loads))
+        with concurrent.futures.ThreadPoolExecutor(len(characterizers) + 4) as threads:
             arc_futures = [threads.submit(item.run) for item in characterizers]
+            hidden_future = threads.submit(hidden.run)
             capacitance_future = threads.submit(static.pin_capacitances, cell_description, cell,
                                                 netlist, corner, header, runner)
             leakage_future = threads.submit(static.leakage_states, cell_description, cell,
@@ -310,8 +352,14 @@ def characterize(cell, corner_name, netlist, workers=None, run_root="build/runs"
             capacitances = capacitance_future.result()
             leakages = leakage_future.result()
             constraints = constraint_future.result()
+            hidden_future.result()
     finally:
         runner.close()
+
+    # take each end state's leakage out of the power tables
+    for characterizer, result in zip(characterizers, arcs):
+        result.power = characterizer.power_tables(leakages)
+    hidden_results = hidden.results(leakages)
     return {
         "cell": cell,
         "corner": corner,
@@ -321,6 +369,7 @@ def characterize(cell, corner_name, netlist, workers=None, run_root="build/runs"
         "capacitances": capacitances,
         "leakages": leakages,
         "constraints": constraints,
+        "hidden": hidden_results,
         "area": kitdata.cell_area(cell),
         "netlist": str(netlist),
         "runs": runner.simulated,

@@ -79,6 +79,13 @@ def build(cells, corner_names, out, jobs, run):
                                          "table_ps": round(worst["table"] * 1e12, 1),
                                          "direct_ps": round(worst["direct"] * 1e12, 1)})
 
+            # report hidden power by group, in femtojoules
+            for result in data.get("hidden", []):
+                entry = result.entry
+                spans = ", ".join(f"{name.split('_')[0]} {min(table) * 1e15:.2f} to {max(table) * 1e15:.2f} fJ"
+                                  for name, table in result.tables.items())
+                print(f"  hidden {entry['pin']} when {entry['when']}: {spans}", flush=True)
+
             # write the library and a short record of the run
             path = Path(out) / corner_name / f"{cell}.lib"
             aging = "aged by the stress-probability method" if corner["aged"] else ""
@@ -91,6 +98,10 @@ def build(cells, corner_names, out, jobs, run):
                           "worst_error_of_bound": max(r.worst_error.values()),
                           "written": r in kept} for r in kept + missed],
                 "constraints_left_out": left_out,
+                "hidden_fj": [{"pin": result.entry["pin"], "when": result.entry["when"],
+                               **{name: [round(value * 1e15, 4) for value in table]
+                                  for name, table in result.tables.items()}}
+                              for result in data.get("hidden", [])],
             }
             report = Path("build/char") / corner_name / f"{cell}.json"
             report.parent.mkdir(parents=True, exist_ok=True)

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import jinja2
 
+from goagelib.char import kitdata, power
 from goagelib.liberty.model import LibertyError
 
 TEMPLATES = Path(__file__).resolve().parents[2] / "templates"
@@ -84,6 +85,37 @@ def render(data, run, aging=""):
             "tables": tables,
         })
 
+    # build output power groups beside the timing groups
+    energy_scale = capacitance_scale * kitdata._unit_scale(header.units["voltage_unit"], "voltage_unit") ** 2
+    powers = {}
+    for result in data["arcs"]:
+        if not result.power:
+            continue
+        arc = result.arc
+        slews = [value / time_scale for value in result.slews]
+        loads = [value / capacitance_scale for value in result.loads]
+        template = power.output_template(header)
+        indexes = template_indexes[template]
+        tables = [{"name": name, "template": template,
+                   "index_1": None if _same(slews, indexes[0]) else index_text(slews),
+                   "index_2": None if _same(loads, indexes[1]) else index_text(loads),
+                   "rows": rows_text(result.power[name] / energy_scale)}
+                  for name in ("rise_power", "fall_power") if name in result.power]
+        powers.setdefault(arc["pin"], []).append({"when": arc.get("when"), "related_pin": arc["related_pin"],
+                                                  "tables": tables})
+
+    # build hidden power groups on the toggling input pins
+    for result in data.get("hidden", []):
+        entry = result.entry
+        slews = [value / time_scale for value in result.slews]
+        index = template_indexes[result.template][0]
+        tables = [{"name": name, "template": result.template,
+                   "index_1": None if _same(slews, index) else index_text(slews), "index_2": None,
+                   "rows": rows_text([result.tables[name] / energy_scale])}
+                  for name in ("rise_power", "fall_power") if name in result.tables]
+        powers.setdefault(entry["pin"], []).append({"when": entry["when"], "related_pin": None,
+                                                    "tables": tables})
+
     # build constraint groups on the constrained input pins
     for result in data.get("constraints", []):
         entry = result["constraint"]
@@ -132,7 +164,7 @@ def render(data, run, aging=""):
             loads = [load for result in data["arcs"] if result.arc["pin"] == name for load in result.loads]
             attributes.append(("max_capacitance", number(max(loads) / capacitance_scale)))
         pins.append({"name": name, "direction": pin["direction"], "attributes": attributes,
-                     "timings": timings.get(name, [])})
+                     "timings": timings.get(name, []), "powers": powers.get(name, [])})
 
     # build the leakage states
     leakage_scale = header.leakage_scale
@@ -140,18 +172,20 @@ def render(data, run, aging=""):
               for state in data["leakages"]]
     average = sum(state["power"] for state in data["leakages"]) / len(data["leakages"])
 
-    ff = None
-    if "ff" in description:
-        group = description["ff"]
-        ff = {"variables": group["variables"],
-              "attributes": [(key, value) for key, value in group.items() if key != "variables"]}
+    # take the ff or latch group from the description
+    storage = None
+    for kind in ("ff", "latch"):
+        if kind in description:
+            group = description[kind]
+            storage = {"kind": kind, "variables": group["variables"],
+                       "attributes": [(key, value) for key, value in group.items() if key != "variables"]}
 
     cell = {
         "name": data["cell"],
         "area": number(data["area"]),
         "leakage": number(average / leakage_scale),
         "leakage_states": states,
-        "ff": ff,
+        "storage": storage,
         "pins": pins,
     }
     text = _environment.get_template("library.lib.j2").render(
