@@ -1,0 +1,3 @@
+* {{ title }}: latch data to output
+{% include "edge.sp.j2" %}
+.end
