@@ -25,6 +25,13 @@ def test_path_row_fails():
     assert pending.main(CASES / "path_gate") == 1
 
 
+def test_power_gate_rows_fail():
+    found = pending.accuracy_rows(CASES / "power_gates")
+    print(found)
+    assert [key for key, _ in found] == ["goagelib:power:typ_1p20V_25C", "goagelib:kit_power:typ_1p20V_25C"]
+    assert pending.main(CASES / "power_gates") == 1
+
+
 def test_row_without_reason_fails():
     with pytest.raises(pending.PendingError, match="gives no reason"):
         pending.rows(CASES / "no_reason")

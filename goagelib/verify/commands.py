@@ -2,9 +2,10 @@
 
 import sys
 
-from goagelib.verify import aging_order, constraints, mapping, paths, pending
+from goagelib.verify import (aging_order, constraints, hidden_conditions, kit_power, mapping, paths, pending,
+                             power_points, sta_power)
 
-CHECKS = ("aging", "mapping", "path", "constraints")
+CHECKS = ("aging", "mapping", "path", "constraints", "hidden", "power", "kit_power", "sta_power")
 
 # options that each check needs, by its attribute name
 NEEDS = {
@@ -12,13 +13,17 @@ NEEDS = {
     "mapping": ("libraries",),
     "path": ("path_library", "corner"),
     "constraints": ("constraint_library", "corner"),
+    "hidden": ("hidden_libraries",),
+    "power": ("power_library", "corner"),
+    "kit_power": ("kit_power_libraries", "corner"),
+    "sta_power": ("sta_power_library", "corner"),
 }
 
 
 def register(subparsers):
     """Add the verify subcommand."""
     parser = subparsers.add_parser(
-        "verify", help="check libraries: aging order, flip-flop mapping, timed path",
+        "verify", help="check libraries: aging order, mapping, timed path, constraints, hidden-power conditions",
         description="Run the project's own checks of written libraries. Without --only, "
                     "each check whose options are given runs. Every item prints one line "
                     "PASS or FAIL, and the exit status is 1 when any item fails or a check "
@@ -36,6 +41,16 @@ def register(subparsers):
                         help="library whose constraint tables are searched directly at unseen points")
     parser.add_argument("--constraint-netlist", metavar="NETLIST",
                         help="netlist of the constraint searches (default that of the corner)")
+    parser.add_argument("--hidden-libraries", nargs="+", metavar="GLOB",
+                        help="libraries whose hidden-power conditions are judged by their ff or latch group")
+    parser.add_argument("--power-library", metavar="LIB",
+                        help="library whose power tables are compared with direct runs at unseen points")
+    parser.add_argument("--power-netlist", metavar="NETLIST",
+                        help="netlist of the direct power runs (default build/netlist/CORNER/CELL.sp)")
+    parser.add_argument("--kit-power-libraries", nargs="+", metavar="GLOB",
+                        help="fresh libraries whose power is compared with the kit's tables at --corner")
+    parser.add_argument("--sta-power-library", metavar="LIB",
+                        help="library whose OpenSTA total power of one toggling flip-flop is compared with ngspice")
     parser.add_argument("--only", metavar="CHECKS",
                         help=f"comma-separated checks to run, of {','.join(CHECKS)}")
     parser.set_defaults(func=run)
@@ -73,6 +88,14 @@ def _items(name, arguments):
     if name == "constraints":
         netlist = arguments.constraint_netlist or paths.default_netlist(arguments.corner)
         return constraints.check(arguments.constraint_library, arguments.corner, netlist)
+    if name == "hidden":
+        return hidden_conditions.check(arguments.hidden_libraries)
+    if name == "power":
+        return power_points.check(arguments.power_library, arguments.corner, arguments.power_netlist)
+    if name == "kit_power":
+        return kit_power.check(arguments.kit_power_libraries, arguments.corner)
+    if name == "sta_power":
+        return sta_power.check(arguments.sta_power_library, arguments.corner)
     return paths.check(arguments.path_library, arguments.corner, arguments.path_netlist)
 
 

@@ -5,7 +5,7 @@ from pathlib import Path
 PENDING = Path("signoff/pending")
 
 # checks whose figures gate accuracy and may never stand on the list
-ACCURACY_CHECKS = {"arcs", "reference", "path", "unseen", "scaled", "kit-power"}
+ACCURACY_CHECKS = {"arcs", "reference", "path", "unseen", "scaled", "kit-power", "kit_power", "power"}
 PROJECT = "goagelib"
 
 

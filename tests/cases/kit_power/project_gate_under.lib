@@ -1,0 +1,45 @@
+/* Project latch whose errors against kit_gate.lib run 0 to 80% with the median at 39.9% */
+library (project_gate) {
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1uA";
+  capacitive_load_unit (1,pf);
+  leakage_power_unit : "1pW";
+  nom_voltage : 1.2;
+  power_lut_template (POWER_3x3) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.2, 1");
+    index_2 ("0.001, 0.1, 0.3");
+  }
+  cell (latch) {
+    area : 30;
+    latch (IQ,IQN) {
+      enable : "GATE";
+      data_in : "D";
+      clear : "!RESET_B";
+    }
+    pin (D) {
+      direction : input;
+    }
+    pin (GATE) {
+      direction : input;
+    }
+    pin (RESET_B) {
+      direction : input;
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      internal_power () {
+        related_pin : "GATE";
+        rise_power (POWER_3x3) {
+          values ("0.1,0.11,0.12", \
+                  "0.26,0.2798,0.3", \
+                  "0.64,0.68,0.72");
+        }
+      }
+    }
+  }
+}
