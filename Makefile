@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 GOAGELIB = $(PYTHON) -m goagelib
 
 # cells and corners with a written library
-CELLS = sg13g2_dfrbp_2
+CELLS = sg13g2_dfrbp_2 sg13g2_dlhrq_1
 CORNERS = typ_1p20V_25C typ_1p20V_25C_eol
 
 NETLIST_STAMP = build/netlist/.written
@@ -40,8 +40,14 @@ sample: netlists
 # the project's own checks on the written libraries
 verify: netlists libraries
 	$(GOAGELIB) verify \
-	  --fresh lib/typ_1p20V_25C/sg13g2_dfrbp_2.lib --aged lib/typ_1p20V_25C_eol/sg13g2_dfrbp_2.lib \
-	  --libraries 'lib/*/sg13g2_dfrbp_2.lib' 'build/lib/*.lib'
+	  --fresh build/lib/typ_1p20V_25C.lib --aged build/lib/typ_1p20V_25C_eol.lib \
+	  --libraries 'lib/*/sg13g2_dfrbp_2.lib' 'build/lib/*.lib' \
+	  --hidden-libraries 'lib/*/*.lib'
+	$(GOAGELIB) verify --only kit_power --kit-power-libraries 'lib/typ_1p20V_25C/*.lib' --corner typ_1p20V_25C
+	$(GOAGELIB) verify --only power --power-library build/lib/typ_1p20V_25C.lib --corner typ_1p20V_25C
+	$(GOAGELIB) verify --only power --power-library build/lib/typ_1p20V_25C_eol.lib --corner typ_1p20V_25C_eol
+	$(GOAGELIB) verify --only sta_power --sta-power-library build/lib/typ_1p20V_25C.lib --corner typ_1p20V_25C
+	$(GOAGELIB) verify --only sta_power --sta-power-library build/lib/typ_1p20V_25C_eol.lib --corner typ_1p20V_25C_eol
 	$(GOAGELIB) verify --only path --path-library build/lib/typ_1p20V_25C.lib --corner typ_1p20V_25C
 	$(GOAGELIB) verify --only path --path-library build/lib/typ_1p20V_25C_eol.lib --corner typ_1p20V_25C_eol
 	$(GOAGELIB) verify --only constraints --constraint-library build/lib/typ_1p20V_25C.lib --corner typ_1p20V_25C
