@@ -38,13 +38,13 @@ Plan review
    * - 5
      - Hidden-power ``when`` conditions swapped between the clock and data pins pass a power check at unseen points.
      - The required fault stays uncaught
-     - A condition check in ``goagelib verify`` for every hidden-power group.
-     - Comes with hidden power, which stands in ``signoff/pending`` as ``spec:power:hidden`` and ``spec:fault:hidden-power-when-swapped``
+     - A condition check in ``goagelib verify`` for every hidden-power group. A ``when`` never names its own pin, and toggling the pin under it changes no output by the cell's ``ff`` or ``latch`` group, judged only on the edges for which the group gives energy. A violation is a failing item.
+     - ``tests/test_verify_hidden_conditions.py`` (the clock's condition on D alone, D's on the clock alone, and both), and the ``[[fault]]`` ``hidden_power_when_swapped``, whose build writes ``sg13g2_dfrbp_2`` at ``typ_1p20V_25C_eol`` again from the cache
    * - 6
      - The kit's output power tables of ``sg13g2_dfrbp_2`` hold half the load's C VDD squared, so one accounting can't match every kit table.
      - Blocks the 40% gate
-     - The kit comparison fits each kit table's load slope and converts to its accounting.
-     - Comes with output internal power, which stands in ``signoff/pending`` as ``spec:power:internal`` and ``spec:report:kit-power-reason``
+     - The kit comparison fits each kit table's load slope and converts to its accounting, which also writes a capture's whole energy on both Q and Q_N.
+     - ``tests/test_verify_kit_power.py`` (kit tables with and without the slope, and the real kit tables of ``sg13g2_dfrbp_2``), and ``make verify`` in CI, which prints every table's slope. The measured reason for the 40% width comes with the report and stands in ``signoff/pending`` as ``spec:report:kit-power-reason``
    * - 7
      - In ``sg13g2_dlhrq_1`` reset acts on qint_b alone, so at GATE=1, D=1, RESET_B=0 qint is high while Q is low, and a check that every storage node holds the forced state rejects a valid state.
      - Blocks the aged latch netlists
@@ -64,7 +64,7 @@ Plan review
 Second plan review
 ------------------
 
-These cases came from a second reading of the plan. The first two concern power, which is not built yet, so their rules stand in the pending rows of that part until it comes with a test.
+These cases came from a second reading of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -78,12 +78,42 @@ These cases came from a second reading of the plan. The first two concern power,
    * - 1
      - A capture switches Q and Q_N of ``sg13g2_dfrbp_2`` in one event. Writing the whole supply energy on both pins lets OpenSTA count it twice, while every table-by-table comparison passes.
      - Power reads double
-     - Split each event's energy between Q and Q_N so that their tables sum to it, and compare OpenSTA's total power for one toggling flip-flop with its supply energy.
-     - Comes with output internal power, ``spec:power:internal`` in ``signoff/pending``
+     - Split each event's energy evenly between the outputs that switch in it, so that the tables of Q and Q_N sum to it, and compare OpenSTA's total power for one toggling flip-flop with its supply energy.
+     - ``tests/test_energy.py`` (the split), and ``tests/test_verify_sta_power.py`` (OpenSTA against ngspice, and a library with the whole event on both outputs, which fails)
    * - 2
      - A clock fall with D unlike Q switches the master while Q holds, and no hidden-power case holds that energy. A condition check that judges both edges of a group refuses the group that would.
      - Energy is missing
      - Add CLK fall energy for D unlike Q, and judge each hidden-power group only on the edges for which it gives energy.
-     - Comes with hidden power, ``spec:power:hidden`` in ``signoff/pending``
+     - The groups ``D&RESET_B&!Q`` and ``!D&RESET_B&Q`` on CLK with ``fall_power`` alone in ``cells/sg13g2_dfrbp_2.toml``, and ``tests/test_verify_hidden_conditions.py`` (a capture group with ``rise_power`` fails, the same group with ``fall_power`` alone passes)
 
 The third case claimed that a profile with RESET_B high for 99.9% of life makes the aged clear delay shorter than the fresh one by far more than 1 ps, so that the aging order check would refuse a correct arc. It did not hold for ``sg13g2_dfrbp_2`` at ``typ_1p20V_25C_eol``. Under ``profiles/reset_rarely.toml`` the aged clear and preset arcs came out 8 ps to 35 ps slower than the fresh ones at 18.6 ps and 2.5 ns input slew, because every other transistor of the reset path ages too. ``tests/test_aging_profile.py`` runs that case and keeps it.
+
+Power
+-----
+
+These cases came up while the energy benches were built and run on ``sg13g2_dfrbp_2`` and ``sg13g2_dlhrq_1`` at ``typ_1p20V_25C``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A window that ends once the outputs settle left out energy that internal nodes drew afterwards, 1.7 fJ of a 32 fJ capture of ``sg13g2_dfrbp_2`` at 18.6 ps and 1 fF.
+     - Power reads low
+     - Every edge run goes on for at least 1 ns after the input ramp ends. Against runs 8 ns long, that left 0.06 fJ of the capture out, and 0.21 fJ of a 41 fJ clear.
+     - ``tests/test_bench.py`` (three times the tail moves no energy by more than 0.5% or 0.1 fJ)
+   * - 2
+     - At 99% of its swing a 600 fF load has drawn 8.6 fJ less than C VDD squared, a fifth of the capture's internal energy.
+     - Power reads low at large loads
+     - Take out the charge that each rising output's load drew in the window times VDD, which is C VDD squared once the output has settled.
+     - ``tests/test_energy.py`` (an ideal capacitor switched through the bench draws C VDD squared on the rise and nothing on the fall, within 2%)
+   * - 3
+     - The step that serves delay, a twelfth of the slower edge, reached 83 ps at 1.26 ns input slew and put the internal energy of ``sg13g2_dlhrq_1`` 2.3% high. The jumps between loads with different steps made refinement reject the GATE to Q arc.
+     - Wrong power, and a lost arc
+     - Cap every step at 10 ps, which came within 0.04% of a 0.5 ps step.
+     - ``tests/test_bench.py`` (halving the step at four points moves no energy by more than 0.5% or 0.1 fJ), and midpoint refinement on power

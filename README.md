@@ -46,17 +46,53 @@ At a fresh corner the netlist is the kit's subcircuit unchanged. At an end-of-li
 
 Each per-cell file in `lib/` is a whole library with its header, so you can read it alone. It is generated, names the command that made it, and stays under 50 KB.
 
+## Cells
+
+| cell | kind | written at | left out and listed in `signoff/pending` |
+|---|---|---|---|
+| sg13g2_dfrbp_2 | flip-flop, rising edge, clear | typ_1p20V_25C, typ_1p20V_25C_eol | constraint tables that miss at unseen points |
+| sg13g2_dlhrq_1 | latch, transparent high, clear | typ_1p20V_25C, typ_1p20V_25C_eol | setup, hold, recovery, removal and pulse widths |
+| sg13g2_sdfbbp_1, sg13g2_dllrq_1, sg13g2_slgcp_1 | | not yet | the whole cell |
+
 ## What a library holds
 
 | group | Liberty | how it is measured |
 |---|---|---|
-| clock to output | `rising_edge` timing on Q and Q_N, cell_rise, cell_fall and both transitions | one edge of CLK from a preset state, every output loaded alike |
+| clock to output | `rising_edge` timing on Q and Q_N (GATE to Q of the latch), cell_rise, cell_fall and both transitions | one edge of CLK or GATE from a preset state, every output loaded alike |
+| latch data to output | `combinational`, `positive_unate`, with `when : "GATE&RESET_B"` | one edge of D while the latch is open |
 | asynchronous clear and preset | `clear` on Q and `preset` on Q_N, split by a `when` on CLK | one edge of RESET_B from a preset state |
+| output internal power | `internal_power` on each output with `related_pin` and the arc's `when`, rise_power and fall_power by input slew and output load | the same runs as the timing arcs |
+| hidden power | `internal_power` on CLK, GATE, D and RESET_B with a `when`, rise_power and fall_power by input slew | one edge of the pin from each state that its `when` allows, no output switching |
 | constraints | setup and hold of D, recovery and removal of RESET_B, pulse widths of CLK and RESET_B | bisection to 1 ps on the output's push-out past 10% |
 | pin capacitance | `capacitance`, `rise_capacitance`, `fall_capacitance` | charge over swing in a state where no output moves |
 | leakage | `leakage_power` with `when` for every state, and `cell_leakage_power` | operating point with each storage loop preset |
 
-Thresholds, units and index vectors come from the kit's shipped library of the matching corner. Timing grids gain midpoints where bilinear interpolation misses a simulated midpoint by more than 2.5% or 1 ps. A constraint table is searched again at fixed points between its grid points, and a table that misses those searches by more than 5% or 2 ps is left out of the library and listed in `signoff/pending` with its error.
+Thresholds, units and index vectors come from the kit's shipped library of the matching corner.
+
+Energy is taken from the supply over a window that starts with the swept edge and ends once every output has settled and at least 1 ns has passed since the input ramp ended. The window's energy less the end state's leakage over the window, less the charge that each rising output's load drew times VDD, is the internal energy. That charge is C VDD squared once the output has settled. Values are in pJ, the capacitance unit times the voltage unit squared. A capture of `sg13g2_dfrbp_2` switches Q and Q_N in one event, so each of their tables holds half of it, and OpenSTA counts the event once. A hidden-power table is the mean over the states that its `when` allows. The groups on CLK cover D equal to Q, reset, and CLK falling with D unlike Q, which switches the master while Q holds. Timing grids gain midpoints where bilinear interpolation misses a simulated midpoint by more than 2.5% or 1 ps, or its power by more than 2.5% or 0.5 fJ. A constraint table is searched again at fixed points between its grid points, and a table that misses those searches by more than 5% or 2 ps is left out of the library and listed in `signoff/pending` with its error.
+
+## Own checks
+
+`make verify` runs the checks that the sign-off leaves to the project. Each prints one line per item and fails when any item fails or a check can't run.
+
+| check | `goagelib verify --only` | bound |
+|---|---|---|
+| aging never speeds a cell up | `aging` | aged delay at least the fresh one less 1 ps |
+| mapping | `mapping` | Yosys maps `sta/designs/map.v` onto every library |
+| timed path | `path` | OpenSTA within 10% of ngspice on `sta/designs/path.v` |
+| constraints at unseen points | `constraints` | 5% or 2 ps, and a left-out table stands in `signoff/pending` |
+| hidden-power conditions | `hidden` | a `when` never names its own pin, and toggling the pin under it changes no output on the edges that the group gives energy for |
+| fresh power against the kit | `kit_power` | median error at most 40%, each kit table in its own accounting |
+| power at unseen points | `power` | 5% or 1 fJ, whichever is larger |
+| total power of one toggling flip-flop | `sta_power` | OpenSTA within 12% of ngspice on `sta/designs/toggle.v` |
+
+The power check runs every power table again at fixed points 35% into its intervals, in both axes and in the last interval, where no characterization run lies. The total-power check catches an event written whole on both Q and Q_N, which every table-by-table comparison would pass. Its bound holds the 5.7% by which OpenSTA's weighting of the hidden-power `when` conditions by signal probability differs from the run, where D equals Q at every clock fall.
+
+The kit comparison fits each kit output table's slope against load and converts the project's values to that table's accounting before it takes the error. The output tables of the kit's `sg13g2_dfrbp_2` rise by about 0.72 pJ/pF, half of VDD squared, and hold a capture's whole energy on both Q and Q_N, while those of its latch have no slope. The report gives every table's fitted slope.
+
+## Sample
+
+`make sample` characterizes `sg13g2_dfrbp_2` at `typ_1p20V_25C_eol` into `build/sample/` from an empty cache, prints its run count and time, and fails past 2,800 runs. `[[rebuilt]]` in `signoff/goagelib.toml` compares it with the committed file. `sg13g2_dlhrq_1` stays out of the sample, because its 1,300 runs on top of the flip-flop's would pass the budget.
 
 ## Corners
 
