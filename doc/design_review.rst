@@ -91,7 +91,7 @@ The third case claimed that a profile with RESET_B high for 99.9% of life makes 
 Power
 -----
 
-These cases came up while the energy benches were built and run on ``sg13g2_dfrbp_2`` and ``sg13g2_dlhrq_1`` at ``typ_1p20V_25C``.
+These cases came from single runs of the edge benches on ``sg13g2_dfrbp_2`` and ``sg13g2_dlhrq_1`` at ``typ_1p20V_25C`` while the energy measurement was built. The tests in the last column guard the fixes.
 
 .. list-table::
    :header-rows: 1

@@ -86,7 +86,7 @@ Energy is taken from the supply over a window that starts with the swept edge an
 | power at unseen points | `power` | 5% or 1 fJ, whichever is larger |
 | total power of one toggling flip-flop | `sta_power` | OpenSTA within 12% of ngspice on `sta/designs/toggle.v` |
 
-The power check runs every power table again at fixed points 35% into its intervals, in both axes and in the last interval, where no characterization run lies. The total-power check catches an event written whole on both Q and Q_N, which every table-by-table comparison would pass. Its bound holds the 5.7% by which OpenSTA's weighting of the hidden-power `when` conditions by signal probability differs from the run, where D equals Q at every clock fall.
+The power check runs every power table again at fixed points 35% into its intervals, in both axes and in the last interval, where no characterization run lies. The total-power check catches an event written whole on both Q and Q_N, which every table-by-table comparison would pass. Its bound of 12% holds the share by which OpenSTA's weighting of the hidden-power `when` conditions by signal probability differs from the run, where D equals Q at every clock fall. The check computes that share from the library's tables and prints it, 5.7% for `sg13g2_dfrbp_2` at `typ_1p20V_25C` in `make verify`.
 
 The kit comparison fits each kit output table's slope against load and converts the project's values to that table's accounting before it takes the error. The output tables of the kit's `sg13g2_dfrbp_2` rise by about 0.72 pJ/pF, half of VDD squared, and hold a capture's whole energy on both Q and Q_N, while those of its latch have no slope. The report gives every table's fitted slope.
 
