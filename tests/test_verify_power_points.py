@@ -7,7 +7,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from goagelib import corners
+from goagelib import corners, kit
 from goagelib.char import bench, characterize
 from goagelib.liberty import parse, parse_text
 from goagelib.verify import power_points
@@ -17,7 +17,6 @@ CASES = Path(__file__).resolve().parent / "cases" / "power_points"
 CORNER = "typ_1p20V_25C"
 CELL = "sg13g2_dlhrq_1"
 LIBRARY = ROOT / "lib" / CORNER / f"{CELL}.lib"
-NETLIST = ROOT / "build" / "netlist" / CORNER / f"{CELL}.sp"
 
 FJ = 1e-15
 
@@ -421,14 +420,16 @@ def test_a_missing_netlist_fails(tmp_path):
 # End to end
 
 def test_latch_library_against_direct_runs(tmp_path, monkeypatch):
-    assert NETLIST.is_file(), f"{NETLIST} is missing: run 'python3 -m goagelib netlists -j 2' first"
+    # the fresh netlist is the kit's subcircuit unchanged
+    netlist = tmp_path / f"{CELL}.sp"
+    netlist.write_text(kit.subcircuit(CELL))
     monkeypatch.setenv("GOAGELIB_CACHE", str(tmp_path / "cache"))
 
     # check a copy, which a characterization run can't rewrite halfway
     library_copy = tmp_path / LIBRARY.name
     shutil.copyfile(LIBRARY, library_copy)
     print(f"checking {LIBRARY.relative_to(ROOT)} at {CORNER} on 2 workers")
-    items = power_points.check(library_copy, CORNER, NETLIST, workers=2)
+    items = power_points.check(library_copy, CORNER, netlist, workers=2)
     for item in items:
         print(f"{'PASS' if item['passed'] else 'FAIL'} {item['name']}: {item['figures']}")
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from goagelib import corners
+from goagelib import corners, kit
 from goagelib.liberty import find, find_all, parse, quote, unquote, write_file
 from goagelib.verify import sta_power
 
@@ -12,7 +12,6 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "verify"
 CORNER = "typ_1p20V_25C"
 LIBRARY = ROOT / "lib" / CORNER / "sg13g2_dfrbp_2.lib"
-NETLIST = ROOT / "build" / "netlist" / CORNER / "sg13g2_dfrbp_2.sp"
 
 GOOD_OUTPUT = "power internal 2.801881e-05 switching 7.200000e-06 leakage 6.137312e-10 total 3.521943e-05\n"
 
@@ -56,6 +55,14 @@ def swap_rise_and_fall(pin, group):
     for table in group.groups():
         if table.kind in ("rise_power", "fall_power"):
             table.kind = "fall_power" if table.kind == "rise_power" else "rise_power"
+
+
+@pytest.fixture(scope="module")
+def netlist(tmp_path_factory):
+    """The fresh netlist of the corner, which is the kit's subcircuit unchanged."""
+    path = tmp_path_factory.mktemp("netlist") / "sg13g2_dfrbp_2.sp"
+    path.write_text(kit.subcircuit(sta_power.CELL))
+    return path
 
 
 @pytest.fixture(scope="module")
@@ -211,17 +218,17 @@ def test_swapped_rise_and_fall_moves_no_total(tmp_path):
 
 # runs that can't go ahead
 
-def test_missing_sta_fails(monkeypatch):
+def test_missing_sta_fails(monkeypatch, netlist):
     print("running the check with an empty PATH")
     monkeypatch.setenv("PATH", "")
     with pytest.raises(sta_power.StaPowerError, match="sta is not on PATH"):
-        sta_power.check(LIBRARY, CORNER, NETLIST)
+        sta_power.check(LIBRARY, CORNER, netlist)
 
 
-def test_missing_library_fails(tmp_path):
+def test_missing_library_fails(tmp_path, netlist):
     print(f"running the check on {tmp_path / 'missing.lib'}")
     with pytest.raises(sta_power.StaPowerError, match="missing.lib not found"):
-        sta_power.check(tmp_path / "missing.lib", CORNER, NETLIST)
+        sta_power.check(tmp_path / "missing.lib", CORNER, netlist)
 
 
 def test_missing_netlist_fails(tmp_path):
@@ -230,23 +237,23 @@ def test_missing_netlist_fails(tmp_path):
         sta_power.check(LIBRARY, CORNER, tmp_path / "missing.sp")
 
 
-def test_garbled_library_fails():
+def test_garbled_library_fails(netlist):
     print(f"running the check on {CASES / 'garbled.lib'}")
     with pytest.raises(sta_power.StaPowerError, match="garbled.lib"):
-        sta_power.check(CASES / "garbled.lib", CORNER, NETLIST)
+        sta_power.check(CASES / "garbled.lib", CORNER, netlist)
 
 
-def test_library_without_the_cell_fails():
+def test_library_without_the_cell_fails(netlist):
     print(f"running the check on {CASES / 'inverter_only.lib'}")
     with pytest.raises(sta_power.StaPowerError, match="sta exit 1"):
-        sta_power.check(CASES / "inverter_only.lib", CORNER, NETLIST)
+        sta_power.check(CASES / "inverter_only.lib", CORNER, netlist)
 
 
 # ngspice runs
 
-def test_deck_wires_the_flip_flop(typ_groups):
+def test_deck_wires_the_flip_flop(typ_groups, netlist):
     header, _ = typ_groups
-    deck = sta_power.render(NETLIST, corners.get(CORNER, sta_power.LIMITS), header)
+    deck = sta_power.render(netlist, corners.get(CORNER, sta_power.LIMITS), header)
     print(deck)
     assert ".lib cornerMOSlv.lib mos_tt" in deck
     assert "Xff q q_n clk d reset_b VDD VSS sg13g2_dfrbp_2" in deck
@@ -257,26 +264,26 @@ def test_deck_wires_the_flip_flop(typ_groups):
     assert "Cq q 0 1e-14" in deck and "Cq_n q_n 0 1e-14" in deck
 
 
-def test_outputs_that_do_not_toggle_fail(monkeypatch, typ_groups):
+def test_outputs_that_do_not_toggle_fail(monkeypatch, typ_groups, netlist):
     header, _ = typ_groups
     monkeypatch.setitem(sta_power.CONNECTIONS, "RESET_B", "VSS")
     print("running the flip-flop held in reset")
     with pytest.raises(sta_power.StaPowerError, match="q rose 0 and fell 0 times"):
-        sta_power.simulate(NETLIST, corners.get(CORNER, sta_power.LIMITS), header)
+        sta_power.simulate(netlist, corners.get(CORNER, sta_power.LIMITS), header)
 
 
-def test_typ_library_end_to_end():
+def test_typ_library_end_to_end(netlist):
     print(f"running the check on {LIBRARY}")
-    items = sta_power.check(LIBRARY, CORNER, NETLIST)
+    items = sta_power.check(LIBRARY, CORNER, netlist)
     for item in items:
         print(f"{'PASS' if item['passed'] else 'FAIL'} {item['name']}: {item['figures']}")
     assert [item["passed"] for item in items] == [True]
 
 
-def test_capture_on_both_outputs_fails(tmp_path):
+def test_capture_on_both_outputs_fails(tmp_path, netlist):
     doubled = edited_copy(tmp_path, double_outputs)
     print(f"running the check on {doubled}, every Q and Q_N table doubled")
-    items = sta_power.check(doubled, CORNER, NETLIST)
+    items = sta_power.check(doubled, CORNER, netlist)
     for item in items:
         print(f"{'PASS' if item['passed'] else 'FAIL'} {item['name']}: {item['figures']}")
     assert [item["passed"] for item in items] == [False]
