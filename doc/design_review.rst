@@ -53,13 +53,13 @@ Plan review
    * - 8
      - A 20 ps time step made a ``sg13g2_dfrbp_2`` slew 30% high.
      - Wrong numbers or broken budgets
-     - The step cap is a twelfth of the faster of the input ramp and the output edge, and at most 2.5 ps at the smallest grid slew. A 5 ps cap still moved the smallest slew by 0.6% when halved, and an eighth of a 600 fF edge moved its delay by 0.48%. Crossings are read on a local cubic spline, and a run ends once its outputs settle.
-     - ``tests/test_bench.py`` (halving the step at four points of the sample moves nothing by more than 0.5%)
+     - The step cap is a twelfth of the faster of the input ramp and the output edge, at most 2.5 ps at the smallest grid slew, and never more than 10 ps, a quarter of the fastest internal edge. A 5 ps cap still moved the smallest slew by 0.6% when halved, and an eighth of a 600 fF edge moved its delay by 0.48%. Without the 10 ps cap the step reached 100 ps at 2.5 ns and 600 fF, where halving it moved the delay by 0.91%. Crossings are read on a local cubic spline, and a run ends once its outputs settle.
+     - ``tests/test_bench.py`` (halving the step at the four corners of the clock-to-output tables at both typical corners, and at one clear point, moves no delay or transition by more than 0.5%)
    * - 9
      - Constraint tables with refinement and long bisections drove the CI sample past 60 minutes.
      - CI fails
-     - Constraint searches start from the neighbouring grid point's result with a 50 ps bracket and stop at 1 ps, and constraint grids gain no midpoints. The CI sample is ``sg13g2_dfrbp_2`` at ``typ_1p20V_25C_eol``, with a run budget that ``make sample`` enforces.
-     - ``make sample`` in CI, which prints its run count and time and fails past 2,800 runs
+     - Grids are refined once by ``goagelib refine`` and their index values written into the cell description, so the sample measures those points alone. Each constraint point starts from a guess of the points above it and to its left, and a bracketed secant on the inverse push-out stops at 1 ps. The CI sample is ``sg13g2_dfrbp_2`` at ``typ_1p20V_25C_eol``, with a run budget that ``make sample`` enforces.
+     - ``tests/test_constraint.py`` (the search, the guesses and the refinement on model tables), and ``make sample`` in CI, which prints its run count and time and fails past 2,800 runs
 
 Second plan review
 ------------------

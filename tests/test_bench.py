@@ -16,8 +16,10 @@ INPUTS = ["CLK", "D", "RESET_B"]
 # smallest slew of the kit grids, 18.6 ps
 SMALLEST = 18.6e-12
 
-# sample of the step-halving check
+# sample of the step-halving check: the four corners of the clock-to-output
+# tables at both typical corners, and one clear point at the aged one
 CELL = "sg13g2_dfrbp_2"
+CORNERS = ("typ_1p20V_25C", "typ_1p20V_25C_eol")
 CORNER = "typ_1p20V_25C_eol"
 HALVING_BOUND = 0.005
 
@@ -133,50 +135,47 @@ def fresh_cache(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def aged_netlist(tmp_path_factory):
-    """The sample's aged netlist, written as the netlist stage writes it."""
+def netlists(tmp_path_factory):
+    """The sample's fresh and aged netlists, written as the netlist stage writes them."""
     folder = tmp_path_factory.mktemp("netlist")
-    print("writing the aged netlist under the default profile")
+    print("writing the netlists under the default profile")
     tsp = stress.analyse_cell(CELL, output_root=folder / "stress")
-    written = netlist.write_netlists([CELL], {CORNER: corners.get(CORNER, LIMITS)},
+    written = netlist.write_netlists([CELL], {name: corners.get(name, LIMITS) for name in CORNERS},
                                      {CELL: stress.shifts(tsp)}, kit.KIT, output_root=folder)
-    return written[0]
+    return dict(zip(CORNERS, written))
 
 
 @pytest.fixture(scope="module")
-def sample(aged_netlist):
-    """Arc characterizers of the step-halving sample, with their decks and kit grids.
+def sample(netlists):
+    """Arc characterizers of the step-halving sample at each corner, with their decks and kit grids.
 
     Each characterizer renders its decks as a characterization run does; the
     runner is left out, since the test runs each point itself.
     """
     description = characterize.description(CELL)
-    corner = corners.get(CORNER, LIMITS)
-    header = kitdata.header(CELL, CORNER)
     arcs = {}
-    for arc in description["arc"]:
-        key = (arc["pin"], arc["related_pin"], arc.get("when"))
-        if key == ("Q", "CLK", None) or key == ("Q", "RESET_B", "!CLK"):
-            arcs[arc["timing_type"]] = characterize.ArcCharacterizer(
-                CELL, arc, aged_netlist, corner, header, runner=None, workers=1)
+    for corner_name in CORNERS:
+        corner = corners.get(corner_name, LIMITS)
+        header = kitdata.header(CELL, corner_name)
+        for arc in description["arc"]:
+            key = (arc["pin"], arc["related_pin"], arc.get("when"))
+            if key == ("Q", "CLK", None) or key == ("Q", "RESET_B", "!CLK"):
+                arcs[(corner_name, arc["timing_type"])] = characterize.ArcCharacterizer(
+                    CELL, arc, netlists[corner_name], corner, header, runner=None, workers=1)
     return arcs
 
 
-@pytest.mark.parametrize("arc, slew_index, load_index", [
-    ("rising_edge", 0, 0),
-    ("rising_edge", 0, -1),
-    ("rising_edge", -1, -1),
-    ("clear", 3, 3),
+@pytest.mark.parametrize("corner, arc, slew_index, load_index", [
+    *[(corner, "rising_edge", slew, load) for corner in CORNERS for slew in (0, -1) for load in (0, -1)],
+    (CORNER, "clear", 3, 3),
 ])
-def test_halving_step_moves_results_little(fresh_cache, sample, arc, slew_index, load_index):
-    characterizer = sample[arc]
+def test_halving_step_moves_results_little(fresh_cache, sample, corner, arc, slew_index, load_index):
+    characterizer = sample[(corner, arc)]
     slews, thresholds = characterizer.slews, characterizer.thresholds
     slew, load = slews[slew_index], characterizer.loads[load_index]
 
-    # check every deck of the arc's first edge, one for each side state
+    # check every deck of the arc, one for each edge and side state
     for edge_index, deck in characterizer.decks:
-        if edge_index != 0:
-            continue
 
         # take the step cap as a worker does, from the transition at the smallest slew
         transition = None
@@ -190,7 +189,7 @@ def test_halving_step_moves_results_little(fresh_cache, sample, arc, slew_index,
         half = bench.run_point(deck, slew, load, step / 2, thresholds)
         for name in ("delay", "transition"):
             change = half[name] / full[name] - 1
-            print(f"{arc} {deck.edge.pin} {deck.edge.output} ({deck.edge.index}) slew {slew * 1e12:.1f} ps "
+            print(f"{corner} {arc} {deck.edge.pin} {deck.edge.output} ({deck.edge.index}) slew {slew * 1e12:.1f} ps "
                   f"load {load * 1e15:.1f} fF step {step * 1e12:.3g} ps: {name} {full[name] * 1e12:.3f} ps, "
                   f"at half step {half[name] * 1e12:.3f} ps, change {change:+.3%}")
         change = half["energy"] - full["energy"]
@@ -203,7 +202,7 @@ def test_halving_step_moves_results_little(fresh_cache, sample, arc, slew_index,
 
 def test_longer_tail_adds_little_energy(fresh_cache, sample, monkeypatch):
     # the smallest slew and load end soonest, so the tail matters most there
-    characterizer = sample["rising_edge"]
+    characterizer = sample[(CORNER, "rising_edge")]
     slew, load = characterizer.slews[0], characterizer.loads[0]
     step = bench.max_step(slew, slew)
     for edge_index, deck in characterizer.decks:

@@ -1,5 +1,8 @@
 # Constraint search and bench timing
 
+from types import SimpleNamespace
+
+import numpy as np
 import pytest
 
 from goagelib.char import constraint
@@ -7,55 +10,141 @@ from goagelib.char import constraint
 CELL = "sg13g2_dfrbp_2"
 
 
-def threshold_test(boundary, calls):
-    """A pass test that holds at and above a boundary, counting its calls."""
-    def passes(value):
+def push_out_margin(limit, calls, spread=1e-12, flat=None):
+    """Margin of a capture whose push-out grows as one over the distance to a level.
+
+    The push-out reaches 10% at `limit`; below the level the output never
+    comes. With `flat` the margin falls straight to zero at the limit and
+    stays at -1 past it, as a removal's does.
+    """
+    level = limit - spread / constraint.PUSH_OUT
+
+    def margin(value):
         calls.append(value)
-        return value >= boundary
-    return passes
+        if flat is not None:
+            return -1.0 if value >= limit else (limit - value) / 1e-12
+        if value <= level:
+            return 1 / constraint.PUSH_OUT
+        return 1 / constraint.PUSH_OUT - 1 / max(spread / (value - level), constraint.LEAST_PUSH_OUT)
+    return margin
 
 
-# Bisection
+# Search
 
-@pytest.mark.parametrize("boundary, low, high, case", [
-    (37e-12, 0.0, 50e-12, "inside the first bracket"),
-    (180e-12, 0.0, 50e-12, "above it, so the bracket widens upwards"),
-    (-260e-12, 0.0, 50e-12, "below it, so the bracket widens downwards"),
-    (0.0, 0.0, 50e-12, "on its lower end"),
+@pytest.mark.parametrize("limit, guess, case", [
+    (110e-12, 120e-12, "guess 10 ps on the passing side"),
+    (110e-12, 100e-12, "guess 10 ps on the failing side"),
+    (110e-12, 111e-12, "guess just past the limit"),
+    (110e-12, 400e-12, "guess far on the passing side"),
+    (-295e-12, 0.0, "guess far on the failing side"),
 ])
-def test_bisection_finds_boundary(boundary, low, high, case):
+def test_search_finds_the_limit(limit, guess, case):
     calls = []
-    value, count = constraint.bisect(threshold_test(boundary, calls), low, high)
-    print(f"{case}: boundary {boundary * 1e12:.1f} ps, found {value * 1e12:.3f} ps in {count} calls")
-    assert boundary <= value <= boundary + constraint.RESOLUTION
+    value, count, _ = constraint.search_limit(push_out_margin(limit, calls), guess)
+    print(f"{case}: limit {limit * 1e12:.1f} ps, found {value * 1e12:.3f} ps in {count} calls")
+    assert limit <= value <= limit + constraint.RESOLUTION
     assert count == len(calls)
 
 
-def test_bisection_returns_passing_side():
+def test_search_returns_a_passing_value():
     # the result is the least value seen passing, never a failing one
     calls = []
-    value, _ = constraint.bisect(threshold_test(12.3456e-12, calls), 0.0, 50e-12)
-    assert value >= 12.3456e-12
+    value, _, _ = constraint.search_limit(push_out_margin(12.3456e-12, calls), 40e-12)
+    assert value >= 12.3456e-12 and value in calls
 
 
-def test_bisection_stops_after_its_expansions():
-    # a test that never passes exhausts the upward doublings and fails
+def test_search_from_a_near_guess_takes_four_calls():
+    # the secant through two passing trials finds a push-out of one over distance at once
+    calls = []
+    _, count, _ = constraint.search_limit(push_out_margin(110e-12, calls), 118e-12)
+    print(calls)
+    assert count == 4
+
+
+def test_removal_margin_falls_to_the_limit():
+    # a straight margin on the failing side and a flat one on the passing side
+    calls = []
+    value, count, _ = constraint.search_limit(push_out_margin(37.3e-12, calls, flat=True), 30e-12, held=-1.0)
+    print(f"found {value * 1e12:.3f} ps in {count} calls: {[round(call * 1e12, 2) for call in calls]}")
+    assert 37.3e-12 <= value <= 37.3e-12 + constraint.RESOLUTION
+    assert count <= 5
+
+    # without held, the flat passing margin bends the line and takes longer
+    calls.clear()
+    _, slower, _ = constraint.search_limit(push_out_margin(37.3e-12, calls, flat=True), 30e-12)
+    print(f"without held: {slower} calls")
+    assert slower > count
+
+
+@pytest.mark.parametrize("guess", [104e-12, 118e-12])
+def test_a_neighbour_slope_aims_the_second_trial(guess):
+    # with the slope of the last search the line through the guess finds the limit at once
+    calls = []
+    _, slope_count, slope = constraint.search_limit(push_out_margin(110e-12, calls), 112e-12)
+    calls.clear()
+    value, count, _ = constraint.search_limit(push_out_margin(110e-12, calls), guess, slope=slope)
+    print(f"slope {slope:.4g} per second, guess {guess * 1e12:.0f} ps: {count} calls "
+          f"{[round(call * 1e12, 2) for call in calls]}")
+    assert 110e-12 <= value <= 110e-12 + constraint.RESOLUTION
+    assert count <= 3
+
+
+def test_search_returns_the_slope_of_its_last_bracket():
+    calls = []
+    _, _, slope = constraint.search_limit(push_out_margin(110e-12, calls), 120e-12)
+    # the margin 10 - (v - 100 ps) / 1 ps falls by one every picosecond
+    print(slope)
+    assert slope == pytest.approx(-1e12, rel=1e-6)
+
+
+def test_search_stops_after_its_expansions():
+    # a margin that never passes exhausts the doublings and fails
     calls = []
     with pytest.raises(constraint.ConstraintError, match="no passing value"):
-        constraint.bisect(lambda value: calls.append(value) and False, 0.0, 50e-12)
-    assert len(calls) == constraint.EXPANSIONS + 1
+        constraint.search_limit(lambda value: calls.append(value) or 1.0, 0.0)
+    assert len(calls) == constraint.EXPANSIONS + 2
 
 
-def test_bisection_refuses_a_test_that_always_passes():
+def test_search_refuses_a_margin_that_always_passes():
     with pytest.raises(constraint.ConstraintError, match="no failing value"):
-        constraint.bisect(lambda value: True, 0.0, 50e-12)
+        constraint.search_limit(lambda value: -1.0, 0.0)
 
 
-def test_bisection_count_is_bounded():
-    # a 50 ps bracket at 1 ps resolution takes two end checks and six halvings
-    calls = []
-    _, count = constraint.bisect(threshold_test(21e-12, calls), 0.0, 50e-12)
-    assert count == 2 + 6
+def test_search_refuses_a_margin_that_is_no_number():
+    with pytest.raises(constraint.ConstraintError, match="not a number"):
+        constraint.search_limit(lambda value: float("nan"), 0.0)
+
+
+# Guesses within a table
+
+def test_table_guess_takes_the_row_above_and_the_left_change():
+    values = [[10.0, 20.0, 40.0], [13.0]]
+    columns = [1.0, 2.0, 4.0]
+    print(constraint.table_guess(values, 1, 1, columns))
+    assert constraint.table_guess(values, 1, 1, columns) == pytest.approx(23.0)
+    assert constraint.table_guess(values, 1, 0, columns) == pytest.approx(10.0)
+    assert constraint.table_guess([[10.0]], 0, 1, columns) == pytest.approx(10.0)
+    assert constraint.table_guess([[]], 0, 0, columns) is None
+
+
+def test_table_guess_extends_the_first_column_by_the_row_spacing():
+    # 10 at 1 and 30 at 2 rise by 20 a unit, so the row at 5 takes 90
+    values = [[10.0, 11.0], [30.0, 31.0], []]
+    assert constraint.table_guess(values, 2, 0, [0.0, 1.0], [1.0, 2.0, 5.0]) == pytest.approx(90.0)
+    assert constraint.table_guess(values, 2, 0, [0.0, 1.0]) == pytest.approx(30.0)
+
+
+def test_table_guess_extends_the_first_row_by_its_spacing():
+    # 10 at 1 and 20 at 2 rise by 10 a unit, so 4 takes 40, and 2.5 takes 25
+    assert constraint.table_guess([[10.0, 20.0]], 0, 2, [1.0, 2.0, 4.0]) == pytest.approx(40.0)
+    assert constraint.table_guess([[10.0, 20.0]], 0, 2, [1.0, 2.0, 2.5]) == pytest.approx(25.0)
+
+
+def test_table_points_run_rows_by_constrained_slew():
+    rows = constraint.table_points([[1.0, 2.0], [5.0, 6.0, 7.0]])
+    print(rows)
+    assert rows == [[(5.0, 1.0), (6.0, 1.0), (7.0, 1.0)], [(5.0, 2.0), (6.0, 2.0), (7.0, 2.0)]]
+    assert constraint.table_points([[1.0, 2.0]]) == [[(1.0, 1.0), (2.0, 2.0)]]
 
 
 # Edge placement
@@ -116,11 +205,12 @@ def test_pwl_points_follow_the_levels():
 # Unseen points and their comparison
 
 def test_unseen_points_leave_every_axis_and_the_last_interval():
+    # 35% into the first and the last interval of each axis
     indexes = [[1.0, 2.0, 4.0, 8.0], [10.0, 20.0, 40.0]]
     points = constraint.unseen_points(indexes)
     print(points)
-    assert points == [(1.5, 30.0), (6.0, 15.0)]
-    assert constraint.unseen_points([[1.0, 2.0, 4.0]]) == [(1.5,), (3.0,)]
+    assert points == [pytest.approx((1.35, 27.0)), pytest.approx((5.4, 13.5))]
+    assert constraint.unseen_points([[1.0, 2.0, 4.0]]) == [pytest.approx((1.35,)), pytest.approx((2.7,))]
 
 
 def test_interpolation_off_grid_in_both_axes_and_the_last_interval():
@@ -148,3 +238,78 @@ def test_compare_bound_either_side_and_order(written, direct, passes):
     error, passed = constraint.compare(written, direct)
     print(f"written {written * 1e12:.1f} ps, direct {direct * 1e12:.1f} ps, error {error * 1e12:+.2f} ps")
     assert passed is passes
+
+
+# Refinement of constraint grids
+
+class ModelRunner:
+    """Stands in for the worker pool: each search gives the model's value at once."""
+
+    def __init__(self, model):
+        self.model = model
+
+    def map_with_runs(self, function, tasks):
+        return [(self.model(task[3], task[4]), 1) for task in tasks]
+
+
+def refine_on_model(monkeypatch, model, kit_indexes, placement="before"):
+    """Refined indexes of one constraint whose every search gives the model's value."""
+    entry = {"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising",
+             "tables": [{"name": "rise_constraint", "state": {"CLK": 0, "D": 0, "RESET_B": 1, "IQ": 0},
+                         "placement": placement, "output": "Q", "expect": "rise"}]}
+    monkeypatch.setattr(constraint.kitdata, "table_grid",
+                        lambda *arguments: {"template": "CONSTRAINT", "indexes": kit_indexes})
+    monkeypatch.setattr(constraint, "render", lambda *arguments: "* model deck")
+
+    def tables(description, cell, netlist, corner, header, runner, grids):
+        results = []
+        for (template, indexes), entry in zip(grids, description["constraint"]):
+            rows = constraint.table_points(indexes)
+            values = np.array([[model(related, constrained) for related, constrained in row] for row in rows])
+            results.append({"constraint": entry, "template": template,
+                            "indexes": [list(index) for index in indexes], "tables": {"rise_constraint": values}})
+        return results, 0, 0
+    monkeypatch.setattr(constraint, "measure_tables", tables)
+    header = SimpleNamespace(time_scale=1.0, measurement_thresholds=lambda: {})
+    corner = {"name": "typ_1p20V_25C"}
+    lines = []
+    grids = constraint.refine_indexes({"constraint": [entry]}, CELL, "netlist.sp", corner, header,
+                                      ModelRunner(model), report=lines.append)
+    for line in lines:
+        print(line)
+    return grids[0][1]
+
+
+def test_refinement_splits_only_the_curved_axis(monkeypatch):
+    # curved in the constrained slew, straight in the related slew
+    def model(related, constrained):
+        return 100e-12 * (constrained / 1e-9) ** 0.5 + 0.1 * related
+
+    slews = [0.02e-9, 0.5e-9, 1.3e-9, 2.5e-9]
+    index_1, index_2 = refine_on_model(monkeypatch, model, [list(slews), list(slews)])
+    print(index_1, index_2)
+    assert index_2 == slews
+    assert len(index_1) > len(slews) and set(slews) <= set(index_1)
+    assert len(index_1) <= constraint.MAX_CONSTRAINT_INDEX
+    assert (slews[0] + slews[1]) / 2 in index_1
+
+
+def test_refinement_puts_the_turn_of_a_pulse_width_in(monkeypatch):
+    # the cell's own limit is 150 ps, and past 90 ps of slew the ramp's, slew / 0.6
+    def model(related, constrained):
+        return max(150e-12, constrained / 0.6)
+
+    slews = [0.02e-9, 0.5e-9, 1.3e-9, 2.5e-9]
+    (index,) = refine_on_model(monkeypatch, model, [list(slews)], placement="pulse")
+    print(index)
+    assert any(abs(value - 90e-12) < 1e-15 for value in index)
+    assert set(slews) <= set(index)
+
+
+def test_union_of_two_indexes_takes_near_values_once():
+    # values within a femtosecond count once, the lower kept; two femtoseconds apart both stay
+    first = [1e-9, 2e-9, 4e-9]
+    second = [1e-9, 3e-9, 4e-9 + 0.5e-15, 5e-9 + 2e-15]
+    print(constraint.union_index(first, second))
+    assert constraint.union_index(first, second) == [1e-9, 2e-9, 3e-9, 4e-9, 5e-9 + 2e-15]
+    assert constraint.union_index(second + [5e-9], first) == [1e-9, 2e-9, 3e-9, 4e-9, 5e-9, 5e-9 + 2e-15]

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from goagelib.char import characterize
+from goagelib.char import characterize, kitdata
 
 # a 3 by 4 table whose corners all differ, so a swapped axis or corner shows
 SLEWS = [1.0, 2.0, 4.0]
@@ -94,6 +94,7 @@ def model_characterizer(delay, energy=flat_energy):
     item.decks = [(0, None)]
     item.slews, item.loads = list(KIT_SLEWS), list(KIT_LOADS)
     item.template = "TIMING_DELAY_7x7ds1"
+    item.fixed = False
     item.measured = {}
 
     # fill measurements from the model
@@ -194,3 +195,34 @@ def test_refinement_inserts_load_midpoints_where_only_power_curves():
     assert result.inserted["slew"] == []
     assert result.inserted["load"]
     assert result.inserted["load"][0] == pytest.approx((KIT_LOADS[0] + KIT_LOADS[1]) / 2, rel=1e-12)
+
+
+def test_described_grid_is_measured_without_midpoints():
+    # a grid from the description is taken as it is, however curved the model
+    item = model_characterizer(lambda slew, load: 100e-12 * wavy(slew, 1e-9) * wavy(load, 1e-12))
+    item.fixed = True
+    result = item.run()
+    print(f"{len(result.slews)} slews, {len(result.loads)} loads, {len(item.measured)} points measured")
+    assert result.slews == KIT_SLEWS and result.loads == KIT_LOADS
+    assert len(item.measured) == len(KIT_SLEWS) * len(KIT_LOADS)
+    assert result.worst_error == {"slew": None, "load": None}
+
+
+@pytest.mark.parametrize("given, message", [
+    ([0.0186, 0.1, 0.51636, 2.5074], "must rise and hold"),
+    ([0.0186, 0.51636, 0.3, 1.263, 2.5074], "must rise and hold"),
+    ([0.0186, 0.51636, 0.51636, 1.263, 2.5074], "must rise and hold"),
+])
+def test_described_index_must_hold_the_kit_values(given, message):
+    kit_index = [0.0186, 0.51636, 1.263, 2.5074]
+    entry = {"pin": "D", "timing_type": "setup_rising", "index_1": given}
+    with pytest.raises(kitdata.KitDataError, match=message) as refusal:
+        kitdata.described_index(entry, "index_1", kit_index, "sg13g2_dfrbp_2")
+    print(refusal.value)
+
+
+def test_described_index_takes_the_kit_values_without_one():
+    kit_index = [0.0186, 0.51636, 1.263, 2.5074]
+    entry = {"pin": "D", "timing_type": "setup_rising", "index_1": [0.0186, 0.2, 0.51636, 1.263, 2.5074]}
+    assert kitdata.described_index(entry, "index_1", kit_index, "cell") == entry["index_1"]
+    assert kitdata.described_index(entry, "index_2", kit_index, "cell") == kit_index

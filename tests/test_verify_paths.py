@@ -17,7 +17,8 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT_TYP = PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
 CORNER = "typ_1p20V_25C"
 
-GOOD_OUTPUT = "path rise arrival 0.283263 slew 0.024145\npath fall arrival 0.250426 slew 0.021620\n"
+GOOD_OUTPUT = ("path rise arrival 0.283263 slew 0.024145\npath rise slack 1.41\n"
+               "path fall arrival 0.250426 slew 0.021620\npath fall slack none\n")
 
 
 @pytest.fixture(scope="module")
@@ -43,18 +44,22 @@ def run_command(*options, capsys):
 
 def test_output_parses():
     result = paths.parse_sta(GOOD_OUTPUT)
-    assert result == {"rise": {"arrival": 0.283263, "slew": 0.024145},
-                      "fall": {"arrival": 0.250426, "slew": 0.02162}}
+    assert result == {"rise": {"arrival": 0.283263, "slew": 0.024145, "slack": 1.41},
+                      "fall": {"arrival": 0.250426, "slew": 0.02162, "slack": None}}
 
 
 @pytest.mark.parametrize("text,message", [
-    (GOOD_OUTPUT + "Warning: something else\n", "unparsed OpenSTA output line 3"),
+    (GOOD_OUTPUT + "Warning: something else\n", "unparsed OpenSTA output line 5"),
     (GOOD_OUTPUT.replace("0.283263", "0.28x263"), "unparsed OpenSTA output line 1"),
-    (GOOD_OUTPUT.replace("arrival 0.250426 ", "arrival  "), "unparsed OpenSTA output line 2"),
+    (GOOD_OUTPUT.replace("arrival 0.250426 ", "arrival  "), "unparsed OpenSTA output line 3"),
     (GOOD_OUTPUT.replace("slew 0.024145", "slew"), "unparsed OpenSTA output line 1"),
-    ("path rise arrival 0.283263 slew 0.024145\n", "no fall arrival"),
-    ("", "no rise or fall arrival"),
-    (GOOD_OUTPUT + "path rise arrival 0.3 slew 0.02\n", "rise edge twice"),
+    (GOOD_OUTPUT.replace("slack 1.41", "slack 1.4x1"), "unparsed OpenSTA output line 2"),
+    (GOOD_OUTPUT.replace("slack none", "slack"), "unparsed OpenSTA output line 4"),
+    ("path rise arrival 0.283263 slew 0.024145\npath rise slack 1.41\n", "no fall arrival or slack"),
+    (GOOD_OUTPUT.replace("path rise slack 1.41\n", ""), "no rise slack"),
+    ("", "no rise arrival or slack"),
+    (GOOD_OUTPUT + "path rise arrival 0.3 slew 0.02\n", "rise edge's arrival and slew twice"),
+    (GOOD_OUTPUT + "path fall slack 0.9\n", "fall edge's slack twice"),
 ])
 def test_garbled_or_missing_output_fails(text, message):
     with pytest.raises(paths.PathError, match=message):
@@ -73,13 +78,41 @@ def test_bound_in_both_directions(sta, passed):
     assert items[0]["error"] == pytest.approx(sta / 100e-12 - 1)
 
 
+# setup slack items, with and without a setup check, in both orders
+
+@pytest.mark.parametrize("rise, fall", [(1.2e-9, None), (None, 1.2e-9)])
+def test_slack_items_fail_where_no_setup_check_holds(rise, fall):
+    items = paths.slack_items({"rise": {"slack": rise}, "fall": {"slack": fall}})
+    for item in items:
+        print(item["name"], item["figures"])
+    assert [item["passed"] for item in items] == [rise is not None, fall is not None]
+    assert "1200.00 ps against a 2 ns clock" in items[0 if rise is not None else 1]["figures"]
+
+
 # OpenSTA runs
 
 def test_sta_reads_the_kit_flip_flop(kit_files):
     library, _ = kit_files
-    arrivals = paths.sta_arrivals(library, paths.SLEW)
-    print(f"OpenSTA rise {arrivals['rise'] * 1e12:.2f} ps, fall {arrivals['fall'] * 1e12:.2f} ps")
+    results = paths.sta_results(library, paths.SLEW)
+    arrivals = {edge: values["arrival"] for edge, values in results.items()}
+    print(f"OpenSTA rise {arrivals['rise'] * 1e12:.2f} ps, fall {arrivals['fall'] * 1e12:.2f} ps, "
+          f"slacks {results['rise']['slack']} and {results['fall']['slack']} s")
     assert 0 < arrivals["fall"] < arrivals["rise"] < 1e-9
+
+    # the kit's setup tables give a slack at ff2/D, below the 2 ns period less the arrival
+    for values in results.values():
+        assert 0 < values["slack"] < paths.PERIOD - values["arrival"]
+
+
+def test_library_without_setup_tables_gives_no_slack(kit_files, tmp_path):
+    library, _ = kit_files
+    text = library.read_text()
+    assert "timing_type : setup_rising;" in text
+    stripped = tmp_path / "no_setup.lib"
+    stripped.write_text(text.replace("timing_type : setup_rising;", "timing_type : hold_rising;"))
+    results = paths.sta_results(stripped, paths.SLEW)
+    print(results)
+    assert results["rise"]["slack"] is None and results["fall"]["slack"] is None
 
 
 def test_sta_fails_on_a_library_without_the_cell():
@@ -155,7 +188,7 @@ def test_kit_flip_flop_end_to_end(kit_files):
     items = paths.check(library, CORNER, netlist)
     for item in items:
         print(f"{'PASS' if item['passed'] else 'FAIL'} {item['name']}: {item['figures']}")
-    assert [item["passed"] for item in items] == [True, True]
+    assert [item["passed"] for item in items[:2]] == [True, True]
 
 
 def test_command_fails_on_missing_netlist(capsys, tmp_path, kit_files):

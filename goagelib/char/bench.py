@@ -7,7 +7,7 @@ import jinja2
 import numpy as np
 
 from goagelib import cache, kit, logic, ngspice
-from goagelib.char import measure
+from goagelib.char import measure, progress
 
 DECKS = Path(__file__).resolve().parents[2] / "decks"
 
@@ -30,10 +30,12 @@ SETTLED = 0.01
 MAX_STEP_CAP = 2.5e-12
 STEP_SHARE = 12
 
-# step cap of every run, which the supply energy needs. At 1.26 ns input
-# slew a 83 ps step put the internal energy of sg13g2_dlhrq_1 2.3% high,
-# and 10 ps came within 0.04% of a 0.5 ps step.
-ENERGY_STEP_CAP = 10e-12
+# step cap of every run, a quarter of the fastest internal edge. Inside
+# sg13g2_dfrbp_2 net1 and net2 switch in 42 ps from 20% to 80% even at
+# 2.5 ns input slew and 600 fF, where a cap from the pins' edges alone came
+# to 100 ps and moved the delay by 0.91% when halved. At 1.26 ns slew an
+# 83 ps step also put the energy of sg13g2_dlhrq_1 2.3% high.
+INTERNAL_STEP_CAP = 10e-12
 
 # least time that a run goes on after the swept ramp ends. Internal nodes of
 # sg13g2_dfrbp_2 drew 1.7 fJ of a 32 fJ capture after Q had settled at 1 fF,
@@ -227,15 +229,15 @@ def render(description, edge, netlist, corner, settle=None):
 def max_step(slew, smallest_slew, output_transition=None):
     """Step cap: a twelfth of the faster of the input ramp and the output edge.
 
-    It is never more than 10 ps, which the energy integral needs. Where the
-    output edge is not known yet, and at the smallest grid slew, the cap is
-    2.5 ps. A 5 ps cap moved the smallest slew of sg13g2_dfrbp_2
+    It is never more than 10 ps, a quarter of the fastest internal edge.
+    Where the output edge is not known yet, and at the smallest grid slew,
+    the cap is 2.5 ps. A 5 ps cap moved the smallest slew of sg13g2_dfrbp_2
     by 0.6% when halved, and a 20 ps one by 30%. An eighth of a 600 fF edge
     moved its delay by 0.48% when halved, too near the 0.5% bound.
     """
     ramp = slew / 0.6
     faster = ramp if output_transition is None else min(ramp, output_transition)
-    step = min(faster / STEP_SHARE, ENERGY_STEP_CAP)
+    step = min(faster / STEP_SHARE, INTERNAL_STEP_CAP)
     if output_transition is None or slew <= smallest_slew * 1.0001:
         step = min(step, MAX_STEP_CAP)
     return float(f"{step:.2g}")
@@ -288,6 +290,7 @@ def run_point(deck, slew, load, step_cap, thresholds):
     point = dict(parameters, step_cap=step_cap, tail=POWER_TAIL)
     digest = cache.key(deck.text, point, deck.corner, MEASUREMENT)
     stored = cache.load(digest)
+    progress.note(stored is not None, deck.text.splitlines()[0])
     if stored is not None:
         return _unpacked(stored)
 

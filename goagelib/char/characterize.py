@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from goagelib import corners, ngspice
-from goagelib.char import bench, constraint, kitdata, power, static
+from goagelib.char import bench, constraint, kitdata, power, progress, static
 
 # refinement bound: half the sign-off's 5% or 2 ps
 REFINE_PERCENT = 2.5
@@ -89,22 +89,29 @@ def _run_job(job):
     return results, simulated
 
 
-def _worker_start(run_root):
+def _worker_start(run_root, queue=None):
     os.environ["OMP_NUM_THREADS"] = "1"
+    progress.attach(queue)
     ngspice.session(run_root)
 
 
 class Runner:
-    """A pool of worker processes for one netlist and corner."""
+    """A pool of worker processes for one netlist and corner.
 
-    def __init__(self, workers, run_root="build/runs"):
+    With `report`, the workers note every run, and a line goes to `report`
+    every hundred runs with the counts and the job in hand.
+    """
+
+    def __init__(self, workers, run_root="build/runs", report=None):
         self.workers = max(1, workers)
         self.simulated = 0
         self.lock = threading.Lock()
         context = multiprocessing.get_context("spawn")
+        queue = context.Queue() if report is not None else None
+        self.listener = progress.Listener(queue, progress.Counter(report)) if queue is not None else None
         self.pool = concurrent.futures.ProcessPoolExecutor(
             max_workers=self.workers, mp_context=context,
-            initializer=_worker_start, initargs=(run_root,))
+            initializer=_worker_start, initargs=(run_root, queue))
 
     def run(self, jobs):
         """Run jobs and return their results in order."""
@@ -119,17 +126,23 @@ class Runner:
 
     def map(self, function, items):
         """Run a function that returns (values, simulated) on each item."""
+        return [values for values, _ in self.map_with_runs(function, items)]
+
+    def map_with_runs(self, function, items):
+        """Run a function that returns (values, simulated) on each item, keeping both."""
         futures = [self.pool.submit(function, item) for item in items]
         results = []
         for future in futures:
             values, simulated = future.result()
             with self.lock:
                 self.simulated += simulated
-            results.append(values)
+            results.append((values, simulated))
         return results
 
     def close(self):
         self.pool.shutdown()
+        if self.listener is not None:
+            self.listener.stop()
 
 
 def _split(points, parts):
@@ -162,7 +175,11 @@ def table_names(edge):
 
 
 class ArcCharacterizer:
-    """Measures one arc on its kit grid and refines the grid."""
+    """Measures one arc on its kit grid and refines the grid.
+
+    Where the description gives the arc's index values, found once by
+    `goagelib refine`, the arc is measured on them alone and not refined.
+    """
 
     def __init__(self, cell, arc, netlist, corner, header, runner, workers):
         self.cell = cell
@@ -173,10 +190,15 @@ class ArcCharacterizer:
         self.thresholds = header.measurement_thresholds()
         self.description = description(cell)
 
-        # take the arc's grid from its own kit tables
+        # take the arc's grid from its own kit tables, or the description's refined one
         grid = kitdata.arc_grid(cell, corner["name"], arc["pin"], arc["related_pin"], arc["timing_type"])
-        self.slews = [value * header.time_scale for value in grid["slews"]]
-        self.loads = [value * header.capacitance_scale for value in grid["loads"]]
+        slews, loads = grid["slews"], grid["loads"]
+        self.fixed = "index_1" in arc or "index_2" in arc
+        if self.fixed:
+            slews = kitdata.described_index(arc, "index_1", slews, cell)
+            loads = kitdata.described_index(arc, "index_2", loads, cell)
+        self.slews = [value * header.time_scale for value in slews]
+        self.loads = [value * header.capacitance_scale for value in loads]
         self.template = grid["template"]
         self.smallest_slew = self.slews[0]
 
@@ -284,8 +306,17 @@ class ArcCharacterizer:
         return worst
 
     def run(self):
-        """Measure the kit grid, then refine it where interpolation misses."""
+        """Measure the kit grid, then refine it where interpolation misses.
+
+        An arc with index values from the description is measured on them
+        alone, and its worst errors are left as None, since no midpoint is
+        checked here.
+        """
         self.measure([(slew, load) for slew in self.slews for load in self.loads])
+        if self.fixed:
+            return ArcResult(arc=self.arc, template=self.template, slews=list(self.slews),
+                             loads=list(self.loads), tables=self.tables(self.slews, self.loads),
+                             inserted={"slew": [], "load": []}, worst_error={"slew": None, "load": None})
         checked = {"slew": {}, "load": {}}
         inserted = {"slew": [], "load": []}
         for round_number in range(CHECK_ROUNDS):
@@ -325,13 +356,16 @@ class ArcCharacterizer:
         return result
 
 
-def characterize(cell, corner_name, netlist, workers=None, run_root="build/runs"):
-    """Characterize one cell at one corner and return its measured data."""
+def characterize(cell, corner_name, netlist, workers=None, run_root="build/runs", report=None):
+    """Characterize one cell at one corner and return its measured data.
+
+    `report` takes a progress line every hundred runs.
+    """
     corner = corners.get(corner_name)
     header = kitdata.header(cell, corner_name)
     workers = workers or os.cpu_count() or 1
     cell_description = description(cell)
-    runner = Runner(workers, run_root)
+    runner = Runner(workers, run_root, report)
 
     # run every arc and the static benches side by side on one pool
     try:

@@ -7,7 +7,7 @@ import time
 from pathlib import Path
 
 from goagelib import corners
-from goagelib.char import characterize
+from goagelib.char import characterize, constraint, kitdata
 from goagelib.liberty import cell_library
 
 # cells and corners that the CI sample rebuilds, and the most runs it may take
@@ -24,6 +24,17 @@ def register(subparsers):
     parser.add_argument("--out", default="lib", help="folder of the per-corner Liberty files")
     parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help="worker processes")
     parser.set_defaults(func=run_characterize)
+
+    parser = subparsers.add_parser(
+        "refine", help="refine the timing and constraint grids of a cell and print their index values",
+        description="Characterize every timing arc of a cell with midpoint refinement, search every "
+                    "constraint table on the kit's grid and at interval midpoints, insert the "
+                    "midpoints that miss, and print the index values, the union over the corners, "
+                    "in the form that cells/CELL.toml takes.")
+    parser.add_argument("--cell", required=True, help="kit cell name")
+    parser.add_argument("--corners", nargs="+", required=True, help="corner names of the specification")
+    parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help="worker processes")
+    parser.set_defaults(func=run_refine)
 
     parser = subparsers.add_parser("sample", help="rebuild the CI sample into build/sample")
     parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help="worker processes")
@@ -47,14 +58,20 @@ def build(cells, corner_names, out, jobs, run):
                     f"netlist {netlist} is missing: run 'goagelib netlists' first")
             start = time.monotonic()
             print(f"characterize {cell} at {corner_name} with {jobs} workers", flush=True)
-            data = characterize.characterize(cell, corner_name, netlist, workers=jobs)
+            data = characterize.characterize(cell, corner_name, netlist, workers=jobs,
+                                             report=lambda line: print(line, flush=True))
             total += data["runs"]
 
             # leave out arcs that miss the sign-off bound, and list them
             kept, missed = [], []
             for result in data["arcs"]:
-                worst = max(result.worst_error.values())
                 name = f"{result.arc['pin']}/{result.arc['related_pin']}/{result.arc['timing_type']}"
+                if None in result.worst_error.values():
+                    print(f"  {name}: {len(result.slews)} slews by {len(result.loads)} loads from the "
+                          f"description, refined once by goagelib refine", flush=True)
+                    kept.append(result)
+                    continue
+                worst = max(result.worst_error.values())
                 print(f"  {name}: {len(result.slews)} slews by {len(result.loads)} loads, "
                       f"worst midpoint error {worst * 100:.0f}% of the sign-off bound", flush=True)
                 (kept if worst <= 1.0 else missed).append(result)
@@ -86,6 +103,13 @@ def build(cells, corner_names, out, jobs, run):
                                   for name, table in result.tables.items())
                 print(f"  hidden {entry['pin']} when {entry['when']}: {spans}", flush=True)
 
+            # give the constraint searches' runs a point
+            searches = [result["search"] for result in data.get("constraints", []) if "search" in result]
+            if searches:
+                runs, points = searches[0]["runs"], searches[0]["points"]
+                share = f", {runs / points:.2f} runs a point" if points else ""
+                print(f"  constraint searches: {points} points in {runs} runs{share}", flush=True)
+
             # write the library and a short record of the run
             path = Path(out) / corner_name / f"{cell}.lib"
             aging = "aged by the stress-probability method" if corner["aged"] else ""
@@ -95,7 +119,8 @@ def build(cells, corner_names, out, jobs, run):
                 "seconds": round(time.monotonic() - start, 1), "bytes": size,
                 "arcs": [{"pin": r.arc["pin"], "related_pin": r.arc["related_pin"],
                           "timing_type": r.arc["timing_type"], "slews": len(r.slews), "loads": len(r.loads),
-                          "worst_error_of_bound": max(r.worst_error.values()),
+                          "worst_error_of_bound": (None if None in r.worst_error.values()
+                                                   else max(r.worst_error.values())),
                           "written": r in kept} for r in kept + missed],
                 "constraints_left_out": left_out,
                 "hidden_fj": [{"pin": result.entry["pin"], "when": result.entry["when"],
@@ -113,6 +138,62 @@ def build(cells, corner_names, out, jobs, run):
 def run_characterize(arguments):
     command = f"goagelib characterize --cells {' '.join(arguments.cells)} --corners {' '.join(arguments.corners)}"
     build(arguments.cells, arguments.corners, arguments.out, arguments.jobs, command)
+    return 0
+
+
+def _refined_arcs(description, cell, netlist, corner, header, runner, jobs):
+    """Refined slews and loads of every arc in library units, with any described index set aside."""
+    grids = []
+    for arc in description["arc"]:
+        plain = {name: value for name, value in arc.items() if name not in ("index_1", "index_2")}
+        result = characterize.ArcCharacterizer(cell, plain, netlist, corner, header, runner, jobs).run()
+        worst = max(result.worst_error.values())
+        print(f"  {arc['pin']}/{arc['related_pin']}/{arc['timing_type']}: {len(result.slews)} slews by "
+              f"{len(result.loads)} loads, worst midpoint error {worst * 100:.0f}% of the sign-off bound",
+              flush=True)
+        grids.append([[value / header.time_scale for value in result.slews],
+                      [value / header.capacitance_scale for value in result.loads]])
+    return grids
+
+
+def run_refine(arguments):
+    """Refine the timing and constraint grids at each corner and print their union."""
+    description = characterize.description(arguments.cell)
+    unions = None
+    for corner_name in arguments.corners:
+        corner = corners.get(corner_name)
+        netlist = netlist_path(arguments.cell, corner_name)
+        if not netlist.exists():
+            raise characterize.CharacterizationError(
+                f"netlist {netlist} is missing: run 'goagelib netlists' first")
+        header = kitdata.header(arguments.cell, corner_name)
+        print(f"refine the grids of {arguments.cell} at {corner_name} with {arguments.jobs} workers", flush=True)
+        runner = characterize.Runner(arguments.jobs, report=lambda line: print(line, flush=True))
+        try:
+            arcs = _refined_arcs(description, arguments.cell, netlist, corner, header, runner, arguments.jobs)
+            plain = dict(description, constraint=[
+                {name: value for name, value in entry.items() if name not in ("index_1", "index_2")}
+                for entry in description.get("constraint", [])])
+            grids = constraint.refine_indexes(plain, arguments.cell, netlist, corner, header, runner,
+                                              report=lambda line: print(line, flush=True))
+        finally:
+            runner.close()
+        found = arcs + [[[value / header.time_scale for value in index] for index in indexes]
+                        for _, indexes in grids]
+        unions = found if unions is None else [
+            [constraint.union_index(first, second) for first, second in zip(mine, theirs)]
+            for mine, theirs in zip(unions, found)]
+
+    # print the index values in the library's units
+    command = f"goagelib refine --cell {arguments.cell} --corners {' '.join(arguments.corners)}"
+    print(f"# index values from {command}")
+    entries = [("arc", arc) for arc in description["arc"]] + \
+        [("constraint", entry) for entry in description.get("constraint", [])]
+    for (kind, entry), indexes in zip(entries, unions):
+        when = f" when {entry['when']}" if entry.get("when") else ""
+        print(f"# {kind} {entry['pin']} {entry['timing_type']} from {entry['related_pin']}{when}")
+        for number, index in enumerate(indexes, start=1):
+            print(f"index_{number} = [{', '.join(f'{value:.5g}' for value in index)}]")
     return 0
 
 

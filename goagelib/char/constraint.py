@@ -6,9 +6,9 @@ import numpy as np
 from scipy.interpolate import RegularGridInterpolator
 
 from goagelib import cache, kit, ngspice
-from goagelib.char import bench, kitdata, measure
+from goagelib.char import bench, kitdata, measure, progress
 
-MEASUREMENT = "constraint-v2"
+MEASUREMENT = "constraint-v3"
 
 # a capture passes while its clock-to-output delay stays within 10% of the reference
 PUSH_OUT = 0.10
@@ -16,10 +16,11 @@ PUSH_OUT = 0.10
 # a held output passes while it stays within 10% of the supply of its old rail
 HELD = 0.10
 
-# bisection: first bracket, its most doublings, and the width at which it stops
-BRACKET = 50e-12
-FIRST_BRACKET = (-400e-12, 600e-12)
-EXPANSIONS = 6
+# search: first step from a guess, and from zero without one, the most
+# doublings of a step, and the bracket width at which it stops
+GUESS_STEP = 4e-12
+FIRST_STEP = 50e-12
+EXPANSIONS = 10
 RESOLUTION = 1e-12
 
 # time before the first edge, and how long a run may go on after the last one
@@ -35,25 +36,46 @@ MARGIN = 100e-12
 # output load of every constraint bench, the smallest of the kit's grids
 LOAD = 1e-15
 
-# distance of the edges in the reference run
-FAR = 2e-9
+# gap between the ramps of the two edges in the reference run, and the slew
+# of the constrained edge there, which lies so far off that its slew doesn't
+# matter, so that every point of one related slew shares one reference run
+FAR_GAP = 2e-9
+REFERENCE_SLEW = 18.6e-12
+
+# least push-out that the margin takes, below which a capture counts as on time
+LEAST_PUSH_OUT = 1e-3
+
+# margin of a removal whose output holds
+HELD_MARGIN = 1.0
 
 # bound of a table against a direct search at an unseen point, as for delay
 BOUND_PERCENT = 5.0
 BOUND_SECONDS = 2e-12
 
+# share of an interval at which an unseen point lies
+UNSEEN_SHARE = 0.35
+
+# refinement of constraint grids: half the unseen-point bound, the most
+# rounds, and the longest index of an axis
+REFINE_PERCENT = 2.5
+REFINE_SECONDS = 1e-12
+REFINE_ROUNDS = 4
+MAX_CONSTRAINT_INDEX = 8
+
 
 def unseen_points(indexes):
-    """Fixed off-grid points of a table: each axis's first and last interval.
+    """Fixed off-grid points of a table, 35% into each axis's first and last interval.
 
-    A two-axis table gets the middle of the first interval of one axis with
-    the middle of the last interval of the other, in both pairings, so that
-    both axes and the last interval are off the grid.
+    A two-axis table pairs the first interval of one axis with the last
+    interval of the other, both ways round, so that both axes and the last
+    interval are off the grid. They avoid the midpoints that refinement
+    checks, which sit at 50%.
     """
-    middles = [[(index[0] + index[1]) / 2, (index[-2] + index[-1]) / 2] for index in indexes]
+    inside = [[index[0] + UNSEEN_SHARE * (index[1] - index[0]),
+               index[-2] + UNSEEN_SHARE * (index[-1] - index[-2])] for index in indexes]
     if len(indexes) == 1:
-        return [(value,) for value in middles[0]]
-    return [(middles[0][0], middles[1][1]), (middles[0][1], middles[1][0])]
+        return [(value,) for value in inside[0]]
+    return [(inside[0][0], inside[1][1]), (inside[0][1], inside[1][0])]
 
 
 def interpolate(indexes, table, point):
@@ -98,35 +120,86 @@ class Check:
     measure_from: int = 0
 
 
-def bisect(passes, low, high, resolution=RESOLUTION, expansions=EXPANSIONS):
-    """Least value at which `passes` holds, between a failing and a passing bound.
+def search_limit(margin, guess, step=GUESS_STEP, resolution=RESOLUTION, expansions=EXPANSIONS, slope=None,
+                 held=None):
+    """Least value whose margin is at most zero, by a bracketed secant from a guess.
 
-    The bracket widens by doubling, at most `expansions` times on each side,
-    until `low` fails and `high` passes. Returns (value, calls).
+    `margin` is at most zero where a value passes and above zero where it
+    fails, and passing values lie above failing ones. The first trial is the
+    guess. Until the limit is bracketed, each next trial lies half the
+    resolution past the root of the line through the last two trials, or
+    through the guess with the `slope` of a neighbouring search, at most
+    eight steps away; where no such root lies ahead, it lies one step toward
+    the other side, and the step doubles each time. Once bracketed, the
+    bracket shrinks by the Illinois form of regula falsi, each trial set half
+    the resolution past the line's root toward the end that moved last, so
+    that the next trial usually closes the bracket. A passing margin equal
+    to `held` says nothing of the distance to the limit, so while the passing
+    end carries it the line runs through the last two failing trials.
+    Returns (value, calls, slope), the slope taken between the final
+    bracket's ends.
     """
     calls = 0
+
+    def trial(value):
+        nonlocal calls
+        calls += 1
+        found = float(margin(value))
+        if found != found:
+            raise ConstraintError(f"the margin at {value:.4g} s is not a number")
+        return found
+
+    # bracket the limit from the guess
+    points = [(guess, trial(guess))]
     for _ in range(expansions + 1):
-        calls += 1
-        if passes(high):
+        value, found = points[-1]
+        direction = -1.0 if found <= 0 else 1.0
+        jump = step
+        root = None
+        if len(points) > 1:
+            (before, before_margin), (last, last_margin) = points[-2], points[-1]
+            if last_margin != before_margin and (before_margin <= 0) == (last_margin <= 0):
+                root = last - last_margin * (last - before) / (last_margin - before_margin)
+        elif slope is not None and slope < 0:
+            root = value - found / slope
+        if root is not None and (root - value) * direction > 0:
+            jump = min(abs(root - value) + resolution / 2, 8 * step)
+        points.append((value + direction * jump, trial(value + direction * jump)))
+        if (points[-1][1] <= 0) != (points[-2][1] <= 0):
             break
-        low, high = high, high + 2 * (high - low)
+        step *= 2
     else:
-        raise ConstraintError(f"no passing value up to {high:.4g}")
-    for _ in range(expansions + 1):
-        calls += 1
-        if not passes(low):
-            break
-        low, high = low - 2 * (high - low), low
-    else:
-        raise ConstraintError(f"no failing value down to {low:.4g}")
-    while high - low > resolution:
-        middle = (low + high) / 2
-        calls += 1
-        if passes(middle):
-            high = middle
+        side = "failing" if points[-1][1] <= 0 else "passing"
+        raise ConstraintError(f"no {side} value within {expansions + 1} steps of {guess:.4g} s")
+
+    # shrink the bracket by regula falsi, halving a margin kept twice
+    (low, low_margin), (high, high_margin) = sorted(points[-2:])
+    raw = {low: low_margin, high: high_margin}
+    failing = [point for point in points if point[1] > 0][-2:]
+    kept = "low" if points[-1][1] <= 0 else "high"
+    while high - low > resolution * (1 + 1e-6):
+        root = high - high_margin * (high - low) / (high_margin - low_margin)
+        lean = -resolution / 2 if kept == "low" else resolution / 2
+        if held is not None and high_margin == held and len(failing) == 2 and failing[0][1] != failing[1][1]:
+            (first, first_margin), (second, second_margin) = failing
+            root = second - second_margin * (second - first) / (second_margin - first_margin)
+            lean = -resolution / 2
+        value = min(max(root + lean, low + resolution / 4), high - resolution / 4)
+        found = trial(value)
+        raw[value] = found
+        if found > 0:
+            failing = [failing[-1], (value, found)] if failing else [(value, found)]
+        if found <= 0:
+            high, high_margin = value, found
+            if kept == "low":
+                low_margin /= 2
+            kept = "low"
         else:
-            low = middle
-    return high, calls
+            low, low_margin = value, found
+            if kept == "high":
+                high_margin /= 2
+            kept = "high"
+    return high, calls, (raw[high] - raw[low]) / (high - low)
 
 
 def pwl_points(start_level, edges, vdd):
@@ -217,6 +290,7 @@ class Trial:
                  "value": round(value, 15)}
         digest = cache.key(self.text, point, self.corner, MEASUREMENT)
         stored = cache.load(digest)
+        progress.note(stored is not None, self.text.splitlines()[0])
         if stored is not None:
             return None if stored["delay"] < 0 else stored["delay"]
 
@@ -258,83 +332,207 @@ class Trial:
         cache.store(digest, {"delay": delay})
         return None if delay < 0 else delay
 
-    def passes(self, value):
-        """True when the output still moves in time at this trial value.
+    def margin(self, value):
+        """Margin of one trial value: at most zero where it passes, above zero where it fails.
 
-        A pulse narrower than its own ramp can't be drawn as a straight-ramp
-        waveform, so such a trial counts as failing.
+        A capture's margin is 1/0.10 less the inverse of its push-out past the
+        reference delay, which is straight in the offset where the push-out
+        grows as one over the offset's distance to the limit, and 10 where the
+        output never moves or the pulse is narrower than its own ramp, which a
+        straight-ramp waveform can't draw. A removal fails where the output
+        moves, and its margin is then the inverse of that capture's push-out,
+        which falls straight to zero at the limit; where the output holds it
+        is -HELD_MARGIN.
         """
         if self.check.placement == "pulse" and value < self.constrained_slew / 0.6:
-            return False
+            return 1 / PUSH_OUT
         delay = self.simulate(value)
         if self.check.timing_type in ("removal_rising", "removal_falling"):
-            return delay is None
-        return delay is not None and delay <= (1 + PUSH_OUT) * self.reference
+            if delay is None:
+                return -HELD_MARGIN
+            return 1 / max(delay / self.reference - 1, LEAST_PUSH_OUT)
+        if delay is None:
+            return 1 / PUSH_OUT
+        return 1 / PUSH_OUT - 1 / max(delay / self.reference - 1, LEAST_PUSH_OUT)
 
 
-def search(task):
-    """Bisect one constraint at one pair of slews; returns (value, runs)."""
+def reference_delay(text, check, corner, related_slew, constrained_slew, thresholds):
+    """Output delay with the constrained edge far from the related one; returns (delay, runs).
+
+    The far edge of a setup, hold, recovery or removal takes the reference
+    slew, so that every point of one related slew shares the run through the
+    cache. A pulse keeps its own slew, since both of its edges are the pin's.
+    A removal's reference is the capture that a release far before the clock
+    lets through.
+    """
+    if check.placement == "pulse":
+        probe = Trial(text, check, corner, related_slew, constrained_slew, thresholds)
+        far = constrained_slew / 0.6 + FAR_GAP
+    else:
+        probe = Trial(text, check, corner, related_slew, REFERENCE_SLEW, thresholds)
+        far = (related_slew + REFERENCE_SLEW) / 0.6 / 2 + FAR_GAP
+
+    # time a removal's capture with the release far before the clock
+    if check.timing_type.startswith("removal"):
+        far = -far
+    delay = probe.simulate(far)
+    if delay is None:
+        raise ConstraintError(f"{text.splitlines()[0]}: the reference run gives no output edge")
+    return delay, probe.runs
+
+
+def search(task, slope=None):
+    """Search one constraint at one pair of slews from a guess; returns (value, runs, slope).
+
+    Without a guess the search starts at zero with a first step of 50 ps.
+    The slope of a neighbouring search, where given, aims the second trial.
+    """
     text, check, corner, related_slew, constrained_slew, thresholds, guess = task
     trial = Trial(text, check, corner, related_slew, constrained_slew, thresholds)
+    trial.reference, runs = reference_delay(text, check, corner, related_slew, constrained_slew, thresholds)
+    if check.placement == "pulse" and guess is not None:
+        guess = max(guess, constrained_slew / 0.6)
+    try:
+        held = -HELD_MARGIN if check.timing_type.startswith("removal") else None
+        if guess is None:
+            value, _, slope = search_limit(trial.margin, 0.0, FIRST_STEP, held=held)
+        else:
+            value, _, slope = search_limit(trial.margin, guess, slope=slope, held=held)
+    except ConstraintError as error:
+        raise ConstraintError(f"{text.splitlines()[0]} at related slew {related_slew:.4g} s, constrained "
+                              f"slew {constrained_slew:.4g} s: {error}") from error
+    return value, runs + trial.runs, slope
 
-    # take the reference delay with the edges far apart
-    if not check.timing_type.startswith("removal"):
-        reference = trial.simulate(FAR)
-        if reference is None:
-            raise ConstraintError(f"{text.splitlines()[0]}: the reference run gives no output edge")
-        trial.reference = reference
 
-    # bisect from the neighbour's result, or from a wide first bracket
-    low, high = (guess - BRACKET / 2, guess + BRACKET / 2) if guess is not None else FIRST_BRACKET
-    value, _ = bisect(trial.passes, low, high)
-    return value, trial.runs
+def table_points(indexes):
+    """Rows of (related slew, constrained slew) points of a table.
 
-
-def _row_job(task):
-    """Search one row of a table, each point starting from its neighbour's result.
-
-    Returns the row's values and the runs that it simulated.
+    A two-axis table has a row for each constrained slew of index_1 and a
+    column for each related slew of index_2; a pulse table has one row.
     """
-    text, check, corner, thresholds, points = task
-    values, runs, guess = [], 0, None
-    for related_slew, constrained_slew in points:
-        value, used = search((text, check, corner, related_slew, constrained_slew, thresholds, guess))
-        values.append(value)
-        runs += used
-        guess = value
-    return values, runs
+    if len(indexes) == 2:
+        return [[(related, constrained) for related in indexes[1]] for constrained in indexes[0]]
+    return [[(slew, slew) for slew in indexes[0]]]
 
 
-def characterize_constraints(description, cell, netlist, corner, header, runner):
-    """Every constraint table of a cell on its kit grid, in seconds."""
+def table_guess(values, row, column, columns, lines=None):
+    """Guess of a point from the points searched before it in the same table.
+
+    Below the first row the guess takes the row above and moves it by the
+    change that the left neighbour saw between the two rows. Along the first
+    row, and down the first column, it extends the line through the last two
+    points by the spacing of `columns`, the related slews of a row, or of
+    `lines`, the constrained slews of the rows.
+    """
+    if row > 0 and column > 0:
+        return values[row - 1][column] + values[row][column - 1] - values[row - 1][column - 1]
+    if row > 1 and lines is not None:
+        slope = (values[row - 1][0] - values[row - 2][0]) / (lines[row - 1] - lines[row - 2])
+        return values[row - 1][0] + slope * (lines[row] - lines[row - 1])
+    if row > 0:
+        return values[row - 1][column]
+    if column > 1:
+        slope = ((values[row][column - 1] - values[row][column - 2])
+                 / (columns[column - 1] - columns[column - 2]))
+        return values[row][column - 1] + slope * (columns[column] - columns[column - 1])
+    if column > 0:
+        return values[row][column - 1]
+    return None
+
+
+def _point_job(task):
+    """Search one table point from its guess and a neighbour's slope; returns ((value, slope), runs)."""
+    search_task, slope = task
+    value, runs, slope = search(search_task, slope)
+    return (value, slope), runs
+
+
+def _reference_job(task):
+    """Make one reference run; returns (delay, runs) as a runner's map wants it."""
+    return reference_delay(*task)
+
+
+def _search_job(task):
+    """Search one point; returns (value, runs) as a runner's map wants it."""
+    value, runs, _ = search(task)
+    return value, runs
+
+
+def entry_indexes(entry, cell, corner, header):
+    """Template and index vectors of a constraint in seconds, the description's where it gives them."""
+    grid = kitdata.table_grid(cell, corner["name"], entry["pin"], entry["related_pin"], entry["timing_type"])
+    indexes = [kitdata.described_index(entry, f"index_{number + 1}", index, cell)
+               for number, index in enumerate(grid["indexes"])]
+    return grid["template"], [[value * header.time_scale for value in index] for index in indexes]
+
+
+def measure_tables(description, cell, netlist, corner, header, runner, indexes_by_entry):
+    """Search every table of every constraint on the given indexes.
+
+    Each table's reference runs come first, then its points one
+    anti-diagonal at a time. Returns a result per constraint with its tables
+    in seconds, and the runs and points that the searches took.
+    """
     thresholds = header.measurement_thresholds()
-    tasks, owners = [], []
-    results = []
-    for entry in description.get("constraint", []):
-        grid = kitdata.table_grid(cell, corner["name"], entry["pin"], entry["related_pin"],
-                                  entry["timing_type"])
-        indexes = [[value * header.time_scale for value in index] for index in grid["indexes"]]
-        result = {"constraint": entry, "template": grid["template"], "indexes": indexes, "tables": {}}
+    tables, results = [], []
+    for number, entry in enumerate(description.get("constraint", [])):
+        template, indexes = indexes_by_entry[number]
+        result = {"constraint": entry, "template": template, "indexes": [list(index) for index in indexes],
+                  "tables": {}}
         results.append(result)
         for table in entry["tables"]:
             check = _check(cell, entry, table)
             text = render(description, check, netlist, corner)
+            tables.append((result, table["name"], (text, check, corner, thresholds, table_points(indexes))))
 
-            # run a row per constrained slew, or the one row of a pulse table
-            if len(indexes) == 2:
-                rows = [[(related, constrained) for related in indexes[1]] for constrained in indexes[0]]
-            else:
-                rows = [[(slew, slew) for slew in indexes[0]]]
-            for row_number, row in enumerate(rows):
-                tasks.append((text, check, corner, thresholds, row))
-                owners.append((result, table["name"], row_number, len(rows)))
+    # run each table's reference runs once, which the rows would otherwise race to make
+    references = []
+    for _, _, (text, check, corner_record, table_thresholds, rows) in tables:
+        slews = sorted({point for row in rows for point in row}) if check.placement == "pulse" else \
+            sorted({(related, rows[0][0][1]) for related, _ in rows[0]})
+        references += [(text, check, corner_record, related, constrained, table_thresholds)
+                       for related, constrained in slews]
+    runs = sum(used for _, used in runner.map_with_runs(_reference_job, references))
 
-    # gather each table from its rows
-    for (result, name, row_number, row_count), values in zip(owners, runner.map(_row_job, tasks)):
-        table = result["tables"].setdefault(name, [None] * row_count)
-        table[row_number] = values
+    # Search the tables one anti-diagonal at a time, so that every point's guess can take the
+    # point above it, the one to its left and the one between, while the points of a
+    # diagonal run side by side.
+    points = sum(len(row) for _, _, task in tables for row in task[-1])
+    grids = [[[None] * len(row) for row in task[-1]] for _, _, task in tables]
+    slopes = [[[None] * len(row) for row in task[-1]] for _, _, task in tables]
+    diagonals = max(len(task[-1]) + len(task[-1][0]) - 1 for _, _, task in tables) if tables else 0
+    for diagonal in range(diagonals):
+        jobs, owners = [], []
+        for number, (_, _, (text, check, corner_record, table_thresholds, rows)) in enumerate(tables):
+            for row in range(len(rows)):
+                column = diagonal - row
+                if not 0 <= column < len(rows[row]):
+                    continue
+                related_slew, constrained_slew = rows[row][column]
+                columns = [related for related, _ in rows[row]]
+                lines = [points[0][1] for points in rows]
+                guess = table_guess(grids[number], row, column, columns, lines)
+                slope = slopes[number][row][column - 1] if column > 0 else (
+                    slopes[number][row - 1][column] if row > 0 else None)
+                jobs.append(((text, check, corner_record, related_slew, constrained_slew, table_thresholds, guess),
+                             slope))
+                owners.append((number, row, column))
+        for (number, row, column), ((value, slope), used) in zip(owners, runner.map_with_runs(_point_job, jobs)):
+            grids[number][row][column] = value
+            slopes[number][row][column] = slope
+            runs += used
+    for (result, name, _), grid in zip(tables, grids):
+        result["tables"][name] = grid
     for result in results:
         result["tables"] = {name: np.array(rows) for name, rows in result["tables"].items()}
+    return results, runs, points
+
+
+def characterize_constraints(description, cell, netlist, corner, header, runner):
+    """Every constraint table of a cell on its index, searched again at unseen points, in seconds."""
+    thresholds = header.measurement_thresholds()
+    indexes_by_entry = [entry_indexes(entry, cell, corner, header) for entry in description.get("constraint", [])]
+    results, runs, points = measure_tables(description, cell, netlist, corner, header, runner, indexes_by_entry)
 
     # search each table again at fixed unseen points, and leave out those that miss
     probes, owners = [], []
@@ -348,13 +546,17 @@ def characterize_constraints(description, cell, netlist, corner, header, runner)
                 constrained, related = (point[0], point[1]) if len(point) == 2 else (point[0], point[0])
                 probes.append((text, check, corner, related, constrained, thresholds, written))
                 owners.append((result, table["name"], point, written))
-    for (result, name, point, written), direct in zip(owners, runner.map(search, probes)):
+    for (result, name, point, written), (direct, used) in zip(owners, runner.map_with_runs(_search_job, probes)):
+        runs += used
+        points += 1
         error, passed = compare(written, direct)
         record = {"point": point, "table": written, "direct": direct, "error": error}
         result.setdefault("unseen", {}).setdefault(name, []).append(record)
         if not passed:
             result.setdefault("missed", {})[name] = max(
                 abs(error), result.get("missed", {}).get(name, 0.0))
+    for result in results:
+        result["search"] = {"runs": runs, "points": points}
     return results
 
 
@@ -363,3 +565,107 @@ def _check(cell, entry, table):
                  timing_type=entry["timing_type"], table=table["name"],
                  state=tuple(sorted(table["state"].items())), placement=table["placement"],
                  output=table["output"], expect=table["expect"], measure_from=table.get("measure_from", 0))
+
+
+def union_index(first, second):
+    """Sorted union of two index vectors, with values within a femtosecond taken as one."""
+    merged = []
+    for value in sorted(list(first) + list(second)):
+        if not merged or value - merged[-1] > 1e-15:
+            merged.append(value)
+    return merged
+
+
+def _kink(result, table_name):
+    """Slew at which a pulse width turns from the cell's own limit to its ramp.
+
+    A pulse can't be narrower than its ramp, slew / 0.6, so past the slew of
+    0.6 times the width at the smallest slew the limit is the ramp's.
+    """
+    return 0.6 * float(result["tables"][table_name][0][0])
+
+
+def refine_indexes(description, cell, netlist, corner, header, runner, rounds=REFINE_ROUNDS,
+                   report=print):
+    """Index vectors of every constraint refined where interpolation misses, in seconds.
+
+    Starts from the kit's grids. Each round searches every table on the
+    current grid and at the midpoint of each new interval, along every grid
+    line of the other axis, and inserts the midpoints that miss by more than
+    half the unseen-point bound. A pulse table first gains the slew at which
+    its limit turns to the ramp's. Each axis stops at MAX_CONSTRAINT_INDEX
+    values. Returns the indexes of each constraint in the description's order.
+    """
+    thresholds = header.measurement_thresholds()
+    entries = description.get("constraint", [])
+    grids = []
+    for entry in entries:
+        grid = kitdata.table_grid(cell, corner["name"], entry["pin"], entry["related_pin"], entry["timing_type"])
+        grids.append((grid["template"], [[value * header.time_scale for value in index]
+                                         for index in grid["indexes"]]))
+    checked = [[set() for _ in indexes] for _, indexes in grids]
+    for round_number in range(rounds):
+        results, runs, points = measure_tables(description, cell, netlist, corner, header, runner, grids)
+        report(f"  round {round_number + 1}: {points} points in {runs} runs on the current grids")
+
+        # add the turn of each pulse table once, and measure it in the next round
+        turned = set()
+        for number, result in enumerate(results):
+            indexes = grids[number][1]
+            if round_number == 0 and len(indexes) == 1:
+                for table in result["constraint"]["tables"]:
+                    slew = _kink(result, table["name"])
+                    index = indexes[0]
+                    if index[0] * 1.1 < slew < index[1] / 1.1 and len(index) < MAX_CONSTRAINT_INDEX:
+                        index.append(slew)
+                        index.sort()
+                        turned.add(number)
+                        report(f"  {cell} {result['constraint']['pin']} {result['constraint']['timing_type']}: "
+                               f"the pulse limit turns to the ramp at {slew * 1e12:.1f} ps")
+
+        # search the midpoint of every interval not checked yet
+        probes, owners = [], []
+        for number, result in enumerate(results):
+            if number in turned:
+                continue
+            entry, indexes = result["constraint"], grids[number][1]
+            for axis, index in enumerate(indexes):
+                for low, high in zip(index[:-1], index[1:]):
+                    if (low, high) in checked[number][axis]:
+                        continue
+                    checked[number][axis].add((low, high))
+                    middle = (low + high) / 2
+                    lines = indexes[1 - axis] if len(indexes) == 2 else [None]
+                    for line in lines:
+                        point = (middle,) if line is None else ((middle, line) if axis == 0 else (line, middle))
+                        for table in entry["tables"]:
+                            check = _check(cell, entry, table)
+                            text = render(description, check, netlist, corner)
+                            written = interpolate(result["indexes"], result["tables"][table["name"]], point)
+                            constrained, related = (point[0], point[1]) if len(point) == 2 else (point[0], point[0])
+                            probes.append((text, check, corner, related, constrained, thresholds, written))
+                            owners.append((number, axis, (low, high), point, written))
+        grown = bool(turned)
+        misses = {}
+        for (number, axis, interval, point, written), (direct, used) in zip(
+                owners, runner.map_with_runs(_search_job, probes)):
+            bound = max(abs(direct) * REFINE_PERCENT / 100.0, REFINE_SECONDS)
+            excess = abs(written - direct) / bound
+            key = (number, axis, interval)
+            misses[key] = max(misses.get(key, 0.0), excess)
+
+        # insert the midpoints that miss, worst first, while the index has room
+        for (number, axis, interval), excess in sorted(misses.items(), key=lambda item: -item[1]):
+            index = grids[number][1][axis]
+            if excess <= 1.0 or len(index) >= MAX_CONSTRAINT_INDEX:
+                continue
+            index.append((interval[0] + interval[1]) / 2)
+            index.sort()
+            grown = True
+            entry = entries[number]
+            report(f"  {cell} {entry['pin']} {entry['timing_type']}: index_{axis + 1} gains "
+                   f"{(interval[0] + interval[1]) / 2 * 1e12:.1f} ps, midpoint missed by "
+                   f"{excess * 100:.0f}% of half the bound")
+        if not grown:
+            break
+    return grids

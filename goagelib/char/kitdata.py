@@ -167,6 +167,22 @@ def table_grid(cell, corner, pin, related_pin, timing_type):
     raise KitDataError(f"{source}: cell {cell} pin {pin} has no {timing_type} table from {related_pin}")
 
 
+def described_index(entry, name, kit_index, cell):
+    """Index values that a cell description gives in library units, else the kit's.
+
+    Refined values must rise and hold every kit value, so that each kit
+    point stays a table point.
+    """
+    given = entry.get(name)
+    if given is None:
+        return list(kit_index)
+    missing = [value for value in kit_index if not any(abs(value - item) <= 1e-9 for item in given)]
+    if missing or sorted(given) != list(given) or len(set(given)) != len(given):
+        raise KitDataError(f"{cell} {entry['pin']} {entry['timing_type']}: {name} {list(given)} must rise "
+                           f"and hold the kit's values {list(kit_index)}")
+    return list(given)
+
+
 def cell_area(cell):
     """Cell area in square micrometres from the kit's LEF SIZE."""
     path = kit.kit_folder() / "libs.ref" / kit.STDCELL / "lef" / f"{kit.STDCELL}.lef"

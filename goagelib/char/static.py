@@ -5,7 +5,7 @@ import itertools
 import numpy as np
 
 from goagelib import cache, kit, logic, ngspice
-from goagelib.char import bench, measure
+from goagelib.char import bench, measure, progress
 
 MEASUREMENT = "static-v1"
 
@@ -26,6 +26,7 @@ def _simulate(deck, parameters, stop, vectors, measurement):
     """Run a deck to a fixed stop, with the result cached by its key."""
     digest = cache.key(deck.text, dict(parameters, stop=stop), deck.corner, measurement)
     stored = cache.load(digest)
+    progress.note(stored is not None, deck.text.splitlines()[0])
     if stored is not None:
         return stored, None
     circuit = ngspice.session().load(deck.text)
@@ -151,6 +152,7 @@ def _leakage_run(task):
     text, corner, levels, outputs = task
     digest = cache.key(text, {}, corner, MEASUREMENT)
     stored = cache.load(digest)
+    progress.note(stored is not None, text.splitlines()[0])
     if stored is not None:
         return stored, 0
     vdd = corner["vdd"]

@@ -59,7 +59,8 @@ def read_table(library, cell, pin, related_pin, timing_type, table_name):
 
 
 def _search(task):
-    return constraint.search(task)
+    value, runs, _ = constraint.search(task)
+    return value, runs
 
 
 def check(library_path, corner_name, netlist, cell="sg13g2_dfrbp_2", workers=None):

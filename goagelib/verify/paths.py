@@ -29,6 +29,9 @@ BOUND = 0.10
 SLEW = 0.1e-9
 MAX_STEP = 2.5e-12
 
+# clock period of the setup slack that OpenSTA reports, in seconds
+PERIOD = 2e-9
+
 # stimulus timing in seconds: reset ends, data rises, clock rises, clock
 # falls, data falls, clock rises again, and the run ends a settle time later
 RESET_END = 1e-9
@@ -53,6 +56,7 @@ CONNECTIONS = {
 
 _LINE = re.compile(r"path (rise|fall) arrival (-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?) "
                    r"slew (-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)")
+_SLACK = re.compile(r"path (rise|fall) slack (-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?|none)")
 
 _environment = jinja2.Environment(
     loader=jinja2.FileSystemLoader(str(DECKS)),
@@ -104,30 +108,40 @@ def ramp_length(slew, header):
 # OpenSTA side
 
 def parse_sta(text):
-    """Arrival and slew at ff2/D of each data edge, in the library's time unit.
+    """Arrival, slew and setup slack at ff2/D of each data edge, in the library's time unit.
 
-    Every line that is not blank must be one of the two result lines, and
-    each edge must appear exactly once.
+    Every line that is not blank must be one of the four result lines, and
+    each must appear exactly once. A slack is None where no setup check holds.
     """
-    found = {}
+    found = {"rise": {}, "fall": {}}
     for number, line in enumerate(text.splitlines(), start=1):
         if not line.strip():
             continue
-        match = _LINE.fullmatch(line.strip())
-        if not match:
+        arrival = _LINE.fullmatch(line.strip())
+        slack = _SLACK.fullmatch(line.strip())
+        if arrival:
+            edge, values = arrival.group(1), {"arrival": float(arrival.group(2)),
+                                              "slew": float(arrival.group(3))}
+        elif slack:
+            edge = slack.group(1)
+            values = {"slack": None if slack.group(2) == "none" else float(slack.group(2))}
+        else:
             raise PathError(f"unparsed OpenSTA output line {number}: {line.strip()!r}")
-        edge = match.group(1)
-        if edge in found:
-            raise PathError(f"OpenSTA printed the {edge} edge twice")
-        found[edge] = {"arrival": float(match.group(2)), "slew": float(match.group(3))}
-    missing = [edge for edge in ("rise", "fall") if edge not in found]
-    if missing:
-        raise PathError(f"OpenSTA printed no {' or '.join(missing)} arrival")
+        if set(values) & set(found[edge]):
+            raise PathError(f"OpenSTA printed the {edge} edge's {' and '.join(values)} twice")
+        found[edge].update(values)
+    for edge, values in found.items():
+        missing = [name for name in ("arrival", "slack") if name not in values]
+        if missing:
+            raise PathError(f"OpenSTA printed no {edge} {' or '.join(missing)}")
     return found
 
 
-def run_sta(library, slew_units, design=DESIGN, script=SCRIPT):
-    """Text that path.tcl prints for a library and a clock transition in library units."""
+def run_sta(library, slew_units, design=DESIGN, script=SCRIPT, period_units=None):
+    """Text that path.tcl prints for a library, a clock transition and a period in library units.
+
+    Without a period the clock takes PERIOD in nanoseconds.
+    """
     program = shutil.which("sta")
     if program is None:
         raise PathError(f"sta is not on PATH ({os.environ.get('PATH', '')!r})")
@@ -135,7 +149,8 @@ def run_sta(library, slew_units, design=DESIGN, script=SCRIPT):
         raise PathError(f"library {library} not found")
     environment = dict(os.environ, GOAGELIB_PATH_LIBERTY=str(Path(library).resolve()),
                        GOAGELIB_PATH_DESIGN=str(Path(design).resolve()),
-                       GOAGELIB_PATH_SLEW=f"{slew_units:.6g}")
+                       GOAGELIB_PATH_SLEW=f"{slew_units:.6g}",
+                       GOAGELIB_PATH_PERIOD=f"{period_units if period_units is not None else PERIOD / 1e-9:.6g}")
     run = subprocess.run([program, "-no_init", "-no_splash", "-exit", str(script)],
                          env=environment, capture_output=True, text=True)
     if run.returncode != 0:
@@ -144,12 +159,19 @@ def run_sta(library, slew_units, design=DESIGN, script=SCRIPT):
     return run.stdout
 
 
-def sta_arrivals(library, slew, header=None):
-    """Arrival at ff2/D of each data edge in seconds, for a clock transition in seconds."""
+def sta_results(library, slew, header=None):
+    """Arrival and setup slack at ff2/D of each data edge in seconds, for a clock transition in seconds."""
     header = header or library_header(library)
     scale = header["time_scale"]
-    result = parse_sta(run_sta(library, slew / scale))
-    return {edge: values["arrival"] * scale for edge, values in result.items()}
+    result = parse_sta(run_sta(library, slew / scale, period_units=PERIOD / scale))
+    return {edge: {"arrival": values["arrival"] * scale,
+                   "slack": None if values["slack"] is None else values["slack"] * scale}
+            for edge, values in result.items()}
+
+
+def sta_arrivals(library, slew, header=None):
+    """Arrival at ff2/D of each data edge in seconds, for a clock transition in seconds."""
+    return {edge: values["arrival"] for edge, values in sta_results(library, slew, header).items()}
 
 
 # ngspice side
@@ -258,6 +280,21 @@ def compare(sta, spice, bound=BOUND):
     return items
 
 
+def slack_items(results, period=PERIOD):
+    """Items of the setup slack of each data edge, which fail where no setup check holds."""
+    items = []
+    for edge in ("rise", "fall"):
+        slack = results[edge]["slack"]
+        if slack is None:
+            items.append(_item(f"path {edge} setup slack at ff2/D", False,
+                               f"OpenSTA finds no setup check at ff2/D for the {edge} edge "
+                               f"against a {period * 1e9:g} ns clock", slack=None))
+        else:
+            items.append(_item(f"path {edge} setup slack at ff2/D", True,
+                               f"{slack * 1e12:.2f} ps against a {period * 1e9:g} ns clock", slack=slack))
+    return items
+
+
 def check(library, corner_name, netlist=None, slew=SLEW, max_step=MAX_STEP, bound=BOUND):
     """Items of the timed path check of a library at a corner.
 
@@ -269,6 +306,7 @@ def check(library, corner_name, netlist=None, slew=SLEW, max_step=MAX_STEP, boun
     if not netlist.is_file():
         raise PathError(f"netlist {netlist} not found")
     header = library_header(library)
-    sta = sta_arrivals(library, slew, header)
+    results = sta_results(library, slew, header)
     spice = simulate(netlist, corner, slew, header, max_step)
-    return compare(sta, spice, bound)
+    items = compare({edge: values["arrival"] for edge, values in results.items()}, spice, bound)
+    return items + slack_items(results)

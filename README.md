@@ -38,6 +38,7 @@ Tests marked `miss` are failing cases that stay in the suite. Each one has a `mi
 | stress analysis | `goagelib stress CELL` | stress probability and shift of each transistor |
 | netlists | `goagelib netlists` (`make netlists`) | `build/netlist/CORNER/CELL.sp` for five cells at six corners |
 | characterization | `goagelib characterize --cells CELL --corners CORNER` (`make characterize`) | `lib/CORNER/CELL.lib` |
+| grids | `goagelib refine --cell CELL --corners CORNER...` | index values for `cells/CELL.toml` |
 | merge | `goagelib merge -o OUT IN...` (`make libraries`) | `build/lib/CORNER.lib` |
 | own checks | `goagelib verify ...` (`make verify`) | PASS or FAIL for each item |
 | sample | `goagelib sample` (`make sample`) | `build/sample/`, with its run count and time |
@@ -63,13 +64,23 @@ Each per-cell file in `lib/` is a whole library with its header, so you can read
 | asynchronous clear and preset | `clear` on Q and `preset` on Q_N, split by a `when` on CLK | one edge of RESET_B from a preset state |
 | output internal power | `internal_power` on each output with `related_pin` and the arc's `when`, rise_power and fall_power by input slew and output load | the same runs as the timing arcs |
 | hidden power | `internal_power` on CLK, GATE, D and RESET_B with a `when`, rise_power and fall_power by input slew | one edge of the pin from each state that its `when` allows, no output switching |
-| constraints | setup and hold of D, recovery and removal of RESET_B, pulse widths of CLK and RESET_B | bisection to 1 ps on the output's push-out past 10% |
+| constraints | setup and hold of D, recovery and removal of RESET_B, pulse widths of CLK and RESET_B | a bracketed secant to 1 ps on the inverse of the output's push-out past 10% |
 | pin capacitance | `capacitance`, `rise_capacitance`, `fall_capacitance` | charge over swing in a state where no output moves |
 | leakage | `leakage_power` with `when` for every state, and `cell_leakage_power` | operating point with each storage loop preset |
 
 Thresholds, units and index vectors come from the kit's shipped library of the matching corner.
 
-Energy is taken from the supply over a window that starts with the swept edge and ends once every output has settled and at least 1 ns has passed since the input ramp ended. The window's energy less the end state's leakage over the window, less the charge that each rising output's load drew times VDD, is the internal energy. That charge is C VDD squared once the output has settled. Values are in pJ, the capacitance unit times the voltage unit squared. A capture of `sg13g2_dfrbp_2` switches Q and Q_N in one event, so each of their tables holds half of it, and OpenSTA counts the event once. A hidden-power table is the mean over the states that its `when` allows. The groups on CLK cover D equal to Q, reset, and CLK falling with D unlike Q, which switches the master while Q holds. Timing grids gain midpoints where bilinear interpolation misses a simulated midpoint by more than 2.5% or 1 ps, or its power by more than 2.5% or 0.5 fJ. A constraint table is searched again at fixed points between its grid points, and a table that misses those searches by more than 5% or 2 ps is left out of the library and listed in `signoff/pending` with its error.
+Energy is taken from the supply over a window that starts with the swept edge and ends once every output has settled and at least 1 ns has passed since the input ramp ended. The window's energy less the end state's leakage over the window, less the charge that each rising output's load drew times VDD, is the internal energy. That charge is C VDD squared once the output has settled. Values are in pJ, the capacitance unit times the voltage unit squared. A capture of `sg13g2_dfrbp_2` switches Q and Q_N in one event, so each of their tables holds half of it, and OpenSTA counts the event once. A hidden-power table is the mean over the states that its `when` allows. The groups on CLK cover D equal to Q, reset, and CLK falling with D unlike Q, which switches the master while Q holds.
+
+## Grids
+
+A timing arc starts from its kit grid and gains midpoints where bilinear interpolation misses a simulated midpoint by more than 2.5% or 1 ps, or its power by more than 2.5% or 0.5 fJ. A constraint table starts from the kit's 4 by 4 grid and gains the midpoint of every interval where interpolation misses a direct search by more than 2.5% or 1 ps, up to 8 values an axis. A pulse-width table also gains the slew at which its limit turns from the cell's own response to the input ramp, since a pulse can't be narrower than its ramp.
+
+`goagelib refine` does this once for a cell at the corners you name and prints the index values, the union over those corners. You write them into `cells/CELL.toml`, and from then on `goagelib characterize` and `make sample` measure each arc and table on those points alone. The kit's index values stay a subset. A cell without such values, `sg13g2_dlhrq_1` today, is refined in every characterization.
+
+A constraint table is searched again at fixed points 35% into its first and last intervals, and a table that misses those searches by more than 5% or 2 ps is left out of the library and listed in `signoff/pending` with its error. Each constraint point starts from a guess taken from the points above it and to its left in the same table, and the tables are searched one anti-diagonal at a time so that those points are known. The margin of a trial is the inverse of the output's push-out, which is nearly straight in the offset near the limit, so the line through two trials lands within the 1 ps resolution in about four runs.
+
+The step of every edge run is capped at 10 ps, a quarter of the fastest internal edge of `sg13g2_dfrbp_2`. `goagelib characterize`, `goagelib refine` and `make sample` print a progress line every hundred runs.
 
 ## Own checks
 
