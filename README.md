@@ -103,7 +103,7 @@ The kit comparison fits each kit output table's slope against load and converts 
 
 ## Sample
 
-`make sample` characterizes `sg13g2_dfrbp_2` at `typ_1p20V_25C_eol` into `build/sample/` from an empty cache, prints its run count and time, and fails past 2,800 runs. `[[rebuilt]]` in `signoff/goagelib.toml` compares it with the committed file. `sg13g2_dlhrq_1` stays out of the sample, because its 1,300 runs on top of the flip-flop's would pass the budget.
+`make sample` characterizes `sg13g2_dfrbp_2` at `typ_1p20V_25C_eol` into `build/sample/` from an empty cache, on the index values of its description, prints its run count and time, and fails past 2,800 runs. `[[rebuilt]]` in `signoff/goagelib.toml` compares it with the committed file. The sample took 2,547 runs in 632 s on 8 workers in the `.ci/run` of the commit that brought refined constraint grids. `sg13g2_dlhrq_1` stays out of the sample, because the 1,349 runs of its refining characterization at `typ_1p20V_25C` would take the sum past the budget.
 
 ## Corners
 
