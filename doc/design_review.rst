@@ -53,7 +53,7 @@ Plan review
    * - 8
      - A 20 ps time step made a ``sg13g2_dfrbp_2`` slew 30% high.
      - Wrong numbers or broken budgets
-     - The step cap is a twelfth of the faster of the input ramp and the output edge, at most 2.5 ps at the smallest grid slew, and never more than 10 ps, a quarter of the fastest internal edge. A 5 ps cap still moved the smallest slew by 0.6% when halved, and an eighth of a 600 fF edge moved its delay by 0.48%. Without the 10 ps cap the step reached 100 ps at 2.5 ns and 600 fF, where halving it moved the delay by 0.91%. Crossings are read on a local cubic spline, and a run ends once its outputs settle.
+     - The step cap is a twelfth of the faster of the input ramp and the output edge, at most 2.5 ps at the smallest grid slew, and never more than 10 ps, a quarter of the fastest internal edge. A 5 ps cap still moved the smallest slew by 0.6% when halved, and an eighth of a 600 fF edge moved its delay by 0.48%. In a run of the step test of ``tests/test_bench.py`` with that cap lifted, the step reached 100 ps at 2.5 ns and 600 fF, where halving it moved the delay by 0.91%. Crossings are read on a local cubic spline, and a run ends once its outputs settle.
      - ``tests/test_bench.py`` (halving the step at the four corners of the clock-to-output tables at both typical corners, and at one clear point, moves no delay or transition by more than 0.5%)
    * - 9
      - Constraint tables with refinement and long bisections drove the CI sample past 60 minutes.

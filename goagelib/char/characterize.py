@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from goagelib import corners, ngspice
-from goagelib.char import bench, constraint, kitdata, power, progress, static
+from goagelib.char import bench, constraint, kitdata, lookup, power, progress, static
 
 # refinement bound: half the sign-off's 5% or 2 ps
 REFINE_PERCENT = 2.5
@@ -154,13 +154,7 @@ def _split(points, parts):
 
 def _bilinear(slews, loads, table, slew, load):
     """Bilinear interpolation on a table, as a timing tool does."""
-    slews, loads, table = np.asarray(slews), np.asarray(loads), np.asarray(table)
-    i = int(np.clip(np.searchsorted(slews, slew) - 1, 0, len(slews) - 2))
-    j = int(np.clip(np.searchsorted(loads, load) - 1, 0, len(loads) - 2))
-    x = (slew - slews[i]) / (slews[i + 1] - slews[i])
-    y = (load - loads[j]) / (loads[j + 1] - loads[j])
-    return float((1 - x) * (1 - y) * table[i, j] + x * (1 - y) * table[i + 1, j]
-                 + (1 - x) * y * table[i, j + 1] + x * y * table[i + 1, j + 1])
+    return lookup.interpolate([slews, loads], table, (slew, load))
 
 
 def _excess(interpolated, measured, percent, seconds):

@@ -3,10 +3,10 @@
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.interpolate import RegularGridInterpolator
 
 from goagelib import cache, kit, ngspice
 from goagelib.char import bench, kitdata, measure, progress
+from goagelib.char.lookup import interpolate
 
 MEASUREMENT = "constraint-v3"
 
@@ -76,14 +76,6 @@ def unseen_points(indexes):
     if len(indexes) == 1:
         return [(value,) for value in inside[0]]
     return [(inside[0][0], inside[1][1]), (inside[0][1], inside[1][0])]
-
-
-def interpolate(indexes, table, point):
-    """Linear or bilinear interpolation on a table, as a timing tool reads it."""
-    if len(indexes) == 1:
-        return float(np.interp(point[0], indexes[0], np.asarray(table)[0]))
-    grid = RegularGridInterpolator((indexes[0], indexes[1]), np.asarray(table, dtype=float))
-    return float(grid([point])[0])
 
 
 def compare(written, direct, percent=BOUND_PERCENT, seconds=BOUND_SECONDS):

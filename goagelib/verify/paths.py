@@ -137,26 +137,38 @@ def parse_sta(text):
     return found
 
 
+def run_script(script, library, variables, error=None):
+    """Standard output of an OpenSTA script that takes its inputs from the environment.
+
+    `variables` maps environment names to their text. A missing `sta` or
+    library, or a failing run, raises `error` (PathError by default).
+    """
+    error = error or PathError
+    program = shutil.which("sta")
+    if program is None:
+        raise error(f"sta is not on PATH ({os.environ.get('PATH', '')!r})")
+    if not Path(library).is_file():
+        raise error(f"library {library} not found")
+    environment = dict(os.environ, **variables)
+    run = subprocess.run([program, "-no_init", "-no_splash", "-exit", str(script)],
+                         env=environment, capture_output=True, text=True)
+    if run.returncode != 0:
+        message = " | ".join(line for line in (run.stdout + run.stderr).splitlines() if line.strip())
+        raise error(f"sta exit {run.returncode} on {library}: {message[-600:] or 'no output'}")
+    return run.stdout
+
+
 def run_sta(library, slew_units, design=DESIGN, script=SCRIPT, period_units=None):
     """Text that path.tcl prints for a library, a clock transition and a period in library units.
 
     Without a period the clock takes PERIOD in nanoseconds.
     """
-    program = shutil.which("sta")
-    if program is None:
-        raise PathError(f"sta is not on PATH ({os.environ.get('PATH', '')!r})")
-    if not Path(library).is_file():
-        raise PathError(f"library {library} not found")
-    environment = dict(os.environ, GOAGELIB_PATH_LIBERTY=str(Path(library).resolve()),
-                       GOAGELIB_PATH_DESIGN=str(Path(design).resolve()),
-                       GOAGELIB_PATH_SLEW=f"{slew_units:.6g}",
-                       GOAGELIB_PATH_PERIOD=f"{period_units if period_units is not None else PERIOD / 1e-9:.6g}")
-    run = subprocess.run([program, "-no_init", "-no_splash", "-exit", str(script)],
-                         env=environment, capture_output=True, text=True)
-    if run.returncode != 0:
-        message = " | ".join(line for line in (run.stdout + run.stderr).splitlines() if line.strip())
-        raise PathError(f"sta exit {run.returncode} on {library}: {message[-600:] or 'no output'}")
-    return run.stdout
+    period = period_units if period_units is not None else PERIOD / 1e-9
+    return run_script(script, library, {
+        "GOAGELIB_PATH_LIBERTY": str(Path(library).resolve()),
+        "GOAGELIB_PATH_DESIGN": str(Path(design).resolve()),
+        "GOAGELIB_PATH_SLEW": f"{slew_units:.6g}",
+        "GOAGELIB_PATH_PERIOD": f"{period:.6g}"})
 
 
 def sta_results(library, slew, header=None):

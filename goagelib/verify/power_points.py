@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from goagelib import corners, ngspice
-from goagelib.char import bench, characterize, kitdata, power
+from goagelib.char import bench, characterize, kitdata, lookup, power
 from goagelib.liberty import LibertyError, get, parse, unquote
 from goagelib.verify import paths, pending
 
@@ -81,24 +81,11 @@ def unseen_points(indexes):
 
 
 def interpolate(indexes, rows, point):
-    """Linear or bilinear interpolation at a point within a table's grid, as a timing tool reads it."""
-    table = np.asarray(rows, dtype=float)
-
-    # find each axis's interval and the share of the way into it
-    weights = []
-    for index, value in zip(indexes, point):
-        if not index[0] <= value <= index[-1]:
-            raise PowerCheckError(f"point {value:.6g} lies outside the index {index[0]:.6g} to {index[-1]:.6g}")
-        lower = min(int(np.searchsorted(index, value, side="right")) - 1, len(index) - 2)
-        weights.append((lower, (value - index[lower]) / (index[lower + 1] - index[lower])))
-
-    # weigh the two or four values around the point
-    if len(indexes) == 1:
-        [(slew, across)] = weights
-        return float((1 - across) * table[0, slew] + across * table[0, slew + 1])
-    (slew, across), (load, up) = weights
-    return float((1 - across) * (1 - up) * table[slew, load] + across * (1 - up) * table[slew + 1, load]
-                 + (1 - across) * up * table[slew, load + 1] + across * up * table[slew + 1, load + 1])
+    """Linear or bilinear value of a table at a point inside its grid, as a timing tool reads it."""
+    try:
+        return lookup.interpolate(indexes, rows, point)
+    except ValueError as error:
+        raise PowerCheckError(str(error)) from None
 
 
 def compare(table, direct, percent=BOUND_PERCENT, joules=BOUND_JOULES):

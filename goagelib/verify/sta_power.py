@@ -2,16 +2,13 @@
 
 import itertools
 import math
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
 from goagelib import corners, kit, logic, ngspice
-from goagelib.char import bench, kitdata, measure
+from goagelib.char import bench, kitdata, lookup, measure
 from goagelib.liberty import LibertyError, find, find_all, get, parse, unquote
 from goagelib.verify import paths
 from goagelib.verify.aging_order import AgingOrderError, capacitance_scale
@@ -173,21 +170,10 @@ def power_groups(path, header=None, cell=CELL):
 
 def interpolate(table, point):
     """Linear or bilinear interpolation of a table inside its grid, as OpenSTA reads it."""
-    rows = np.asarray(table["rows"], dtype=float)
-    weights = []
-    for index, value in zip(table["indexes"], point):
-        if not index[0] <= value <= index[-1]:
-            raise StaPowerError(f"point {value:.4g} lies outside the index {index[0]:.4g} to {index[-1]:.4g}")
-        lower = min(int(np.searchsorted(index, value, side="right")) - 1, len(index) - 2)
-        weights.append((lower, (value - index[lower]) / (index[lower + 1] - index[lower])))
-
-    # weigh the two or four values around the point
-    if len(weights) == 1:
-        [(column, across)] = weights
-        return float((1 - across) * rows[0, column] + across * rows[0, column + 1])
-    (row, across), (column, up) = weights
-    return float((1 - across) * (1 - up) * rows[row, column] + across * (1 - up) * rows[row + 1, column]
-                 + (1 - across) * up * rows[row, column + 1] + across * up * rows[row + 1, column + 1])
+    try:
+        return lookup.interpolate(table["indexes"], table["rows"], point)
+    except ValueError as error:
+        raise StaPowerError(str(error)) from None
 
 
 # Hidden-power weighting
@@ -279,22 +265,12 @@ def parse_sta(text):
 
 def run_sta(library, period_units, slew_units, load_units, design=DESIGN, script=SCRIPT):
     """Text that power.tcl prints for a library, in the library's units."""
-    program = shutil.which("sta")
-    if program is None:
-        raise StaPowerError(f"sta is not on PATH ({os.environ.get('PATH', '')!r})")
-    if not Path(library).is_file():
-        raise StaPowerError(f"library {library} not found")
-    environment = dict(os.environ, GOAGELIB_POWER_LIBERTY=str(Path(library).resolve()),
-                       GOAGELIB_POWER_DESIGN=str(Path(design).resolve()),
-                       GOAGELIB_POWER_PERIOD=f"{period_units:.6g}",
-                       GOAGELIB_POWER_SLEW=f"{slew_units:.6g}",
-                       GOAGELIB_POWER_LOAD=f"{load_units:.6g}")
-    run = subprocess.run([program, "-no_init", "-no_splash", "-exit", str(script)],
-                         env=environment, capture_output=True, text=True)
-    if run.returncode != 0:
-        message = " | ".join(line for line in (run.stdout + run.stderr).splitlines() if line.strip())
-        raise StaPowerError(f"sta exit {run.returncode} on {library}: {message[-600:] or 'no output'}")
-    return run.stdout
+    return paths.run_script(script, library, {
+        "GOAGELIB_POWER_LIBERTY": str(Path(library).resolve()),
+        "GOAGELIB_POWER_DESIGN": str(Path(design).resolve()),
+        "GOAGELIB_POWER_PERIOD": f"{period_units:.6g}",
+        "GOAGELIB_POWER_SLEW": f"{slew_units:.6g}",
+        "GOAGELIB_POWER_LOAD": f"{load_units:.6g}"}, StaPowerError)
 
 
 def sta_power(library, header=None, period=PERIOD, slew=SLEW, load=LOAD):
