@@ -117,3 +117,83 @@ These cases came from single runs of the edge benches on ``sg13g2_dfrbp_2`` and 
      - Wrong power, and a lost arc
      - Cap every step at 10 ps, which came within 0.04% of a 0.5 ps step.
      - ``tests/test_bench.py`` (halving the step at four points moves no energy by more than 0.5% or 0.1 fJ), and midpoint refinement on power
+
+Bad input, interrupts and a damaged cache
+-----------------------------------------
+
+These cases came from probes of a fresh clone with bad input, signals and a damaged cache. No probe lost data or left a partial library, but each left the user stuck or told nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A cache file overwritten with ``garbage, not json`` stopped every later run with a ``JSONDecodeError`` that named no file, and ``{}`` gave ``KeyError: 'delay'``.
+     - Stuck until the file is found and deleted
+     - A cache entry that can't be read, is not a JSON object of finite numbers or lacks a measurement its caller reads is a miss. A warning names the file, and the point is simulated and stored again. Entries are written under a temporary name and renamed, and a failed write leaves no file behind.
+     - ``tests/test_cache.py`` (garbage, ``{}``, a missing ``delay``, strings, NaN, infinities and lists, a failed write, and a bench point simulated again after its entry was damaged)
+   * - 2
+     - SIGINT to ``characterize`` waited for every queued run, about 12 minutes, and then printed a ``KeyboardInterrupt`` traceback.
+     - Can't be stopped
+     - On an interrupt the pool's queued jobs are cancelled and its workers ended before the arc threads are joined. One line says how many runs are kept in the cache, the exit status is 130 and no library is written. The next run takes those runs from the cache.
+     - ``tests/test_interrupt.py``
+   * - 3
+     - SIGTERM ended the parent while its workers went on simulating under PID 1.
+     - Orphaned workers
+     - SIGTERM takes the same path as SIGINT, and every worker asks Linux to end it when its parent dies.
+     - ``tests/test_interrupt.py``
+   * - 4
+     - ``verify --only mapping`` passed a library with a stray token that ``goagelib parse`` refuses, because Yosys read it.
+     - A broken library passes
+     - Every check first reads each library it names with goagelib's parser, and a library that can't be read, or a glob that matches nothing, fails the check.
+     - ``tests/test_command_line.py`` (a stray token given to every check)
+   * - 5
+     - A cell not in the kit, a ``PDK_ROOT`` without the kit and profiles with a probability of 1.5, an unknown pin or no default gave tracebacks of 14 to 76 lines.
+     - The input at fault goes unnamed
+     - The command line turns every error of an input into one line ``error: ...`` naming the input, with exit status 2, as the Liberty commands do. ``characterize`` tells a cell missing from the kit from a netlist not yet built, and checks every cell, corner and netlist before the first run.
+     - ``tests/test_command_line.py``
+   * - 6
+     - ``PDK=nokit`` was replaced by ``ihp-sg13g2`` without a word, and ``kit = "nokit"`` in the specification let ``stress`` and ``characterize`` simulate.
+     - Runs under a kit it does not support
+     - Every command checks ``PDK`` and the specification's kit before it does anything else, and refuses any kit but ``ihp-sg13g2`` with the same line. CI sets ``PDK=ihp-sg13g2``, since this machine's environment names another kit.
+     - ``tests/test_command_line.py`` (five commands under ``PDK=nokit``, and three in a copy of the checkout whose specification names ``nokit``)
+   * - 7
+     - ``stress`` under another profile overwrote ``build/stress/sg13g2_dfrbp_2.json`` while the aged netlist still said that its shifts came from that file.
+     - Aged tables under the wrong profile
+     - Stress results are kept in ``build/stress/PROFILE/``. Each aged netlist names its profile and the SHA-256 of its shift table, and ``characterize --profile`` refuses a netlist whose profile, banner digest or aging sources don't match the stress result of the profile asked for.
+     - ``tests/test_profile_netlists.py``
+   * - 8
+     - ``merge`` took a 57 KB per-cell file into ``lib/`` without a word.
+     - The 50 KB budget goes unchecked
+     - ``merge`` refuses a one-cell input over 50 KB and names it, and ``characterize`` reports a cell over the budget in one line.
+     - ``tests/test_command_line.py`` (a file of exactly the budget merges, one byte more is refused)
+   * - 9
+     - Commands run outside the checkout's root did not find ``profiles/default.toml``.
+     - Works only from one folder
+     - The project's own files, and its build folder, resolve from the package.
+     - ``tests/test_command_line.py`` (two commands from a temporary folder)
+   * - 10
+     - ``goagelib parse FILE | head -3`` ended in a ``BrokenPipeError`` traceback.
+     - Noise
+     - A reader that leaves early ends the command quietly.
+     - ``tests/test_command_line.py``
+   * - 11
+     - ``characterize`` for one corner rewrote the committed file's ``Run:`` line although no table changed.
+     - A diff with no change
+     - Each file names the command that writes just that cell at that corner.
+     - ``tests/test_command_line.py`` (the command, and the ``Run:`` line of every committed file)
+   * - 12
+     - Every worker left its ``build/runs/worker-PID/`` folder behind.
+     - The build folder grows without bound
+     - A session removes its run folder when its process ends cleanly. A worker that is killed keeps it for inspection.
+     - ``tests/test_interrupt.py``
+   * - 13
+     - The help of ``stress``, ``netlists``, ``characterize`` and ``sample`` gave no description, no valid corners or cells and no default for ``-j``.
+     - Guesswork
+     - Each help says what the command does, lists the specification's corners and the described cells, and gives every default.
+     - ``tests/test_command_line.py``

@@ -2,14 +2,17 @@
 
 import hashlib
 import json
+import math
 import os
 import re
+import sys
+import threading
 from functools import lru_cache
 from pathlib import Path
 
-from goagelib import kit, ngspice
+from goagelib import kit, ngspice, project
 
-CACHE_ROOT = Path(os.environ.get("GOAGELIB_CACHE", "build/cache"))
+CACHE_ROOT = project.cache_root()
 
 _INCLUDE = re.compile(r"^\s*\.include\s+['\"]?([^'\"\s]+)['\"]?\s*$", re.IGNORECASE | re.MULTILINE)
 
@@ -64,21 +67,73 @@ def _path(digest):
     return CACHE_ROOT / digest[:2] / f"{digest}.json"
 
 
-def load(digest):
-    """Return the stored measurements of a key, or None."""
+def _finite(value):
+    """Whether a value is a finite number, the only kind an entry holds."""
+    return isinstance(value, (int, float)) and math.isfinite(value)
+
+
+def _damaged(path, problem):
+    """Warn on one line that an entry is damaged, and count it as a miss."""
+    problem = " ".join(str(problem).split())
+
+    # write the line in one call, so that lines of parallel workers don't mix
+    sys.stderr.write(f"warning: cache entry {path} {problem}, so its point is simulated again\n")
+    sys.stderr.flush()
+    return None
+
+
+def load(digest, required=()):
+    """Return the stored measurements of a key, or None on a miss.
+
+    `required` names the measurements that the caller reads. An entry that
+    can't be read, is not a JSON object of finite numbers or lacks a
+    required name is a miss too. A warning names its file, and the caller's
+    store rewrites it.
+    """
     path = _path(digest)
-    if not path.exists():
+
+    # read the entry, which may vanish or be damaged
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
         return None
-    return json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError) as error:
+        return _damaged(path, f"can't be read ({error})")
+
+    # check its form and every value
+    try:
+        values = json.loads(text)
+    except json.JSONDecodeError as error:
+        return _damaged(path, f"is not JSON ({error})")
+    if not isinstance(values, dict):
+        return _damaged(path, f"holds a JSON {type(values).__name__}, not an object")
+    for name, value in sorted(values.items()):
+        if not _finite(value):
+            return _damaged(path, f"holds {name} = {value!r}, which is not a finite number")
+    missing = [name for name in required if name not in values]
+    if missing:
+        return _damaged(path, f"lacks {', '.join(missing)}")
+    return values
 
 
 def store(digest, values):
-    """Store measurements of a completed run; every value must be a finite number."""
+    """Store measurements of a completed run; every value must be a finite number.
+
+    The entry is written under a temporary name in the same folder and then
+    renamed, so a reader never sees half a file. A failed write removes the
+    temporary file and raises.
+    """
     for name, value in values.items():
-        if not isinstance(value, (int, float)) or value != value or abs(value) == float("inf"):
+        if not _finite(value):
             raise ValueError(f"measurement '{name}' is {value!r}, which is not stored")
     path = _path(digest)
     path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(f".{os.getpid()}.tmp")
-    temporary.write_text(json.dumps(values, sort_keys=True))
-    temporary.replace(path)
+
+    # name the temporary by process and thread
+    temporary = path.with_name(f"{path.stem}.{os.getpid()}.{threading.get_ident()}.tmp")
+    try:
+        temporary.write_text(json.dumps(values, sort_keys=True))
+        temporary.replace(path)
+    except BaseException:
+        temporary.unlink(missing_ok=True)
+        raise

@@ -1,9 +1,8 @@
 # Corners of the specification
 
-import tomllib
-from pathlib import Path
+from goagelib import kit, project
 
-LIMITS = Path("signoff/goagelib.limits.toml")
+LIMITS = project.LIMITS
 
 
 class CornerError(ValueError):
@@ -12,11 +11,7 @@ class CornerError(ValueError):
 
 def load(path=LIMITS):
     """Corners of the locked specification, by name, in file order."""
-    path = Path(path)
-    if not path.exists():
-        raise CornerError(f"specification {path} not found")
-    with path.open("rb") as handle:
-        data = tomllib.load(handle)
+    data = specification(path)
     corners = {}
     for entry in data.get("corner", []):
         for key in ("name", "process", "vdd", "temp"):
@@ -34,6 +29,13 @@ def load(path=LIMITS):
     return corners
 
 
+def specification(path=LIMITS):
+    """Locked specification, after checking that it names the supported kit."""
+    data = project.read_toml(path, "specification", CornerError)
+    kit.check_kit(data.get("kit"), f"specification {path}")
+    return data
+
+
 def get(name, path=LIMITS):
     corners = load(path)
     if name not in corners:
@@ -43,5 +45,13 @@ def get(name, path=LIMITS):
 
 def cells(path=LIMITS):
     """Cells that the specification names."""
-    with Path(path).open("rb") as handle:
-        return list(tomllib.load(handle)["library"]["cells"])
+    data = specification(path)
+    if "cells" not in data.get("library", {}):
+        raise CornerError(f"specification {path} names no cells under [library]")
+    return list(data["library"]["cells"])
+
+
+def described_cells(path=LIMITS):
+    """Cells of the specification that have a description in the project's cells folder."""
+    return [cell for cell in cells(path) if (project.CELLS / f"{cell}.toml").exists()]
+

@@ -23,11 +23,22 @@ class KitError(RuntimeError):
     """A kit, cell or file that the run needs and can't find."""
 
 
-def check_kit(name):
-    """Stop on any kit but the one this project supports."""
+def check_kit(name, source):
+    """Stop on any kit but the one this project supports, naming where the kit was given."""
     if name != KIT:
-        raise KitError(f"kit '{name}' is not supported: goagelib reads only {KIT} "
-                       f"(searched for {pdk_root() / name})")
+        raise KitError(f"{source} names kit '{name}', which goagelib does not support: it reads only {KIT}")
+
+
+def check_environment():
+    """Stop when the environment's PDK names another kit.
+
+    The kit's ngspice set-up reads PDK, so a run under another kit's name is
+    refused rather than quietly renamed. An unset PDK is set by each session.
+    """
+    name = os.environ.get("PDK")
+    if name is not None and name != KIT:
+        raise KitError(f"PDK in the environment names kit '{name}', which goagelib does not support: "
+                       f"set PDK={KIT} or unset it")
 
 
 def pdk_root():

@@ -2,6 +2,7 @@
 
 import ctypes
 import ctypes.util
+import multiprocessing.util
 import os
 import re
 import shutil
@@ -9,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from goagelib import kit
+from goagelib import kit, project
 
 
 class SimulationError(RuntimeError):
@@ -52,7 +53,7 @@ def library_path():
     raise SimulationError("libngspice not found: set GOAGELIB_NGSPICE_LIB or install ngspice")
 
 
-def session(run_root="build/runs"):
+def session(run_root=project.BUILD / "runs"):
     """Return this process's session, starting it on first use."""
     global _session
     if _session is None:
@@ -65,11 +66,21 @@ class Session:
 
     ngspice keeps global state, so a process holds one session. A circuit stays
     loaded while its template's points run, and is dropped for the next one.
+    A run folder that the session made is removed when its process ends
+    cleanly, and kept when the process is killed.
     """
 
     def __init__(self, run_folder):
         self.run_folder = Path(run_folder).resolve()
+        made = not self.run_folder.exists()
         self.run_folder.mkdir(parents=True, exist_ok=True)
+
+        # Remove the folder at a clean exit through multiprocessing's
+        # finalizers, which run in pool workers and, through atexit, in the
+        # main process. A pool worker runs no atexit handlers.
+        if made:
+            multiprocessing.util.Finalize(self, shutil.rmtree, args=(str(self.run_folder),),
+                                          kwargs={"ignore_errors": True}, exitpriority=1)
         self.output = []
         self.circuit = None
         self.model_loads = 0

@@ -202,10 +202,10 @@ def test_cli_merge_and_subset(tmp_path, capsys):
     capsys.readouterr()
 
     # Fail on differing headers without writing
-    assert run_command(["merge", "-o", str(tmp_path / "x.lib"), str(A), str(B_VOLTAGE)]) == 1
+    assert run_command(["merge", "-o", str(tmp_path / "x.lib"), str(A), str(B_VOLTAGE)]) == 2
     assert "nom_voltage" in capsys.readouterr().err
     assert not (tmp_path / "x.lib").exists()
 
     # Fail on an unknown cell
-    assert run_command(["subset", str(merged), "-c", "nope", "-o", str(tmp_path / "y.lib")]) == 1
+    assert run_command(["subset", str(merged), "-c", "nope", "-o", str(tmp_path / "y.lib")]) == 2
     assert "nope" in capsys.readouterr().err

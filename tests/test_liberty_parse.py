@@ -347,5 +347,5 @@ def test_cli_parse(capsys):
 
 
 def test_cli_parse_error(capsys):
-    assert run_command(["parse", str(CASES / "bad_stray_token.lib")]) == 1
+    assert run_command(["parse", str(CASES / "bad_stray_token.lib")]) == 2
     assert "bad_stray_token.lib:3:14:" in capsys.readouterr().err

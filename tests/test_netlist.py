@@ -89,7 +89,7 @@ def test_missing_cell_names_cell_and_file(tmp_path):
 
 def test_other_kit_is_refused(tmp_path):
     with pytest.raises(kit.KitError, match="nokit"):
-        kit.check_kit("nokit")
+        kit.check_kit("nokit", "test")
     with pytest.raises(kit.KitError, match="nokit"):
         netlist.write_netlists(CELLS, CORNERS, {}, "nokit", tmp_path)
     assert not any(tmp_path.iterdir())

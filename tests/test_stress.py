@@ -253,7 +253,7 @@ def test_dlhrq_reset_with_gate_open(typical, default_profile, tmp_path):
 @pytest.mark.parametrize("cell", corners.cells(ROOT / "signoff" / "goagelib.limits.toml"))
 def test_cell_stress_analysis(cell, tmp_path):
     tsp = stress.analyse_cell(cell, ROOT / "profiles" / "default.toml", output_root=tmp_path)
-    record = json.loads((tmp_path / f"{cell}.json").read_text())
+    record = json.loads((tmp_path / "default" / f"{cell}.json").read_text())
     print(f"{cell}: {record['runs']} runs, {record['simulated']} simulated")
     assert list(tsp) == [device.name for device in netlist.devices(kit.subcircuit(cell))]
     assert all(0.0 <= value <= 1.0 for value in tsp.values())

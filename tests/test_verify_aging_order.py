@@ -188,7 +188,7 @@ def test_command_fails_past_the_limit(capsys):
 def test_command_fails_on_missing_file(capsys):
     status, out = run_command("--fresh", str(FRESH), "--aged", str(CASES / "missing.lib"), capsys=capsys)
     assert status == 1
-    assert out.startswith("FAIL aging: could not run: aged library")
+    assert out.startswith(f"FAIL aging: could not run: --aged {CASES / 'missing.lib'} matches no file")
 
 
 def test_command_fails_without_its_options(capsys):

@@ -4,19 +4,19 @@ import hashlib
 import itertools
 import json
 import math
-import tomllib
+import os
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import jinja2
 
-from goagelib import cache, corners, kit, logic, ngspice
+from goagelib import cache, corners, kit, logic, ngspice, project
 from goagelib.aging import netlist, shift
 
-ROOT = Path(__file__).resolve().parents[2]
-CELL_FOLDER = ROOT / "cells"
-TEMPLATE = ROOT / "decks" / "stress.sp.j2"
-OUTPUT_ROOT = Path("build/stress")
+CELL_FOLDER = project.CELLS
+TEMPLATE = project.DECKS / "stress.sp.j2"
+OUTPUT_ROOT = project.BUILD / "stress"
+DEFAULT_PROFILE = project.PROFILES / "default.toml"
 MEASUREMENT = "stress-v1"
 CORNER = "typ_1p20V_25C"
 
@@ -58,16 +58,21 @@ def _probability(value, what, path):
     return float(value)
 
 
+def profile_path(value):
+    """Profile file of a path, or of a name in the project's profiles folder."""
+    path = Path(value)
+    if path.exists():
+        return path
+    for candidate in (project.PROFILES / value, project.PROFILES / f"{value}.toml"):
+        if not path.is_absolute() and candidate.is_file():
+            return candidate
+    raise StressError(f"profile {value} not found, neither as a path nor in {project.PROFILES}")
+
+
 def load_profile(path):
     """Mission profile: a default probability and per-pin overrides under [pins]."""
-    path = Path(path)
-    if not path.exists():
-        raise StressError(f"profile {path} not found")
-    try:
-        with path.open("rb") as handle:
-            data = tomllib.load(handle)
-    except tomllib.TOMLDecodeError as error:
-        raise StressError(f"profile {path} is not valid TOML: {error}") from None
+    path = profile_path(path)
+    data = project.read_toml(path, "profile", StressError)
     unknown = sorted(set(data) - {"default", "pins"})
     if unknown:
         raise StressError(f"profile {path} holds unknown keys {unknown}")
@@ -88,13 +93,7 @@ def load_profile(path):
 def load_description(path):
     """Read and check a cell description."""
     path = Path(path)
-    if not path.exists():
-        raise StressError(f"cell description {path} not found")
-    try:
-        with path.open("rb") as handle:
-            description = tomllib.load(handle)
-    except tomllib.TOMLDecodeError as error:
-        raise StressError(f"cell description {path} is not valid TOML: {error}") from None
+    description = project.read_toml(path, "cell description", StressError)
     check_description(description, path)
     return description
 
@@ -422,7 +421,7 @@ def measure(circuit, bench, parameters, corner, label, use_cache=True):
     """
     wanted = sorted(set(bench.nets.values()))
     digest = cache.key(bench.deck, parameters, corner, f"{MEASUREMENT} max_step={MAX_STEP:g}")
-    stored = cache.load(digest) if use_cache else None
+    stored = cache.load(digest, required=wanted) if use_cache else None
     simulated = stored is None
     if simulated:
         try:
@@ -503,14 +502,50 @@ def known_pins():
     return found
 
 
-def analyse_cell(cell, profile_path="profiles/default.toml", corner_name=CORNER,
-                 output_root=OUTPUT_ROOT, session=None, use_cache=True):
-    """Stress probability of each device of a kit cell; writes OUTPUT_ROOT/CELL.json."""
-    description = load_description(description_path(cell))
-    profile = load_profile(profile_path)
+def checked_profile(path):
+    """Mission profile whose pins every one belongs to some cell description."""
+    profile = load_profile(path)
     stray = sorted(set(profile.pins) - known_pins())
     if stray:
-        raise StressError(f"profile {profile_path} names {stray}, which no cell description has")
+        raise StressError(f"profile {profile_path(path)} names {stray}, which no cell description has")
+    return profile
+
+
+def profile_record(profile):
+    """Probabilities of a profile as a stress result records them."""
+    return {"default": profile.default, "pins": dict(sorted(profile.pins.items()))}
+
+
+def result_path(cell, profile_name, output_root=None):
+    """Stress result of a cell under a profile, kept apart from every other profile's."""
+    return Path(output_root or OUTPUT_ROOT) / profile_name / f"{cell}.json"
+
+
+def stored_shifts(cell, profile_file, output_root=None):
+    """Shifts of a cell from its stress result under a profile, which must hold the profile's probabilities."""
+    profile = checked_profile(profile_file)
+    path = result_path(cell, profile.name, output_root)
+    if not path.exists():
+        raise StressError(f"no stress result {path} for {cell} under profile {profile.name}: "
+                          f"run 'goagelib netlists --profile {profile.name}'")
+    try:
+        record = json.loads(path.read_text())
+        devices = {name: device["tsp"] for name, device in record["devices"].items()}
+        probabilities = record["probabilities"]
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
+        raise StressError(f"stress result {path} can't be read ({error!r}): run 'goagelib netlists "
+                          f"--profile {profile.name}' again") from None
+    if probabilities != profile_record(profile):
+        raise StressError(f"stress result {path} was made with other probabilities than profile "
+                          f"{profile_path(profile_file)} holds: run 'goagelib netlists --profile {profile.name}'")
+    return shifts(devices)
+
+
+def analyse_cell(cell, profile_file=DEFAULT_PROFILE, corner_name=CORNER,
+                 output_root=OUTPUT_ROOT, session=None, use_cache=True):
+    """Stress probability of each device of a kit cell; writes OUTPUT_ROOT/PROFILE/CELL.json."""
+    description = load_description(description_path(cell))
+    profile = checked_profile(profile_file)
     corner = corners.get(corner_name)
     result = analyse(kit.subcircuit(cell), description, profile, corner, session, output_root, use_cache)
 
@@ -519,7 +554,8 @@ def analyse_cell(cell, profile_path="profiles/default.toml", corner_name=CORNER,
     record = {
         "cell": cell,
         "profile": profile.name,
-        "profile_file": str(profile_path),
+        "profile_file": str(profile_path(profile_file)),
+        "probabilities": profile_record(profile),
         "corner": corner_name,
         "runs": result.runs,
         "simulated": result.simulated,
@@ -535,9 +571,11 @@ def analyse_cell(cell, profile_path="profiles/default.toml", corner_name=CORNER,
         },
         "points": result.points,
     }
-    path = Path(output_root) / f"{cell}.json"
+    path = result_path(cell, profile.name, output_root)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(record, indent=1) + "\n")
+    temporary = path.with_suffix(f".{os.getpid()}.tmp")
+    temporary.write_text(json.dumps(record, indent=1) + "\n")
+    temporary.replace(path)
     return result.tsp
 
 

@@ -1,15 +1,14 @@
 # Edge benches for timing and power
 
 from dataclasses import dataclass
-from pathlib import Path
 
 import jinja2
 import numpy as np
 
-from goagelib import cache, kit, logic, ngspice
+from goagelib import cache, kit, logic, ngspice, project
 from goagelib.char import measure, progress
 
-DECKS = Path(__file__).resolve().parents[2] / "decks"
+DECKS = project.DECKS
 
 # prologue timing in seconds: each stage lasts STAGE with edges of PROLOGUE_EDGE,
 # and a hold that grows with the load lets a loaded output settle before the edge
@@ -289,7 +288,7 @@ def run_point(deck, slew, load, step_cap, thresholds):
         parameters = {name: value for name, value in parameters.items() if name not in ("stage", "hold")}
     point = dict(parameters, step_cap=step_cap, tail=POWER_TAIL)
     digest = cache.key(deck.text, point, deck.corner, MEASUREMENT)
-    stored = cache.load(digest)
+    stored = cache.load(digest, required=stored_names(deck))
     progress.note(stored is not None, deck.text.splitlines()[0])
     if stored is not None:
         return _unpacked(stored)
@@ -359,6 +358,19 @@ def run_point(deck, slew, load, step_cap, thresholds):
         values.update(delay=delay, transition=transition)
     cache.store(digest, values)
     return _unpacked(values)
+
+
+def stored_names(deck):
+    """Names of every measurement that a run of the deck stores.
+
+    A cached entry that lacks one of them is a miss. Delay and transition
+    belong only to an edge that switches a pin.
+    """
+    names = ["energy", "supply", "window", "switched", "end"]
+    names.extend(f"level_{name}" for name in deck.outputs)
+    if deck.edge.pin is not None:
+        names.extend(["delay", "transition"])
+    return names
 
 
 def _unpacked(values):

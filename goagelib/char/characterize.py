@@ -4,14 +4,15 @@ import concurrent.futures
 import multiprocessing
 import os
 import threading
+import time
 import tomllib
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import numpy as np
 
-from goagelib import corners, ngspice
+from goagelib import cache, corners, ngspice, project
 from goagelib.char import bench, constraint, kitdata, lookup, power, progress, static
+from goagelib.workers import Pool, Stopped
 
 # refinement bound: half the sign-off's 5% or 2 ps
 REFINE_PERCENT = 2.5
@@ -30,7 +31,7 @@ CHECK_ROUNDS = 3
 # longest index that refinement may grow, which keeps a cell's file small
 MAX_INDEX = 12
 
-CELLS = Path(__file__).resolve().parents[2] / "cells"
+CELLS = project.CELLS
 
 
 class CharacterizationError(RuntimeError):
@@ -98,20 +99,22 @@ def _worker_start(run_root, queue=None):
 class Runner:
     """A pool of worker processes for one netlist and corner.
 
-    With `report`, the workers note every run, and a line goes to `report`
-    every hundred runs with the counts and the job in hand.
+    The workers note every run, simulated or taken from the cache, and
+    `counter` counts the notes. With `report`, a line goes to `report` every
+    hundred runs with the counts and the job in hand.
     """
 
-    def __init__(self, workers, run_root="build/runs", report=None):
+    def __init__(self, workers, run_root=project.BUILD / "runs", report=None):
         self.workers = max(1, workers)
         self.simulated = 0
         self.lock = threading.Lock()
-        context = multiprocessing.get_context("spawn")
-        queue = context.Queue() if report is not None else None
-        self.listener = progress.Listener(queue, progress.Counter(report)) if queue is not None else None
-        self.pool = concurrent.futures.ProcessPoolExecutor(
-            max_workers=self.workers, mp_context=context,
-            initializer=_worker_start, initargs=(run_root, queue))
+        self.aborted = False
+
+        # count the workers' notes, printing only with a report
+        queue = multiprocessing.get_context("spawn").Queue()
+        self.counter = progress.Counter(report if report is not None else lambda line: None)
+        self.listener = progress.Listener(queue, self.counter)
+        self.pool = Pool(self.workers, _worker_start, (run_root, queue))
 
     def run(self, jobs):
         """Run jobs and return their results in order."""
@@ -140,9 +143,31 @@ class Runner:
         return results
 
     def close(self):
+        """Let the workers finish their jobs and end, then count their last notes."""
         self.pool.shutdown()
-        if self.listener is not None:
+        if not self.aborted:
             self.listener.stop()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, error, trace):
+        """Close after the block, or end the workers at once when it raised."""
+        if kind is None:
+            self.close()
+        else:
+            self.abort()
+        return False
+
+    def abort(self):
+        """End the workers at once, so that every job in hand or queued fails.
+
+        The listener is left waiting on its queue. A worker ended while it
+        held the queue's write lock keeps it for good, so a closing note
+        could block the parent at exit.
+        """
+        self.aborted = True
+        self.pool.abort()
 
 
 def _split(points, parts):
@@ -350,39 +375,69 @@ class ArcCharacterizer:
         return result
 
 
-def characterize(cell, corner_name, netlist, workers=None, run_root="build/runs", report=None):
+def characterize(cell, corner_name, netlist, workers=None, run_root=project.BUILD / "runs", report=None):
     """Characterize one cell at one corner and return its measured data.
 
-    `report` takes a progress line every hundred runs.
+    `report` takes a progress line every hundred runs. Any exception ends
+    the workers at once. A KeyboardInterrupt, or Stopped from SIGTERM,
+    becomes Stopped with one line that counts the runs kept in the cache.
     """
     corner = corners.get(corner_name)
     header = kitdata.header(cell, corner_name)
     workers = workers or os.cpu_count() or 1
     cell_description = description(cell)
+    start = time.time()
     runner = Runner(workers, run_root, report)
 
     # run every arc and the static benches side by side on one pool
+    threads = None
     try:
         characterizers = [ArcCharacterizer(cell, arc, netlist, corner, header, runner, workers)
                           for arc in cell_description["arc"]]
         hidden = power.HiddenCharacterizer(cell_description, cell, netlist, corner, header, runner,
                                            min(characterizers[0].loads))
-        with concurrent.futures.ThreadPoolExecutor(len(characterizers) + 4) as threads:
-            arc_futures = [threads.submit(item.run) for item in characterizers]
-            hidden_future = threads.submit(hidden.run)
-            capacitance_future = threads.submit(static.pin_capacitances, cell_description, cell,
-                                                netlist, corner, header, runner)
-            leakage_future = threads.submit(static.leakage_states, cell_description, cell,
+        threads = concurrent.futures.ThreadPoolExecutor(len(characterizers) + 4)
+        arc_futures = [threads.submit(item.run) for item in characterizers]
+        hidden_future = threads.submit(hidden.run)
+        capacitance_future = threads.submit(static.pin_capacitances, cell_description, cell,
                                             netlist, corner, header, runner)
-            constraint_future = threads.submit(constraint.characterize_constraints, cell_description,
-                                               cell, netlist, corner, header, runner)
-            arcs = [future.result() for future in arc_futures]
-            capacitances = capacitance_future.result()
-            leakages = leakage_future.result()
-            constraints = constraint_future.result()
-            hidden_future.result()
-    finally:
+        leakage_future = threads.submit(static.leakage_states, cell_description, cell,
+                                        netlist, corner, header, runner)
+        constraint_future = threads.submit(constraint.characterize_constraints, cell_description,
+                                           cell, netlist, corner, header, runner)
+        arcs = [future.result() for future in arc_futures]
+        capacitances = capacitance_future.result()
+        leakages = leakage_future.result()
+        constraints = constraint_future.result()
+        hidden_future.result()
+        threads.shutdown()
         runner.close()
+    except BaseException as error:
+        # End the workers before waiting for the threads, which then fail
+        # fast on the broken pool. Waiting first would wait for every
+        # queued run.
+        runner.abort()
+        if threads is not None:
+            threads.shutdown(cancel_futures=True)
+        if not isinstance(error, KeyboardInterrupt):
+            raise
+
+        # Count the entries written since the start, at most the runs this
+        # run began, as another run may share the cache.
+        root = cache.CACHE_ROOT.resolve()
+        written = 0
+        for entry in root.glob("*/*.json"):
+            try:
+                written += entry.stat().st_mtime >= start
+            except FileNotFoundError:
+                continue
+        kept = min(written, runner.counter.simulated)
+
+        # say what stopped the run and what it kept
+        name = error.signal_name if isinstance(error, Stopped) else "SIGINT"
+        taken = f", where {runner.counter.cached} more were found" if runner.counter.cached else ""
+        raise Stopped(f"stopped by {name}: {kept} runs simulated in this run are kept in the cache at "
+                      f"{root}{taken}, and the same command goes on from them", name) from None
 
     # take each end state's leakage out of the power tables
     for characterizer, result in zip(characterizers, arcs):

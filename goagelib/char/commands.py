@@ -1,12 +1,15 @@
 # Characterization subcommands
 
+import argparse
 import json
 import os
 import sys
 import time
 from pathlib import Path
 
-from goagelib import corners
+from goagelib import corners, help_text, kit, project
+from goagelib.aging import netlist as aged_netlist
+from goagelib.aging import stress
 from goagelib.char import characterize, constraint, kitdata
 from goagelib.liberty import cell_library
 
@@ -14,48 +17,108 @@ from goagelib.liberty import cell_library
 SAMPLE_CELLS = ["sg13g2_dfrbp_2"]
 SAMPLE_CORNERS = ["typ_1p20V_25C_eol"]
 SAMPLE_RUN_BUDGET = 2800
+SAMPLE_OUT = project.BUILD / "sample"
+
+JOBS_HELP = "worker processes, one ngspice run each (default: the core count, %(default)s)"
+PROFILE_HELP = ("mission profile of the aged netlists, a TOML path or a name in profiles/ "
+                "(default: %(default)s)")
 
 
 def register(subparsers):
-    """Add the characterize and sample subcommands."""
-    parser = subparsers.add_parser("characterize", help="characterize cells at corners into lib/")
-    parser.add_argument("--cells", nargs="+", required=True, help="kit cell names")
-    parser.add_argument("--corners", nargs="+", required=True, help="corner names of the specification")
-    parser.add_argument("--out", default="lib", help="folder of the per-corner Liberty files")
-    parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help="worker processes")
+    """Add the characterize, refine and sample subcommands."""
+    lists = help_text.lists()
+    parser = subparsers.add_parser(
+        "characterize", help="characterize cells at corners into lib/",
+        formatter_class=argparse.RawDescriptionHelpFormatter,
+        description=help_text.paragraph(
+            "Simulate every arc, constraint, power and leakage bench of each cell at each "
+            "corner on the netlists of 'goagelib netlists', and write lib/CORNER/CELL.lib. "
+            "Runs are cached under build/cache, or GOAGELIB_CACHE if set, so a second run "
+            "or one stopped by Ctrl-C goes on from the runs already made."),
+        epilog=lists)
+    parser.add_argument("--cells", nargs="+", required=True, help="cells, of those listed below")
+    parser.add_argument("--corners", nargs="+", required=True, help="corners, of those listed below")
+    parser.add_argument("--out", default=str(project.LIBRARIES),
+                        help="folder of the per-corner Liberty files (default: %(default)s)")
+    parser.add_argument("--profile", default=str(stress.DEFAULT_PROFILE), help=PROFILE_HELP)
+    parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help=JOBS_HELP)
     parser.set_defaults(func=run_characterize)
 
     parser = subparsers.add_parser(
         "refine", help="refine the timing and constraint grids of a cell and print their index values",
-        description="Characterize every timing arc of a cell with midpoint refinement, search every "
-                    "constraint table on the kit's grid and at interval midpoints, insert the "
-                    "midpoints that miss, and print the index values, the union over the corners, "
-                    "in the form that cells/CELL.toml takes.")
-    parser.add_argument("--cell", required=True, help="kit cell name")
-    parser.add_argument("--corners", nargs="+", required=True, help="corner names of the specification")
-    parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help="worker processes")
+        formatter_class=argparse.RawDescriptionHelpFormatter,
+        description=help_text.paragraph(
+            "Characterize every timing arc of a cell with midpoint refinement, search every "
+            "constraint table on the kit's grid and at interval midpoints, insert the "
+            "midpoints that miss, and print the index values, the union over the corners, "
+            "in the form that cells/CELL.toml takes."),
+        epilog=lists)
+    parser.add_argument("--cell", required=True, help="cell, of those listed below")
+    parser.add_argument("--corners", nargs="+", required=True, help="corners, of those listed below")
+    parser.add_argument("--profile", default=str(stress.DEFAULT_PROFILE), help=PROFILE_HELP)
+    parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help=JOBS_HELP)
     parser.set_defaults(func=run_refine)
 
-    parser = subparsers.add_parser("sample", help="rebuild the CI sample into build/sample")
-    parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help="worker processes")
-    parser.add_argument("--budget", type=int, default=SAMPLE_RUN_BUDGET, help="most simulator runs")
+    parser = subparsers.add_parser(
+        "sample", help="rebuild the CI sample into build/sample",
+        formatter_class=argparse.RawDescriptionHelpFormatter,
+        description=help_text.paragraph(
+            f"Characterize {', '.join(SAMPLE_CELLS)} at {', '.join(SAMPLE_CORNERS)} into "
+            "build/sample under the default profile, as CI does, and fail past the run "
+            "budget. The sign-off compares the result with the committed file."),
+        epilog=lists)
+    parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help=JOBS_HELP)
+    parser.add_argument("--budget", type=int, default=SAMPLE_RUN_BUDGET,
+                        help="most simulator runs (default: %(default)s)")
     parser.set_defaults(func=run_sample)
 
 
 def netlist_path(cell, corner):
-    return Path("build/netlist") / corner / f"{cell}.sp"
+    return aged_netlist.OUTPUT_ROOT / corner / f"{cell}.sp"
 
 
-def build(cells, corner_names, out, jobs, run):
+def checked_netlist(cell, corner_name, profile_file):
+    """Netlist of a cell at a corner, refused when missing or aged under another profile.
+
+    A missing netlist is told apart from a cell that the kit or the project
+    lacks, so that the message says what to do.
+    """
+    corner = corners.get(corner_name)
+    kit.subcircuit(cell)
+    characterize.description(cell)
+    path = netlist_path(cell, corner_name)
+    if not path.exists():
+        raise characterize.CharacterizationError(
+            f"netlist {path} is not built yet, although the kit and cells/ have {cell}: "
+            f"run 'goagelib netlists --cells {cell} --corners {corner_name}'")
+    if corner["aged"]:
+        profile = stress.checked_profile(profile_file)
+        aged_netlist.check_aged(path, profile.name, stress.stored_shifts(cell, profile_file))
+    return path
+
+
+def run_command(cell, corner_name, profile_file):
+    """Command that writes one cell at one corner, the same for every run of it."""
+    command = f"goagelib characterize --cells {cell} --corners {corner_name}"
+    name = stress.checked_profile(profile_file).name
+    if corners.get(corner_name)["aged"] and name != stress.DEFAULT_PROFILE.stem:
+        command += f" --profile {name}"
+    return command
+
+
+def build(cells, corner_names, out, jobs, profile_file):
     """Characterize and write each cell at each corner; return the run count."""
+
+    # check every input before the first run
+    netlists = {(cell, corner_name): checked_netlist(cell, corner_name, profile_file)
+                for corner_name in corner_names for cell in cells}
+
     total = 0
     for corner_name in corner_names:
         corner = corners.get(corner_name)
         for cell in cells:
-            netlist = netlist_path(cell, corner_name)
-            if not netlist.exists():
-                raise characterize.CharacterizationError(
-                    f"netlist {netlist} is missing: run 'goagelib netlists' first")
+            netlist = netlists[(cell, corner_name)]
+            run = run_command(cell, corner_name, profile_file)
             start = time.monotonic()
             print(f"characterize {cell} at {corner_name} with {jobs} workers", flush=True)
             data = characterize.characterize(cell, corner_name, netlist, workers=jobs,
@@ -112,7 +175,8 @@ def build(cells, corner_names, out, jobs, run):
 
             # write the library and a short record of the run
             path = Path(out) / corner_name / f"{cell}.lib"
-            aging = "aged by the stress-probability method" if corner["aged"] else ""
+            profile = stress.checked_profile(profile_file).name
+            aging = f"by the stress-probability method under mission profile {profile}" if corner["aged"] else ""
             size = cell_library.write(data, path, run, aging)
             record = {
                 "cell": cell, "corner": corner_name, "runs": data["runs"],
@@ -128,7 +192,7 @@ def build(cells, corner_names, out, jobs, run):
                                   for name, table in result.tables.items()}}
                               for result in data.get("hidden", [])],
             }
-            report = Path("build/char") / corner_name / f"{cell}.json"
+            report = project.BUILD / "char" / corner_name / f"{cell}.json"
             report.parent.mkdir(parents=True, exist_ok=True)
             report.write_text(json.dumps(record, indent=1))
             print(f"  wrote {path} ({size} bytes), {data['runs']} runs in {record['seconds']} s", flush=True)
@@ -136,8 +200,7 @@ def build(cells, corner_names, out, jobs, run):
 
 
 def run_characterize(arguments):
-    command = f"goagelib characterize --cells {' '.join(arguments.cells)} --corners {' '.join(arguments.corners)}"
-    build(arguments.cells, arguments.corners, arguments.out, arguments.jobs, command)
+    build(arguments.cells, arguments.corners, arguments.out, arguments.jobs, arguments.profile)
     return 0
 
 
@@ -162,22 +225,16 @@ def run_refine(arguments):
     unions = None
     for corner_name in arguments.corners:
         corner = corners.get(corner_name)
-        netlist = netlist_path(arguments.cell, corner_name)
-        if not netlist.exists():
-            raise characterize.CharacterizationError(
-                f"netlist {netlist} is missing: run 'goagelib netlists' first")
+        netlist = checked_netlist(arguments.cell, corner_name, arguments.profile)
         header = kitdata.header(arguments.cell, corner_name)
         print(f"refine the grids of {arguments.cell} at {corner_name} with {arguments.jobs} workers", flush=True)
-        runner = characterize.Runner(arguments.jobs, report=lambda line: print(line, flush=True))
-        try:
+        with characterize.Runner(arguments.jobs, report=lambda line: print(line, flush=True)) as runner:
             arcs = _refined_arcs(description, arguments.cell, netlist, corner, header, runner, arguments.jobs)
             plain = dict(description, constraint=[
                 {name: value for name, value in entry.items() if name not in ("index_1", "index_2")}
                 for entry in description.get("constraint", [])])
             grids = constraint.refine_indexes(plain, arguments.cell, netlist, corner, header, runner,
                                               report=lambda line: print(line, flush=True))
-        finally:
-            runner.close()
         found = arcs + [[[value / header.time_scale for value in index] for index in indexes]
                         for _, indexes in grids]
         unions = found if unions is None else [
@@ -200,9 +257,7 @@ def run_refine(arguments):
 def run_sample(arguments):
     """Rebuild the sample and fail past its run budget."""
     start = time.monotonic()
-    command = (f"goagelib characterize --cells {' '.join(SAMPLE_CELLS)} "
-               f"--corners {' '.join(SAMPLE_CORNERS)}")
-    runs = build(SAMPLE_CELLS, SAMPLE_CORNERS, "build/sample", arguments.jobs, command)
+    runs = build(SAMPLE_CELLS, SAMPLE_CORNERS, SAMPLE_OUT, arguments.jobs, stress.DEFAULT_PROFILE)
     seconds = time.monotonic() - start
     print(f"sample: {runs} simulator runs in {seconds:.0f} s on {arguments.jobs} workers "
           f"(budget {arguments.budget} runs)")

@@ -281,7 +281,7 @@ class Trial:
         point = {"related_slew": self.related_slew, "constrained_slew": self.constrained_slew,
                  "value": round(value, 15)}
         digest = cache.key(self.text, point, self.corner, MEASUREMENT)
-        stored = cache.load(digest)
+        stored = cache.load(digest, required=("delay",))
         progress.note(stored is not None, self.text.splitlines()[0])
         if stored is not None:
             return None if stored["delay"] < 0 else stored["delay"]

@@ -22,10 +22,13 @@ def _inputs(description):
     return [name for name, pin in description["pins"].items() if pin["direction"] == "input"]
 
 
-def _simulate(deck, parameters, stop, vectors, measurement):
-    """Run a deck to a fixed stop, with the result cached by its key."""
+def _simulate(deck, parameters, stop, vectors, measurement, required):
+    """Run a deck to a fixed stop, with the result cached by its key.
+
+    A cached entry that lacks a `required` name is a miss.
+    """
     digest = cache.key(deck.text, dict(parameters, stop=stop), deck.corner, measurement)
-    stored = cache.load(digest)
+    stored = cache.load(digest, required=required)
     progress.note(stored is not None, deck.text.splitlines()[0])
     if stored is not None:
         return stored, None
@@ -47,7 +50,7 @@ def _capacitance_run(task):
     stop = edge_time + slew / 0.6 + CHARGE_WINDOW
     outputs = [name.lower() for name in deck.outputs]
     vectors = [f"i(v{pin.lower()})", *[f"v({name})" for name in outputs]]
-    stored, fresh = _simulate(deck, parameters, stop, vectors, MEASUREMENT)
+    stored, fresh = _simulate(deck, parameters, stop, vectors, MEASUREMENT, required=("capacitance",))
     if stored is not None:
         return stored, 0
     digest, result = fresh
@@ -151,7 +154,7 @@ def _leakage_run(task):
     """Supply power of one state at its operating point, in watts."""
     text, corner, levels, outputs = task
     digest = cache.key(text, {}, corner, MEASUREMENT)
-    stored = cache.load(digest)
+    stored = cache.load(digest, required=("power",))
     progress.note(stored is not None, text.splitlines()[0])
     if stored is not None:
         return stored, 0

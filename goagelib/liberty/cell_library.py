@@ -1,16 +1,19 @@
 # Compact per-cell Liberty writer
 
+import os
 from pathlib import Path
 
 import jinja2
 
+from goagelib import project
 from goagelib.char import kitdata, power
+from goagelib.liberty.merge import CELL_FILE_BUDGET
 from goagelib.liberty.model import LibertyError
 
-TEMPLATES = Path(__file__).resolve().parents[2] / "templates"
+TEMPLATES = project.TEMPLATES
 
-# size past which a per-cell file is refused
-BYTE_BUDGET = 50 * 1024
+# size past which a per-cell file is refused, as merge refuses it
+BYTE_BUDGET = CELL_FILE_BUDGET
 
 _environment = jinja2.Environment(
     loader=jinja2.FileSystemLoader(str(TEMPLATES)),
@@ -190,7 +193,7 @@ def render(data, run, aging=""):
     }
     text = _environment.get_template("library.lib.j2").render(
         run=run,
-        netlist=data["netlist"],
+        netlist=project_path(data["netlist"]),
         aging=aging,
         library=library_name(corner),
         corner={"name": corner["name"], "temp": number(corner["temp"]), "vdd": number(corner["vdd"]),
@@ -208,6 +211,14 @@ def render(data, run, aging=""):
     return text
 
 
+def project_path(path):
+    """Path as the checkout names it, so that a header reads the same in every clone."""
+    path = Path(path)
+    if path.is_absolute() and path.is_relative_to(project.ROOT):
+        return path.relative_to(project.ROOT)
+    return path
+
+
 def _same(values, index):
     return len(values) == len(index) and all(number(a) == number(b) for a, b in zip(values, index))
 
@@ -221,5 +232,9 @@ def write(data, path, run, aging=""):
                            f"over the {BYTE_BUDGET} byte budget of a per-cell file")
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
+
+    # write beside the file and rename, so that a stopped run leaves the old file whole
+    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
+    temporary.write_text(text)
+    temporary.replace(path)
     return size

@@ -28,10 +28,10 @@ def cell_summary(library: Group) -> List[dict]:
 
 def _fail(error: LibertyError, error_out: Optional[TextIO]) -> int:
     print(f"error: {error}", file=error_out or sys.stderr)
-    return 1
+    return 2
 
 
-# Each run_* function returns the exit status, 0 on success and 1 after it
+# Each run_* function returns the exit status, 0 on success and 2 after it
 # prints a Liberty error to error_out, standard error by default.
 
 def run_parse(arguments: argparse.Namespace, out: Optional[TextIO] = None,

@@ -10,6 +10,9 @@ from .parse import parse_text, read_text
 
 PathLike = Union[str, os.PathLike]
 
+# most bytes of a per-cell file, a library with one cell
+CELL_FILE_BUDGET = 50 * 1024
+
 
 # Header comparison
 
@@ -160,6 +163,12 @@ def _merge(paths: Iterable[PathLike], check: bool) -> Tuple[str, List[str]]:
         raise LibertyError("merge needs at least one input file")
     loaded = [_load(path) for path in paths]
     base_text, base = loaded[0]
+
+    # Refuse a per-cell file over its budget
+    for path, (text, library) in zip(paths, loaded):
+        size = len(text.encode("utf-8", errors="surrogateescape"))
+        if len(library.groups("cell")) == 1 and size > CELL_FILE_BUDGET:
+            raise LibertyError(f"per-cell file of {size} bytes, over the {CELL_FILE_BUDGET} byte budget", path)
 
     # Check headers against the first file and cells across all files
     owner: Dict[str, str] = {}

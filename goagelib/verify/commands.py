@@ -1,7 +1,9 @@
 # Verification subcommand
 
+import glob
 import sys
 
+from goagelib.liberty import parse
 from goagelib.verify import (aging_order, constraints, hidden_conditions, kit_power, mapping, paths, pending,
                              power_points, sta_power)
 
@@ -75,12 +77,39 @@ def selected_checks(arguments):
     return [name for name in CHECKS if getattr(arguments, NEEDS[name][0]) is not None]
 
 
+# options that name libraries or globs of them
+LIBRARY_OPTIONS = ("fresh", "aged", "libraries", "path_library", "constraint_library", "hidden_libraries",
+                   "power_library", "kit_power_libraries", "sta_power_library")
+
+
+def read_libraries(name, arguments):
+    """Parse every library that a check names, and return how many were read.
+
+    A check's own reader or an outside tool may accept a file that goagelib's
+    parser refuses, so every library must pass the parser before its check runs.
+    """
+    count = 0
+    for option in NEEDS[name]:
+        if option not in LIBRARY_OPTIONS:
+            continue
+        value = getattr(arguments, option)
+        for pattern in value if isinstance(value, list) else [value]:
+            found = sorted(glob.glob(pattern))
+            if not found:
+                raise ValueError(f"--{option.replace('_', '-')} {pattern} matches no file")
+            for path in found:
+                parse(path)
+                count += 1
+    return count
+
+
 def _items(name, arguments):
-    """Items of one check, after making sure its options are given."""
+    """Items of one check, after making sure its options are given and its libraries read."""
     missing = [option for option in NEEDS[name] if getattr(arguments, option) is None]
     if missing:
         options = " and ".join("--" + option.replace("_", "-") for option in missing)
         raise ValueError(f"the {name} check needs {options}")
+    read_libraries(name, arguments)
     if name == "aging":
         return aging_order.check(arguments.fresh, arguments.aged)
     if name == "mapping":

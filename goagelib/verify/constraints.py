@@ -103,11 +103,8 @@ def check(library_path, corner_name, netlist, cell="sg13g2_dfrbp_2", workers=Non
                               (text, probe, corner, related, constrained, thresholds, written)))
 
     # run the searches side by side
-    runner = characterize.Runner(workers or os.cpu_count() or 1)
-    try:
+    with characterize.Runner(workers or os.cpu_count() or 1) as runner:
         results = runner.map(_search, [plan[-1] for plan in plans])
-    finally:
-        runner.close()
 
     for (entry, name, point, written, _), direct in zip(plans, results):
         error, passed = constraint.compare(written, direct)

@@ -8,7 +8,9 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[2]
+from goagelib import project
+
+ROOT = project.ROOT
 SCRIPT = ROOT / "sta" / "map.tcl"
 DESIGN = ROOT / "sta" / "designs" / "map.v"
 

@@ -8,12 +8,12 @@ from pathlib import Path
 
 import jinja2
 
-from goagelib import corners, kit, ngspice
+from goagelib import corners, kit, ngspice, project
 from goagelib.char import measure
 from goagelib.liberty import LibertyError, get, parse
 from goagelib.verify.aging_order import AgingOrderError, time_scale
 
-ROOT = Path(__file__).resolve().parents[2]
+ROOT = project.ROOT
 SCRIPT = ROOT / "sta" / "path.tcl"
 DESIGN = ROOT / "sta" / "designs" / "path.v"
 DECKS = ROOT / "decks"

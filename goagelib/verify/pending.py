@@ -2,7 +2,9 @@
 
 from pathlib import Path
 
-PENDING = Path("signoff/pending")
+from goagelib import project
+
+PENDING = project.PENDING
 
 # checks whose figures gate accuracy and may never stand on the list
 ACCURACY_CHECKS = {"arcs", "reference", "path", "unseen", "scaled", "kit-power", "kit_power", "power"}

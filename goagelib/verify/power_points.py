@@ -497,11 +497,8 @@ def check(library_path, corner_name, netlist=None, workers=None):
     tasks = [task for probe in probes for task in probe.tasks]
     results = []
     if tasks:
-        runner = characterize.Runner(workers or os.cpu_count() or 1)
-        try:
+        with characterize.Runner(workers or os.cpu_count() or 1) as runner:
             results = runner.map(_run_deck, tasks)
-        finally:
-            runner.close()
 
     # compare each point with the table's interpolation
     position = 0

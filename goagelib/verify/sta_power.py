@@ -7,13 +7,13 @@ from pathlib import Path
 
 import numpy as np
 
-from goagelib import corners, kit, logic, ngspice
+from goagelib import corners, kit, logic, ngspice, project
 from goagelib.char import bench, kitdata, lookup, measure
 from goagelib.liberty import LibertyError, find, find_all, get, parse, unquote
 from goagelib.verify import paths
 from goagelib.verify.aging_order import AgingOrderError, capacitance_scale
 
-ROOT = Path(__file__).resolve().parents[2]
+ROOT = project.ROOT
 SCRIPT = ROOT / "sta" / "power.tcl"
 DESIGN = ROOT / "sta" / "designs" / "toggle.v"
 LIMITS = ROOT / "signoff" / "goagelib.limits.toml"

@@ -1,0 +1,6 @@
+# Profile with a probability above one
+
+default = 0.5
+
+[pins]
+RESET_B = 1.5

@@ -7,8 +7,13 @@ goagelib writes end-of-life Liberty for the sequential cells of the IHP SG13G2 s
 Install the package and build the netlists and merged libraries of the default corners:
 
 ```
+export PDK=ihp-sg13g2
 python3 -m pip install -e . && make
 ```
+
+Every command refuses a kit other than ihp-sg13g2, whether `PDK` in the environment or the specification names it, so set `PDK` to ihp-sg13g2 or unset it. The commands find the project's own files from the package, so you can run them from any folder. What they build goes into the checkout's `build/` folder.
+
+Without network access, skip the install. `pip install -e .` fetches setuptools for its build environment, and on this machine no install command works without a download. From the checkout's root, `python3 -m goagelib` runs the package in place, and elsewhere `PYTHONPATH=/path/to/checkout python3 -m goagelib` does, as long as the imports below are installed. The Makefile calls the package that way.
 
 Run the tests:
 
@@ -35,7 +40,7 @@ Tests marked `miss` are failing cases that stay in the suite. Each one has a `mi
 
 | stage | command | output |
 |---|---|---|
-| stress analysis | `goagelib stress CELL` | stress probability and shift of each transistor |
+| stress analysis | `goagelib stress CELL` | stress probability and shift of each transistor, in `build/stress/PROFILE/CELL.json` |
 | netlists | `goagelib netlists` (`make netlists`) | `build/netlist/CORNER/CELL.sp` for five cells at six corners |
 | characterization | `goagelib characterize --cells CELL --corners CORNER` (`make characterize`) | `lib/CORNER/CELL.lib` |
 | grids | `goagelib refine --cell CELL --corners CORNER...` | index values for `cells/CELL.toml` |
@@ -45,7 +50,31 @@ Tests marked `miss` are failing cases that stay in the suite. Each one has a `mi
 
 At a fresh corner the netlist is the kit's subcircuit unchanged. At an end-of-life corner each transistor's gate gets a series source `VAGE_<device>` that raises its threshold magnitude by its shift. The characterizer and the sign-off simulate the same files.
 
-Each per-cell file in `lib/` is a whole library with its header, so you can read it alone. It is generated, names the command that made it, and stays under 50 KB.
+Each per-cell file in `lib/` is a whole library with its header, so you can read it alone. It is generated and stays under 50 KB, and `goagelib merge` refuses a one-cell file over that budget. Its header names the command that writes just that cell at that corner, so a run that changes no table leaves no diff.
+
+A command that refuses an input prints one line `error: ...` that names the input, and exits with status 2. `goagelib COMMAND --help` describes each command, lists the corners and cells it takes, and gives its defaults.
+
+## Mission profiles
+
+A mission profile gives the probability that each input pin, and the stored state `IQ`, is high over the part's life. `profiles/default.toml` sets every one to 0.5, and `profiles/reset_rarely.toml` holds RESET_B high for 99.9% of life. You name a profile with `--profile`, as a path or by its name in `profiles/`.
+
+| command | what the profile does |
+|---|---|
+| `goagelib stress CELL --profile NAME` | writes `build/stress/NAME/CELL.json`, beside the results of other profiles |
+| `goagelib netlists --profile NAME` | writes the aged netlists from those shifts, and their banner names the profile and the SHA-256 of the shift table |
+| `goagelib characterize --profile NAME` | refuses an aged netlist written under another profile, or one whose aging sources don't match the profile's stress result |
+
+All corners share one set of aged netlists, so after `netlists` under a new profile every aged corner follows it.
+
+## Runs and the cache
+
+`characterize`, `refine` and `sample` run one ngspice simulation in each worker process, and `-j` sets the number of workers. It defaults to the core count. The first characterization of one cell at one corner takes about 11 minutes on 8 cores: `make sample`, which characterizes `sg13g2_dfrbp_2` at `typ_1p20V_25C_eol` from an empty cache, took 2,547 runs in 682 s on 8 workers in the `.ci/run` of commit 3550ad5.
+
+Every run is stored in a cache, keyed by the deck with its netlists, the point, the corner, the measurement and the simulator and kit files. The cache lives in the checkout's `build/cache/`. Set `GOAGELIB_CACHE` to a folder to keep it elsewhere, for example to share it between clones, and move the folder there to keep the runs you have. A later run takes every stored point from the cache, so a characterization that changes nothing takes seconds.
+
+A cache entry that can't be read, or lacks a measurement, is simulated again. A warning names its file, and the new result replaces it. Entries are written under a temporary name and renamed, so a stopped run can't leave half an entry.
+
+Ctrl-C or SIGTERM stops a characterization within seconds. Its workers end, no library is written, and one line says how many runs are kept in the cache. The same command then goes on from them. Each worker simulates in its own folder `build/runs/worker-PID/`, which it removes when it ends cleanly. A killed worker leaves its folder for you to inspect.
 
 ## Cells
 
