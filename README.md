@@ -68,9 +68,9 @@ All corners share one set of aged netlists, so after `netlists` under a new prof
 
 ## Runs and the cache
 
-`characterize`, `refine` and `sample` run one ngspice simulation in each worker process, and `-j` sets the number of workers. It defaults to the core count. The first characterization of one cell at one corner takes about 11 minutes on 8 cores: `make sample`, which characterizes `sg13g2_dfrbp_2` at `typ_1p20V_25C_eol` from an empty cache, took 2,547 runs in 682 s on 8 workers in the `.ci/run` of commit 3550ad5.
+`characterize`, `refine` and `sample` run one ngspice simulation in each worker process, and `-j` sets the number of workers. It defaults to the core count. The first characterization of one cell at one corner takes 6 to 12 minutes on 8 cores. `make sample`, which characterizes `sg13g2_dfrbp_2` at `typ_1p20V_25C_eol` from an empty cache, took 2,547 runs in 377 s on 8 workers in the `.ci/run` of commit 44712ab, and the same runs took 682 s in that of commit 3550ad5.
 
-Every run is stored in a cache, keyed by the deck with its netlists, the point, the corner, the measurement and the simulator and kit files. The cache lives in the checkout's `build/cache/`. Set `GOAGELIB_CACHE` to a folder to keep it elsewhere, for example to share it between clones, and move the folder there to keep the runs you have. A later run takes every stored point from the cache, so a characterization that changes nothing takes seconds.
+Every run is stored in a cache, keyed by the deck with its netlists, the point, the corner, the measurement and the simulator and kit files. The cache lives in the checkout's `build/cache/`. Set `GOAGELIB_CACHE` to a folder to keep it elsewhere, for example to share it between clones, and move the folder there to keep the runs you have. A later run takes every stored point from the cache. Once the committed files of commit 44712ab were written, `goagelib characterize --cells sg13g2_dfrbp_2 --corners typ_1p20V_25C` ran again in 3.4 s with no simulation and wrote the same file.
 
 A cache entry that can't be read, or lacks a measurement, is simulated again. A warning names its file, and the new result replaces it. Entries are written under a temporary name and renamed, so a stopped run can't leave half an entry.
 
@@ -132,7 +132,7 @@ The kit comparison fits each kit output table's slope against load and converts 
 
 ## Sample
 
-`make sample` characterizes `sg13g2_dfrbp_2` at `typ_1p20V_25C_eol` into `build/sample/` from an empty cache, on the index values of its description, prints its run count and time, and fails past 2,800 runs. `[[rebuilt]]` in `signoff/goagelib.toml` compares it with the committed file. The sample took 2,547 runs in 632 s on 8 workers in the `.ci/run` of the commit that brought refined constraint grids. `sg13g2_dlhrq_1` stays out of the sample, because the 1,349 runs of its refining characterization at `typ_1p20V_25C` would take the sum past the budget.
+`make sample` characterizes `sg13g2_dfrbp_2` at `typ_1p20V_25C_eol` into `build/sample/` from an empty cache, on the index values of its description, prints its run count and time, and fails past 2,800 runs. `[[rebuilt]]` in `signoff/goagelib.toml` compares it with the committed file. Its run count and times are given under Runs and the cache. `sg13g2_dlhrq_1` stays out of the sample, because the 1,349 runs of its refining characterization at `typ_1p20V_25C` would take the sum past the budget.
 
 ## Corners
 
