@@ -3,10 +3,8 @@
 import hashlib
 import json
 import math
-import os
 import re
 import sys
-import threading
 from functools import lru_cache
 from pathlib import Path
 
@@ -126,14 +124,4 @@ def store(digest, values):
     for name, value in values.items():
         if not _finite(value):
             raise ValueError(f"measurement '{name}' is {value!r}, which is not stored")
-    path = _path(digest)
-    path.parent.mkdir(parents=True, exist_ok=True)
-
-    # name the temporary by process and thread
-    temporary = path.with_name(f"{path.stem}.{os.getpid()}.{threading.get_ident()}.tmp")
-    try:
-        temporary.write_text(json.dumps(values, sort_keys=True))
-        temporary.replace(path)
-    except BaseException:
-        temporary.unlink(missing_ok=True)
-        raise
+    project.write_whole(_path(digest), json.dumps(values, sort_keys=True))

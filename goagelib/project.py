@@ -1,6 +1,7 @@
 # Project folders
 
 import os
+import threading
 import tomllib
 from pathlib import Path
 
@@ -36,3 +37,20 @@ def read_toml(path, what, error):
             return tomllib.load(handle)
     except tomllib.TOMLDecodeError as problem:
         raise error(f"{what} {path} is not valid TOML: {problem}") from None
+
+
+def write_whole(path, text):
+    """Write a file beside its place and rename it there, so that no reader sees half of it.
+
+    The temporary name holds the process and thread, and a failed write
+    removes it and raises.
+    """
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(f".{path.name}.{os.getpid()}.{threading.get_ident()}.tmp")
+    try:
+        temporary.write_text(text)
+        temporary.replace(path)
+    except BaseException:
+        temporary.unlink(missing_ok=True)
+        raise

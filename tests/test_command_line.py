@@ -244,9 +244,8 @@ def test_help_lists_corners_cells_and_defaults(name, capsys):
 
 def test_run_line_names_one_cell_and_corner():
     """The header's command is the same however many cells and corners a run took."""
-    default = project.PROFILES / "default.toml"
     for corner in ("typ_1p20V_25C", "typ_1p20V_25C_eol"):
-        found = char_commands.run_command("sg13g2_dfrbp_2", corner, default)
+        found = char_commands.run_command("sg13g2_dfrbp_2", corner, "default")
         print(found)
         assert found == f"goagelib characterize --cells sg13g2_dfrbp_2 --corners {corner}"
     found = char_commands.run_command("sg13g2_dfrbp_2", "typ_1p20V_25C_eol", "reset_rarely")

@@ -29,11 +29,11 @@ def aged_under_default(tmp_path):
     """Stress results of both profiles, and the aged netlist written under the default one."""
     made_up_result(tmp_path / "stress", "default", 0.5)
     made_up_result(tmp_path / "stress", "reset_rarely", 0.9)
-    shifts = stress.stored_shifts(CELL, "default", tmp_path / "stress")
+    shifts = stress.stored_shifts(CELL, stress.load_profile("default"), tmp_path / "stress")
     [path] = netlist.write_netlists([CELL], {AGED: corners.get(AGED)}, {CELL: shifts}, kit.KIT,
                                     tmp_path / "netlist", profile="default")
     print(f"aged netlist {path} under profile default")
-    return path, shifts, stress.stored_shifts(CELL, "reset_rarely", tmp_path / "stress")
+    return path, shifts, stress.stored_shifts(CELL, stress.load_profile("reset_rarely"), tmp_path / "stress")
 
 
 def test_matching_profile_is_taken(aged_under_default):
@@ -83,10 +83,10 @@ def test_result_of_other_probabilities_is_refused(tmp_path):
     record["probabilities"]["default"] = 0.25
     path.write_text(json.dumps(record))
     with pytest.raises(stress.StressError, match="other probabilities") as refusal:
-        stress.stored_shifts(CELL, "default", tmp_path)
+        stress.stored_shifts(CELL, stress.load_profile("default"), tmp_path)
     print(refusal.value)
     with pytest.raises(stress.StressError, match="netlists --profile reset_rarely"):
-        stress.stored_shifts(CELL, "reset_rarely", tmp_path)
+        stress.stored_shifts(CELL, stress.load_profile("reset_rarely"), tmp_path)
 
 
 def test_characterize_refuses_netlist_of_other_profile(aged_under_default, capsys, monkeypatch, tmp_path):

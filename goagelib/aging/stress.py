@@ -4,7 +4,6 @@ import hashlib
 import itertools
 import json
 import math
-import os
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -63,9 +62,10 @@ def profile_path(value):
     path = Path(value)
     if path.exists():
         return path
-    for candidate in (project.PROFILES / value, project.PROFILES / f"{value}.toml"):
-        if not path.is_absolute() and candidate.is_file():
-            return candidate
+    if not path.is_absolute():
+        for candidate in (project.PROFILES / value, project.PROFILES / f"{value}.toml"):
+            if candidate.is_file():
+                return candidate
     raise StressError(f"profile {value} not found, neither as a path nor in {project.PROFILES}")
 
 
@@ -521,9 +521,8 @@ def result_path(cell, profile_name, output_root=None):
     return Path(output_root or OUTPUT_ROOT) / profile_name / f"{cell}.json"
 
 
-def stored_shifts(cell, profile_file, output_root=None):
-    """Shifts of a cell from its stress result under a profile, which must hold the profile's probabilities."""
-    profile = checked_profile(profile_file)
+def stored_shifts(cell, profile, output_root=None):
+    """Shifts of a cell from its stress result under a loaded profile, which must hold its probabilities."""
     path = result_path(cell, profile.name, output_root)
     if not path.exists():
         raise StressError(f"no stress result {path} for {cell} under profile {profile.name}: "
@@ -537,7 +536,7 @@ def stored_shifts(cell, profile_file, output_root=None):
                           f"--profile {profile.name}' again") from None
     if probabilities != profile_record(profile):
         raise StressError(f"stress result {path} was made with other probabilities than profile "
-                          f"{profile_path(profile_file)} holds: run 'goagelib netlists --profile {profile.name}'")
+                          f"{profile.name} holds: run 'goagelib netlists --profile {profile.name}'")
     return shifts(devices)
 
 
@@ -571,11 +570,7 @@ def analyse_cell(cell, profile_file=DEFAULT_PROFILE, corner_name=CORNER,
         },
         "points": result.points,
     }
-    path = result_path(cell, profile.name, output_root)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(f".{os.getpid()}.tmp")
-    temporary.write_text(json.dumps(record, indent=1) + "\n")
-    temporary.replace(path)
+    project.write_whole(result_path(cell, profile.name, output_root), json.dumps(record, indent=1) + "\n")
     return result.tsp
 
 

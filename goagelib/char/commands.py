@@ -77,8 +77,8 @@ def netlist_path(cell, corner):
     return aged_netlist.OUTPUT_ROOT / corner / f"{cell}.sp"
 
 
-def checked_netlist(cell, corner_name, profile_file):
-    """Netlist of a cell at a corner, refused when missing or aged under another profile.
+def checked_netlist(cell, corner_name, profile):
+    """Netlist of a cell at a corner, refused when missing or aged under another loaded profile.
 
     A missing netlist is told apart from a cell that the kit or the project
     lacks, so that the message says what to do.
@@ -92,17 +92,15 @@ def checked_netlist(cell, corner_name, profile_file):
             f"netlist {path} is not built yet, although the kit and cells/ have {cell}: "
             f"run 'goagelib netlists --cells {cell} --corners {corner_name}'")
     if corner["aged"]:
-        profile = stress.checked_profile(profile_file)
-        aged_netlist.check_aged(path, profile.name, stress.stored_shifts(cell, profile_file))
+        aged_netlist.check_aged(path, profile.name, stress.stored_shifts(cell, profile))
     return path
 
 
-def run_command(cell, corner_name, profile_file):
+def run_command(cell, corner_name, profile_name):
     """Command that writes one cell at one corner, the same for every run of it."""
     command = f"goagelib characterize --cells {cell} --corners {corner_name}"
-    name = stress.checked_profile(profile_file).name
-    if corners.get(corner_name)["aged"] and name != stress.DEFAULT_PROFILE.stem:
-        command += f" --profile {name}"
+    if corners.get(corner_name)["aged"] and profile_name != stress.DEFAULT_PROFILE.stem:
+        command += f" --profile {profile_name}"
     return command
 
 
@@ -110,7 +108,8 @@ def build(cells, corner_names, out, jobs, profile_file):
     """Characterize and write each cell at each corner; return the run count."""
 
     # check every input before the first run
-    netlists = {(cell, corner_name): checked_netlist(cell, corner_name, profile_file)
+    profile = stress.checked_profile(profile_file)
+    netlists = {(cell, corner_name): checked_netlist(cell, corner_name, profile)
                 for corner_name in corner_names for cell in cells}
 
     total = 0
@@ -118,7 +117,7 @@ def build(cells, corner_names, out, jobs, profile_file):
         corner = corners.get(corner_name)
         for cell in cells:
             netlist = netlists[(cell, corner_name)]
-            run = run_command(cell, corner_name, profile_file)
+            run = run_command(cell, corner_name, profile.name)
             start = time.monotonic()
             print(f"characterize {cell} at {corner_name} with {jobs} workers", flush=True)
             data = characterize.characterize(cell, corner_name, netlist, workers=jobs,
@@ -175,8 +174,7 @@ def build(cells, corner_names, out, jobs, profile_file):
 
             # write the library and a short record of the run
             path = Path(out) / corner_name / f"{cell}.lib"
-            profile = stress.checked_profile(profile_file).name
-            aging = f"by the stress-probability method under mission profile {profile}" if corner["aged"] else ""
+            aging = f"by the stress-probability method under mission profile {profile.name}" if corner["aged"] else ""
             size = cell_library.write(data, path, run, aging)
             record = {
                 "cell": cell, "corner": corner_name, "runs": data["runs"],
@@ -222,10 +220,11 @@ def _refined_arcs(description, cell, netlist, corner, header, runner, jobs):
 def run_refine(arguments):
     """Refine the timing and constraint grids at each corner and print their union."""
     description = characterize.description(arguments.cell)
+    profile = stress.checked_profile(arguments.profile)
     unions = None
     for corner_name in arguments.corners:
         corner = corners.get(corner_name)
-        netlist = checked_netlist(arguments.cell, corner_name, arguments.profile)
+        netlist = checked_netlist(arguments.cell, corner_name, profile)
         header = kitdata.header(arguments.cell, corner_name)
         print(f"refine the grids of {arguments.cell} at {corner_name} with {arguments.jobs} workers", flush=True)
         with characterize.Runner(arguments.jobs, report=lambda line: print(line, flush=True)) as runner:

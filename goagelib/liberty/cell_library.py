@@ -1,6 +1,5 @@
 # Compact per-cell Liberty writer
 
-import os
 from pathlib import Path
 
 import jinja2
@@ -230,11 +229,5 @@ def write(data, path, run, aging=""):
     if size > BYTE_BUDGET:
         raise LibertyError(f"{data['cell']} at {data['corner']['name']} would take {size} bytes, "
                            f"over the {BYTE_BUDGET} byte budget of a per-cell file")
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-
-    # write beside the file and rename, so that a stopped run leaves the old file whole
-    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
-    temporary.write_text(text)
-    temporary.replace(path)
+    project.write_whole(path, text)
     return size
