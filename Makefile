@@ -11,7 +11,7 @@ CORNERS = typ_1p20V_25C typ_1p20V_25C_eol
 NETLIST_STAMP = build/netlist/.written
 LIBRARIES = $(CORNERS:%=build/lib/%.lib)
 
-.PHONY: all netlists libraries characterize sample verify test signoff clean
+.PHONY: all netlists libraries characterize sample verify report summary test signoff clean
 
 all: netlists libraries
 
@@ -52,6 +52,14 @@ verify: netlists libraries
 	$(GOAGELIB) verify --only path --path-library build/lib/typ_1p20V_25C_eol.lib --corner typ_1p20V_25C_eol
 	$(GOAGELIB) verify --only constraints --constraint-library build/lib/typ_1p20V_25C.lib --corner typ_1p20V_25C
 	$(GOAGELIB) verify --only constraints --constraint-library build/lib/typ_1p20V_25C_eol.lib --corner typ_1p20V_25C_eol
+
+# the degradation report and the kit power reason into build/report
+report: netlists
+	$(GOAGELIB) report -j $(JOBS)
+
+# the committed summary, written again from the report
+summary: report
+	cp build/report/degradation.rst doc/degradation.rst
 
 test:
 	$(PYTHON) -m pytest -m "not miss"

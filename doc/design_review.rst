@@ -44,7 +44,7 @@ Plan review
      - The kit's output power tables of ``sg13g2_dfrbp_2`` hold half the load's C VDD squared, so one accounting can't match every kit table.
      - Blocks the 40% gate
      - The kit comparison fits each kit table's load slope and converts to its accounting, which also writes a capture's whole energy on both Q and Q_N.
-     - ``tests/test_verify_kit_power.py`` (kit tables with and without the slope, and the real kit tables of ``sg13g2_dfrbp_2``), and ``make verify`` in CI, which prints every table's slope. The measured reason for the 40% width comes with the report and stands in ``signoff/pending`` as ``spec:report:kit-power-reason``
+     - ``tests/test_verify_kit_power.py`` (kit tables with and without the slope, and the real kit tables of ``sg13g2_dfrbp_2``), and ``make verify`` in CI, which prints every table's slope. The measured reason for the 40% width is the section "Reason for the kit power bound" of ``doc/degradation.rst``, which ``make report`` writes from Magic extractions of both cells, ``tests/test_extract.py`` (a hand calculation of one net) and ``tests/test_report.py``
    * - 7
      - In ``sg13g2_dlhrq_1`` reset acts on qint_b alone, so at GATE=1, D=1, RESET_B=0 qint is high while Q is low, and a check that every storage node holds the forced state rejects a valid state.
      - Blocks the aged latch netlists

@@ -13,12 +13,15 @@ from goagelib.char.characterize import CharacterizationError
 from goagelib.char.kitdata import KitDataError
 from goagelib.liberty import commands as liberty_commands
 from goagelib.liberty.model import LibertyError
+from goagelib.report import commands as report_commands
+from goagelib.report.degradation import ReportError
+from goagelib.report.extract import ExtractionError
 from goagelib.verify import commands as verify_commands
 from goagelib.verify.pending import PendingError
 
 # errors of an input that the user gives or the checkout holds
 INPUT_ERRORS = (kit.KitError, corners.CornerError, StressError, NetlistError, CharacterizationError,
-                KitDataError, LibertyError, PendingError)
+                KitDataError, LibertyError, PendingError, ReportError, ExtractionError)
 
 # exit status of a refused input, as argparse gives for a bad option
 INPUT_STATUS = 2
@@ -39,6 +42,7 @@ def parser():
     aging_commands.register(subparsers)
     char_commands.register(subparsers)
     verify_commands.register(subparsers)
+    report_commands.register(subparsers)
     return top
 
 

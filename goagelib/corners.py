@@ -55,3 +55,30 @@ def described_cells(path=LIMITS):
     """Cells of the specification that have a description in the project's cells folder."""
     return [cell for cell in cells(path) if (project.CELLS / f"{cell}.toml").exists()]
 
+
+
+def hottest_kit_corner(path=LIMITS):
+    """Hottest corner of the specification for which the kit ships a library of its own."""
+    shipped = [corner for name, corner in load(path).items() if kit.KIT_LIBRARY.get(name) == name]
+    if not shipped:
+        raise CornerError(f"specification {path} has no corner with a kit library of its own")
+    return max(shipped, key=lambda corner: corner["temp"])
+
+
+def extrapolated(corner, path=LIMITS):
+    """Whether a corner lies hotter than every kit library."""
+    return corner["temp"] > hottest_kit_corner(path)["temp"]
+
+
+def temperature_notes(corner, path=LIMITS):
+    """Sentences that a library or report at a corner past the kit's hottest library must carry."""
+    if not extrapolated(corner, path):
+        return []
+    hottest = hottest_kit_corner(path)
+    return [
+        f"Corner {corner['name']} at {corner['temp']:g} C is extrapolated. The kit ships no "
+        f"library hotter than {hottest['name']} at {hottest['temp']:g} C, so this corner takes "
+        f"that library's header and grids, and no kit table stands beside its values.",
+        "The threshold-shift law has no temperature term, so every aged corner, this one "
+        "included, carries the same threshold shifts.",
+    ]

@@ -194,3 +194,44 @@ def test_largest_sdfbbp_file_stays_under_budget(tmp_path):
     assert tables == sum(len(group["tables"]) for group in groups if group not in left_out)
     assert len(written.groups("leakage_power")) == 32
     assert size < cell_library.BYTE_BUDGET
+
+
+def latch_data(corner_name):
+    """sg13g2_dlhrq_1 at a corner on its kit grid, with made-up values."""
+    generator = np.random.default_rng(7)
+    grid = kitdata.arc_grid("sg13g2_dlhrq_1", corner_name, "Q", "GATE", "rising_edge")
+    slews = [value * 1e-9 for value in grid["slews"]]
+    loads = [value * 1e-12 for value in grid["loads"]]
+    arcs = [arc_result(arc, grid["template"], slews, loads, generator)
+            for arc in characterize.description("sg13g2_dlhrq_1")["arc"]]
+    return library_data("sg13g2_dlhrq_1", corner_name, arcs, 4, generator)
+
+
+@pytest.mark.parametrize("corner_name", ["slow_1p08V_150C", "slow_1p08V_150C_eol"])
+def test_header_of_a_150C_library_states_extrapolation(corner_name):
+    text = cell_library.render(latch_data(corner_name), RUN)
+    comment = " ".join(text.split("*/", 1)[0].split())
+    print(comment)
+
+    # name the corner, the kit's hottest library and the shift law's missing temperature term
+    assert f"Corner {corner_name} at 150 C is extrapolated." in comment
+    assert "no library hotter than slow_1p08V_125C at 125 C" in comment
+    assert "threshold-shift law has no temperature term" in comment
+    assert "same threshold shifts" in comment
+    parse_text(text)
+
+
+@pytest.mark.parametrize("corner_name", ["typ_1p20V_25C", "slow_1p08V_125C_eol"])
+def test_header_of_a_kit_corner_has_no_extrapolation_note(corner_name):
+    text = cell_library.render(latch_data(corner_name), RUN)
+    comment = text.split("*/", 1)[0]
+    assert "extrapolated" not in comment
+    assert "temperature term" not in comment
+
+
+def test_hottest_kit_corner_and_extrapolation():
+    hottest = corners.hottest_kit_corner(LIMITS)
+    flags = {name: corners.extrapolated(corner, LIMITS) for name, corner in corners.load(LIMITS).items()}
+    print(hottest["name"], flags)
+    assert hottest["name"] == "slow_1p08V_125C"
+    assert [name for name, flag in flags.items() if flag] == ["slow_1p08V_150C", "slow_1p08V_150C_eol"]

@@ -259,3 +259,20 @@ def test_committed_files_name_their_own_command():
         wanted = f"Run: goagelib characterize --cells {path.stem} --corners {path.parent.name}"
         print(f"{path.relative_to(ROOT)}: {line}")
         assert line == wanted
+
+
+# Degradation report
+
+def test_report_refuses_a_missing_aged_library_before_any_run(tmp_path):
+    root = tmp_path / "lib"
+    shutil.copytree(ROOT / "tests" / "cases" / "report" / "lib", root)
+    (root / "typ_1p20V_25C_eol" / "report_cell.lib").unlink()
+    run = subprocess.run([sys.executable, "-m", "goagelib", "report", "--libraries", str(root),
+                          "--out", str(tmp_path / "report")], cwd=ROOT, capture_output=True, text=True,
+                         env=environment(GOAGELIB_CACHE=str(tmp_path / "cache")), timeout=120)
+    print(f"status {run.returncode}, {run.stderr.strip()}")
+    assert run.returncode == command_line.INPUT_STATUS
+    fresh, aged = root / "typ_1p20V_25C" / "report_cell.lib", root / "typ_1p20V_25C_eol" / "report_cell.lib"
+    assert run.stderr.strip() == f"error: report_cell has a fresh library {fresh} but no aged library {aged}"
+    assert not (tmp_path / "cache").exists()
+    assert not (tmp_path / "report").exists()

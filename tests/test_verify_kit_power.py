@@ -119,6 +119,25 @@ def test_hand_calculation_inside_a_table():
 
 def test_kit_zero_gives_an_infinite_error():
     assert math.isinf(kit_power.entry_error(0.01, 0.0))
+    assert kit_power.signed_error(0.01, 0.0) == math.inf
+    assert kit_power.signed_error(-0.01, 0.0) == -math.inf
+
+
+def test_signed_error_in_both_senses():
+    # project above the kit is positive, below is negative, against the kit value's size
+    assert kit_power.signed_error(0.12, 0.1) == pytest.approx(20.0)
+    assert kit_power.signed_error(0.1, 0.12) == pytest.approx(-16.6667, abs=1e-4)
+    assert kit_power.signed_error(-0.05, -0.1) == pytest.approx(50.0)
+    assert kit_power.entry_error(0.1, 0.12) == pytest.approx(16.6667, abs=1e-4)
+
+
+def test_signed_errors_inside_a_table():
+    kit_table = {"slews": [0.2], "loads": [], "rows": [[0.02]]}
+    project_table = {"slews": [0.2], "loads": [], "rows": [[0.015]]}
+    item = kit_power.compare_table("hidden", kit_table, [project_table], output=False, outputs=1)
+    print(item["figures"], item["signed"])
+    assert item["signed"] == pytest.approx([-25.0])
+    assert item["errors"] == pytest.approx([25.0])
 
 
 # median bound of 40%

@@ -200,7 +200,7 @@ class ArcCharacterizer:
     `goagelib refine`, the arc is measured on them alone and not refined.
     """
 
-    def __init__(self, cell, arc, netlist, corner, header, runner, workers):
+    def __init__(self, cell, arc, netlist, corner, header, runner, workers, kit_grid=False):
         self.cell = cell
         self.arc = arc
         self.corner = corner
@@ -212,8 +212,8 @@ class ArcCharacterizer:
         # take the arc's grid from its own kit tables, or the description's refined one
         grid = kitdata.arc_grid(cell, corner["name"], arc["pin"], arc["related_pin"], arc["timing_type"])
         slews, loads = grid["slews"], grid["loads"]
-        self.fixed = "index_1" in arc or "index_2" in arc
-        if self.fixed:
+        self.fixed = kit_grid or "index_1" in arc or "index_2" in arc
+        if self.fixed and not kit_grid:
             slews = kitdata.described_index(arc, "index_1", slews, cell)
             loads = kitdata.described_index(arc, "index_2", loads, cell)
         self.slews = [value * header.time_scale for value in slews]
@@ -375,10 +375,13 @@ class ArcCharacterizer:
         return result
 
 
-def characterize(cell, corner_name, netlist, workers=None, run_root=project.BUILD / "runs", report=None):
+def characterize(cell, corner_name, netlist, workers=None, run_root=project.BUILD / "runs", report=None,
+                 kit_grid=False, constraints=True):
     """Characterize one cell at one corner and return its measured data.
 
-    `report` takes a progress line every hundred runs. Any exception ends
+    `report` takes a progress line every hundred runs. With `kit_grid`
+    every arc is measured on the kit's own grid alone, and without
+    `constraints` no constraint table is searched. Any exception ends
     the workers at once. A KeyboardInterrupt, or Stopped from SIGTERM,
     becomes Stopped with one line that counts the runs kept in the cache.
     """
@@ -392,7 +395,7 @@ def characterize(cell, corner_name, netlist, workers=None, run_root=project.BUIL
     # run every arc and the static benches side by side on one pool
     threads = None
     try:
-        characterizers = [ArcCharacterizer(cell, arc, netlist, corner, header, runner, workers)
+        characterizers = [ArcCharacterizer(cell, arc, netlist, corner, header, runner, workers, kit_grid)
                           for arc in cell_description["arc"]]
         hidden = power.HiddenCharacterizer(cell_description, cell, netlist, corner, header, runner,
                                            min(characterizers[0].loads))
@@ -403,12 +406,14 @@ def characterize(cell, corner_name, netlist, workers=None, run_root=project.BUIL
                                             netlist, corner, header, runner)
         leakage_future = threads.submit(static.leakage_states, cell_description, cell,
                                         netlist, corner, header, runner)
-        constraint_future = threads.submit(constraint.characterize_constraints, cell_description,
-                                           cell, netlist, corner, header, runner)
+        constraint_future = None
+        if constraints:
+            constraint_future = threads.submit(constraint.characterize_constraints, cell_description,
+                                               cell, netlist, corner, header, runner)
         arcs = [future.result() for future in arc_futures]
         capacitances = capacitance_future.result()
         leakages = leakage_future.result()
-        constraints = constraint_future.result()
+        constraint_results = constraint_future.result() if constraint_future else []
         hidden_future.result()
         threads.shutdown()
         runner.close()
@@ -451,7 +456,7 @@ def characterize(cell, corner_name, netlist, workers=None, run_root=project.BUIL
         "arcs": arcs,
         "capacitances": capacitances,
         "leakages": leakages,
-        "constraints": constraints,
+        "constraints": constraint_results,
         "hidden": hidden_results,
         "area": kitdata.cell_area(cell),
         "netlist": str(netlist),

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import jinja2
 
-from goagelib import project
+from goagelib import corners, project
 from goagelib.char import kitdata, power
 from goagelib.liberty.merge import CELL_FILE_BUDGET
 from goagelib.liberty.model import LibertyError
@@ -197,6 +197,7 @@ def render(data, run, aging=""):
         library=library_name(corner),
         corner={"name": corner["name"], "temp": number(corner["temp"]), "vdd": number(corner["vdd"]),
                 "aged": corner["aged"]},
+        notes=corners.temperature_notes(corner),
         units=[(name, header.units[name]) for name in ("time_unit", "voltage_unit", "current_unit",
                                                        "pulling_resistance_unit", "leakage_power_unit")],
         capacitive_load_unit=header.capacitive_load_unit,

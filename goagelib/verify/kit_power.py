@@ -199,9 +199,14 @@ def convert(value, outputs, slope, load):
 
 def entry_error(converted, kit_value):
     """Error of one entry in percent, infinite where the kit value is zero."""
+    return abs(signed_error(converted, kit_value))
+
+
+def signed_error(converted, kit_value):
+    """Project less kit value over the kit value's size in percent, infinite where the kit value is zero."""
     if kit_value == 0:
-        return math.inf
-    return abs(converted - kit_value) / abs(kit_value) * 100.0
+        return math.inf if converted >= 0 else -math.inf
+    return (converted - kit_value) / abs(kit_value) * 100.0
 
 
 def opposite(first, second):
@@ -370,7 +375,7 @@ def compare_table(label, kit_table, project_tables, output, outputs):
     slope = fit_slope(kit_table) if output else None
 
     # convert the project's mean at each kit point and compare
-    errors, points, outside = [], [], 0
+    errors, signed, points, outside = [], [], [], 0
     for slew in slews or [None]:
         for load in loads or [None]:
             values = [interpolate(table, slew, load) for table in project_tables]
@@ -379,7 +384,9 @@ def compare_table(label, kit_table, project_tables, output, outputs):
                 continue
             mean = sum(values) / len(values)
             converted = convert(mean, outputs, slope, load or 0.0) if output else mean
-            errors.append(entry_error(converted, interpolate(kit_table, slew, load)))
+            kit_value = interpolate(kit_table, slew, load)
+            errors.append(entry_error(converted, kit_value))
+            signed.append(signed_error(converted, kit_value))
             points.append((slew, load))
     if outside:
         return _item(label, False, f"the project's tables do not reach {outside} of the kit's "
@@ -396,7 +403,7 @@ def compare_table(label, kit_table, project_tables, output, outputs):
                + (f" at {where}" if where else "") + f", {len(errors)} entries")
     if output:
         figures = f"load slope {slope:.4f} pJ/pF, " + figures
-    return _item(label, True, figures, kind="compared", errors=errors, median=median,
+    return _item(label, True, figures, kind="compared", errors=errors, signed=signed, median=median,
                  worst=errors[worst], worst_point=points[worst], entries=len(errors), slope=slope)
 
 
@@ -516,6 +523,7 @@ def _cell_items(name, project_cell, project_library, project_scales, kit_cell, k
                                    kind="unreadable", errors=[], opposite=flagged))
                 continue
             item = compare_table(label, kit_table, project_tables, output, outputs)
+            item.update(cell=name, output=output, table=kind)
             item["figures"] = note + item["figures"]
             item["opposite"] = flagged
             item["matched"] = [other["when"] or "" for other, _ in candidates]

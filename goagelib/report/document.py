@@ -1,0 +1,393 @@
+# Degradation report text
+
+import csv
+import json
+import re
+from pathlib import Path
+
+from goagelib import corners, project
+from goagelib.aging import shift
+from goagelib.liberty import cell_library
+from goagelib.report import histogram, kit_power_reason
+from goagelib.report.degradation import DISPLAY, KINDS, ReportError, guard_band, summary
+
+# short-of-median entries that the report lists for each kind; the CSV holds all
+LISTED_SHORT = 10
+
+
+# Text helpers
+
+def table(headers, rows):
+    """reStructuredText simple table."""
+    rows = [[str(cell) for cell in row] for row in rows]
+    widths = [max(len(str(header)), *(len(row[column]) for row in rows)) if rows else len(str(header))
+              for column, header in enumerate(headers)]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(str(header).ljust(width) for header, width in zip(headers, widths)).rstrip(), rule]
+    for row in rows:
+        lines.append("  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip())
+    lines.append(rule)
+    return "\n".join(lines)
+
+
+def heading(text, mark):
+    return f"{text}\n{mark * len(text)}"
+
+
+def percent(value):
+    return "none" if value is None else f"{value:.2f}"
+
+
+def signed(value):
+    return "none" if value is None else f"{value:+.2f}"
+
+
+def slug(text):
+    return re.sub(r"[^a-z0-9]+", "_", text.lower()).strip("_")
+
+
+def kind_quantity(kind, entries):
+    """Quantity of a kind's entries, which all share it."""
+    found = {entry.quantity for entry in entries}
+    if len(found) != 1:
+        raise ReportError(f"entries of {kind} mix the quantities {sorted(found)}")
+    return found.pop()
+
+
+# Stress results
+
+def stress_results(root=project.BUILD / "stress"):
+    """Stress result records by profile and cell, from the netlists command."""
+    records = {}
+    for path in sorted(Path(root).glob("*/*.json")):
+        try:
+            record = json.loads(path.read_text())
+            devices = record["devices"]
+            law = record["law"]
+            for device in devices.values():
+                float(device["tsp"]), float(device["shift"]), str(device["polarity"])
+            float(law["A"]), float(law["n"]), float(law["t_eol"])
+        except (OSError, ValueError, KeyError, TypeError) as error:
+            raise ReportError(f"stress result {path} can't be read: {error!r}") from None
+        records.setdefault(path.parent.name, {})[path.stem] = record
+    if not records:
+        raise ReportError(f"no stress result under {root}: run 'goagelib netlists' first")
+    return records
+
+
+# Sections
+
+def corner_section(corner_pairs, unwritten, path=corners.LIMITS):
+    lines = [heading("Corners", "-"), ""]
+    rows = []
+    specified = corners.load(path)
+    for fresh, aged, cells in corner_pairs:
+        rows.append([fresh, aged, f"{specified[aged]['temp']:g}", ", ".join(cells),
+                     "extrapolated" if corners.extrapolated(specified[aged], path) else "kit library"])
+    for fresh, aged in unwritten:
+        rows.append([fresh, aged, f"{specified[aged]['temp']:g}", "none yet",
+                     "extrapolated" if corners.extrapolated(specified[aged], path) else "kit library"])
+    lines += [table(["fresh corner", "aged corner", "temperature (C)", "cells written", "header and grids"],
+                    rows), ""]
+
+    # state the extrapolation and the shift law's missing temperature term
+    hottest = corners.hottest_kit_corner(path)
+    hot = [name for name, corner in specified.items() if corners.extrapolated(corner, path)]
+    aged = [name for name, corner in specified.items() if corner["aged"]]
+    lines += [
+        f"The corners {', '.join(hot)} lie past {hottest['name']} at {hottest['temp']:g} C, the "
+        f"hottest corner for which the kit ships a library. They are extrapolated. They take "
+        f"that library's header and grids, and no kit table stands beside their values.",
+        "",
+        f"The threshold-shift law has no temperature term, so the aged corners "
+        f"{', '.join(aged)} all carry the same threshold shifts, those of the stress tables below.",
+        "",
+    ]
+    return lines
+
+
+def cell_section(pairs):
+    """Statistics of D in the form of Table III of the method's paper, per cell, kind and edge."""
+    lines = [heading("Degradation by cell", "-"), "",
+             "D = 1 - aged/fresh for every entry of every table, in percent. A slower arc, or a "
+             "larger energy or capacitance, gives a negative D. The deviation is the sample "
+             "standard deviation. Entries without a ratio are left out here and listed below.", ""]
+    for aged_corner in sorted({pair.aged_corner for pair in pairs}):
+        at_corner = [pair for pair in pairs if pair.aged_corner == aged_corner]
+        profiles = sorted({pair.profile for pair in at_corner})
+        lines += [heading(f"{aged_corner} against {at_corner[0].fresh_corner}, mission profile "
+                          f"{', '.join(profiles)}", "~"), ""]
+        rows = []
+        for pair in at_corner:
+            for kind in KINDS:
+                for edge in ("rise", "fall", ""):
+                    entries = [entry for entry in pair.entries if entry.kind == kind and entry.edge == edge]
+                    if not entries:
+                        continue
+                    figures = summary(entries)
+                    rows.append([pair.cell, kind, edge or "none", figures["count"], percent(figures["mean"]),
+                                 percent(figures["deviation"]), percent(figures["least"]),
+                                 percent(figures["greatest"])])
+        lines += [table(["cell", "kind", "edge", "entries", "mean D", "deviation", "least D", "greatest D"],
+                        rows), ""]
+    return lines
+
+
+def _by_kind(pairs):
+    """Entries of every corner pair and kind, in report order."""
+    grouped = {}
+    for pair in pairs:
+        for entry in pair.entries:
+            grouped.setdefault((pair.aged_corner, entry.kind), []).append(entry)
+    return {key: grouped[key] for key in sorted(grouped, key=lambda key: (key[0], KINDS.index(key[1])))}
+
+
+def kind_section(pairs, figures=None):
+    """Statistics of D over every cell, per corner and kind, with the histograms' names."""
+    lines = [heading("Degradation by kind", "-"), ""]
+    rows = []
+    for (aged_corner, kind), entries in _by_kind(pairs).items():
+        figures_of = summary(entries)
+        apart = sum(1 for entry in entries if entry.apart)
+        row = [aged_corner, kind, figures_of["count"], apart, percent(figures_of["mean"]),
+               percent(figures_of["deviation"]), percent(figures_of["least"]), percent(figures_of["greatest"])]
+        if figures is not None:
+            row.append(figures.get((aged_corner, kind), "none"))
+        rows.append(row)
+    headers = ["aged corner", "kind", "entries with D", "without ratio", "mean D", "deviation", "least D",
+               "greatest D"]
+    if figures is not None:
+        headers.append("histogram")
+    lines += [table(headers, rows), ""]
+    return lines
+
+
+def apart_section(pairs):
+    lines = [heading("Entries without a ratio", "-"), ""]
+    rows = [[pair.aged_corner, entry.cell, entry.kind, entry.where(), f"{entry.fresh:g}", f"{entry.aged:g}",
+             entry.apart] for pair in pairs for entry in pair.entries if entry.apart]
+    if not rows:
+        lines += ["Every entry has a fresh value other than zero and the same sign fresh and aged.", ""]
+        return lines
+    lines += [f"These {len(rows)} entries have a fresh value of zero or change sign with age, so D "
+              f"says nothing of them. They are counted in the tables above and left out of their "
+              f"statistics and histograms. Values are in library units.", "",
+              table(["aged corner", "cell", "kind", "entry", "fresh", "aged", "reason"], rows), ""]
+    return lines
+
+
+def guard_band_section(pairs, listed=0):
+    """Flat guard band that the aged tables justify, per corner and kind."""
+    lines = [heading("Guard band", "-"), "",
+             "A flat guard band adds one share of each fresh value to cover end of life. The margin "
+             "that an entry needs is (aged - fresh) / abs(fresh). It is positive where the aged "
+             "value is larger, or for a constraint stricter, which for a negative hold or removal "
+             "value is nearer zero. The greatest margin covers every entry. The 95th percentile "
+             "is the nearest-rank one. A margin set at the median leaves short every entry whose "
+             "own margin is larger. A negative greatest margin means that no entry grows. The "
+             "greatest move is the largest aged less fresh value in absolute terms.", ""]
+    rows, short_lists = [], []
+    for (aged_corner, kind), entries in _by_kind(pairs).items():
+        band = guard_band(entries)
+        usable = [entry for entry in entries if not entry.apart]
+        unit = DISPLAY[kind_quantity(kind, entries)][0]
+        if band is None:
+            rows.append([aged_corner, kind, 0, "none", "none", "none", 0, "none"])
+            continue
+        greatest_move = max(usable, key=lambda entry: abs(entry.move)).move
+        rows.append([aged_corner, kind, band["count"], percent(band["greatest"]), percent(band["percentile_95"]),
+                     percent(band["median"]), len(band["short"]), f"{greatest_move:+.3g} {unit}"])
+        short_lists.append((aged_corner, kind, band))
+    lines += [table(["aged corner", "kind", "entries", "greatest margin", "95th percentile",
+                     "median margin", "short of median", "greatest move"], rows), ""]
+
+    # list the worst entries that a median guard band leaves short
+    if listed:
+        lines += [heading("Entries short of a median guard band", "~"), "",
+                  f"Each kind lists its {listed} entries of largest margin. The file "
+                  f"guard_band_short.csv beside this report lists every one.", ""]
+        for aged_corner, kind, band in short_lists:
+            rows = [[entry.cell, entry.where(), percent(entry.margin * 100), percent(band["median"])]
+                    for entry in band["short"][:listed]]
+            if rows:
+                lines += [f"{kind} at {aged_corner}:", "", table(["cell", "entry", "margin", "median"], rows), ""]
+    return lines
+
+
+def write_short_csv(pairs, path):
+    """Every entry that a median guard band leaves short, one row each."""
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["aged_corner", "kind", "cell", "entry", "fresh", "aged", "margin_percent",
+                         "median_percent"])
+        for (aged_corner, kind), entries in _by_kind(pairs).items():
+            band = guard_band(entries)
+            if band is None:
+                continue
+            for entry in band["short"]:
+                writer.writerow([aged_corner, kind, entry.cell, entry.where(), f"{entry.fresh:g}",
+                                 f"{entry.aged:g}", f"{entry.margin * 100:.4f}", f"{band['median']:.4f}"])
+
+
+def stress_section(records, full=True):
+    lines = [heading("Stress tables", "-"), ""]
+    laws = {(record["law"]["A"], record["law"]["n"], record["law"]["t_eol"])
+            for cells in records.values() for record in cells.values()}
+    if len(laws) != 1:
+        raise ReportError(f"stress results were made with {len(laws)} different laws")
+    a, n, t_eol = laws.pop()
+    lines += [
+        f"Each transistor's threshold shifts by A (TSP t)^n, equation 1 of \"The Impact of Aging "
+        f"on the Radiation Robustness of Combinational Cells\", with A = {a:g} and n = {n:.4g}. "
+        f"The end of life is the time t_eol = {t_eol:.4g}, in the unit that A implies, at which a "
+        f"transistor under stress all the time has shifted by {shift.END_OF_LIFE_SHIFT * 1000:g} mV. "
+        f"TSP is the share of time the transistor spends under stress, from the stress analysis "
+        f"of 'goagelib netlists' under the mission profile named.", ""]
+    # give each cell's range in the summary, and every transistor in the report
+    if not full:
+        rows = []
+        for profile, cells in records.items():
+            for cell, record in cells.items():
+                devices = record["devices"].values()
+                tsp = [device["tsp"] for device in devices]
+                shifts = [device["shift"] * 1000 for device in devices]
+                rows.append([cell, profile, len(tsp), f"{min(tsp):.4f}", f"{max(tsp):.4f}",
+                             f"{min(shifts):.2f}", f"{max(shifts):.2f}"])
+        lines += ["The report lists every transistor. This summary gives each cell's range.", "",
+                  table(["cell", "profile", "transistors", "least TSP", "greatest TSP", "least shift (mV)",
+                         "greatest shift (mV)"], rows), ""]
+        return lines
+    for profile, cells in records.items():
+        for cell, record in cells.items():
+            lines += [heading(f"{cell} under mission profile {profile}", "~"), ""]
+            rows = [[name, device["polarity"], f"{device['tsp']:.4f}", f"{device['shift'] * 1000:.2f}"]
+                    for name, device in sorted(record["devices"].items())]
+            lines += [table(["transistor", "polarity", "TSP", "shift (mV)"], rows), ""]
+    return lines
+
+
+def reason_section(reason):
+    """Kit power error with and without the extracted capacitance."""
+    cells, corner = kit_power_reason.CELLS, kit_power_reason.CORNER
+    lines = [heading("Reason for the kit power bound", "-"), "",
+             f"The specification lets the fresh power differ from the kit's tables by a median of "
+             f"40%. The plain kit netlists carry no wiring capacitance, while the kit's tables hold "
+             f"it. To measure how much of the error that explains, 'goagelib report' extracts "
+             f"{' and '.join(cells)} from the kit's layout with Magic and the kit's own extraction "
+             f"rules, capacitance only with no threshold, and characterizes their output and hidden "
+             f"power at the kit's grid points at {corner}. The kit power check then compares each "
+             f"set with the kit's tables. The extracted netlists are a measurement only, and the "
+             f"written libraries stay on the plain ones.", "",
+             "The plain column is the check on the committed libraries at the corner, whose grids "
+             "hold the kit's points. It is the figure that the kit power gate prints. The kit's "
+             "transistor models default to pre_layout=1, which widens the gate overlap and adds an "
+             "outer fringe capacitance to stand in for a layout not yet drawn. The plain netlists "
+             "and the extracted column run that way. The last column sets pre_layout=0 on every "
+             "extracted transistor, as for a netlist whose parasitics are all extracted. Magic's "
+             "rules hold wiring capacitance but no device-level fringe, so the two extracted "
+             "columns bound the effect.", ""]
+    rows = []
+    for cell in list(cells) + [None]:
+        for kind in list(kit_power_reason.TABLE_KINDS) + [None]:
+            if reason.plain.count(cell, kind) == 0:
+                continue
+            rows.append([cell or "both cells", f"{kind[0]} {kind[1]}" if kind else "every table",
+                         reason.plain.count(cell, kind)]
+                        + [f"{percent(side.median(cell, kind))} ({signed(side.median(cell, kind, True))})"
+                           for side in (reason.plain, reason.extracted, reason.post_layout)])
+    lines += [table(["cell", "table kind", "entries", "plain (%)", "extracted (%)",
+                     "extracted, pre_layout=0 (%)"], rows), ""]
+    lines += ["Each figure is the median entry error against the kit in percent, and the median "
+              "signed error in brackets, which is positive where the project's energy exceeds the "
+              "kit's. Output tables are compared in each kit table's own accounting of the load's "
+              "energy.", ""]
+    lines += verdict(reason, cells)
+    opposite = sorted(set(reason.plain.opposite))
+    if opposite:
+        lines += ["The kit's tables " + ", ".join(opposite) + " hold a rise and a fall of equal size "
+                  "and opposite sign, which no physical value can match. They stay in the medians.", ""]
+
+    # give the extracted capacitance of each cell
+    rows = []
+    for cell, extraction in reason.extractions.items():
+        largest = sorted(extraction.capacitances.items(), key=lambda item: -item[1])[:5]
+        rows.append([cell, f"{extraction.total * 1e15:.3f}",
+                     ", ".join(f"{net} {value * 1e15:.3f}" for net, value in largest)])
+    lines += [heading("Extracted capacitance", "~"), "",
+              "The total sums every capacitor that Magic wrote. A net's figure is its capacitance "
+              "to ground, which is VSS, plus every coupling to another net, VDD included.", "",
+              table(["cell", "total (fF)", "five largest nets (fF)"], rows), "",
+              reason.hand["text"], ""]
+    return lines
+
+
+def verdict(reason, cells):
+    """Sentences that read the medians, written from the figures of this run."""
+    plain, extracted, post = (side.median() for side in (reason.plain, reason.extracted, reason.post_layout))
+    lines = [f"Over both cells the median error is {plain:.2f}% on the plain netlists, {extracted:.2f}% on "
+             f"the extracted ones, and {post:.2f}% on the extracted ones with pre_layout=0."]
+    closest = min(extracted, post)
+    if closest < plain - 1.0:
+        lines.append(f"The extracted capacitance narrows the median by up to {plain - closest:.2f} points.")
+    else:
+        lines.append("The extracted capacitance does not narrow the median by a point or more, so the width "
+                     "does not come from the wiring that the plain netlists lack.")
+    by_cell = sorted(((reason.plain.median(cell), cell) for cell in cells if reason.plain.count(cell)),
+                     reverse=True)
+    lines.append("On the plain netlists the median is "
+                 + ", ".join(f"{value:.2f}% for {cell}" for value, cell in by_cell)
+                 + f", so the tables of {by_cell[0][1]} carry the width.")
+    return [" ".join(lines), ""]
+
+
+# Whole documents
+
+def render(pairs, unwritten, records, reason, figures=None, listed=0, full=True):
+    """Text of the report, or of the committed summary without figures and long lists."""
+    title = "Degradation report" if full else "Degradation summary"
+    what = "report" if full else "summary of the report in build/report"
+    libraries = sorted({str(cell_library.project_path(path)) for pair in pairs
+                        for path in (pair.fresh_path, pair.aged_path)})
+    lines = [
+        f".. Generated by 'goagelib report' (make report). Do not edit. The command writes this "
+        f"file again from the per-cell libraries under lib/ and the runs it makes.", "",
+        heading(title, "="), "",
+        f"This {what} gives the degradation D = 1 - aged/fresh of every entry of every table that "
+        "goagelib writes for a cell at both the fresh and the aged corner of a pair, with the "
+        "guard band that the aged tables justify, the stress table of each cell, and the measured "
+        "reason for the kit power bound.", "",
+        f"It was made by 'goagelib report' from the files {', '.join(libraries)}. The Run line of each "
+        f"file names the characterization that wrote it.", "",
+    ]
+    corner_pairs = []
+    for pair in pairs:
+        if not corner_pairs or corner_pairs[-1][1] != pair.aged_corner:
+            corner_pairs.append((pair.fresh_corner, pair.aged_corner, []))
+        corner_pairs[-1][2].append(pair.cell)
+    lines += corner_section(corner_pairs, unwritten)
+    lines += kind_section(pairs, figures)
+    if full and figures:
+        for name in figures.values():
+            lines += [f".. image:: {name}", ""]
+    lines += cell_section(pairs)
+    lines += apart_section(pairs)
+    lines += guard_band_section(pairs, listed)
+    lines += stress_section(records, full)
+    lines += reason_section(reason)
+    return "\n".join(lines).rstrip() + "\n"
+
+
+def draw_histograms(pairs, folder):
+    """One PNG for each corner pair and kind; returns file names by key, and the counts."""
+    figures, counts = {}, {}
+    for (aged_corner, kind), entries in _by_kind(pairs).items():
+        values = [entry.degradation * 100 for entry in entries if not entry.apart]
+        if not values:
+            continue
+        name = f"{aged_corner}_{slug(kind)}.png"
+        fresh_corner = next(pair.fresh_corner for pair in pairs if pair.aged_corner == aged_corner)
+        title = f"{kind} at {aged_corner} against {fresh_corner}, {len(values)} entries"
+        counts[(aged_corner, kind)] = histogram.plot(values, Path(folder) / name, title)
+        figures[(aged_corner, kind)] = name
+    return figures, counts
+

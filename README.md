@@ -27,7 +27,8 @@ Tests marked `miss` are failing cases that stay in the suite. Each one has a `mi
 
 | tool | used for |
 |---|---|
-| Python 3.11 with numpy, scipy, lark, jinja2, matplotlib and pytest | the package and its tests |
+| Python 3.11 with numpy, scipy, lark, jinja2, matplotlib, klayout and pytest | the package and its tests |
+| Magic and netgen | the extraction of the kit power reason |
 | ngspice 45 with `libngspice.so` | every simulation, through `ctypes` |
 | the ihp-sg13g2 kit under `$PDK_ROOT` | netlists, models, `.spiceinit`, header values and index vectors |
 | Yosys and OpenSTA (`yosys`, `sta`) | the mapping and timed-path checks |
@@ -47,6 +48,7 @@ Tests marked `miss` are failing cases that stay in the suite. Each one has a `mi
 | merge | `goagelib merge -o OUT IN...` (`make libraries`) | `build/lib/CORNER.lib` |
 | own checks | `goagelib verify ...` (`make verify`) | PASS or FAIL for each item |
 | sample | `goagelib sample` (`make sample`) | `build/sample/`, with its run count and time |
+| report | `goagelib report` (`make report`) | `build/report/`, with the histograms of D and the summary `doc/degradation.rst` |
 
 At a fresh corner the netlist is the kit's subcircuit unchanged. At an end-of-life corner each transistor's gate gets a series source `VAGE_<device>` that raises its threshold magnitude by its shift. The characterizer and the sign-off simulate the same files.
 
@@ -130,6 +132,38 @@ The power check runs every power table again at fixed points 35% into its interv
 
 The kit comparison fits each kit output table's slope against load and converts the project's values to that table's accounting before it takes the error. The output tables of the kit's `sg13g2_dfrbp_2` rise by about 0.72 pJ/pF, half of VDD squared, and hold a capture's whole energy on both Q and Q_N, while those of its latch have no slope. The report gives every table's fitted slope.
 
+## Degradation report
+
+`make report` runs `goagelib report`. It pairs the fresh and aged file of each cell at every corner pair under `lib/`, takes D = 1 - aged/fresh for every entry of every table, and writes the result into `build/report/`. A corner pair with no file yet is named as not written. A cell with a file at only one corner of a pair, a table in one file but not the other, a table whose index values differ, and a file that can't be read each stop the command with one line that names the file or table.
+
+| file | holds |
+|---|---|
+| `report.rst` | statistics of D by kind and by cell, the guard band, the stress table of every cell, and the kit power reason |
+| `CORNER_KIND.png` | one histogram of D for each arc kind at each aged corner |
+| `guard_band_short.csv` | every entry that a flat guard band set at the median leaves short |
+| `degradation.rst` | the summary, without pictures and long lists |
+| `extract/`, `extracted/`, `post_layout/` | Magic's run folders and the kit-grid power libraries of the extracted netlists |
+
+The kinds are clock-to-output, data-to-output and clear and preset delay and transition, setup, hold, recovery, removal, minimum pulse width, output internal power, hidden power, leakage per state and pin capacitance. An arc that slows with age has a negative D, as the equation of "The Impact of Aging on the Radiation Robustness of Combinational Cells" defines it. An entry whose fresh value is zero, or whose sign differs between fresh and aged, has no useful ratio. It is counted and listed apart and left out of the statistics.
+
+The guard band table gives, for each kind, the flat margin (aged - fresh) / abs(fresh) that covers every entry, its 95th percentile, and the entries that a margin set at the median leaves short. This is the figure that the aged tables let you put in place of a flat guard band.
+
+The summary is committed as `doc/degradation.rst`. `make summary` writes it again, and CI fails when the committed file differs from what `make report` writes from the committed libraries.
+
+### Kit power reason
+
+The fresh power may differ from the kit's tables by a median of 40%. To measure why, the report extracts `sg13g2_dfrbp_2` and `sg13g2_dlhrq_1` from the kit's layout with Magic and the kit's own rules, capacitance only, and characterizes their output and hidden power on the kit's grid at `typ_1p20V_25C`. The extracted netlists carry the kit's net names, matched by netgen, and each extraction refuses a layout whose transistors differ from the kit's. The written libraries stay on the plain netlists.
+
+The kit's transistor models default to `pre_layout=1`, an allowance for a layout not yet drawn, and the report runs the extracted netlists with and without it. The figures below are those of `doc/degradation.rst`, which `make report` wrote and which CI checks against its own run of it.
+
+| netlists | median error | `sg13g2_dfrbp_2` | `sg13g2_dlhrq_1` |
+|---|---|---|---|
+| plain, as written | 39.51% | 10.79% | 97.97% |
+| extracted | 55.15% | 9.01% | 163.97% |
+| extracted, `pre_layout=0` | 38.33% | 10.97% | 120.53% |
+
+Wiring capacitance thus does not explain the width. The latch's tables carry it, with its D to Q tables of equal size and opposite sign among them. The extracted totals are 17.721 fF for `sg13g2_dfrbp_2` and 8.150 fF for `sg13g2_dlhrq_1`. One extraction takes about a second, and the two sets of power runs take 2,266 runs, about 2.5 minutes on 6 workers.
+
 ## Sample
 
 `make sample` characterizes `sg13g2_dfrbp_2` at `typ_1p20V_25C_eol` into `build/sample/` from an empty cache, on the index values of its description, prints its run count and time, and fails past 2,800 runs. `[[rebuilt]]` in `signoff/goagelib.toml` compares it with the committed file. Its run count and times are given under Runs and the cache. `sg13g2_dlhrq_1` stays out of the sample, because the 1,349 runs of its refining characterization at `typ_1p20V_25C` would take the sum past the budget.
@@ -145,9 +179,10 @@ The kit comparison fits each kit output table's slope against load and converts 
 | slow_1p08V_150C | ss | 1.08 | 150 | fresh | pending |
 | slow_1p08V_150C_eol | ss | 1.08 | 150 | aged | pending |
 
-The shift law has no temperature term, so every aged corner uses the same shifts.
+The shift law has no temperature term, so every aged corner uses the same shifts. The 150 C corners lie past the kit's hottest library, at 125 C, so they are extrapolated and take that library's header and grids. The header comment of every library at 150 C says both.
 
 ## Further reading
 
 - `doc/design_review.rst` lists the faults found in the plan, their fixes and the tests that cover them.
+- `doc/degradation.rst` gives the degradation of every written cell, the guard band it justifies, and the kit power reason.
 - `signoff/pending` lists everything that is not built or not met yet.
