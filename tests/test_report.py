@@ -99,11 +99,11 @@ def test_committed_entry_against_a_hand_calculation():
     entries, profile = degradation.compare(fresh_path, aged_path)
     first = [item for item in entries if item.table == "Q from CLK rising_edge cell_rise"][0]
 
-    # take the two values from the text and divide by hand
+    # take the two values from the text, apart from the parser, and divide
     fresh, aged = first_value(fresh_path, "cell_rise"), first_value(aged_path, "cell_rise")
     hand = 1 - aged / fresh
     print(f"sg13g2_dfrbp_2 Q cell_rise at {first.point}: fresh {fresh} ns, aged {aged} ns, "
-          f"D by hand {hand * 100:.3f}%, by the report {first.degradation * 100:.3f}%")
+          f"D from the text {hand * 100:.3f}%, from the report {first.degradation * 100:.3f}%")
     assert profile == "default"
     assert (first.fresh, first.aged) == (fresh, aged)
     assert first.degradation == pytest.approx(hand, rel=1e-12)

@@ -348,11 +348,12 @@ def pairs(root=project.LIBRARIES, path=corners.LIMITS):
     """
     found, unwritten = [], []
     root = Path(root)
-    for name, corner in corners.load(path).items():
+    specified = corners.load(path)
+    for name, corner in specified.items():
         if not corner["aged"]:
             continue
         fresh_name = name.removesuffix("_eol")
-        if fresh_name not in corners.load(path):
+        if fresh_name not in specified:
             raise ReportError(f"aged corner {name} has no fresh corner {fresh_name} in {path}")
         fresh_files = {file.stem: file for file in sorted((root / fresh_name).glob("*.lib"))}
         aged_files = {file.stem: file for file in sorted((root / name).glob("*.lib"))}
