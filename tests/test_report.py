@@ -398,3 +398,13 @@ def test_verdict_just_past_one_point(extracted, narrows):
     print(text)
     assert ("narrows the median by up to 1.10 points" in text) == narrows
     assert ("does not narrow" in text) == (not narrows)
+
+
+def test_missing_template_fails(tmp_path):
+    root = copy_cases(tmp_path)
+    path = root / "typ_1p20V_25C_eol" / "report_cell.lib"
+    path.write_text(path.read_text().replace("cell_rise (delay_2x3) {", "cell_rise (delay_9x9) {"))
+    with pytest.raises(ReportError) as failure:
+        degradation.read_pairs(root)
+    print(failure.value)
+    assert "template 'delay_9x9' is not in the library" in str(failure.value) and "cell_rise" in str(failure.value)

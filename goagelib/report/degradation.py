@@ -8,7 +8,7 @@ from pathlib import Path
 
 from goagelib import corners, project
 from goagelib.char import kitdata
-from goagelib.liberty import LibertyError, find, get, parse, unquote
+from goagelib.liberty import LibertyError, get, parse, unquote
 from goagelib.verify import kit_power
 
 # arc family of an output timing group by its timing_type
@@ -170,19 +170,11 @@ def read_cell(path):
 
 def read_table(library, table, what):
     """Index vectors and flat values of one table group."""
-    name = _text(table.name) if table.name is not None else "scalar"
-    template = None
-    if name != "scalar":
-        template = find(library, "lu_table_template", name) or find(library, "power_lut_template", name)
-        if template is None:
-            raise ReportError(f"{what} names template '{name}', which the library lacks")
-    indexes = []
-    for number in (1, 2, 3):
-        values = get(table, f"index_{number}", None)
-        if values is None and template is not None:
-            values = get(template, f"index_{number}", None)
-        if values is not None:
-            indexes.append(_numbers(values, f"{what} index_{number}"))
+    try:
+        _, found = kit_power.table_indexes(library, table)
+    except kit_power.KitPowerError as error:
+        raise ReportError(f"{what}: {error}") from None
+    indexes = [_numbers(values, f"{what} index_{number}") for number, values in found]
     values = get(table, "values", None)
     if values is None:
         raise ReportError(f"{what} has no values")

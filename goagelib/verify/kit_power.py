@@ -90,11 +90,10 @@ def _numbers(values, what):
     return numbers
 
 
-def read_table(library, table, scales):
-    """Slews in ns, loads in pF and rows of energies in pJ of one power table.
+def table_indexes(library, table):
+    """Template of a table, None for a scalar, and each index that the table or else its template gives.
 
-    rows[slew][load] holds the values; an axis the table lacks is an empty
-    list, and the rows then hold one entry along it.
+    The indexes are (number, values) pairs, values as the library writes them.
     """
     name = _text(table.name) if table.name is not None else "scalar"
     template = None
@@ -102,15 +101,27 @@ def read_table(library, table, scales):
         template = find(library, "power_lut_template", name) or find(library, "lu_table_template", name)
         if template is None:
             raise KitPowerError(f"template '{name}' is not in the library")
-
-    # take each index from the table, else from its template
-    axes = {}
+    indexes = []
     for number in (1, 2, 3):
         values = get(table, f"index_{number}", None)
         if values is None and template is not None:
             values = get(template, f"index_{number}", None)
-        if values is None:
-            continue
+        if values is not None:
+            indexes.append((number, values))
+    return template, indexes
+
+
+def read_table(library, table, scales):
+    """Slews in ns, loads in pF and rows of energies in pJ of one power table.
+
+    rows[slew][load] holds the values; an axis the table lacks is an empty
+    list, and the rows then hold one entry along it.
+    """
+    template, indexes = table_indexes(library, table)
+
+    # place each index on the slew or load axis
+    axes = {}
+    for number, values in indexes:
         variable = _text(get(template, f"variable_{number}", "")) if template is not None else ""
         if variable in _SLEW_AXES:
             axis, scale = "slews", scales["time"]
