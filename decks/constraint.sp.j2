@@ -2,12 +2,14 @@
 .lib cornerMOSlv.lib {{ models }}
 .include {{ netlist }}
 .temp {{ temp }}
+.options {{ tolerances }}
 
 * supplies
 Vvdd VDD 0 {{ vdd }}
 Vvss VSS 0 0
 
-* held inputs; each trial alters the timed pins' waveforms
+* inputs: a prologue that writes the start state through the pins; each
+* trial alters every source to add its timed edges
 {% for source in sources %}
 V{{ source.pin }} {{ source.pin }} 0 pwl({{ source.points }})
 {% endfor %}
@@ -19,7 +21,4 @@ Xdut {{ ports | join(" ") }} {{ cell }}
 {% for output in outputs %}
 Cload_{{ output }} {{ output }} 0 {{ load }}
 {% endfor %}
-
-* start in the state: the operating point holds these nodes, then lets go
-.ic {{ initial | join(" ") }}
 .end

@@ -2,16 +2,14 @@
 .lib cornerMOSlv.lib {{ models }}
 .include {{ netlist }}
 .temp {{ temp }}
-.param ramp={{ ramp }} stage={{ stage }} hold=0
-{% for output in outputs %}
-.param cload_{{ output | lower }}={{ minimum_load }}
-{% endfor %}
+.options {{ tolerances }}
 
 * supplies
 Vvdd VDD 0 {{ vdd }}
 Vvss VSS 0 0
 
-* stimulus: held inputs or a staged prologue that writes the state, then the swept edge
+* stimulus: a prologue that writes the start state through the pins, then
+* the swept edge; each point alters every source
 {% for source in sources %}
 V{{ source.pin }} {{ source.pin }} 0 pwl({{ source.points }})
 {% endfor %}
@@ -19,20 +17,13 @@ V{{ source.pin }} {{ source.pin }} 0 pwl({{ source.points }})
 * cell under test
 Xdut {{ ports | join(" ") }} {{ cell }}
 
-* ideal output loads
+* ideal output loads, which each point alters
 {% for output in outputs %}
-Cload_{{ output }} {{ output }} 0 {cload_{{ output | lower }}}
+Cload_{{ output }} {{ output }} 0 {{ minimum_load }}
 {% endfor %}
 
-{% if window %}
 * power window: high once the swept ramp and its tail are over
 Vwindow window 0 pwl(0 0 1n 0 1.001n 1)
 
-{% endif %}
-{% if initial %}
-* start in the state: the operating point holds these nodes, then lets go
-.ic {{ initial | join(" ") }}
-
-{% endif %}
 * end once the switching outputs have settled after the edge
 Bsettle settle 0 V = {{ settle_expression }}

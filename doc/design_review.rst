@@ -53,8 +53,8 @@ Plan review
    * - 8
      - A 20 ps time step made a ``sg13g2_dfrbp_2`` slew 30% high.
      - Wrong numbers or broken budgets
-     - The step cap is a twelfth of the faster of the input ramp and the output edge, at most 2.5 ps at the smallest grid slew, and never more than 10 ps, a quarter of the fastest internal edge. A 5 ps cap still moved the smallest slew by 0.6% when halved, and an eighth of a 600 fF edge moved its delay by 0.48%. In a run of the step test of ``tests/test_bench.py`` with that cap lifted, the step reached 100 ps at 2.5 ns and 600 fF, where halving it moved the delay by 0.91%. Crossings are read on a local cubic spline, and a run ends once its outputs settle.
-     - ``tests/test_bench.py`` (halving the step at the four corners of the clock-to-output tables at both typical corners, and at one clear point, moves no delay or transition by more than 0.5%)
+     - The step cap is a twelfth of the faster of the input ramp and the output edge, at most 2.5 ps at the smallest grid slew, and never more than 10 ps, a quarter of the fastest internal edge. A 5 ps cap still moved the smallest slew by 0.6% when halved, and an eighth of a 600 fF edge moved its delay by 0.48%. In a run of the step test of ``tests/test_bench.py`` with that cap lifted, the step reached 100 ps at 2.5 ns and 600 fF, where halving it moved the delay by 0.91%. Crossings are read on a local cubic spline, and a run ends once its outputs settle. Since the switched start, every transient's steps follow the truncation error under ``trtol=1`` and ``reltol=1e-5``, capped at 10 ps, so that a prologue's quiet stretch costs few points.
+     - ``tests/test_bench.py`` (at the four corners of the clock-to-output tables at both typical corners, and at one clear point, the runs under truncation-error control with a 10 ps cap, which replaced these caps with the switched start, differ from runs on a fixed 1.25 ps step by no more than 0.5% in delay or transition)
    * - 9
      - Constraint tables with refinement and long bisections drove the CI sample past 60 minutes.
      - CI fails
@@ -88,6 +88,36 @@ These cases came from a second reading of the plan.
 
 The third case claimed that a profile with RESET_B high for 99.9% of life makes the aged clear delay shorter than the fresh one by far more than 1 ps, so that the aging order check would refuse a correct arc. It did not hold for ``sg13g2_dfrbp_2`` at ``typ_1p20V_25C_eol``. Under ``profiles/reset_rarely.toml`` the aged clear and preset arcs came out 8 ps to 35 ps slower than the fresh ones at 18.6 ps and 2.5 ns input slew, because every other transistor of the reset path ages too. ``tests/test_aging_profile.py`` runs that case and keeps it.
 
+Start state
+-----------
+
+The first case came from direct runs on benches that reach their start state by switching the cell. The other two are faults 10 and 11 of the plan's second review round, found in the plan's fix for the first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Every bench started from ``.ic`` on the storage nodes, which leaves a floating stack node such as net9 of ``sg13g2_dfrbp_2`` at its operating-point level. After D fell 0.5 ns before the clock that node sits at -0.215 V instead of 0.046 V, and the hold tables read 2.0 to 8.9 ps optimistic at 12 random unseen points, six of them past the bound. The own unseen-point checks started from the same forced state and could not see it.
+     - Wrong numbers in the unsafe direction
+     - Every edge, hidden-power, capacitance, constraint and pulse-width run writes its start state through the pins from a reset or an open latch at t = 0, and each input then makes its last move T before the measured event. Only the supplies and the inputs are set at t = 0. Each kind takes the strictest of four histories, measured at its table corners. The own power and constraint checks place their write steps apart from the characterizer's and name the history on every line.
+     - ``tests/test_switched_start.py`` (the fresh hold at D slew 18.6 ps and CLK slew 1,263 ps within 1 ps of a bisection on a bench written in the test, which gives at least 2 ps less from ``.ic``, and the latch's GATE to Q rise within 1 ps of a bench in which D moved 0.5 ns before GATE), ``tests/test_history.py``, and the history table of the README
+   * - 10
+     - A hold search at a 2.5074 ns clock slew has a clock ramp of 4.18 ns, so a prologue clock fall 0.5 ns or 2 ns before the measured edge overlaps it, and a D held from the start can't leave Q = 1 with D = 0.
+     - Blocks a requirement
+     - T runs from the end of an input's last prologue ramp to the start of the event's first ramp, and prologue edges run at the smallest grid slew. A logic model of the cell decides which histories each start state admits, and the others are counted as not applicable.
+     - ``tests/test_history.py`` (a rendered deck of every bench kind of both cells, at the slowest slew and largest load and every constraint placement, sets no node at t = 0 and has no overlapping ramps of one source, and a flip-flop holding Q = 1 with D = 0 has no held history), and the history table of the README
+   * - 11
+     - The prologue adds simulated time to every run while the run count, the only budget CI enforced, stays the same.
+     - Blocks the budgets
+     - The history is measured apart from the sample. ``make sample`` prints its time points and steps beside its run count. Every transient takes its steps from the truncation error under tightened tolerances, capped at 10 ps, so a prologue's quiet stretch costs few points. CI is timed on 2 cores.
+     - ``tests/test_bench.py`` (edge runs against a fixed 1.25 ps step within 0.5%), ``tests/test_constraint_step.py`` (a hold and a recovery limit agree within 1 ps with those of a fixed 2.5 ps step), the sample's printed time points, and ``.ci/run`` under ``taskset -c 0,1``
+
 Power
 -----
 
@@ -116,7 +146,7 @@ These cases came from single runs of the edge benches on ``sg13g2_dfrbp_2`` and 
      - The step that serves delay, a twelfth of the slower edge, reached 83 ps at 1.26 ns input slew and put the internal energy of ``sg13g2_dlhrq_1`` 2.3% high. The jumps between loads with different steps made refinement reject the GATE to Q arc.
      - Wrong power, and a lost arc
      - Cap every step at 10 ps, which came within 0.04% of a 0.5 ps step.
-     - ``tests/test_bench.py`` (halving the step at four points moves no energy by more than 0.5% or 0.1 fJ), and midpoint refinement on power
+     - ``tests/test_bench.py`` (at nine points no energy differs from that of a fixed 1.25 ps step by more than 0.5% or 0.1 fJ), and midpoint refinement on power
 
 Bad input, interrupts and a damaged cache
 -----------------------------------------

@@ -180,12 +180,12 @@ def switch_ports(monkeypatch):
 def test_damaged_bench_entry_is_simulated_again(cache_root, switch_ports, tmp_path, capsys):
     edge = bench.Edge(cell="ideal_switch", pin="Y", related_pin="A", bench="clock_to_q", output="rise",
                       input="rise", state=(("A", 0), ("IQ", 0)))
-    deck = bench.render(SWITCH, edge, CASES / "energy" / "ideal_switch.sp", CORNER)
+    deck = bench.render(SWITCH, edge, CASES / "energy" / "ideal_switch.sp", CORNER, 50e-12)
     session = ngspice.session(str(tmp_path / "runs"))
 
     def run(step):
         before = session.runs
-        values = bench.run_point(deck, 50e-12, 100e-15, 1e-12, THRESHOLDS)
+        values = bench.run_point(deck, 50e-12, 100e-15, THRESHOLDS, step_cap=1e-12)
         warning = _warnings(capsys)
         print(f"{step}: {session.runs - before} simulated, delay {values['delay'] * 1e12:.3f} ps, "
               f"warning: {warning.strip() or 'none'}")

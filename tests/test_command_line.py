@@ -158,7 +158,7 @@ def test_merge_refuses_oversized_cell_file(capsys, tmp_path):
 
 
 def test_characterize_reports_oversized_cell(capsys, monkeypatch, tmp_path):
-    data = dict(dfrbp_data(7), runs=0, constraints=[], hidden=[])
+    data = dict(dfrbp_data(7), runs=0, points=0.0, steps=0, constraints=[], hidden=[])
     for result in data["arcs"]:
         result.worst_error = {"slew": None, "load": None}
     monkeypatch.setattr(char_commands, "checked_netlist", lambda cell, corner, profile: tmp_path / "cell.sp")

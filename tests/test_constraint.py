@@ -5,7 +5,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from goagelib.char import constraint
+from goagelib.char import bench, characterize, constraint
 
 CELL = "sg13g2_dfrbp_2"
 
@@ -161,8 +161,12 @@ def middle(edge):
     return start + ramp / 2
 
 
+# start of the first timed ramp in the placement tests
+START = 1.7e-9
+
+
 def test_setup_places_data_before_clock():
-    edges, reference = constraint.edge_plan(check("before"), 60e-12, 30e-12, 100e-12)
+    edges, reference = constraint.edge_plan(check("before"), 60e-12, 30e-12, 100e-12, START)
     print(edges, reference)
     assert middle(edges["CLK"][0]) - middle(edges["D"][0]) == pytest.approx(100e-12, abs=1e-18)
     assert reference == pytest.approx(middle(edges["CLK"][0]), abs=1e-18)
@@ -171,20 +175,21 @@ def test_setup_places_data_before_clock():
 
 def test_hold_places_data_after_clock_in_both_signs():
     for value in (40e-12, -40e-12):
-        edges, _ = constraint.edge_plan(check("after"), 60e-12, 30e-12, value)
+        edges, _ = constraint.edge_plan(check("after"), 60e-12, 30e-12, value, START)
         assert middle(edges["D"][0]) - middle(edges["CLK"][0]) == pytest.approx(value, abs=1e-18)
 
 
-def test_every_edge_starts_after_the_lead():
+def test_the_earliest_edge_starts_at_the_start():
     for value in (-500e-12, 0.0, 500e-12):
-        edges, _ = constraint.edge_plan(check("before"), 2.5e-9, 18.6e-12, value)
+        edges, _ = constraint.edge_plan(check("before"), 2.5e-9, 18.6e-12, value, START)
         earliest = min(start for pin_edges in edges.values() for start, _, _ in pin_edges)
-        assert earliest == pytest.approx(constraint.LEAD, abs=1e-18)
+        print(f"value {value * 1e12:+.0f} ps: earliest ramp at {earliest * 1e9:.4f} ns")
+        assert earliest == pytest.approx(START, abs=1e-18)
 
 
 def test_pulse_measures_from_the_chosen_edge():
     state = {"CLK": 1, "D": 1, "RESET_B": 1, "IQ": 0}
-    edges, reference = constraint.edge_plan(check("pulse", 1, state, pin="CLK"), 30e-12, 30e-12, 150e-12)
+    edges, reference = constraint.edge_plan(check("pulse", 1, state, pin="CLK"), 30e-12, 30e-12, 150e-12, START)
     first, second = edges["CLK"]
     assert (first[2], second[2]) == (0, 1)
     assert middle(second) - middle(first) == pytest.approx(150e-12, abs=1e-18)
@@ -193,13 +198,19 @@ def test_pulse_measures_from_the_chosen_edge():
 
 def test_unknown_placement_fails():
     with pytest.raises(constraint.ConstraintError, match="unknown placement"):
-        constraint.edge_plan(check("sideways"), 30e-12, 30e-12, 0.0)
+        constraint.edge_plan(check("sideways"), 30e-12, 30e-12, 0.0, START)
 
 
-def test_pwl_points_follow_the_levels():
-    text = constraint.pwl_points(0, [(1e-10, 5e-11, 1), (4e-10, 5e-11, 0)], 1.2)
+def test_pwl_points_follow_the_levels_in_time_order():
+    text = bench.pwl_points(0, [(4e-10, 5e-11, 0), (1e-10, 5e-11, 1)], 1.2)
     print(text)
     assert text == "0 0 1e-10 0 1.5e-10 1.2 4e-10 1.2 4.5e-10 0"
+
+
+def test_pwl_points_refuse_overlapping_ramps():
+    with pytest.raises(bench.BenchError, match="overlaps") as refusal:
+        bench.pwl_points(0, [(1e-10, 5e-11, 1), (1.4e-10, 5e-11, 0)], 1.2)
+    print(refusal.value)
 
 
 # Unseen points and their comparison
@@ -270,10 +281,11 @@ def refine_on_model(monkeypatch, model, kit_indexes, placement="before"):
                             "indexes": [list(index) for index in indexes], "tables": {"rise_constraint": values}})
         return results, 0, 0
     monkeypatch.setattr(constraint, "measure_tables", tables)
-    header = SimpleNamespace(time_scale=1.0, measurement_thresholds=lambda: {})
+    header = SimpleNamespace(time_scale=1.0, smallest_slew=18.6e-12, measurement_thresholds=lambda: {})
     corner = {"name": "typ_1p20V_25C"}
     lines = []
-    grids = constraint.refine_indexes({"constraint": [entry]}, CELL, "netlist.sp", corner, header,
+    description = dict(characterize.description(CELL), constraint=[entry])
+    grids = constraint.refine_indexes(description, CELL, "netlist.sp", corner, header,
                                       ModelRunner(model), report=lines.append)
     for line in lines:
         print(line)

@@ -17,6 +17,7 @@ THRESHOLDS = {
 
 # ideal buffer: one input A, one output Y that follows it
 SWITCH = {
+    "cell": "ideal_switch",
     "pins": {"A": {"direction": "input"}, "Y": {"direction": "output", "function": "A"}},
     "stress": {"storage": {}},
 }
@@ -33,9 +34,9 @@ def _switch_edge(direction, tmp_path):
     before = 0 if direction == "rise" else 1
     edge = bench.Edge(cell="ideal_switch", pin="Y", related_pin="A", bench="clock_to_q", output=direction,
                       input=direction, state=(("A", before), ("IQ", 0)))
-    deck = bench.render(SWITCH, edge, CASES / "ideal_switch.sp", CORNER)
+    deck = bench.render(SWITCH, edge, CASES / "ideal_switch.sp", CORNER, SLEW)
     ngspice.session(str(tmp_path / "runs"))
-    return bench.run_point(deck, SLEW, LOAD, 1e-12, THRESHOLDS)
+    return bench.run_point(deck, SLEW, LOAD, THRESHOLDS, step_cap=1e-12)
 
 
 @pytest.mark.parametrize("direction", ["rise", "fall"])

@@ -86,6 +86,22 @@ def environment(cache_folder=None):
     return values
 
 
+def default_sigint():
+    """Give SIGINT its default action in a command about to start."""
+    signal.signal(signal.SIGINT, signal.SIG_DFL)
+
+
+def signal_action(pid, number):
+    """How a process takes a signal, read from /proc: caught, ignored or default."""
+    fields = dict(line.split(":", 1) for line in Path(f"/proc/{pid}/status").read_text().splitlines())
+    bit = 1 << (number - 1)
+    if int(fields["SigCgt"], 16) & bit:
+        return "caught"
+    if int(fields["SigIgn"], 16) & bit:
+        return "ignored"
+    return "default"
+
+
 class Command:
     """A characterize command in its own process group, its output in files."""
 
@@ -97,9 +113,15 @@ class Command:
         start = [sys.executable, str(script)] if script else [sys.executable, "-m", "goagelib"]
         arguments = [*start, "characterize", "--cells", CELL, "--corners", CORNER, "-j", "2",
                      "--out", str(self.out)]
+
+        # Start the command with SIGINT at its default action, as a shell starts
+        # a foreground command. A test run started in the background by a
+        # non-interactive shell ignores SIGINT, and Python keeps an inherited
+        # SIGINT ignored, so the command would never see the test's SIGINT.
         with self.stdout.open("w") as stdout, self.stderr.open("w") as stderr:
             self.process = subprocess.Popen(arguments, cwd=project.ROOT, env=environment(cache_folder),
-                                            stdout=stdout, stderr=stderr, process_group=0)
+                                            stdout=stdout, stderr=stderr, process_group=0,
+                                            preexec_fn=default_sigint)
         self.workers = []
 
     def entries(self):
@@ -122,13 +144,19 @@ class Command:
 
     def stop(self, number):
         """Send a signal to the parent alone and return its status and seconds to exit."""
-        print(f"  {signal.Signals(number).name} to {self.process.pid}")
+        name = signal.Signals(number).name
+
+        # check that the command catches the signal, which it can't act on otherwise
+        action = signal_action(self.process.pid, number)
+        assert action == "caught", f"the command has {name} {action}, so the signal can't stop it"
+        print(f"  {name} to {self.process.pid}, which catches it")
+
         start = time.monotonic()
         os.kill(self.process.pid, number)
         try:
             status = self.process.wait(STOP_SECONDS)
         except subprocess.TimeoutExpired:
-            pytest.fail(f"the command still ran {STOP_SECONDS} s after {signal.Signals(number).name}")
+            pytest.fail(f"the command still ran {STOP_SECONDS} s after {name}")
         seconds = time.monotonic() - start
         print(f"  exit status {status} after {seconds:.2f} s")
         return status, seconds

@@ -5,19 +5,13 @@ from dataclasses import dataclass
 import jinja2
 import numpy as np
 
-from goagelib import cache, kit, logic, ngspice, project
-from goagelib.char import measure, progress
+from goagelib import cache, kit, ngspice, project
+from goagelib.char import history, measure, progress
 
 DECKS = project.DECKS
 
-# prologue timing in seconds: each stage lasts STAGE with edges of PROLOGUE_EDGE,
-# and a hold that grows with the load lets a loaded output settle before the edge
-STAGE = 0.5e-9
-HOLD_PER_FARAD = 8e-9 / 1e-12
-PROLOGUE_EDGE = 20e-12
-
-# start of the swept edge in a bench that starts in a preset state
-EDGE_START = 20e-12
+# load of an output in the deck text, before a point alters it
+MINIMUM_LOAD = 1e-18
 
 # longest a swept edge may take to settle before the run counts as failed
 SETTLE_LIMIT = 40e-9
@@ -25,23 +19,21 @@ SETTLE_LIMIT = 40e-9
 # share of the supply within which an output counts as settled
 SETTLED = 0.01
 
-# step cap at the smallest grid slew, and the share of the faster edge otherwise
-MAX_STEP_CAP = 2.5e-12
-STEP_SHARE = 12
-
-# step cap of every run, a quarter of the fastest internal edge. Inside
-# sg13g2_dfrbp_2 net1 and net2 switch in 42 ps from 20% to 80% even at
-# 2.5 ns input slew and 600 fF, where a cap from the pins' edges alone came
-# to 100 ps and moved the delay by 0.91% when halved. At 1.26 ns slew an
-# 83 ps step also put the energy of sg13g2_dlhrq_1 2.3% high.
-INTERNAL_STEP_CAP = 10e-12
+# Step control of every transient. Steps follow the truncation error under
+# tightened tolerances, capped at 10 ps, a quarter of the fastest internal
+# edge of sg13g2_dfrbp_2, whose net1 and net2 switch in 42 ps from 20% to
+# 80%. A fixed cap small enough for the output edge would spend as many
+# points on a prologue's quiet stretch as on the edge. tests/test_bench.py
+# holds the results against runs on a fixed 1.25 ps step.
+STEP_CAP = 10e-12
+TOLERANCES = "trtol=1 reltol=1e-5"
 
 # least time that a run goes on after the swept ramp ends. Internal nodes of
 # sg13g2_dfrbp_2 drew 1.7 fJ of a 32 fJ capture after Q had settled at 1 fF,
 # and a tail of 1 ns left under 0.1 fJ of it out.
 POWER_TAIL = 1e-9
 
-MEASUREMENT = "edge-v6"
+MEASUREMENT = "edge-v8"
 
 _environment = jinja2.Environment(
     loader=jinja2.FileSystemLoader(str(DECKS)),
@@ -58,9 +50,11 @@ class BenchError(RuntimeError):
 
 @dataclass(frozen=True)
 class Edge:
-    """One output transition caused by one swept input edge.
+    """One swept input edge from a start state, and the output it switches.
 
-    An edge whose pin is None switches no output, as hidden power needs.
+    `state` gives every input and IQ before the edge, and `history` names
+    how the prologue reaches it. An edge whose pin is None switches no
+    output, as hidden power and pin capacitance need.
     """
 
     cell: str
@@ -69,105 +63,57 @@ class Edge:
     bench: str
     output: str
     input: str
-    prologue: tuple = ()
     state: tuple = ()
     index: int = 0
+    history: str = "held"
 
 
 @dataclass
 class Deck:
-    """A rendered bench and what measuring it needs."""
+    """A rendered bench and what measuring it needs.
+
+    `plan` holds the prologue's input vectors, `prologue_ramp` the length
+    of its ramps, those of the smallest grid slew, and `spacing` the time of
+    its first step and the gap between steps.
+    """
 
     text: str
     edge: Edge
     corner: dict
-    stages: int
+    inputs: list
     outputs: list
-    start: float = 0.0
+    plan: history.Plan
+    prologue_ramp: float
+    spacing: tuple = (history.FIRST_STEP, history.STAGE)
 
 
 def _value(level, vdd):
     return f"{vdd if int(level) else 0.0:.6g}"
 
 
-def stimulus(inputs, prologue, related_pin, direction, vdd):
-    """PWL points of every input: the staged prologue, then the swept edge.
+def pwl_points(start_level, edges, vdd):
+    """PWL pairs of one source from its level at t = 0 and its edges.
 
-    Times are expressions of the parameter stage, the length of one stage.
-    Returns the sources, the number of stages and the final input levels.
+    Each edge is (start, ramp, new level), and edges must not overlap.
     """
-    if related_pin is not None and related_pin not in inputs:
-        raise BenchError(f"related pin {related_pin} is not an input")
-    levels = {}
-    points = {pin: [] for pin in inputs}
-    for stage, settings in enumerate(prologue):
-        unknown = set(settings) - set(inputs)
-        if unknown:
-            raise BenchError(f"prologue names pins that are not inputs: {', '.join(sorted(unknown))}")
-        for pin in inputs:
-            if stage == 0:
-                if pin not in settings:
-                    raise BenchError(f"the first prologue stage leaves input {pin} unset")
-                levels[pin] = int(settings[pin])
-                points[pin].append(f"0 {_value(levels[pin], vdd)}")
-            elif pin in settings and int(settings[pin]) != levels[pin]:
-                points[pin].append(f"{{{stage}*stage}} {_value(levels[pin], vdd)}")
-                levels[pin] = int(settings[pin])
-                points[pin].append(f"{{{stage}*stage+{PROLOGUE_EDGE:.6g}}} {_value(levels[pin], vdd)}")
-
-    # swept edge of the related pin, whose length is the parameter ramp
-    stages = len(prologue)
-    if related_pin is None:
-        return [{"pin": pin, "points": " ".join(points[pin])} for pin in inputs], stages, levels
-    before = 0 if direction == "rise" else 1
-    if levels[related_pin] != before:
-        raise BenchError(f"the prologue leaves {related_pin} at {levels[related_pin]}, "
-                         f"so it can't {direction}")
-    points[related_pin].append(f"{{{stages}*stage+hold}} {_value(before, vdd)}")
-    points[related_pin].append(f"{{{stages}*stage+hold+ramp}} {_value(1 - before, vdd)}")
-    sources = [{"pin": pin, "points": " ".join(points[pin])} for pin in inputs]
-    return sources, stages, levels
+    level = int(start_level)
+    points = [(0.0, level)]
+    for begin, ramp, new in sorted(edges):
+        if begin < points[-1][0]:
+            raise BenchError(f"a ramp starting at {begin:.4g} s overlaps the one before it")
+        points.append((begin, level))
+        points.append((begin + ramp, int(new)))
+        level = int(new)
+    return " ".join(f"{time:.9g} {_value(value, vdd)}" for time, value in points)
 
 
-def storage_levels(description, vector, stored):
-    """Logic level of every storage node and output in a state."""
-    values = dict(vector, IQ=stored, IQN=1 - stored)
-    levels = {}
-    for node, expression in description["stress"]["storage"].items():
-        levels[node] = logic.evaluate(expression, {**values, **levels})
-    for name, pin in description["pins"].items():
-        if pin["direction"] == "output":
-            levels[name] = logic.evaluate(pin["function"], values)
-    return levels
-
-
-def state_stimulus(inputs, state, related_pin, direction, vdd):
-    """Held inputs and the swept edge of a bench that starts in a given state."""
-    if related_pin not in inputs:
-        raise BenchError(f"related pin {related_pin} is not an input")
-    vector = dict(state)
-    missing = [pin for pin in inputs if pin not in vector]
-    if missing or "IQ" not in vector:
-        raise BenchError(f"the edge's state leaves {', '.join(missing + ['IQ'] * ('IQ' not in vector))} unset")
-    before = 0 if direction == "rise" else 1
-    if int(vector[related_pin]) != before:
-        raise BenchError(f"the edge's state holds {related_pin} at {vector[related_pin]}, so it can't {direction}")
-    sources = []
-    for pin in inputs:
-        level = _value(vector[pin], vdd)
-        if pin == related_pin:
-            points = f"0 {level} {EDGE_START:.6g} {level} {{{EDGE_START:.6g}+ramp}} {_value(1 - before, vdd)}"
-        else:
-            points = f"0 {level}"
-        sources.append({"pin": pin, "points": points})
-    return sources
-
-
-def render(description, edge, netlist, corner, settle=None):
+def render(description, edge, netlist, corner, smallest_slew, spacing=(history.FIRST_STEP, history.STAGE)):
     """Deck text of one edge at one corner.
 
-    By default the run ends once the measured output has settled. A bench
-    that switches no output gives its own settle expression.
+    Every input starts at its level of the plan's first step, and nothing
+    else is set at t = 0. `spacing` places the prologue's steps. The run
+    ends once the swept input has arrived, the power window has closed and
+    every output sits at a rail.
     """
     pins = description["pins"]
     inputs = [name for name, pin in pins.items() if pin["direction"] == "input"]
@@ -175,21 +121,23 @@ def render(description, edge, netlist, corner, settle=None):
     ports = kit.subcircuit_ports(edge.cell)
     vdd = corner["vdd"]
 
-    # start from a preset state, or write it through the pins
-    initial = []
-    if edge.state:
-        state = dict(edge.state)
-        sources = state_stimulus(inputs, edge.state, edge.related_pin, edge.input, vdd)
-        stages, start = 0, EDGE_START
-        vector = {pin: int(state[pin]) for pin in inputs}
-        for node, level in storage_levels(description, vector, int(state["IQ"])).items():
-            name = node if node in outputs else f"xdut.{node}"
-            initial.append(f"v({name})={_value(level, vdd)}")
-    else:
-        sources, stages, _ = stimulus(inputs, edge.prologue, edge.related_pin, edge.input, vdd)
-        start = None
-    if settle is not None:
-        settle = settle.format(stages=stages)
+    # plan the switched prologue of the start state
+    state = dict(edge.state)
+    if edge.related_pin not in inputs:
+        raise BenchError(f"related pin {edge.related_pin} is not an input")
+    missing = [pin for pin in [*inputs, "IQ"] if pin not in state]
+    if missing:
+        raise BenchError(f"the edge's state leaves {', '.join(missing)} unset")
+    before = 0 if edge.input == "rise" else 1
+    if int(state[edge.related_pin]) != before:
+        raise BenchError(f"the edge's state holds {edge.related_pin} at {state[edge.related_pin]}, "
+                         f"so it can't {edge.input}")
+    try:
+        plan = history.plan(description, state, edge.history)
+    except history.HistoryError as error:
+        raise BenchError(f"{edge.cell}: {error}") from None
+    deck = Deck(text="", edge=edge, corner=corner, inputs=inputs, outputs=outputs, plan=plan,
+                prologue_ramp=smallest_slew / 0.6, spacing=tuple(spacing))
 
     # settle once the input ramp and the power tail are over and every output sits at a rail
     high, low = (1 - SETTLED) * vdd, SETTLED * vdd
@@ -198,121 +146,108 @@ def render(description, edge, netlist, corner, settle=None):
         target = [f"(v({edge.pin}) > {high:.6g})" if edge.output == "rise" else f"(v({edge.pin}) < {low:.6g})"]
     others = [f"((v({name}) > {high:.6g}) + (v({name}) < {low:.6g}))"
               for name in outputs if name != edge.pin]
-    if settle is None and edge.state:
-        final = f"(v({edge.related_pin}) > {high:.6g})" if edge.input == "rise" else f"(v({edge.related_pin}) < {low:.6g})"
-        settle = " * ".join([final, "(v(window) > 0.5)", *target, *others])
-    elif settle is None:
-        settle = " * ".join([f"(time > {stages}*stage + hold + ramp)", *target, *others])
+    final = f"(v({edge.related_pin}) > {high:.6g})" if edge.input == "rise" else f"(v({edge.related_pin}) < {low:.6g})"
+    settle = " * ".join([final, "(v(window) > 0.5)", *target, *others])
 
-    text = _environment.get_template(f"{edge.bench}.sp.j2").render(
-        title=(f"{edge.cell} {edge.related_pin} {edge.input} to {edge.pin} {edge.output} ({edge.index})"
-               if edge.pin is not None else
-               f"{edge.cell} {edge.related_pin} {edge.input} with " + " ".join(
-                   f"{pin}={level}" for pin, level in edge.state if pin != edge.related_pin)),
+    # write the sources of the smallest slew and load, which each point alters
+    waves, _ = input_waves(deck, smallest_slew, MINIMUM_LOAD)
+    sides = " ".join(f"{pin}={level}" for pin, level in edge.state if pin != edge.related_pin)
+    title = (f"{edge.cell} {edge.related_pin} {edge.input} to {edge.pin} {edge.output} ({edge.index})"
+             if edge.pin is not None else f"{edge.cell} {edge.related_pin} {edge.input} with {sides}")
+    deck.text = _environment.get_template(f"{edge.bench}.sp.j2").render(
+        title=f"{title}, history {edge.history}",
         **kit.deck_corner(corner, netlist),
-        ramp="100p",
-        stage=f"{STAGE:g}",
-        minimum_load="1e-18",
+        minimum_load=f"{MINIMUM_LOAD:g}",
         outputs=outputs,
-        sources=sources,
+        sources=[{"pin": pin, "points": waves[pin]} for pin in inputs],
         ports=ports,
         cell=edge.cell,
         settle_expression=settle,
-        initial=initial,
-        window=bool(edge.state),
+        tolerances=TOLERANCES,
     )
-    return Deck(text=text, edge=edge, corner=corner, stages=stages, outputs=outputs,
-                start=start if start is not None else 0.0)
+    return deck
 
 
-def max_step(slew, smallest_slew, output_transition=None):
-    """Step cap: a twelfth of the faster of the input ramp and the output edge.
+def input_waves(deck, slew, load):
+    """PWL text of every input at a point, and the start of the swept edge.
 
-    It is never more than 10 ps, a quarter of the fastest internal edge.
-    Where the output edge is not known yet, and at the smallest grid slew,
-    the cap is 2.5 ps. A 5 ps cap moved the smallest slew of sg13g2_dfrbp_2
-    by 0.6% when halved, and a 20 ps one by 30%. An eighth of a 600 fF edge
-    moved its delay by 0.48% when halved, too near the 0.5% bound.
+    The prologue's steps wait for an output to settle at this load, so
+    its times follow the load.
     """
-    ramp = slew / 0.6
-    faster = ramp if output_transition is None else min(ramp, output_transition)
-    step = min(faster / STEP_SHARE, INTERNAL_STEP_CAP)
-    if output_transition is None or slew <= smallest_slew * 1.0001:
-        step = min(step, MAX_STEP_CAP)
-    return float(f"{step:.2g}")
+    transitions, event = history.schedule(deck.plan, deck.prologue_ramp, load, deck.spacing)
+    first = dict(deck.plan.vectors[0])
+    edges = {pin: [] for pin in deck.inputs}
+    for time, pin, level in transitions:
+        edges[pin].append((time, deck.prologue_ramp, level))
+    edges[deck.edge.related_pin].append((event, slew / 0.6, 1 if deck.edge.input == "rise" else 0))
+    try:
+        waves = {pin: pwl_points(first[pin], edges[pin], deck.corner["vdd"]) for pin in deck.inputs}
+    except BenchError as error:
+        raise BenchError(f"{deck.edge.cell} {deck.edge.related_pin}: {error}") from None
+    return waves, event
 
 
-def hold_time(load):
-    """Wait after the prologue that lets an output at this load settle."""
-    return HOLD_PER_FARAD * load
+def point_alters(deck, slew, load):
+    """Alter lines of one point, and the start of its swept edge.
 
-
-def point_parameters(deck, slew, load):
-    """ngspice parameters of one point: the ramp and the loads.
-
-    Every output carries the point's load. With Q_N of sg13g2_dfrbp_2 left
-    open, its fast edge coupled back through the gate of its driver and made
-    Q 20 ps slower at 173 fF than with both outputs loaded alike.
+    They set every input's waveform, the power window that closes a tail
+    after the swept ramp, and every output's load. Every output carries
+    the point's load. With Q_N of sg13g2_dfrbp_2 left open, its fast edge
+    coupled back through the gate of its driver and made Q 20 ps slower at
+    173 fF than with both outputs loaded alike.
     """
-    parameters = {"ramp": slew / 0.6, "stage": STAGE, "hold": hold_time(load)}
-    for output in deck.outputs:
-        parameters[f"cload_{output.lower()}"] = load
-    return parameters
-
-
-def state_alters(deck, slew, load):
-    """Alter lines that set the swept ramp and every output load of a point."""
-    vdd = deck.corner["vdd"]
-    before = 0 if deck.edge.input == "rise" else 1
-    first, last = _value(before, vdd), _value(1 - before, vdd)
-    end = EDGE_START + slew / 0.6
-    lines = [f"@v{deck.edge.related_pin.lower()}[pwl] = [ 0 {first} {EDGE_START:.9g} {first} {end:.9g} {last} ]"]
-    closed = end + POWER_TAIL
+    waves, event = input_waves(deck, slew, load)
+    lines = [f"@v{pin.lower()}[pwl] = [ {waves[pin]} ]" for pin in deck.inputs]
+    closed = event + slew / 0.6 + POWER_TAIL
     lines.append(f"@vwindow[pwl] = [ 0 0 {closed:.9g} 0 {closed + 1e-12:.9g} 1 ]")
     for output in deck.outputs:
         lines.append(f"cload_{output.lower()} = {load:.9g}")
-    return lines
+    return lines, event
 
 
-def run_point(deck, slew, load, step_cap, thresholds):
+def transient(circuit, stop, step_cap, vectors, stop_when, alters):
+    """Run a transient, and once more at half the step cap where the first run fails.
+
+    ngspice gave up with a time step too small at the end of a 4.18 ns
+    ramp in one aged run of sg13g2_dfrbp_2, and a second failure raises.
+    """
+    try:
+        return circuit.transient({}, step=min(step_cap, 1e-12), stop=stop, max_step=step_cap,
+                                 vectors=vectors, stop_when=stop_when, alters=alters)
+    except ngspice.SimulationError:
+        half = step_cap / 2
+        return circuit.transient({}, step=min(half, 1e-12), stop=stop, max_step=half,
+                                 vectors=vectors, stop_when=stop_when, alters=alters)
+
+
+def run_point(deck, slew, load, thresholds, step_cap=STEP_CAP):
     """Simulate one point of an edge and measure it.
 
     Returns delay and transition in seconds where the edge switches a pin,
     the supply energy of the window less the charge that rising outputs took
     (energy, in joules), the window's length, the number of outputs that
-    switched, and every output's end level. The result is cached by the key
-    of the expanded deck and the point.
+    switched, every output's end level, and the run's time points, its
+    simulated time over its step cap, beside the steps that ngspice took.
+    The result is cached by the key of the expanded deck and the point's
+    alter lines.
     """
-    parameters = point_parameters(deck, slew, load)
-    if deck.edge.state:
-        parameters = {name: value for name, value in parameters.items() if name not in ("stage", "hold")}
-    point = dict(parameters, step_cap=step_cap, tail=POWER_TAIL)
+    alters, edge_time = point_alters(deck, slew, load)
+    point = {"slew": slew, "load": load, "step_cap": step_cap, "tail": POWER_TAIL, "alters": "\n".join(alters)}
     digest = cache.key(deck.text, point, deck.corner, MEASUREMENT)
     stored = cache.load(digest, required=stored_names(deck))
-    progress.note(stored is not None, deck.text.splitlines()[0])
     if stored is not None:
+        progress.note(True, deck.text.splitlines()[0])
         return _unpacked(stored)
 
     vdd = deck.corner["vdd"]
     circuit = ngspice.session().load(deck.text)
     edge = deck.edge
     where = f"{deck.text.splitlines()[0]} at slew {slew:.4g} s, load {load:.4g} F"
-    if deck.edge.state:
-        edge_time = deck.start
-    else:
-        edge_time = deck.stages * parameters["stage"] + parameters["hold"]
     stop = edge_time + slew / 0.6 + SETTLE_LIMIT
     outputs = {name: f"v({name.lower()})" for name in deck.outputs}
     vectors = [f"v({edge.related_pin.lower()})", *outputs.values(), "i(vvdd)"]
-    # change a preset-state bench by device alters, which need no reset
-    alters = ()
-    if deck.edge.state:
-        alters = state_alters(deck, slew, load)
-        parameters = {}
     try:
-        result = circuit.transient(parameters, step=min(step_cap, 1e-12), stop=stop,
-                                   max_step=step_cap, vectors=vectors,
-                                   stop_when=["v(settle) > 0.5"], alters=alters)
+        result = transient(circuit, stop, step_cap, vectors, ["v(settle) > 0.5"], alters)
     except ngspice.SimulationError as error:
         raise BenchError(f"{where}: {error}")
     if not result["stopped"]:
@@ -344,7 +279,8 @@ def run_point(deck, slew, load, step_cap, thresholds):
         raise BenchError(f"{where}: {error}")
     loads = sum(load * vdd * (after[name] - before[name]) for name in switched if after[name] > before[name])
     values = {"energy": supply - loads, "supply": supply, "window": float(time[-1]) - edge_time,
-              "switched": len(switched), "end": float(time[-1])}
+              "switched": len(switched), "end": float(time[-1]), "points": float(time[-1]) / step_cap,
+              "steps": len(time)}
     values.update({f"level_{name}": int(after[name] > vdd / 2) for name in outputs})
 
     # measure delay and transition from the start of the swept edge
@@ -357,6 +293,7 @@ def run_point(deck, slew, load, step_cap, thresholds):
             raise BenchError(f"{where}: {error}")
         values.update(delay=delay, transition=transition)
     cache.store(digest, values)
+    progress.note(False, deck.text.splitlines()[0], values["points"], values["steps"])
     return _unpacked(values)
 
 
@@ -366,7 +303,7 @@ def stored_names(deck):
     A cached entry that lacks one of them is a miss. Delay and transition
     belong only to an edge that switches a pin.
     """
-    names = ["energy", "supply", "window", "switched", "end"]
+    names = ["energy", "supply", "window", "switched", "end", "points", "steps"]
     names.extend(f"level_{name}" for name in deck.outputs)
     if deck.edge.pin is not None:
         names.extend(["delay", "transition"])

@@ -11,7 +11,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from goagelib import cache, corners, ngspice, project
-from goagelib.char import bench, constraint, kitdata, lookup, power, progress, static
+from goagelib.char import bench, constraint, history, kitdata, lookup, power, progress, static
 from goagelib.workers import Pool, Stopped
 
 # refinement bound: half the sign-off's 5% or 2 ps
@@ -53,7 +53,6 @@ class Job:
 
     deck: bench.Deck
     points: list
-    smallest_slew: float
     thresholds: dict
 
 
@@ -72,21 +71,13 @@ class ArcResult:
 
 
 def _run_job(job):
-    """Run a job's points in order in this worker's session.
-
-    Each point's step cap follows the output transition already measured at
-    its load, so points run from the smallest slew upwards.
-    """
+    """Run a job's points in order in this worker's session."""
     results = {}
     simulated = 0
-    transitions = {}
     for slew, load in sorted(job.points, key=lambda point: (point[1], point[0])):
-        cap = bench.max_step(slew, job.smallest_slew, transitions.get(load))
         before = ngspice.session().runs
-        values = bench.run_point(job.deck, slew, load, cap, job.thresholds)
+        results[(slew, load)] = bench.run_point(job.deck, slew, load, job.thresholds)
         simulated += ngspice.session().runs - before
-        transitions.setdefault(load, values.get("transition"))
-        results[(slew, load)] = values
     return results, simulated
 
 
@@ -188,6 +179,42 @@ def _excess(interpolated, measured, percent, seconds):
     return abs(interpolated - measured) / bound
 
 
+def arc_edges(description, arc):
+    """Edges of every edge and side state of an arc, with their edge's number.
+
+    Each takes the first history of its kind's ranking that its state admits.
+    """
+    kind = history.kind_of(arc["timing_type"])
+    edges = []
+    for edge_index, edge in enumerate(arc["edge"]):
+        for state_index, state in enumerate(edge["states"]):
+            try:
+                chosen = history.choose(description, kind, state).history
+            except history.HistoryError as error:
+                raise CharacterizationError(f"{description['cell']} {arc['pin']} from {arc['related_pin']}: "
+                                            f"{error}") from None
+            edges.append((edge_index, bench.Edge(
+                cell=description["cell"], pin=arc["pin"], related_pin=arc["related_pin"], bench=arc["bench"],
+                output=edge["output"], input=edge["input"], state=tuple(sorted(state.items())),
+                index=state_index, history=chosen)))
+    return edges
+
+
+def arc_grid(cell, arc, corner, header, kit_grid=False):
+    """Template, slews and loads of an arc in seconds and farads.
+
+    The grid is the index of the arc's own kit tables, or the one that the
+    description gives, unless `kit_grid` asks for the kit's.
+    """
+    grid = kitdata.arc_grid(cell, corner["name"], arc["pin"], arc["related_pin"], arc["timing_type"])
+    slews, loads = grid["slews"], grid["loads"]
+    if not kit_grid:
+        slews = kitdata.described_index(arc, "index_1", slews, cell)
+        loads = kitdata.described_index(arc, "index_2", loads, cell)
+    return {"template": grid["template"], "slews": [value * header.time_scale for value in slews],
+            "loads": [value * header.capacitance_scale for value in loads]}
+
+
 def table_names(edge):
     """Delay and transition tables of an output edge."""
     return (f"cell_{edge['output']}", f"{edge['output']}_transition")
@@ -210,25 +237,16 @@ class ArcCharacterizer:
         self.description = description(cell)
 
         # take the arc's grid from its own kit tables, or the description's refined one
-        grid = kitdata.arc_grid(cell, corner["name"], arc["pin"], arc["related_pin"], arc["timing_type"])
-        slews, loads = grid["slews"], grid["loads"]
+        grid = arc_grid(cell, arc, corner, header, kit_grid)
         self.fixed = kit_grid or "index_1" in arc or "index_2" in arc
-        if self.fixed and not kit_grid:
-            slews = kitdata.described_index(arc, "index_1", slews, cell)
-            loads = kitdata.described_index(arc, "index_2", loads, cell)
-        self.slews = [value * header.time_scale for value in slews]
-        self.loads = [value * header.capacitance_scale for value in loads]
+        self.slews, self.loads = grid["slews"], grid["loads"]
         self.template = grid["template"]
-        self.smallest_slew = self.slews[0]
 
-        # render one deck for every edge and side state
+        # render one deck for every edge and side state, each under its kind's first admitted history
         self.decks = []
-        for edge_index, edge in enumerate(arc["edge"]):
-            for state_index, state in enumerate(edge["states"]):
-                key = bench.Edge(cell=cell, pin=arc["pin"], related_pin=arc["related_pin"],
-                                 bench=arc["bench"], output=edge["output"], input=edge["input"],
-                                 state=tuple(sorted(state.items())), index=state_index)
-                self.decks.append((edge_index, bench.render(self.description, key, netlist, corner)))
+        for edge_index, key in arc_edges(self.description, arc):
+            self.decks.append((edge_index, bench.render(self.description, key, netlist, corner,
+                                                        header.smallest_slew)))
         self.measured = {}
 
     def measure(self, points):
@@ -240,8 +258,7 @@ class ArcCharacterizer:
         for deck_number, (edge_index, deck) in enumerate(self.decks):
             share = max(1, min(len(missing), self.workers // max(1, len(self.decks)) or 1))
             for part in _split(missing, share):
-                jobs.append(Job(deck=deck, points=list(part), smallest_slew=self.smallest_slew,
-                                thresholds=self.thresholds))
+                jobs.append(Job(deck=deck, points=list(part), thresholds=self.thresholds))
                 owners.append(deck_number)
         for deck_number, results in zip(owners, self.runner.run(jobs)):
             for point, values in results.items():
@@ -461,4 +478,6 @@ def characterize(cell, corner_name, netlist, workers=None, run_root=project.BUIL
         "area": kitdata.cell_area(cell),
         "netlist": str(netlist),
         "runs": runner.simulated,
+        "points": runner.counter.points,
+        "steps": runner.counter.steps,
     }

@@ -10,7 +10,7 @@ from pathlib import Path
 from goagelib import corners, help_text, kit, project
 from goagelib.aging import netlist as aged_netlist
 from goagelib.aging import stress
-from goagelib.char import characterize, constraint, kitdata
+from goagelib.char import characterize, constraint, history, kitdata, spread
 from goagelib.liberty import cell_library
 
 # cells and corners that the CI sample rebuilds, and the most runs it may take
@@ -60,6 +60,22 @@ def register(subparsers):
     parser.set_defaults(func=run_refine)
 
     parser = subparsers.add_parser(
+        "history", help="measure how the start history moves each table kind of a cell",
+        formatter_class=argparse.RawDescriptionHelpFormatter,
+        description=help_text.paragraph(
+            "Run every arc, hidden-power, capacitance and constraint bench of a cell at the "
+            "corners of its tables under every history its start state admits (inputs "
+            "moved 0.5 ns, 2 ns or 10 ns before the event, or held from the start), rank "
+            "the histories of each kind strictest first, and print the ranking in the form "
+            "that cells/CELL.toml takes. The records go to build/history/CELL.json."),
+        epilog=lists)
+    parser.add_argument("--cell", required=True, help="cell, of those listed below")
+    parser.add_argument("--corners", nargs="+", required=True, help="corners, of those listed below")
+    parser.add_argument("--profile", default=str(stress.DEFAULT_PROFILE), help=PROFILE_HELP)
+    parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help=JOBS_HELP)
+    parser.set_defaults(func=run_history)
+
+    parser = subparsers.add_parser(
         "sample", help="rebuild the CI sample into build/sample",
         formatter_class=argparse.RawDescriptionHelpFormatter,
         description=help_text.paragraph(
@@ -105,14 +121,14 @@ def run_command(cell, corner_name, profile_name):
 
 
 def build(cells, corner_names, out, jobs, profile_file):
-    """Characterize and write each cell at each corner; return the run count."""
+    """Characterize and write each cell at each corner; return the runs, their time points and their steps."""
 
     # check every input before the first run
     profile = stress.checked_profile(profile_file)
     netlists = {(cell, corner_name): checked_netlist(cell, corner_name, profile)
                 for corner_name in corner_names for cell in cells}
 
-    total = 0
+    total, points, steps = 0, 0.0, 0
     for corner_name in corner_names:
         corner = corners.get(corner_name)
         for cell in cells:
@@ -123,6 +139,8 @@ def build(cells, corner_names, out, jobs, profile_file):
             data = characterize.characterize(cell, corner_name, netlist, workers=jobs,
                                              report=lambda line: print(line, flush=True))
             total += data["runs"]
+            points += data["points"]
+            steps += data["steps"]
 
             # leave out arcs that miss the sign-off bound, and list them
             kept, missed = [], []
@@ -150,9 +168,9 @@ def build(cells, corner_names, out, jobs, profile_file):
                     worst = max(records, key=lambda record: abs(record["error"]))
                     label = f"{entry['pin']}/{entry['related_pin']}/{entry['timing_type']}/{name}"
                     state = "left out" if name in result.get("missed", {}) else "written"
-                    print(f"  {label}: {state}, worst error at unseen points {worst['error'] * 1e12:+.1f} ps "
-                          f"(table {worst['table'] * 1e12:.1f} ps, direct {worst['direct'] * 1e12:.1f} ps)",
-                          flush=True)
+                    print(f"  {label}: {state}, history {result['histories'][name]}, worst error at unseen points "
+                          f"{worst['error'] * 1e12:+.1f} ps (table {worst['table'] * 1e12:.1f} ps, "
+                          f"direct {worst['direct'] * 1e12:.1f} ps)", flush=True)
                     if name in result.get("missed", {}):
                         left_out.append({"table": label, "error_ps": round(worst["error"] * 1e12, 1),
                                          "table_ps": round(worst["table"] * 1e12, 1),
@@ -177,7 +195,8 @@ def build(cells, corner_names, out, jobs, profile_file):
             aging = f"by the stress-probability method under mission profile {profile.name}" if corner["aged"] else ""
             size = cell_library.write(data, path, run, aging)
             record = {
-                "cell": cell, "corner": corner_name, "runs": data["runs"],
+                "cell": cell, "corner": corner_name, "runs": data["runs"], "points": round(data["points"]),
+                "steps": data["steps"],
                 "seconds": round(time.monotonic() - start, 1), "bytes": size,
                 "arcs": [{"pin": r.arc["pin"], "related_pin": r.arc["related_pin"],
                           "timing_type": r.arc["timing_type"], "slews": len(r.slews), "loads": len(r.loads),
@@ -193,8 +212,9 @@ def build(cells, corner_names, out, jobs, profile_file):
             report = project.BUILD / "char" / corner_name / f"{cell}.json"
             report.parent.mkdir(parents=True, exist_ok=True)
             report.write_text(json.dumps(record, indent=1))
-            print(f"  wrote {path} ({size} bytes), {data['runs']} runs in {record['seconds']} s", flush=True)
-    return total
+            print(f"  wrote {path} ({size} bytes), {data['runs']} runs of {data['points'] / 1e6:.3f} million "
+                  f"time points ({data['steps'] / 1e6:.3f} million steps taken) in {record['seconds']} s", flush=True)
+    return total, points, steps
 
 
 def run_characterize(arguments):
@@ -253,12 +273,42 @@ def run_refine(arguments):
     return 0
 
 
+def run_history(arguments):
+    """Measure the history spread of a cell at each corner and print its ranking by kind."""
+    characterize.description(arguments.cell)
+    profile = stress.checked_profile(arguments.profile)
+    records = []
+    for corner_name in arguments.corners:
+        netlist = checked_netlist(arguments.cell, corner_name, profile)
+        found = spread.measure(arguments.cell, corner_name, netlist, arguments.jobs,
+                               report=lambda line: print(line, flush=True))
+        records += [dict(record, corner=corner_name) for record in found]
+    ranking = spread.rank(records)
+    path = spread.write(arguments.cell, records, ranking)
+
+    # print each kind's spread and the ranking in the description's form
+    command = f"goagelib history --cell {arguments.cell} --corners {' '.join(arguments.corners)}"
+    print(f"# histories from {command}, records in {path}")
+    for kind in history.KINDS:
+        if kind not in ranking:
+            continue
+        figures = ranking[kind]
+        _, unit, scale = spread.QUANTITIES[kind]
+        shortfalls = ", ".join(f"{name} {value * scale:.2f}" for name, value in figures["worst_shortfall"].items())
+        missing = ", ".join(f"{name} at {count}" for name, count in figures["not_applicable"].items() if count)
+        print(f"# {kind}: spread {figures['spread'] * scale:.2f} {unit} over {figures['points']} points; "
+              f"worst shortfall {shortfalls} {unit}; not applicable {missing or 'nowhere'}")
+        print(f"{kind} = [{', '.join(repr(name).replace(chr(39), chr(34)) for name in figures['ranking'])}]")
+    return 0
+
+
 def run_sample(arguments):
     """Rebuild the sample and fail past its run budget."""
     start = time.monotonic()
-    runs = build(SAMPLE_CELLS, SAMPLE_CORNERS, SAMPLE_OUT, arguments.jobs, stress.DEFAULT_PROFILE)
+    runs, points, steps = build(SAMPLE_CELLS, SAMPLE_CORNERS, SAMPLE_OUT, arguments.jobs, stress.DEFAULT_PROFILE)
     seconds = time.monotonic() - start
-    print(f"sample: {runs} simulator runs in {seconds:.0f} s on {arguments.jobs} workers "
+    print(f"sample: {runs} simulator runs of {points / 1e6:.3f} million time points, simulated time over "
+          f"step cap, with {steps / 1e6:.3f} million steps taken, in {seconds:.0f} s on {arguments.jobs} workers "
           f"(budget {arguments.budget} runs)")
     if runs > arguments.budget:
         print(f"sample: {runs} runs exceed the budget of {arguments.budget}", file=sys.stderr)

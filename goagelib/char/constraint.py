@@ -1,14 +1,14 @@
 # Setup, hold, recovery, removal and pulse width
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
 from goagelib import cache, kit, ngspice
-from goagelib.char import bench, kitdata, measure, progress
+from goagelib.char import bench, history, kitdata, measure, progress
 from goagelib.char.lookup import interpolate
 
-MEASUREMENT = "constraint-v3"
+MEASUREMENT = "constraint-v6"
 
 # a capture passes while its clock-to-output delay stays within 10% of the reference
 PUSH_OUT = 0.10
@@ -23,8 +23,7 @@ FIRST_STEP = 50e-12
 EXPANSIONS = 10
 RESOLUTION = 1e-12
 
-# time before the first edge, and how long a run may go on after the last one
-LEAD = 50e-12
+# how long a run may go on after the last edge
 WINDOW = 3e-9
 
 # a capture stops once its output is this near its new rail, or once it is
@@ -35,6 +34,7 @@ MARGIN = 100e-12
 
 # output load of every constraint bench, the smallest of the kit's grids
 LOAD = 1e-15
+
 
 # gap between the ramps of the two edges in the reference run, and the slew
 # of the constrained edge there, which lies so far off that its slew doesn't
@@ -97,7 +97,9 @@ class Check:
     the trial value, or makes the two edges of one pin a pulse of that width.
     `measure_from` picks the related pin's edge that the output delay starts
     at, and `expect` the output's direction. A removal passes when the output
-    holds instead of moving.
+    holds instead of moving. `plan` writes the start state through the pins,
+    with ramps of `prologue_ramp` and steps placed by `spacing`, before the
+    timed edges.
     """
 
     cell: str
@@ -110,6 +112,9 @@ class Check:
     output: str
     expect: str
     measure_from: int = 0
+    plan: history.Plan = None
+    prologue_ramp: float = 0.0
+    spacing: tuple = (history.FIRST_STEP, history.STAGE)
 
 
 def search_limit(margin, guess, step=GUESS_STEP, resolution=RESOLUTION, expansions=EXPANSIONS, slope=None,
@@ -194,22 +199,8 @@ def search_limit(margin, guess, step=GUESS_STEP, resolution=RESOLUTION, expansio
     return high, calls, (raw[high] - raw[low]) / (high - low)
 
 
-def pwl_points(start_level, edges, vdd):
-    """PWL text of a pin from its start level and its timed edges.
-
-    Each edge is (start time, ramp, new level).
-    """
-    level = start_level
-    points = [f"0 {vdd * level:.6g}"]
-    for start, ramp, new in edges:
-        points.append(f"{start:.9g} {vdd * level:.6g}")
-        points.append(f"{start + ramp:.9g} {vdd * new:.6g}")
-        level = new
-    return " ".join(points)
-
-
-def edge_plan(check, related_slew, constrained_slew, value):
-    """Edges of each pin for one trial value, all starting after LEAD.
+def edge_plan(check, related_slew, constrained_slew, value, start):
+    """Timed edges of each pin for one trial value, the earliest starting at `start`.
 
     Each edge is (start, ramp, new level). Returns the edges by pin and the
     50% time of the related edge that the output delay is measured from.
@@ -229,36 +220,50 @@ def edge_plan(check, related_slew, constrained_slew, value):
     else:
         raise ConstraintError(f"unknown placement {check.placement!r}")
 
-    # shift every edge so that the earliest starts after LEAD
+    # shift every edge so that the earliest starts at the start
     earliest = min(centre - ramp / 2 for edges in centres.values() for centre, ramp, _ in edges)
-    shift = LEAD - earliest
+    shift = start - earliest
     edges = {pin: [(centre - ramp / 2 + shift, ramp, level) for centre, ramp, level in pin_edges]
              for pin, pin_edges in centres.items()}
     reference = centres[check.related_pin][check.measure_from][0] + shift
     return edges, reference
 
 
+def waves(check, timed, vdd):
+    """PWL text of every input: the prologue's steps, then the timed edges."""
+    transitions, _ = history.schedule(check.plan, check.prologue_ramp, LOAD, check.spacing)
+    first = dict(check.plan.vectors[0])
+    edges = {pin: list(timed.get(pin, [])) for pin in first}
+    for time, pin, level in transitions:
+        edges[pin].append((time, check.prologue_ramp, level))
+    try:
+        return {pin: bench.pwl_points(first[pin], edges[pin], vdd) for pin in first}
+    except bench.BenchError as error:
+        raise ConstraintError(f"{check.cell} {check.timing_type} {check.table}: {error}") from None
+
+
+def event_start(check):
+    """Start of the first timed ramp, T after the prologue's last one."""
+    return history.schedule(check.plan, check.prologue_ramp, LOAD, check.spacing)[1]
+
+
 def render(description, check, netlist, corner):
-    """Deck of a constraint bench: held inputs, preset state, timed edges."""
+    """Deck of a constraint bench: a switched prologue, then timed edges that each trial alters."""
     pins = description["pins"]
-    inputs = [name for name, pin in pins.items() if pin["direction"] == "input"]
     outputs = [name for name, pin in pins.items() if pin["direction"] == "output"]
     vdd = corner["vdd"]
-    state = dict(check.state)
-    initial = [f"v({node if node in outputs else 'xdut.' + node})={vdd * level:g}"
-               for node, level in bench.storage_levels(description, {pin: int(state[pin]) for pin in inputs},
-                                                       int(state["IQ"])).items()]
-    sources = [{"pin": pin, "points": f"0 {vdd * int(state[pin]):g}"} for pin in inputs]
+    sources = [{"pin": pin, "points": points} for pin, points in waves(check, {}, vdd).items()]
     template = bench._environment.get_template("constraint.sp.j2")
     return template.render(
-        title=f"{check.cell} {check.timing_type} {check.table} of {check.pin} to {check.related_pin}",
+        title=f"{check.cell} {check.timing_type} {check.table} of {check.pin} to {check.related_pin}, "
+              f"history {check.plan.history}",
         **kit.deck_corner(corner, netlist),
         sources=sources,
         ports=kit.subcircuit_ports(check.cell),
         cell=check.cell,
         outputs=outputs,
         load=f"{LOAD:g}",
-        initial=initial,
+        tolerances=bench.TOLERANCES,
     )
 
 
@@ -278,35 +283,34 @@ class Trial:
     def simulate(self, value):
         """Output delay after the related edge for one trial value, or None if it never came."""
         vdd = self.corner["vdd"]
+        edges, reference = edge_plan(self.check, self.related_slew, self.constrained_slew, value,
+                                     event_start(self.check))
+        alters = [f"@v{pin.lower()}[pwl] = [ {points} ]" for pin, points in waves(self.check, edges, vdd).items()]
         point = {"related_slew": self.related_slew, "constrained_slew": self.constrained_slew,
-                 "value": round(value, 15)}
+                 "value": round(value, 15), "step_cap": bench.STEP_CAP, "alters": "\n".join(alters)}
         digest = cache.key(self.text, point, self.corner, MEASUREMENT)
-        stored = cache.load(digest, required=("delay",))
-        progress.note(stored is not None, self.text.splitlines()[0])
+        stored = cache.load(digest, required=("delay", "points", "steps"))
         if stored is not None:
+            progress.note(True, self.text.splitlines()[0])
             return None if stored["delay"] < 0 else stored["delay"]
 
-        edges, reference = edge_plan(self.check, self.related_slew, self.constrained_slew, value)
-        state = dict(self.check.state)
-        alters = [f"@v{pin.lower()}[pwl] = [ {pwl_points(int(state[pin]), pin_edges, vdd)} ]"
-                  for pin, pin_edges in edges.items()]
         last = max(start + ramp for pin_edges in edges.values() for start, ramp, _ in pin_edges)
         stop = last + WINDOW
         stop_when = []
         if not self.check.timing_type.startswith("removal"):
-            # end a capture once the output is near its new rail, or once it is
-            # late past all doubt
+            # End a capture once the output is near its new rail after the
+            # related edge, or once it is late past all doubt. The output
+            # may sit at that rail during the prologue, hence the time.
             target = f"v({self.check.output.lower()})"
-            stop_when = [f"{target} > {(1 - SETTLED) * vdd:.6g}" if self.check.expect == "rise"
-                         else f"{target} < {SETTLED * vdd:.6g}"]
+            level = (f"{target} > {(1 - SETTLED) * vdd:.6g}" if self.check.expect == "rise"
+                     else f"{target} < {SETTLED * vdd:.6g}")
+            stop_when = [f"time > {reference:.9g} when {level}"]
             if self.reference is not None:
                 stop = max(last, reference + LATE * self.reference) + MARGIN
-        step = bench.MAX_STEP_CAP
+        step = bench.STEP_CAP
         circuit = ngspice.session().load(self.text)
         try:
-            result = circuit.transient({}, step=min(step, 1e-12), stop=stop, max_step=step,
-                                       vectors=[f"v({self.check.output.lower()})"], alters=alters,
-                                       stop_when=stop_when)
+            result = bench.transient(circuit, stop, step, [f"v({self.check.output.lower()})"], stop_when, alters)
         except ngspice.SimulationError as error:
             raise ConstraintError(f"{self.text.splitlines()[0]} at {value:.4g} s: {error}") from error
         self.runs += 1
@@ -321,7 +325,9 @@ class Trial:
             delay = -1.0
         if delay >= 0 and abs(float(trace[-1]) - (vdd if direction == "rise" else 0.0)) > HELD * vdd:
             delay = -1.0
-        cache.store(digest, {"delay": delay})
+        points = float(result["time"][-1]) / step
+        cache.store(digest, {"delay": delay, "points": points, "steps": len(result["time"])})
+        progress.note(False, self.text.splitlines()[0], points, len(result["time"]))
         return None if delay < 0 else delay
 
     def margin(self, value):
@@ -473,8 +479,9 @@ def measure_tables(description, cell, netlist, corner, header, runner, indexes_b
                   "tables": {}}
         results.append(result)
         for table in entry["tables"]:
-            check = _check(cell, entry, table)
+            check = table_check(description, cell, entry, table, header.smallest_slew)
             text = render(description, check, netlist, corner)
+            result.setdefault("histories", {})[table["name"]] = check.plan.history
             tables.append((result, table["name"], (text, check, corner, thresholds, table_points(indexes))))
 
     # run each table's reference runs once, which the rows would otherwise race to make
@@ -531,7 +538,7 @@ def characterize_constraints(description, cell, netlist, corner, header, runner)
     for result in results:
         entry = result["constraint"]
         for table in entry["tables"]:
-            check = _check(cell, entry, table)
+            check = table_check(description, cell, entry, table, header.smallest_slew)
             text = render(description, check, netlist, corner)
             for point in unseen_points(result["indexes"]):
                 written = interpolate(result["indexes"], result["tables"][table["name"]], point)
@@ -552,11 +559,17 @@ def characterize_constraints(description, cell, netlist, corner, header, runner)
     return results
 
 
-def _check(cell, entry, table):
-    return Check(cell=cell, pin=entry["pin"], related_pin=entry["related_pin"],
-                 timing_type=entry["timing_type"], table=table["name"],
-                 state=tuple(sorted(table["state"].items())), placement=table["placement"],
-                 output=table["output"], expect=table["expect"], measure_from=table.get("measure_from", 0))
+def table_check(description, cell, entry, table, smallest_slew):
+    """Check of one table, with the history that its kind ranks first among those its state admits."""
+    check = Check(cell=cell, pin=entry["pin"], related_pin=entry["related_pin"],
+                  timing_type=entry["timing_type"], table=table["name"],
+                  state=tuple(sorted(table["state"].items())), placement=table["placement"],
+                  output=table["output"], expect=table["expect"], measure_from=table.get("measure_from", 0))
+    try:
+        plan = history.choose(description, history.kind_of(check.timing_type), table["state"])
+    except history.HistoryError as error:
+        raise ConstraintError(f"{cell} {check.timing_type} {check.table}: {error}") from None
+    return replace(check, plan=plan, prologue_ramp=smallest_slew / 0.6)
 
 
 def union_index(first, second):
@@ -631,7 +644,7 @@ def refine_indexes(description, cell, netlist, corner, header, runner, rounds=RE
                     for line in lines:
                         point = (middle,) if line is None else ((middle, line) if axis == 0 else (line, middle))
                         for table in entry["tables"]:
-                            check = _check(cell, entry, table)
+                            check = table_check(description, cell, entry, table, header.smallest_slew)
                             text = render(description, check, netlist, corner)
                             written = interpolate(result["indexes"], result["tables"][table["name"]], point)
                             constrained, related = (point[0], point[1]) if len(point) == 2 else (point[0], point[0])

@@ -48,6 +48,16 @@ class Header:
     def leakage_scale(self):
         return _unit_scale(self.units["leakage_power_unit"], "leakage_power_unit")
 
+    @property
+    def smallest_slew(self):
+        """Least slew of every index by transition, in seconds, at which prologue edges run."""
+        slews = [index[0] for template in self.templates
+                 for variable, index in zip(template["variables"], template["indexes"])
+                 if variable.endswith("transition") or variable == "input_transition_time"]
+        if not slews:
+            raise KitDataError(f"the kit header of {self.corner} has no template indexed by slew")
+        return min(slews) * self.time_scale
+
     def measurement_thresholds(self):
         """Thresholds in the form that the edge measurement takes."""
         values = self.thresholds

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from goagelib import logic
-from goagelib.char import bench
+from goagelib.char import bench, history
 
 
 class PowerError(RuntimeError):
@@ -67,6 +67,34 @@ def _power_template(header, dimensions):
     return found[0]
 
 
+def hidden_edges(description, entry):
+    """Edges of one hidden-power group, one for each edge direction and state.
+
+    Each takes the first history of the hidden-power ranking that its
+    start state admits.
+    """
+    cell = description["cell"]
+    edges = []
+    for direction in entry["edges"]:
+        if direction not in ("rise", "fall"):
+            raise PowerError(f"{cell}: hidden group {entry['pin']} '{entry['when']}' "
+                             f"has an edge {direction!r}, not rise or fall")
+        for index, state in enumerate(entry["states"]):
+            if entry["pin"] in state:
+                raise PowerError(f"{cell}: a state of hidden group {entry['pin']} '{entry['when']}' "
+                                 f"sets the toggling pin itself")
+            start = dict(state, **{entry["pin"]: 0 if direction == "rise" else 1})
+            try:
+                chosen = history.choose(description, "hidden_power", start).history
+            except history.HistoryError as error:
+                raise PowerError(f"{cell}: hidden group {entry['pin']} '{entry['when']}': {error}") from None
+            edges.append((direction, bench.Edge(cell=cell, pin=None, related_pin=entry["pin"],
+                                                bench="hidden_power", output=None, input=direction,
+                                                state=tuple(sorted(start.items())), index=index,
+                                                history=chosen)))
+    return edges
+
+
 @dataclass
 class HiddenResult:
     """Hidden-power tables of one group on its input pin, in joules."""
@@ -95,27 +123,16 @@ class HiddenCharacterizer:
         self.thresholds = header.measurement_thresholds()
         self.decks = []
         for number, entry in enumerate(description.get("hidden", [])):
-            for direction in entry["edges"]:
-                if direction not in ("rise", "fall"):
-                    raise PowerError(f"{cell}: hidden group {entry['pin']} '{entry['when']}' "
-                                     f"has an edge {direction!r}, not rise or fall")
-                for index, state in enumerate(entry["states"]):
-                    if entry["pin"] in state:
-                        raise PowerError(f"{cell}: a state of hidden group {entry['pin']} '{entry['when']}' "
-                                         f"sets the toggling pin itself")
-                    start = dict(state, **{entry["pin"]: 0 if direction == "rise" else 1})
-                    edge = bench.Edge(cell=cell, pin=None, related_pin=entry["pin"], bench="hidden_power",
-                                      output=None, input=direction, state=tuple(sorted(start.items())),
-                                      index=index)
-                    self.decks.append((number, direction, bench.render(description, edge, netlist, corner)))
+            for direction, edge in hidden_edges(description, entry):
+                self.decks.append((number, direction, bench.render(description, edge, netlist, corner,
+                                                                   header.smallest_slew)))
         self.measured = []
 
     def run(self):
         """Simulate every deck at every slew of the hidden-power grid."""
         from goagelib.char.characterize import Job
 
-        jobs = [Job(deck=deck, points=[(slew, self.load) for slew in self.slews],
-                    smallest_slew=self.slews[0], thresholds=self.thresholds)
+        jobs = [Job(deck=deck, points=[(slew, self.load) for slew in self.slews], thresholds=self.thresholds)
                 for _, _, deck in self.decks]
         self.measured = self.runner.run(jobs) if jobs else []
         return self

@@ -15,10 +15,14 @@ def attach(queue):
     _queue = queue
 
 
-def note(cached, job):
-    """Note one run, simulated or taken from the cache, of a job named by its deck title."""
+def note(cached, job, points=0.0, steps=0):
+    """Note one run, simulated or taken from the cache, of a job named by its deck title.
+
+    `points` gives a simulated run's time points, its simulated time over
+    its step cap, and `steps` the time points that ngspice took.
+    """
     if _queue is not None:
-        _queue.put((bool(cached), job))
+        _queue.put((bool(cached), job, float(points), int(steps)))
 
 
 class Counter:
@@ -29,12 +33,16 @@ class Counter:
         self.every = every
         self.simulated = 0
         self.cached = 0
+        self.points = 0.0
+        self.steps = 0
 
-    def add(self, cached, job):
+    def add(self, cached, job, points=0.0, steps=0):
         if cached:
             self.cached += 1
         else:
             self.simulated += 1
+            self.points += points
+            self.steps += steps
         if (self.simulated + self.cached) % self.every == 0:
             self.report(f"  progress: {self.simulated} runs simulated, {self.cached} taken from the cache, "
                         f"now {job.lstrip('* ').strip()}")

@@ -5,13 +5,15 @@ import itertools
 import numpy as np
 
 from goagelib import cache, kit, logic, ngspice
-from goagelib.char import bench, measure, progress
+from goagelib.char import bench, history, measure, progress
 
-MEASUREMENT = "static-v1"
+MEASUREMENT = "static-v2"
 
 # time after the edge over which the input charge is summed
 CHARGE_WINDOW = 0.3e-9
 
+# step cap of a capacitance run, since no output switches
+CHARGE_STEP = 10e-12
 
 
 def _outputs(description):
@@ -22,46 +24,35 @@ def _inputs(description):
     return [name for name, pin in description["pins"].items() if pin["direction"] == "input"]
 
 
-def _simulate(deck, parameters, stop, vectors, measurement, required):
-    """Run a deck to a fixed stop, with the result cached by its key.
-
-    A cached entry that lacks a `required` name is a miss.
-    """
-    digest = cache.key(deck.text, dict(parameters, stop=stop), deck.corner, measurement)
-    stored = cache.load(digest, required=required)
-    progress.note(stored is not None, deck.text.splitlines()[0])
-    if stored is not None:
-        return stored, None
-    circuit = ngspice.session().load(deck.text)
-    try:
-        result = circuit.transient(parameters, step=1e-12, stop=stop, max_step=bench.MAX_STEP_CAP * 4,
-                                   vectors=vectors)
-    except ngspice.SimulationError as error:
-        raise bench.BenchError(f"{deck.text.splitlines()[0]}: {error}")
-    return None, (digest, result)
-
-
 def _capacitance_run(task):
     """Charge drawn from one input's source over one edge, as a capacitance."""
     deck, pin, direction, slew = task
     vdd = deck.corner["vdd"]
-    parameters = {"ramp": slew / 0.6, "stage": bench.STAGE, "hold": 0.0}
-    edge_time = deck.stages * parameters["stage"]
+    title = deck.text.splitlines()[0]
+    alters, edge_time = bench.point_alters(deck, slew, bench.MINIMUM_LOAD)
     stop = edge_time + slew / 0.6 + CHARGE_WINDOW
+    digest = cache.key(deck.text, {"slew": slew, "stop": stop, "alters": "\n".join(alters)}, deck.corner,
+                       MEASUREMENT)
+    stored = cache.load(digest, required=("capacitance",))
+    if stored is not None:
+        progress.note(True, title)
+        return stored, 0
+
+    # run past the edge by the charge window
     outputs = [name.lower() for name in deck.outputs]
     vectors = [f"i(v{pin.lower()})", *[f"v({name})" for name in outputs]]
-    stored, fresh = _simulate(deck, parameters, stop, vectors, MEASUREMENT, required=("capacitance",))
-    if stored is not None:
-        return stored, 0
-    digest, result = fresh
+    try:
+        result = ngspice.session().load(deck.text).transient({}, step=1e-12, stop=stop, max_step=CHARGE_STEP,
+                                                             vectors=vectors, alters=alters)
+    except ngspice.SimulationError as error:
+        raise bench.BenchError(f"{title}: {error}")
     time = result["time"]
 
     # refuse an edge that moved an output
     for name in outputs:
         trace = result[f"v({name})"]
         if abs(float(np.interp(edge_time, time, trace)) - float(trace[-1])) > 0.1 * vdd:
-            raise bench.BenchError(f"{deck.text.splitlines()[0]}: {name} moved while {pin} toggled, "
-                                   f"so the charge is not the pin's")
+            raise bench.BenchError(f"{title}: {name} moved while {pin} toggled, so the charge is not the pin's")
 
     # sum the charge that the source delivers
     charge = -measure.integral(time, result[vectors[0]], edge_time, stop)
@@ -69,34 +60,49 @@ def _capacitance_run(task):
         charge = -charge
     values = {"capacitance": charge / vdd}
     if values["capacitance"] <= 0:
-        raise bench.BenchError(f"{deck.text.splitlines()[0]}: {pin} {direction} drew a charge of "
-                               f"{charge:.4g} C, which is not a capacitance")
+        raise bench.BenchError(f"{title}: {pin} {direction} drew a charge of {charge:.4g} C, "
+                               f"which is not a capacitance")
     cache.store(digest, values)
+    progress.note(False, title, stop / CHARGE_STEP, len(time))
     return values, 1
+
+
+def capacitance_edges(description, settings):
+    """Rise and fall edges of every input from its capacitance state.
+
+    The description gives, for each input, a state in which toggling it
+    changes no output, with the pin itself left out.
+    """
+    cell = description["cell"]
+    edges = []
+    for pin in _inputs(description):
+        if pin not in settings:
+            raise bench.BenchError(f"{cell}: the description gives no capacitance state for {pin}")
+        if pin in settings[pin]:
+            raise bench.BenchError(f"{cell}: the capacitance state of {pin} sets the pin itself")
+        for direction in ("rise", "fall"):
+            start = dict(settings[pin], **{pin: 0 if direction == "rise" else 1})
+            try:
+                chosen = history.choose(description, "pin_capacitance", start).history
+            except history.HistoryError as error:
+                raise bench.BenchError(f"{cell}: capacitance of {pin}: {error}") from None
+            edges.append(bench.Edge(cell=cell, pin=None, related_pin=pin, bench="pin_cap", output=None,
+                                    input=direction, state=tuple(sorted(start.items())), history=chosen))
+    return edges
 
 
 def pin_capacitances(description, cell, netlist, corner, header, runner):
     """Rise and fall capacitance of every input, in farads.
 
-    Each pin toggles in a state that the description gives, in which no
-    output changes, so the charge is the pin's own.
+    Each pin toggles at the smallest grid slew in a state that the
+    description gives, in which no output changes, so the charge is the
+    pin's own.
     """
-    settings = description.get("capacitance", {})
-    slew = header.templates[0]["indexes"][0][0] * header.time_scale
+    slew = header.smallest_slew
     tasks = []
-    for pin in _inputs(description):
-        if pin not in settings:
-            raise bench.BenchError(f"{cell}: the description gives no capacitance state for {pin}")
-        prologue = [dict(stage) for stage in settings[pin]]
-        for direction in ("rise", "fall"):
-            stages = list(prologue)
-            if direction == "fall":
-                stages.append({pin: 1})
-            edge = bench.Edge(cell=cell, pin=pin, related_pin=pin, bench="pin_cap", output=direction,
-                              input=direction, prologue=tuple(stages))
-            settle = f"(time > {{stages}}*stage + hold + ramp + {CHARGE_WINDOW:.6g})"
-            deck = bench.render(description, edge, netlist, corner, settle=settle)
-            tasks.append((deck, pin, direction, slew))
+    for edge in capacitance_edges(description, description.get("capacitance", {})):
+        deck = bench.render(description, edge, netlist, corner, slew)
+        tasks.append((deck, edge.related_pin, edge.input, slew))
     results = runner.map(_capacitance_run, tasks)
     capacitances = {}
     for (deck, pin, direction, _), values in zip(tasks, results):

@@ -1,11 +1,12 @@
 # Constraint tables at unseen points
 
+import dataclasses
 import os
 
 from goagelib import corners
 from goagelib.char import characterize, constraint, kitdata
 from goagelib.liberty import LibertyError, find, get, parse
-from goagelib.verify import pending
+from goagelib.verify import direct, pending
 
 
 class ConstraintCheckError(RuntimeError):
@@ -90,31 +91,34 @@ def check(library_path, corner_name, netlist, cell="sg13g2_dfrbp_2", workers=Non
                 items.append({"name": f"{cell} {entry['pin']} {entry['timing_type']} {table['name']}",
                               "passed": True, "figures": f"left out of the library and listed as {key}"})
                 continue
-            probe = constraint.Check(cell=cell, pin=entry["pin"], related_pin=entry["related_pin"],
-                                     timing_type=entry["timing_type"], table=table["name"],
-                                     state=tuple(sorted(table["state"].items())),
-                                     placement=table["placement"], output=table["output"],
-                                     expect=table["expect"], measure_from=table.get("measure_from", 0))
+            try:
+                probe = constraint.table_check(description, cell, entry, table, header.smallest_slew)
+            except constraint.ConstraintError as error:
+                items.append({"name": f"{cell} {entry['pin']} {entry['timing_type']} {table['name']}",
+                              "passed": False, "figures": f"can't be checked: {error}"})
+                continue
+            probe = dataclasses.replace(probe, spacing=direct.SPACING)
             text = constraint.render(description, probe, netlist, corner)
             for point in constraint.unseen_points(indexes):
                 written = constraint.interpolate(indexes, rows, point)
                 constrained, related = (point[0], point[1]) if len(point) == 2 else (point[0], point[0])
-                plans.append((entry, table["name"], point, written,
+                plans.append((entry, table["name"], point, written, probe.plan.history,
                               (text, probe, corner, related, constrained, thresholds, written)))
 
     # run the searches side by side
     with characterize.Runner(workers or os.cpu_count() or 1) as runner:
         results = runner.map(_search, [plan[-1] for plan in plans])
 
-    for (entry, name, point, written, _), direct in zip(plans, results):
-        error, passed = constraint.compare(written, direct)
+    for (entry, name, point, written, chosen, _), found in zip(plans, results):
+        error, passed = constraint.compare(written, found)
         slews = " ".join(f"{value * 1e12:.1f}" for value in point)
         items.append({
-            "name": f"{cell} {entry['pin']} {entry['timing_type']} {name} at slews {slews} ps",
+            "name": f"{cell} {entry['pin']} {entry['timing_type']} {name} at slews {slews} ps, "
+                    f"{direct.history_text([chosen])}",
             "passed": passed,
-            "figures": f"table {written * 1e12:.2f} ps, direct search {direct * 1e12:.2f} ps, "
+            "figures": f"table {written * 1e12:.2f} ps, direct search {found * 1e12:.2f} ps, "
                        f"error {error * 1e12:+.2f} ps (bound {constraint.BOUND_PERCENT:g}% or "
                        f"{constraint.BOUND_SECONDS * 1e12:g} ps)",
-            "table": written, "direct": direct, "error": error,
+            "table": written, "direct": found, "error": error,
         })
     return items

@@ -9,7 +9,7 @@ from pathlib import Path
 import jinja2
 
 from goagelib import corners, kit, ngspice, project
-from goagelib.char import measure
+from goagelib.char import characterize, history, measure
 from goagelib.liberty import LibertyError, get, parse
 from goagelib.verify.aging_order import AgingOrderError, time_scale
 
@@ -32,13 +32,13 @@ MAX_STEP = 2.5e-12
 # clock period of the setup slack that OpenSTA reports, in seconds
 PERIOD = 2e-9
 
-# stimulus timing in seconds: reset ends, data rises, clock rises, clock
-# falls, data falls, clock rises again, and the run ends a settle time later
+# stimulus timing in seconds: reset ends, clock rises, clock falls, clock
+# rises again, and the run ends a settle time later. Data rises before the
+# first clock edge and falls before the second, each ramp ending the
+# clock-to-output history's time before the clock's ramp starts.
 RESET_END = 1e-9
-DATA_RISE = 2e-9
 FIRST_CLOCK = 4e-9
 CLOCK_FALL = 6.5e-9
-DATA_FALL = 7e-9
 SECOND_CLOCK = 9e-9
 SETTLE = 2.5e-9
 PROLOGUE_EDGE = 50e-12
@@ -209,11 +209,25 @@ def _step(time, before, after):
     return [(time, before), (time + PROLOGUE_EDGE, after)]
 
 
+def data_history(cell=CELL):
+    """Name and time of the history that ff1's data takes before each clock edge.
+
+    It is the first history of the cell's clock-to-output ranking in which
+    an input moves, since the path's data must move between the edges.
+    """
+    ranking = history.ranking(characterize.description(cell), "clock_to_output")
+    name = next((name for name in ranking if name != "held"), None)
+    if name is None:
+        raise PathError(f"cells/{cell}.toml ranks no clock-to-output history in which data moves")
+    return name, history.HISTORY_TIMES[name]
+
+
 def render(netlist, corner, slew, header, cell=CELL):
     """Deck text of the path at a corner, with the clock transition slew in seconds."""
     ports = subcircuit_ports(netlist, cell)
     vdd = corner["vdd"]
     ramp = ramp_length(slew, header)
+    _, before = data_history(cell)
 
     # wire both instances by port name
     instances = []
@@ -229,7 +243,8 @@ def render(netlist, corner, slew, header, cell=CELL):
              (CLOCK_FALL, 1), (CLOCK_FALL + ramp, 0),
              (SECOND_CLOCK, 0), (SECOND_CLOCK + ramp, 1)]
     reset = [(0, 0), *_step(RESET_END, 0, 1)]
-    data = [(0, 0), *_step(DATA_RISE, 0, 1), *_step(DATA_FALL, 1, 0)]
+    data = [(0, 0), *_step(FIRST_CLOCK - before - PROLOGUE_EDGE, 0, 1),
+            *_step(SECOND_CLOCK - before - PROLOGUE_EDGE, 1, 0)]
     sources = [{"node": "clk", "points": _pwl(clock, vdd)},
                {"node": "reset_b", "points": _pwl(reset, vdd)},
                {"node": "d", "points": _pwl(data, vdd)}]
@@ -279,13 +294,17 @@ def default_netlist(corner_name, cell=CELL):
     return ROOT / NETLIST.format(corner=corner_name, cell=cell)
 
 
-def compare(sta, spice, bound=BOUND):
-    """Items of both edges from arrivals and delays in seconds."""
+def compare(sta, spice, bound=BOUND, history_name=None):
+    """Items of both edges from arrivals and delays in seconds.
+
+    `history_name` names the history of ff1's data in the ngspice run.
+    """
     items = []
+    named = f", ff1 D history {history_name}" if history_name else ""
     for edge in ("rise", "fall"):
         error = (sta[edge] - spice[edge]) / spice[edge]
         items.append(_item(
-            f"path {edge} clk to ff2/D", abs(error) <= bound,
+            f"path {edge} clk to ff2/D{named}", abs(error) <= bound,
             f"OpenSTA {sta[edge] * 1e12:.2f} ps, ngspice {spice[edge] * 1e12:.2f} ps, "
             f"error {error * 100:+.2f}% (bound {bound * 100:g}%)",
             sta=sta[edge], ngspice=spice[edge], error=error))
@@ -320,5 +339,6 @@ def check(library, corner_name, netlist=None, slew=SLEW, max_step=MAX_STEP, boun
     header = library_header(library)
     results = sta_results(library, slew, header)
     spice = simulate(netlist, corner, slew, header, max_step)
-    items = compare({edge: values["arrival"] for edge, values in results.items()}, spice, bound)
+    items = compare({edge: values["arrival"] for edge, values in results.items()}, spice, bound,
+                    data_history()[0])
     return items + slack_items(results)

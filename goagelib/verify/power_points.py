@@ -9,7 +9,7 @@ import numpy as np
 from goagelib import corners, ngspice
 from goagelib.char import bench, characterize, kitdata, lookup, power
 from goagelib.liberty import LibertyError, get, parse, unquote
-from goagelib.verify import paths, pending
+from goagelib.verify import direct, paths, pending
 
 # bound of the specification, 5% of the direct value or 1 fJ, whichever is larger
 BOUND_PERCENT = 5.0
@@ -281,26 +281,20 @@ def expected_tables(description):
     return expected
 
 
-def table_edges(cell, key, source):
-    """Edges whose runs give a table, one for each side state, as characterization builds them."""
-    kind = key[0]
-    edges = []
-    if kind == "output":
+def table_edges(description, key, source):
+    """Edges whose runs give a table, one for each side state, with the histories characterization takes."""
+    if key[0] == "output":
         arc, edge = source
-        for index, state in enumerate(edge["states"]):
-            edges.append(bench.Edge(cell=cell, pin=arc["pin"], related_pin=arc["related_pin"], bench=arc["bench"],
-                                    output=edge["output"], input=edge["input"],
-                                    state=tuple(sorted(state.items())), index=index))
-        return edges
+        number = arc["edge"].index(edge)
+        try:
+            return [key_edge for index, key_edge in characterize.arc_edges(description, arc) if index == number]
+        except characterize.CharacterizationError as error:
+            raise PowerCheckError(str(error)) from None
     entry, direction = source
-    for index, state in enumerate(entry["states"]):
-        if entry["pin"] in state:
-            raise PowerCheckError(f"a state of hidden group {entry['pin']} '{entry['when']}' "
-                                  f"sets the toggling pin itself")
-        start = dict(state, **{entry["pin"]: 0 if direction == "rise" else 1})
-        edges.append(bench.Edge(cell=cell, pin=None, related_pin=entry["pin"], bench="hidden_power",
-                                output=None, input=direction, state=tuple(sorted(start.items())), index=index))
-    return edges
+    try:
+        return [edge for edge_direction, edge in power.hidden_edges(description, entry) if edge_direction == direction]
+    except power.PowerError as error:
+        raise PowerCheckError(str(error)) from None
 
 
 @dataclass
@@ -327,8 +321,9 @@ def plan_cell(cell_group, corner, netlist, templates, scales):
     """Items of tables that can't be checked, and probes of those that can, for one cell."""
     cell = str(cell_group.name)
 
-    # read the description, the leakage states and the tables
+    # read the description, the prologue slew, the leakage states and the tables
     description = characterize.description(cell)
+    smallest_slew = kitdata.header(cell, corner["name"]).smallest_slew
     leakages = leakage_states(cell_group, scales["leakage"])
     netlist = Path(netlist) if netlist is not None else paths.default_netlist(corner["name"], cell)
     if not netlist.is_file():
@@ -385,8 +380,12 @@ def plan_cell(cell_group, corner, netlist, templates, scales):
         except PowerCheckError as error:
             items.append(_item(name, False, f"can't be checked: {error}", kind=key[0]))
             continue
-        decks = [bench.render(description, edge, netlist, corner)
-                 for edge in table_edges(cell, key, expected[key])]
+        try:
+            decks = [bench.render(description, edge, netlist, corner, smallest_slew, direct.SPACING)
+                     for edge in table_edges(description, key, expected[key])]
+        except (PowerCheckError, bench.BenchError) as error:
+            items.append(_item(name, False, f"can't be checked: {error}", kind=key[0]))
+            continue
         probes.append(Probe(cell=cell, key=key, indexes=record["indexes"], rows=record["rows"], points=points,
                             decks=decks, description=description, leakages=leakages,
                             load=hidden_load if key[0] == "hidden" else None))
@@ -399,10 +398,10 @@ def _run_deck(task):
     """Run one deck's points in this worker's session, keeping each failure's message."""
     deck, points, thresholds = task
     results, simulated = {}, 0
-    for slew, load, step_cap in points:
+    for slew, load in points:
         before = ngspice.session().runs
         try:
-            results[(slew, load)] = bench.run_point(deck, slew, load, step_cap, thresholds)
+            results[(slew, load)] = bench.run_point(deck, slew, load, thresholds)
         except (bench.BenchError, ngspice.SimulationError) as error:
             results[(slew, load)] = str(error)
         simulated += ngspice.session().runs - before
@@ -486,9 +485,7 @@ def check(library_path, corner_name, netlist=None, workers=None):
             continue
         items.extend(cell_items)
         for probe in cell_probes:
-            smallest_slew = probe.indexes[0][0]
-            runs = [(*run_at(probe, point), bench.max_step(point[0], smallest_slew, None))
-                    for point in probe.points]
+            runs = [run_at(probe, point) for point in probe.points]
             for deck in probe.decks:
                 probe.tasks.append((deck, runs, thresholds))
         probes.extend(cell_probes)
@@ -506,14 +503,15 @@ def check(library_path, corner_name, netlist=None, workers=None):
         measured = results[position:position + len(probe.tasks)]
         position += len(probe.tasks)
         for point in probe.points:
-            name = f"{probe.cell} {label(probe.key)} at {point_text(probe, point)}"
+            histories = direct.history_text(deck.edge.history for deck in probe.decks)
+            name = f"{probe.cell} {label(probe.key)} at {point_text(probe, point)}, {histories}"
             try:
-                direct = direct_energy(probe, [values[run_at(probe, point)] for values in measured])
+                energy = direct_energy(probe, [values[run_at(probe, point)] for values in measured])
                 table = interpolate(probe.indexes, probe.rows, point)
             except PowerCheckError as error:
                 items.append(_item(name, False, str(error), kind=probe.key[0]))
                 continue
-            record = compare(table, direct)
+            record = compare(table, energy)
             items.append(_item(name, record.pop("passed"), _figures(record), kind=probe.key[0],
                                point=point, **record))
 

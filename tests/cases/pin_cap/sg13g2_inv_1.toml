@@ -9,5 +9,9 @@ kind = "combinational"
 [pins.A]
 direction = "input"
 
+# The inverter stores nothing, so its inputs alone set its state at t = 0.
+[history]
+pin_capacitance = ["held"]
+
 [capacitance]
-A = [{ A = 0 }]
+A = { IQ = 0 }

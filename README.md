@@ -78,6 +78,8 @@ A cache entry that can't be read, or lacks a measurement, is simulated again. A 
 
 Ctrl-C or SIGTERM stops a characterization within seconds. Its workers end, no library is written, and one line says how many runs are kept in the cache. The same command then goes on from them. Each worker simulates in its own folder `build/runs/worker-PID/`, which it removes when it ends cleanly. A killed worker leaves its folder for you to inspect.
 
+When a non-interactive shell starts the command in the background with `&`, the command inherits an ignored SIGINT and Python keeps it ignored. Stop such a run with SIGTERM, which takes the same path as Ctrl-C.
+
 ## Cells
 
 | cell | kind | written at | left out and listed in `signoff/pending` |
@@ -90,18 +92,72 @@ Ctrl-C or SIGTERM stops a characterization within seconds. Its workers end, no l
 
 | group | Liberty | how it is measured |
 |---|---|---|
-| clock to output | `rising_edge` timing on Q and Q_N (GATE to Q of the latch), cell_rise, cell_fall and both transitions | one edge of CLK or GATE from a preset state, every output loaded alike |
+| clock to output | `rising_edge` timing on Q and Q_N (GATE to Q of the latch), cell_rise, cell_fall and both transitions | one edge of CLK or GATE from a switched start, every output loaded alike |
 | latch data to output | `combinational`, `positive_unate`, with `when : "GATE&RESET_B"` | one edge of D while the latch is open |
-| asynchronous clear and preset | `clear` on Q and `preset` on Q_N, split by a `when` on CLK | one edge of RESET_B from a preset state |
+| asynchronous clear and preset | `clear` on Q and `preset` on Q_N, split by a `when` on CLK | one edge of RESET_B from a switched start |
 | output internal power | `internal_power` on each output with `related_pin` and the arc's `when`, rise_power and fall_power by input slew and output load | the same runs as the timing arcs |
 | hidden power | `internal_power` on CLK, GATE, D and RESET_B with a `when`, rise_power and fall_power by input slew | one edge of the pin from each state that its `when` allows, no output switching |
 | constraints | setup and hold of D, recovery and removal of RESET_B, pulse widths of CLK and RESET_B | a bracketed secant to 1 ps on the inverse of the output's push-out past 10% |
 | pin capacitance | `capacitance`, `rise_capacitance`, `fall_capacitance` | charge over swing in a state where no output moves |
-| leakage | `leakage_power` with `when` for every state, and `cell_leakage_power` | operating point with each storage loop preset |
+| leakage | `leakage_power` with `when` for every state, and `cell_leakage_power` | operating point, with a `.nodeset` that picks the side of each storage loop |
 
-Thresholds, units and index vectors come from the kit's shipped library of the matching corner.
+Thresholds, units and index vectors come from the kit's shipped library of the matching corner. Every run but leakage reaches its start state by switching the cell's inputs, as the next section describes. Leakage is a DC operating point, the state that the inputs hold after any history has died out. Its `.nodeset` lines only choose which of the two stable solutions of each storage loop Newton's method lands in, and the bench refuses a solution whose storage nodes sit away from their levels.
 
 Energy is taken from the supply over a window that starts with the swept edge and ends once every output has settled and at least 1 ns has passed since the input ramp ended. The window's energy less the end state's leakage over the window, less the charge that each rising output's load drew times VDD, is the internal energy. That charge is C VDD squared once the output has settled. Values are in pJ, the capacitance unit times the voltage unit squared. A capture of `sg13g2_dfrbp_2` switches Q and Q_N in one event, so each of their tables holds half of it, and OpenSTA counts the event once. A hidden-power table is the mean over the states that its `when` allows. The groups on CLK cover D equal to Q, reset, and CLK falling with D unlike Q, which switches the master while Q holds.
+
+## Start state and history
+
+A node that no transistor drives, such as net9 between XN5 and XN6 in the master of `sg13g2_dfrbp_2`, keeps the charge that the last input edge coupled onto it. A bench that forces its start state with `.ic` sets such nodes to values that no operating cell sees, and the hold tables written that way read 2 to 9 ps optimistic. Every edge, hidden-power, capacitance, constraint and pulse-width run therefore writes its start state through the cell's pins. Nothing but the supplies and the inputs is set at t = 0, so the operating point there is the one that the inputs force.
+
+A prologue has three parts, and every prologue edge runs at the smallest grid slew, 18.6 ps.
+
+| part | what happens |
+|---|---|
+| first step | At t = 0 the inputs sit at the first step of a write, in which an asserted reset or an open latch forces the storage. |
+| write | The write's later steps follow 0.5 ns apart. A step that switches an output also waits 8 ns per pF of load for it to settle. |
+| start step | Every input that is not at its start level moves there, and its ramp ends T before the first ramp of the measured event. |
+
+The writes of a cell stand in `[[write]]` of its description, and the bench takes the first that serves. `sg13g2_dfrbp_2` has a reset, and a capture of D = IQ on a rising CLK after a reset. `sg13g2_dlhrq_1` has a reset, an open latch with D = IQ, and the same latch closed a stage before D moves. A logic model of the cell's `ff` or `latch` group decides whether a write serves. It must store the start state's IQ, no step may move the capturing edge together with a pin that it captures, and the start step may switch no output.
+
+### Histories
+
+| history | the inputs before the measured event |
+|---|---|
+| `0.5ns`, `2ns`, `10ns` | The start step moves at least one input, and its ramps end T before the event. |
+| `held` | The inputs that the write leaves free sit at their start levels from t = 0, and the write's own pins make their last move 10 ns before the event. A state that the inputs force is held from t = 0 with no write at all. |
+
+T is measured from the end of an input's last prologue ramp to the start of the event's first ramp, the clock or the searched data edge, so no two ramps of one source overlap even at the slowest slew, where a ramp lasts 4.18 ns. A start state admits a T history only where some input must move into it after a write, and the held history only where a write leaves the other inputs at their start levels. `sg13g2_dfrbp_2` holding Q = 1 with D = 0 has no held history, and a state that a capture leaves with every input at its start level, such as the clear arcs with CLK high, has no T history. The history command counts such histories as not applicable.
+
+### Choosing the history of each kind
+
+`goagelib history --cell CELL --corners CORNER...` runs every arc, hidden-power, capacitance and constraint bench of the cell at the corners of its tables under every history that its start state admits. It ranks the histories of each kind by their worst shortfall from the strictest value at any point, where the strictest is the latest output, the largest setup, hold, recovery, removal or pulse width, or the most energy or capacitance. You write the ranking into `[history]` of the description, and each bench takes the first history of its kind that its state admits. The records go to `build/history/CELL.json`. The measurement runs apart from the CI sample.
+
+The table gives the runs of `goagelib history --cell CELL --corners typ_1p20V_25C typ_1p20V_25C_eol` that chose the committed rankings. The spread is the largest difference between two histories at one point, and the shortfall is how far the chosen history falls below the strictest one at its worst point. Each point is one bench at one table corner and one of the two corners.
+
+| cell | kind | chosen | spread | shortfall of the chosen | not applicable |
+|---|---|---|---|---|---|
+| sg13g2_dfrbp_2 | clock to output | 2ns | 0.24 ps | 0.15 ps | held at 16 of 32 points |
+| sg13g2_dfrbp_2 | clear and preset | 10ns | 1.40 ps | 0.00 ps | T histories at 16 of 32 points |
+| sg13g2_dfrbp_2 | setup | 10ns | 0.48 ps | 0.00 ps | none |
+| sg13g2_dfrbp_2 | hold | 0.5ns | 2.76 ps | 0.13 ps | held at 8 of 16 points |
+| sg13g2_dfrbp_2 | recovery | held | 2.28 ps | 0.00 ps | none |
+| sg13g2_dfrbp_2 | removal | 0.5ns | 4.16 ps | 0.00 ps | none |
+| sg13g2_dfrbp_2 | pulse width | 10ns | 0.87 ps | 0.20 ps | none |
+| sg13g2_dfrbp_2 | hidden power | 10ns | 0.49 fJ | 0.31 fJ | T histories at 20 and held at 12 of 120 points |
+| sg13g2_dfrbp_2 | pin capacitance | held | 0.18 fF | 0.00 fF | T histories at 4 of 12 points |
+| sg13g2_dlhrq_1 | clock to output | 2ns | 6.85 ps | 0.56 ps | held at 8 of 16 points |
+| sg13g2_dlhrq_1 | data to output | 0.5ns | 0.44 ps | 0.00 ps | none |
+| sg13g2_dlhrq_1 | clear | 10ns | 3.02 ps | 0.00 ps | held at 8 of 24 points |
+| sg13g2_dlhrq_1 | hidden power | held | 0.56 fJ | 0.40 fJ | held at 4 of 88 points |
+| sg13g2_dlhrq_1 | pin capacitance | held | 0.11 fF | 0.00 fF | none |
+
+Where the chosen history does not apply to a bench, the bench takes the next of its kind's ranking. The latch's GATE to Q arc shows the largest spread, 6.85 ps between a D held from the start and a D that moved shortly before GATE. The timed path check moves ff1's D the first T of the clock-to-output ranking before each clock edge, 2 ns for `sg13g2_dfrbp_2`.
+
+### Cost of a prologue
+
+A prologue adds simulated time, not runs. Under a fixed step cap small enough for the output edge, its quiet stretch would cost as many points per nanosecond as the edge, and the 10 ns histories would take several times the runs' old cost. Every transient therefore takes its steps from the truncation error under `trtol=1` and `reltol=1e-5`, capped at 10 ps, a quarter of the fastest internal edge of `sg13g2_dfrbp_2`. `tests/test_bench.py` runs the four corners of the clock-to-output tables at both typical corners, and one clear point, both that way and on a fixed 1.25 ps step with ngspice's own tolerances, and no delay or transition may differ by more than 0.5%, nor any energy by more than 0.5% or 0.1 fJ. `tests/test_constraint_step.py` searches a hold and a recovery limit to 0.25 ps both that way and on a fixed 2.5 ps step, and the two must agree within the search's 1 ps resolution.
+
+`goagelib characterize` and `make sample` print the time points of their runs beside the run count. A run's time points are its simulated time over its step cap, and the line also gives the steps that ngspice took, which truncation-error control makes the larger figure.
 
 ## Grids
 
@@ -111,7 +167,7 @@ A timing arc starts from its kit grid and gains midpoints where bilinear interpo
 
 A constraint table is searched again at fixed points 35% into its first and last intervals, and a table that misses those searches by more than 5% or 2 ps is left out of the library and listed in `signoff/pending` with its error. Each constraint point starts from a guess taken from the points above it and to its left in the same table, and the tables are searched one anti-diagonal at a time so that those points are known. The margin of a trial is the inverse of the output's push-out, which is nearly straight in the offset near the limit, so the line through two trials lands within the 1 ps resolution in about four runs.
 
-The step of every edge run is capped at 10 ps, a quarter of the fastest internal edge of `sg13g2_dfrbp_2`. `goagelib characterize`, `goagelib refine` and `make sample` print a progress line every hundred runs.
+`goagelib characterize`, `goagelib refine` and `make sample` print a progress line every hundred runs.
 
 ## Own checks
 
@@ -128,7 +184,7 @@ The step of every edge run is capped at 10 ps, a quarter of the fastest internal
 | power at unseen points | `power` | 5% or 1 fJ, whichever is larger |
 | total power of one toggling flip-flop | `sta_power` | OpenSTA within 12% of ngspice on `sta/designs/toggle.v` |
 
-The power check runs every power table again at fixed points 35% into its intervals, in both axes and in the last interval, where no characterization run lies. The total-power check catches an event written whole on both Q and Q_N, which every table-by-table comparison would pass. Its bound of 12% holds the share by which OpenSTA's weighting of the hidden-power `when` conditions by signal probability differs from the run, where D equals Q at every clock fall. The check computes that share from the library's tables and prints it, 5.7% for `sg13g2_dfrbp_2` at `typ_1p20V_25C` in `make verify`.
+The power check runs every power table again at fixed points 35% into its intervals, in both axes and in the last interval, where no characterization run lies. The power and constraint checks write their own decks, whose prologues place the write steps later and twice as far apart as the characterizer's, with the same start step and history, and every line names the history of its runs. The timed path check names the history of ff1's data. The total-power check catches an event written whole on both Q and Q_N, which every table-by-table comparison would pass. Its bound of 12% holds the share by which OpenSTA's weighting of the hidden-power `when` conditions by signal probability differs from the run, where D equals Q at every clock fall. The check computes that share from the library's tables and prints it, 5.41% for `sg13g2_dfrbp_2` at `typ_1p20V_25C` in the `make verify` of this version.
 
 The kit comparison fits each kit output table's slope against load and converts the project's values to that table's accounting before it takes the error. The output tables of the kit's `sg13g2_dfrbp_2` rise by about 0.72 pJ/pF, half of VDD squared, and hold a capture's whole energy on both Q and Q_N, while those of its latch have no slope. The report gives every table's fitted slope.
 
@@ -158,15 +214,15 @@ The kit's transistor models default to `pre_layout=1`, an allowance for a layout
 
 | netlists | median error | `sg13g2_dfrbp_2` | `sg13g2_dlhrq_1` |
 |---|---|---|---|
-| plain, as written | 39.51% | 10.79% | 97.97% |
-| extracted | 55.15% | 9.01% | 163.97% |
-| extracted, `pre_layout=0` | 38.33% | 10.97% | 120.53% |
+| plain, as written | 38.89% | 10.40% | 99.65% |
+| extracted | 55.24% | 9.24% | 165.14% |
+| extracted, `pre_layout=0` | 39.62% | 10.21% | 121.53% |
 
-Wiring capacitance thus does not explain the width. The latch's tables carry it, with its D to Q tables of equal size and opposite sign among them. The extracted totals are 17.721 fF for `sg13g2_dfrbp_2` and 8.150 fF for `sg13g2_dlhrq_1`. One extraction takes about a second, and the two sets of power runs take 2,266 runs, about 2.5 minutes on 6 workers.
+Wiring capacitance thus does not explain the width. The latch's tables carry it, with its D to Q tables of equal size and opposite sign among them. The extracted totals are 17.721 fF for `sg13g2_dfrbp_2` and 8.150 fF for `sg13g2_dlhrq_1`. One extraction takes about a second, and the two sets of power runs took 2,222 runs in the 6 min 26 s of a `make report` on 6 workers, on the libraries and code of this version.
 
 ## Sample
 
-`make sample` characterizes `sg13g2_dfrbp_2` at `typ_1p20V_25C_eol` into `build/sample/` from an empty cache, on the index values of its description, prints its run count and time, and fails past 2,800 runs. `[[rebuilt]]` in `signoff/goagelib.toml` compares it with the committed file. Its run count and times are given under Runs and the cache. `sg13g2_dlhrq_1` stays out of the sample, because the 1,349 runs of its refining characterization at `typ_1p20V_25C` would take the sum past the budget.
+`make sample` characterizes `sg13g2_dfrbp_2` at `typ_1p20V_25C_eol` into `build/sample/` from an empty cache, on the index values of its description, prints its run count and time, and fails past 2,800 runs. `[[rebuilt]]` in `signoff/goagelib.toml` compares it with the committed file. Its run count and times are given under Runs and the cache. `sg13g2_dlhrq_1` stays out of the sample, because the 1,097 runs of its refining characterization at `typ_1p20V_25C` would take the sum past the budget.
 
 ## Corners
 
