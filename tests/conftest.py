@@ -1,5 +1,8 @@
 # Shared test set-up
 
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -17,3 +20,22 @@ def pytest_collection_modifyitems(config, items):
                 raise pytest.UsageError(
                     f"{item.nodeid} is marked as a listed miss, but signoff/pending has no row "
                     f"{marker.args[0] if marker.args else '(none given)'}")
+
+
+def built_netlist(cell, corner, seconds=120):
+    """Netlist of a cell at a corner in the checkout's build folder, written by the netlists command when missing.
+
+    A clean clone has no build folder when the tests run, so a test that
+    simulates the checkout's own netlist writes it first.
+    """
+    from goagelib import kit, project
+
+    path = project.BUILD / "netlist" / corner / f"{cell}.sp"
+    if not path.exists():
+        print(f"writing the netlist {path}")
+        environment = dict(os.environ, PDK=kit.KIT, PYTHONUNBUFFERED="1", PYTHONPATH=str(project.ROOT))
+        done = subprocess.run([sys.executable, "-m", "goagelib", "netlists", "--cells", cell, "--corners", corner],
+                              cwd=project.ROOT, env=environment, capture_output=True, text=True, timeout=seconds)
+        assert done.returncode == 0, done.stderr
+    assert path.exists(), f"netlists wrote no {path}"
+    return path

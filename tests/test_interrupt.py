@@ -13,9 +13,10 @@ from concurrent.futures.process import BrokenProcessPool
 from pathlib import Path
 
 import pytest
+from conftest import built_netlist
 
 from goagelib import kit, ngspice, project, workers
-from goagelib.char import characterize, commands
+from goagelib.char import characterize
 
 CELL = "sg13g2_dlhrq_1"
 CORNER = "typ_1p20V_25C"
@@ -62,15 +63,7 @@ if __name__ == "__main__":
 @pytest.fixture(scope="module")
 def netlist():
     """Fresh netlist of the cell, written by the netlists command when missing."""
-    path = project.ROOT / commands.netlist_path(CELL, CORNER)
-    if not path.exists():
-        print(f"writing the netlist {path}")
-        done = subprocess.run([sys.executable, "-m", "goagelib", "netlists", "--cells", CELL,
-                               "--corners", CORNER], cwd=project.ROOT, env=environment(),
-                              capture_output=True, text=True, timeout=START_SECONDS)
-        assert done.returncode == 0, done.stderr
-    assert path.exists(), f"netlists wrote no {path}"
-    return path
+    return built_netlist(CELL, CORNER, START_SECONDS)
 
 
 def environment(cache_folder=None):

@@ -1,14 +1,12 @@
 # Switched start of hold and latch benches
 
 import math
-import os
-import subprocess
-import sys
 import time
 from dataclasses import dataclass
 
 import numpy as np
 import pytest
+from conftest import built_netlist
 
 from goagelib import corners, kit, ngspice, project
 from goagelib.char import measure
@@ -99,25 +97,10 @@ Xdut {ports} {cell}
 """
 
 
-def environment():
-    """Environment of the netlists command, with PDK naming the kit."""
-    return dict(os.environ, PDK=kit.KIT, PYTHONUNBUFFERED="1", PYTHONPATH=str(project.ROOT))
-
-
 @pytest.fixture(scope="module")
 def netlists():
     """Fresh netlists of both cells, written by the netlists command when missing."""
-    paths = {cell: project.BUILD / "netlist" / CORNER / f"{cell}.sp" for cell in (FLIP_FLOP, LATCH)}
-    for cell, path in paths.items():
-        if path.exists():
-            continue
-        print(f"writing the netlist {path}")
-        done = subprocess.run([sys.executable, "-m", "goagelib", "netlists", "--cells", cell,
-                               "--corners", CORNER], cwd=project.ROOT, env=environment(),
-                              capture_output=True, text=True, timeout=NETLIST_SECONDS)
-        assert done.returncode == 0, done.stderr
-        assert path.exists(), f"netlists wrote no {path}"
-    return paths
+    return {cell: built_netlist(cell, CORNER, NETLIST_SECONDS) for cell in (FLIP_FLOP, LATCH)}
 
 
 def numbers(attribute):

@@ -108,11 +108,6 @@ def constraint_searches(description, cell, netlist, corner, header):
     return tasks
 
 
-def _search(task):
-    value, runs, _ = constraint.search(task)
-    return value, runs
-
-
 def measure(cell, corner_name, netlist, workers, report=print):
     """Value of every bench at its table corners under every history it admits.
 
@@ -153,7 +148,7 @@ def measure(cell, corner_name, netlist, workers, report=print):
                             "value": values["capacitance"]})
 
         # search the constraints
-        for (key, _), value in zip(searches, runner.map(_search, [task for _, task in searches])):
+        for (key, _), value in zip(searches, runner.map(constraint._search_job, [task for _, task in searches])):
             kind, label, name, point = key
             records.append({"kind": kind, "bench": label, "history": name, "point": list(point), "value": value})
     return records
