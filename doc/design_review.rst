@@ -53,8 +53,8 @@ Plan review
    * - 8
      - A 20 ps time step made a ``sg13g2_dfrbp_2`` slew 30% high.
      - Wrong numbers or broken budgets
-     - The step cap is a twelfth of the faster of the input ramp and the output edge, at most 2.5 ps at the smallest grid slew, and never more than 10 ps, a quarter of the fastest internal edge. A 5 ps cap still moved the smallest slew by 0.6% when halved, and an eighth of a 600 fF edge moved its delay by 0.48%. In a run of the step test of ``tests/test_bench.py`` with that cap lifted, the step reached 100 ps at 2.5 ns and 600 fF, where halving it moved the delay by 0.91%. Crossings are read on a local cubic spline, and a run ends once its outputs settle. Since the switched start, every transient's steps follow the truncation error under ``trtol=1`` and ``reltol=1e-5``, capped at 10 ps, so that a prologue's quiet stretch costs few points.
-     - ``tests/test_bench.py`` (at the four corners of the clock-to-output tables at both typical corners, and at one clear point, the runs under truncation-error control with a 10 ps cap, which replaced these caps with the switched start, differ from runs on a fixed 1.25 ps step by no more than 0.5% in delay or transition)
+     - The step cap is a twelfth of the faster of the input ramp and the output edge, at most 2.5 ps at the smallest grid slew, and never more than 10 ps, a quarter of the fastest internal edge. A 5 ps cap still moved the smallest slew by 0.6% when halved, and an eighth of a 600 fF edge moved its delay by 0.48%. In a run of the step test of ``tests/test_bench.py`` with that cap lifted, the step reached 100 ps at 2.5 ns and 600 fF, where halving it moved the delay by 0.91%. Crossings are read on a local cubic spline, and a run ends once its outputs settle. Since the switched start, every transient's steps follow the truncation error under ``trtol=1`` and ``reltol=1e-5``, capped at 20 ps, so that a prologue's quiet stretch costs few points.
+     - ``tests/test_bench.py`` (at the four corners of the clock-to-output tables at both typical corners, and at one clear point, the runs under truncation-error control with a 20 ps cap, which replaced these caps with the switched start, differ from runs on a fixed 1.25 ps step by no more than 0.5% in delay or transition)
    * - 9
      - Constraint tables with refinement and long bisections drove the CI sample past 60 minutes.
      - CI fails
@@ -115,7 +115,7 @@ The first case came from direct runs on benches that reach their start state by 
    * - 11
      - The prologue adds simulated time to every run while the run count, the only budget CI enforced, stays the same.
      - Blocks the budgets
-     - The history is measured apart from the sample. ``make sample`` prints its time points and steps beside its run count. Every transient takes its steps from the truncation error under tightened tolerances, capped at 10 ps, so a prologue's quiet stretch costs few points. CI is timed on 2 cores.
+     - The history is measured apart from the sample. ``make sample`` prints its time points and steps beside its run count. Every transient takes its steps from the truncation error under tightened tolerances, capped at 20 ps, so a prologue's quiet stretch costs few points. CI is timed on 2 cores.
      - ``tests/test_bench.py`` (edge runs against a fixed 1.25 ps step within 0.5%), ``tests/test_constraint_step.py`` (a hold and a recovery limit agree within 1 ps with those of a fixed 2.5 ps step), the sample's printed time points, and ``.ci/run`` under ``taskset -c 0,1``
 
 Power
@@ -145,7 +145,7 @@ These cases came from single runs of the edge benches on ``sg13g2_dfrbp_2`` and 
    * - 3
      - The step that serves delay, a twelfth of the slower edge, reached 83 ps at 1.26 ns input slew and put the internal energy of ``sg13g2_dlhrq_1`` 2.3% high. The jumps between loads with different steps made refinement reject the GATE to Q arc.
      - Wrong power, and a lost arc
-     - Cap every step at 10 ps, which came within 0.04% of a 0.5 ps step.
+     - Cap every step at 10 ps, which came within 0.04% of a 0.5 ps step. Truncation-error control under a 20 ps cap has since taken its place, as row 8 of the plan review says.
      - ``tests/test_bench.py`` (at nine points no energy differs from that of a fixed 1.25 ps step by more than 0.5% or 0.1 fJ), and midpoint refinement on power
 
 Bad input, interrupts and a damaged cache

@@ -170,6 +170,25 @@ def test_characterize_reports_oversized_cell(capsys, monkeypatch, tmp_path):
     assert not (tmp_path / "lib").exists()
 
 
+def test_sample_prints_the_summed_time_points(capsys, monkeypatch, tmp_path):
+    # the constraint searches report their own point count, which must not
+    # stand in for the time points
+    data = dict(dfrbp_data(7), runs=2540, points=2.039e6, steps=2446000, hidden=[],
+                constraints=[{"constraint": {"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising"},
+                              "search": {"runs": 1759, "points": 419}}])
+    for result in data["arcs"]:
+        result.worst_error = {"slew": None, "load": None}
+    monkeypatch.setattr(char_commands, "checked_netlist", lambda cell, corner, profile: tmp_path / "cell.sp")
+    monkeypatch.setattr(char_commands.characterize, "characterize", lambda *arguments, **options: data)
+    monkeypatch.setattr(char_commands, "SAMPLE_OUT", tmp_path / "sample")
+    monkeypatch.setattr(char_commands.cell_library, "write", lambda *arguments: 1000)
+    status = command_line.main(["sample", "-j", "2"])
+    line = [line for line in capsys.readouterr().out.splitlines() if line.startswith("sample:")][0]
+    print(line)
+    assert status == 0
+    assert "2540 simulator runs of 2.039 million time points" in line and "2.446 million steps" in line
+
+
 def stray_token_library(tmp_path):
     """Committed library with one stray token in its header."""
     path = tmp_path / "stray.lib"

@@ -20,12 +20,12 @@ SETTLE_LIMIT = 40e-9
 SETTLED = 0.01
 
 # Step control of every transient. Steps follow the truncation error under
-# tightened tolerances, capped at 10 ps, a quarter of the fastest internal
-# edge of sg13g2_dfrbp_2, whose net1 and net2 switch in 42 ps from 20% to
-# 80%. A fixed cap small enough for the output edge would spend as many
-# points on a prologue's quiet stretch as on the edge. tests/test_bench.py
-# holds the results against runs on a fixed 1.25 ps step.
-STEP_CAP = 10e-12
+# tightened tolerances, capped at 20 ps. A fixed cap small enough for the
+# output edge would spend as many points on a prologue's quiet stretch as on
+# the edge. tests/test_bench.py holds the results against runs on a fixed
+# 1.25 ps step, and tests/test_constraint_step.py the constraint limits
+# against a fixed 2.5 ps step.
+STEP_CAP = 20e-12
 TOLERANCES = "trtol=1 reltol=1e-5"
 
 # least time that a run goes on after the swept ramp ends. Internal nodes of
@@ -33,7 +33,7 @@ TOLERANCES = "trtol=1 reltol=1e-5"
 # and a tail of 1 ns left under 0.1 fJ of it out.
 POWER_TAIL = 1e-9
 
-MEASUREMENT = "edge-v8"
+MEASUREMENT = "edge-v9"
 
 _environment = jinja2.Environment(
     loader=jinja2.FileSystemLoader(str(DECKS)),

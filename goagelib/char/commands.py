@@ -128,7 +128,7 @@ def build(cells, corner_names, out, jobs, profile_file):
     netlists = {(cell, corner_name): checked_netlist(cell, corner_name, profile)
                 for corner_name in corner_names for cell in cells}
 
-    total, points, steps = 0, 0.0, 0
+    total_runs, total_points, total_steps = 0, 0.0, 0
     for corner_name in corner_names:
         corner = corners.get(corner_name)
         for cell in cells:
@@ -138,9 +138,9 @@ def build(cells, corner_names, out, jobs, profile_file):
             print(f"characterize {cell} at {corner_name} with {jobs} workers", flush=True)
             data = characterize.characterize(cell, corner_name, netlist, workers=jobs,
                                              report=lambda line: print(line, flush=True))
-            total += data["runs"]
-            points += data["points"]
-            steps += data["steps"]
+            total_runs += data["runs"]
+            total_points += data["points"]
+            total_steps += data["steps"]
 
             # leave out arcs that miss the sign-off bound, and list them
             kept, missed = [], []
@@ -214,7 +214,7 @@ def build(cells, corner_names, out, jobs, profile_file):
             report.write_text(json.dumps(record, indent=1))
             print(f"  wrote {path} ({size} bytes), {data['runs']} runs of {data['points'] / 1e6:.3f} million "
                   f"time points ({data['steps'] / 1e6:.3f} million steps taken) in {record['seconds']} s", flush=True)
-    return total, points, steps
+    return total_runs, total_points, total_steps
 
 
 def run_characterize(arguments):

@@ -8,7 +8,7 @@ from goagelib import cache, kit, ngspice
 from goagelib.char import bench, history, kitdata, measure, progress
 from goagelib.char.lookup import interpolate
 
-MEASUREMENT = "constraint-v6"
+MEASUREMENT = "constraint-v7"
 
 # a capture passes while its clock-to-output delay stays within 10% of the reference
 PUSH_OUT = 0.10

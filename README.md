@@ -70,7 +70,15 @@ All corners share one set of aged netlists, so after `netlists` under a new prof
 
 ## Runs and the cache
 
-`characterize`, `refine` and `sample` run one ngspice simulation in each worker process, and `-j` sets the number of workers. It defaults to the core count. The first characterization of one cell at one corner takes 6 to 12 minutes on 8 cores. `make sample`, which characterizes `sg13g2_dfrbp_2` at `typ_1p20V_25C_eol` from an empty cache, took 2,547 runs in 377 s on 8 workers in the `.ci/run` of commit 44712ab, and the same runs took 682 s in that of commit 3550ad5.
+`characterize`, `refine` and `sample` run one ngspice simulation in each worker process, and `-j` sets the number of workers. It defaults to the core count. The characterization that wrote this version's files took 292 s for `sg13g2_dfrbp_2` at `typ_1p20V_25C` and 323 s at `typ_1p20V_25C_eol` on 8 workers, and 205 s and 194 s for `sg13g2_dlhrq_1`, which refines its grids, on 2 workers, with the runs of the history measurement in the cache.
+
+| `make sample`, from an empty cache | runs | time points | steps taken | time on 2 workers |
+|---|---|---|---|---|
+| commit 828d267, switched start, in its `.ci/run` under `taskset -c 0,1` | 2,540 | 2.039 million | 2.446 million | 1,265 s |
+| commit adfd838, forced start, `make sample` in a clone under `taskset -c 0,1` | 2,547 | not counted | not counted | 1,424 s |
+| commit adfd838, the same again with a counter around each transient | 2,547 | 2.253 million | not counted | 1,228 s |
+
+Other simulations ran on the machine's other cores during all three runs, so their times compare only roughly.
 
 Every run is stored in a cache, keyed by the deck with its netlists, the point, the corner, the measurement and the simulator and kit files. The cache lives in the checkout's `build/cache/`. Set `GOAGELIB_CACHE` to a folder to keep it elsewhere, for example to share it between clones, and move the folder there to keep the runs you have. A later run takes every stored point from the cache. Once the committed files of commit 44712ab were written, `goagelib characterize --cells sg13g2_dfrbp_2 --corners typ_1p20V_25C` ran again in 3.4 s with no simulation and wrote the same file.
 
@@ -107,7 +115,7 @@ Energy is taken from the supply over a window that starts with the swept edge an
 
 ## Start state and history
 
-A node that no transistor drives, such as net9 between XN5 and XN6 in the master of `sg13g2_dfrbp_2`, keeps the charge that the last input edge coupled onto it. A bench that forces its start state with `.ic` sets such nodes to values that no operating cell sees, and the hold tables written that way read 2 to 9 ps optimistic. Every edge, hidden-power, capacitance, constraint and pulse-width run therefore writes its start state through the cell's pins. Nothing but the supplies and the inputs is set at t = 0, so the operating point there is the one that the inputs force.
+A node that no transistor drives, such as net9 between XN5 and XN6 in the master of `sg13g2_dfrbp_2`, keeps the charge that the last input edge coupled onto it. A bench that forces its start state with `.ic` sets such nodes to values that no operating cell sees. The hold tables of `sg13g2_dfrbp_2` written that way read 0.7 to 19.9 ps lower at `typ_1p20V_25C`, and 1.2 to 28.8 ps lower at `typ_1p20V_25C_eol`, than the ones that this version writes from a switched start, which is the unsafe direction for a timer. Every edge, hidden-power, capacitance, constraint and pulse-width run therefore writes its start state through the cell's pins. Nothing but the supplies and the inputs is set at t = 0, so the operating point there is the one that the inputs force.
 
 A prologue has three parts, and every prologue edge runs at the smallest grid slew, 18.6 ps.
 
@@ -136,26 +144,26 @@ The table gives the runs of `goagelib history --cell CELL --corners typ_1p20V_25
 
 | cell | kind | chosen | spread | shortfall of the chosen | not applicable |
 |---|---|---|---|---|---|
-| sg13g2_dfrbp_2 | clock to output | 2ns | 0.24 ps | 0.15 ps | held at 16 of 32 points |
-| sg13g2_dfrbp_2 | clear and preset | 10ns | 1.40 ps | 0.00 ps | T histories at 16 of 32 points |
-| sg13g2_dfrbp_2 | setup | 10ns | 0.48 ps | 0.00 ps | none |
-| sg13g2_dfrbp_2 | hold | 0.5ns | 2.76 ps | 0.13 ps | held at 8 of 16 points |
+| sg13g2_dfrbp_2 | clock to output | 2ns | 0.24 ps | 0.16 ps | held at 16 of 32 points |
+| sg13g2_dfrbp_2 | clear and preset | 10ns | 1.42 ps | 0.00 ps | T histories at 16 of 32 points |
+| sg13g2_dfrbp_2 | setup | 10ns | 0.80 ps | 0.22 ps | none |
+| sg13g2_dfrbp_2 | hold | 0.5ns | 2.78 ps | 0.08 ps | held at 8 of 16 points |
 | sg13g2_dfrbp_2 | recovery | held | 2.28 ps | 0.00 ps | none |
-| sg13g2_dfrbp_2 | removal | 0.5ns | 4.16 ps | 0.00 ps | none |
+| sg13g2_dfrbp_2 | removal | 0.5ns | 4.15 ps | 0.00 ps | none |
 | sg13g2_dfrbp_2 | pulse width | 10ns | 0.87 ps | 0.20 ps | none |
-| sg13g2_dfrbp_2 | hidden power | 10ns | 0.49 fJ | 0.31 fJ | T histories at 20 and held at 12 of 120 points |
+| sg13g2_dfrbp_2 | hidden power | 2ns | 0.48 fJ | 0.31 fJ | T histories at 20 and held at 12 of 120 points |
 | sg13g2_dfrbp_2 | pin capacitance | held | 0.18 fF | 0.00 fF | T histories at 4 of 12 points |
-| sg13g2_dlhrq_1 | clock to output | 2ns | 6.85 ps | 0.56 ps | held at 8 of 16 points |
-| sg13g2_dlhrq_1 | data to output | 0.5ns | 0.44 ps | 0.00 ps | none |
-| sg13g2_dlhrq_1 | clear | 10ns | 3.02 ps | 0.00 ps | held at 8 of 24 points |
-| sg13g2_dlhrq_1 | hidden power | held | 0.56 fJ | 0.40 fJ | held at 4 of 88 points |
+| sg13g2_dlhrq_1 | clock to output | 2ns | 6.86 ps | 0.57 ps | held at 8 of 16 points |
+| sg13g2_dlhrq_1 | data to output | 0.5ns | 0.43 ps | 0.00 ps | none |
+| sg13g2_dlhrq_1 | clear | 10ns | 2.99 ps | 0.00 ps | held at 8 of 24 points |
+| sg13g2_dlhrq_1 | hidden power | held | 0.56 fJ | 0.39 fJ | held at 4 of 88 points |
 | sg13g2_dlhrq_1 | pin capacitance | held | 0.11 fF | 0.00 fF | none |
 
-Where the chosen history does not apply to a bench, the bench takes the next of its kind's ranking. The latch's GATE to Q arc shows the largest spread, 6.85 ps between a D held from the start and a D that moved shortly before GATE. The timed path check moves ff1's D the first T of the clock-to-output ranking before each clock edge, 2 ns for `sg13g2_dfrbp_2`.
+Where the chosen history does not apply to a bench, the bench takes the next of its kind's ranking. Histories that tie on the worst shortfall rank by their mean shortfall, which decides the hidden power of `sg13g2_dfrbp_2`, where every T history falls 0.31 fJ short at its worst point. The latch's GATE to Q arc shows the largest spread, 6.86 ps between a D held from the start and a D that moved shortly before GATE. The timed path check moves ff1's D the first T of the clock-to-output ranking before each clock edge, 2 ns for `sg13g2_dfrbp_2`.
 
 ### Cost of a prologue
 
-A prologue adds simulated time, not runs. Under a fixed step cap small enough for the output edge, its quiet stretch would cost as many points per nanosecond as the edge, and the 10 ns histories would take several times the runs' old cost. Every transient therefore takes its steps from the truncation error under `trtol=1` and `reltol=1e-5`, capped at 10 ps, a quarter of the fastest internal edge of `sg13g2_dfrbp_2`. `tests/test_bench.py` runs the four corners of the clock-to-output tables at both typical corners, and one clear point, both that way and on a fixed 1.25 ps step with ngspice's own tolerances, and no delay or transition may differ by more than 0.5%, nor any energy by more than 0.5% or 0.1 fJ. `tests/test_constraint_step.py` searches a hold and a recovery limit to 0.25 ps both that way and on a fixed 2.5 ps step, and the two must agree within the search's 1 ps resolution.
+A prologue adds simulated time, not runs. Under a fixed step cap small enough for the output edge, its quiet stretch costs as many points per nanosecond as the edge. With the edge runs' step caps fixed at 2.5 ps at the smallest slew and at most 10 ps elsewhere, a `make report` of the switched-start code took 12 min 34 s on 6 workers. It took 6 min 26 s with the step control below under a 10 ps cap, and 3 min 51 s under the 20 ps cap of this version. Every transient therefore takes its steps from the truncation error under `trtol=1` and `reltol=1e-5`, capped at 20 ps. `tests/test_bench.py` runs the four corners of the clock-to-output tables at both typical corners, and one clear point, both that way and on a fixed 1.25 ps step with ngspice's own tolerances, and no delay or transition may differ by more than 0.5%, nor any energy by more than 0.5% or 0.1 fJ. `tests/test_constraint_step.py` searches a hold and a recovery limit to 0.25 ps both that way and on a fixed 2.5 ps step, and the two must agree within the search's 1 ps resolution.
 
 `goagelib characterize` and `make sample` print the time points of their runs beside the run count. A run's time points are its simulated time over its step cap, and the line also gives the steps that ngspice took, which truncation-error control makes the larger figure.
 
@@ -214,15 +222,15 @@ The kit's transistor models default to `pre_layout=1`, an allowance for a layout
 
 | netlists | median error | `sg13g2_dfrbp_2` | `sg13g2_dlhrq_1` |
 |---|---|---|---|
-| plain, as written | 38.89% | 10.40% | 99.65% |
-| extracted | 55.24% | 9.24% | 165.14% |
-| extracted, `pre_layout=0` | 39.62% | 10.21% | 121.53% |
+| plain, as written | 38.89% | 10.40% | 99.87% |
+| extracted | 55.52% | 9.26% | 165.36% |
+| extracted, `pre_layout=0` | 39.64% | 10.16% | 121.63% |
 
-Wiring capacitance thus does not explain the width. The latch's tables carry it, with its D to Q tables of equal size and opposite sign among them. The extracted totals are 17.721 fF for `sg13g2_dfrbp_2` and 8.150 fF for `sg13g2_dlhrq_1`. One extraction takes about a second, and the two sets of power runs took 2,222 runs in the 6 min 26 s of a `make report` on 6 workers, on the libraries and code of this version.
+Wiring capacitance thus does not explain the width. The latch's tables carry it, with its D to Q tables of equal size and opposite sign among them. The extracted totals are 17.721 fF for `sg13g2_dfrbp_2` and 8.150 fF for `sg13g2_dlhrq_1`. One extraction takes about a second, and the two sets of power runs took 2,198 runs in the 3 min 51 s of a `make report` of this version on 6 workers.
 
 ## Sample
 
-`make sample` characterizes `sg13g2_dfrbp_2` at `typ_1p20V_25C_eol` into `build/sample/` from an empty cache, on the index values of its description, prints its run count and time, and fails past 2,800 runs. `[[rebuilt]]` in `signoff/goagelib.toml` compares it with the committed file. Its run count and times are given under Runs and the cache. `sg13g2_dlhrq_1` stays out of the sample, because the 1,097 runs of its refining characterization at `typ_1p20V_25C` would take the sum past the budget.
+`make sample` characterizes `sg13g2_dfrbp_2` at `typ_1p20V_25C_eol` into `build/sample/` from an empty cache, on the index values of its description, prints its run count, time points, steps and time, and fails past 2,800 runs. `[[rebuilt]]` in `signoff/goagelib.toml` compares it with the committed file. Its run count and times are given under Runs and the cache. `sg13g2_dlhrq_1` stays out of the sample, because the 1,097 runs of its refining characterization at `typ_1p20V_25C` would take the sum past the budget.
 
 ## Corners
 
