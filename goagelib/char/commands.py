@@ -298,7 +298,7 @@ def run_history(arguments):
         missing = ", ".join(f"{name} at {count}" for name, count in figures["not_applicable"].items() if count)
         print(f"# {kind}: spread {figures['spread'] * scale:.2f} {unit} over {figures['points']} points; "
               f"worst shortfall {shortfalls} {unit}; not applicable {missing or 'nowhere'}")
-        print(f"{kind} = [{', '.join(repr(name).replace(chr(39), chr(34)) for name in figures['ranking'])}]")
+        print(f"{kind} = {json.dumps(figures['ranking'])}")
     return 0
 
 

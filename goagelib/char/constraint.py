@@ -35,7 +35,6 @@ MARGIN = 100e-12
 # output load of every constraint bench, the smallest of the kit's grids
 LOAD = 1e-15
 
-
 # gap between the ramps of the two edges in the reference run, and the slew
 # of the constrained edge there, which lies so far off that its slew doesn't
 # matter, so that every point of one related slew shares one reference run
