@@ -238,8 +238,19 @@ def test_no_bench_sets_a_node_and_no_ramps_overlap_at_the_slowest_slew(cell):
                           for pin, points in constraint.waves(check, edges, corner["vdd"]).items()]
                 _check_deck(text, alters, f"{cell} {entry['timing_type']} {table['name']} at {value:g}")
             kinds.add("constraint")
+    # The leakage bench is a DC operating point with no transient. Its
+    # .nodeset lines only pick the side of each storage loop, so they are
+    # the one exception that the deck check allows.
+    for vector, stored in static.states(description):
+        levels = static.storage_levels(description, vector, stored)
+        text = static.leakage_deck(description, cell, netlist, corner, vector, levels)
+        lines = [line.strip().lower() for line in text.splitlines()]
+        assert not [line for line in lines if re.match(r"\.(ic|tran)\b", line)], text.splitlines()[0]
+        assert [line for line in lines if line.startswith(".nodeset")], text.splitlines()[0]
+        kinds.add("leakage")
     print(f"{cell}: bench kinds checked {sorted(kinds)}")
-    assert {"clock_to_q", "async_to_q", "hidden_power", "pin_cap"} <= kinds
+    assert {"clock_to_q", "async_to_q", "hidden_power", "pin_cap", "leakage"} <= kinds
+    assert ("constraint" in kinds) == bool(description.get("constraint"))
 
 
 def test_spread_plans_every_admitted_history_at_the_table_corners():
