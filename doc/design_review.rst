@@ -43,8 +43,8 @@ Plan review
    * - 6
      - The kit's output power tables of ``sg13g2_dfrbp_2`` hold half the load's C VDD squared, so one accounting can't match every kit table.
      - Blocks the 40% gate
-     - The kit comparison fits each kit table's load slope and converts to its accounting, which also writes a capture's whole energy on both Q and Q_N.
-     - ``tests/test_verify_kit_power.py`` (kit tables with and without the slope, and the real kit tables of ``sg13g2_dfrbp_2``), and ``make verify`` in CI, which prints every table's slope. The measured reason for the 40% width is the section "Reason for the kit power bound" of ``doc/degradation.rst``, which ``make report`` writes from Magic extractions of both cells, ``tests/test_extract.py`` (a hand calculation of one net) and ``tests/test_report.py``
+     - The kit comparison reads each cell's load share from the fitted slopes of its kit output tables, against half and all of C VDD squared, and takes it out of the kit's values before it sums each event. Section "Kit power by event" below gives the rest of the comparison. The table-by-table figure printed beside the gate still converts each table to its own slope.
+     - ``tests/test_verify_kit_power.py`` (kit tables with and without the slope, and the real kit tables of ``sg13g2_dfrbp_2``), and ``make verify`` in CI, which prints every table's slope and each cell's convention with its evidence. The measured reason for the 40% width is the section "Reason for the kit power bound" of ``doc/degradation.rst``, which ``make report`` writes from Magic extractions of both cells, ``tests/test_extract.py`` (a hand calculation of one net) and ``tests/test_report.py``
    * - 7
      - In ``sg13g2_dlhrq_1`` reset acts on qint_b alone, so at GATE=1, D=1, RESET_B=0 qint is high while Q is low, and a check that every storage node holds the forced state rejects a valid state.
      - Blocks the aged latch netlists
@@ -117,6 +117,36 @@ The first case came from direct runs on benches that reach their start state by 
      - Blocks the budgets
      - The history is measured apart from the sample. ``make sample`` prints its time points and steps beside its run count. Every transient takes its steps from the truncation error under tightened tolerances, capped at 20 ps, so a prologue's quiet stretch costs few points. CI is timed on 2 cores.
      - ``tests/test_bench.py`` (edge runs against a fixed 1.25 ps step within 0.5%), ``tests/test_constraint_step.py`` (a hold and a recovery limit agree within 1 ps with those of a fixed 2.5 ps step), the sample's printed time points, and ``.ci/run`` under ``taskset -c 0,1``
+
+Kit power by event
+------------------
+
+The first case came from reading the kit's power tables beside goagelib's, event by event. The other two are faults 12 and 13 of the plan's second review round, found in the plan's fix for the first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The kit power check scored each kit table on its own and left out the kit's input groups without a ``when``. The kit keeps the energy of D passing the open latch ``sg13g2_dlhrq_1`` in D's group without a ``when`` and only equal and opposite fragments in its Q from D tables, so Q from D scores a median of 3,149% on the rise and 4,157% on the fall, and the latch's tables 99.87%. Summed per event, D passing the open latch and a GATE capture differ by 9.26% to 17.07% at 18.6 ps and 1 fF, in the kit power check of the committed libraries.
+     - Wrong numbers, and a gate that measures the split rather than the energy
+     - The gate sums the tables that a Liberty reader charges for each event, one input edge from one stable state, in both libraries, and compares the sums at the kit's grid points. The table-by-table figure and the figure under OpenSTA's reading are printed beside it without gating.
+     - ``tests/test_verify_kit_power.py`` (a made-up pair whose events agree while their tables differ, the bound in both directions, both orders of the largest differences, a ``when`` naming a missing pin, a garbled table, and one event of each cell summed in the test with its own reader), and the kit power check in ``make verify``
+   * - 12
+     - The kit's Q and Q_N tables of ``sg13g2_dfrbp_2`` hold about the same energy, so reading each as a whole capture or as half of one both fit, and a reading chosen against goagelib's own energies would absorb a factor of 2.
+     - Wrong numbers, silently
+     - Each cell's convention is committed in its description from evidence in the kit alone, the load slope against half and all of C VDD^2 and the one-output sibling ``sg13g2_dfrbpq_2``, and the check derives it again from the kit and fails where the two differ.
+     - ``tests/test_verify_kit_power.py`` (the committed evidence against the kit's tables), ``tests/test_kit_power_doubled.py`` (``tests/faults/doubled_energy.patch`` doubles every energy that a copy of the checkout writes, and the gate fails)
+   * - 13
+     - A toggle that moves no output from a state that no hidden-power ``when`` covers is charged 0 in the event sum, while the kit's table is charged, for example CLK falling with CLK = 1, D = 1, Q = 0 and RESET_B = 1.
+     - Wrong numbers, silently
+     - The hidden-power condition check enumerates the same events as the comparison and requires exactly one group of the toggling pin to hold in each state where the toggle moves no output, with the table of its edge.
+     - ``tests/test_verify_hidden_conditions.py`` (a flip-flop with one state left uncovered, one with two groups in the same state, one whose group lacks the edge's table, and the committed libraries)
 
 Power
 -----

@@ -23,6 +23,7 @@ class Reason:
     post_layout: kit_power_reason.Comparison
     extractions: dict
     hand: dict
+    toggle: dict
 
 
 def register(subparsers):
@@ -35,8 +36,10 @@ def register(subparsers):
             "fresh and an aged file at a corner pair under lib/, and write a histogram per kind "
             "and corner, report.rst, guard_band_short.csv and the summary degradation.rst into "
             "build/report. It also extracts sg13g2_dfrbp_2 and sg13g2_dlhrq_1 from the kit's "
-            "layout with Magic and compares their fresh power with the kit's tables, with and "
-            "without the extracted capacitance. The summary is committed as doc/degradation.rst."))
+            "layout with Magic, compares their fresh power with the kit's tables event by event "
+            "and table by table, with and without the extracted capacitance, and times one "
+            "toggling sg13g2_dfrbp_2 in OpenSTA with the kit's library and with goagelib's against "
+            "ngspice. The summary is committed as doc/degradation.rst."))
     parser.add_argument("--libraries", default=str(project.LIBRARIES),
                         help="folder of the per-corner Liberty files (default: %(default)s)")
     parser.add_argument("--out", default=str(OUT), help="folder of the report (default: %(default)s)")
@@ -50,6 +53,8 @@ def measure_reason(libraries, out, jobs, report):
     The plain side is the committed libraries at the corner, which hold the
     kit's grid points among their own, so it is the kit power check's own
     figure. Each extracted side is characterized here on the kit's grid.
+    The toggling flip-flop is timed in OpenSTA with the kit's library and
+    with goagelib's, against one ngspice run.
     """
     cells, corner = kit_power_reason.CELLS, kit_power_reason.CORNER
     plain_paths = [Path(libraries) / corner / f"{cell}.lib" for cell in cells]
@@ -74,8 +79,12 @@ def measure_reason(libraries, out, jobs, report):
         kit_power_reason.write_libraries(cells, bare, Path(out) / "post_layout", "extracted pre_layout=0",
                                          jobs, report),
         "extracted pre_layout=0")
+
+    # time one toggling flip-flop in OpenSTA with either library, against ngspice
+    report("kit power reason: OpenSTA and ngspice power of the toggling sg13g2_dfrbp_2")
+    toggle = kit_power_reason.toggle_power(libraries, out)
     return Reason(plain=plain, extracted=extracted, post_layout=post_layout, extractions=extractions,
-                  hand=extract.hand_calculation(extractions[extract.HAND_CELL]))
+                  hand=extract.hand_calculation(extractions[extract.HAND_CELL]), toggle=toggle)
 
 
 def build(libraries, out, jobs, report=print):

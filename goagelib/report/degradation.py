@@ -9,7 +9,7 @@ from pathlib import Path
 from goagelib import corners, project
 from goagelib.char import kitdata
 from goagelib.liberty import LibertyError, get, parse, unquote
-from goagelib.verify import kit_power
+from goagelib.verify import power_tables
 
 # arc family of an output timing group by its timing_type
 OUTPUT_FAMILIES = {
@@ -145,8 +145,8 @@ def _numbers(values, what):
     if isinstance(values, (int, float)):
         values = str(values)
     try:
-        return kit_power._numbers(values, what)
-    except kit_power.KitPowerError as error:
+        return power_tables.numbers(values, what)
+    except power_tables.KitPowerError as error:
         raise ReportError(str(error)) from None
 
 
@@ -171,8 +171,8 @@ def read_cell(path):
 def read_table(library, table, what):
     """Index vectors and flat values of one table group."""
     try:
-        _, found = kit_power.table_indexes(library, table)
-    except kit_power.KitPowerError as error:
+        _, found = power_tables.table_indexes(library, table)
+    except power_tables.KitPowerError as error:
         raise ReportError(f"{what}: {error}") from None
     indexes = [_numbers(values, f"{what} index_{number}") for number, values in found]
     values = get(table, "values", None)
@@ -280,9 +280,9 @@ def tables(path):
 def unit_scales(library, path):
     """SI value of one library unit of each quantity."""
     try:
-        scales = kit_power.units(library, str(path))
+        scales = power_tables.units(library, str(path))
         leakage = kitdata._unit_scale(_text(get(library, "leakage_power_unit", "")), "leakage_power_unit")
-    except (kit_power.KitPowerError, kitdata.KitDataError) as error:
+    except (power_tables.KitPowerError, kitdata.KitDataError) as error:
         raise ReportError(f"{path}: {error}") from None
     return {"time": scales["time"] * 1e-9, "capacitance": scales["capacitance"] * 1e-12,
             "energy": scales["energy"] * 1e-12, "leakage": leakage}

@@ -267,45 +267,75 @@ def stress_section(records, full=True):
 
 
 def reason_section(reason):
-    """Kit power error with and without the extracted capacitance."""
+    """Measured decomposition of the kit power error, with the extractions and OpenSTA's totals."""
     cells, corner = kit_power_reason.CELLS, kit_power_reason.CORNER
     lines = [heading("Reason for the kit power bound", "-"), "",
-             f"The specification lets the fresh power differ from the kit's tables by a median of "
-             f"40%. The plain kit netlists carry no wiring capacitance, while the kit's tables hold "
-             f"it. To measure how much of the error that explains, 'goagelib report' extracts "
-             f"{' and '.join(cells)} from the kit's layout with Magic and the kit's own extraction "
-             f"rules, capacitance only with no threshold, and characterizes their output and hidden "
-             f"power at the kit's grid points at {corner}. The kit power check then compares each "
-             f"set with the kit's tables. The extracted netlists are a measurement only, and the "
-             f"written libraries stay on the plain ones.", "",
-             "The plain column is the check on the committed libraries at the corner, whose grids "
-             "hold the kit's points. It is the figure that the kit power gate prints. The kit's "
-             "transistor models default to pre_layout=1, which widens the gate overlap and adds an "
-             "outer fringe capacitance to stand in for a layout not yet drawn. The plain netlists "
-             "and the extracted column run that way. The last column sets pre_layout=0 on every "
-             "extracted transistor, as for a netlist whose parasitics are all extracted. Magic's "
-             "rules hold wiring capacitance but no device-level fringe, so the two extracted "
-             "columns bound the effect.", ""]
+             f"The specification lets the fresh power differ from the kit's tables by a median of 40%. "
+             f"The kit and goagelib split one event's energy between tables differently, so the gate sums "
+             f"each event in both libraries before comparing. An event is one input edge from one stable "
+             f"state of the cell, at the kit's grid points. This section measures how far each step of that "
+             f"comparison moves the median at {corner}, and whether the wiring capacitance that the plain "
+             f"netlists lack explains what is left.", "",
+             "The plain netlists give the committed libraries, whose grids hold the kit's points, so their "
+             "gate figure is the one that the kit power check prints. For the extracted columns "
+             f"'goagelib report' extracts {' and '.join(cells)} from the kit's layout with Magic and the kit's "
+             "own extraction rules, capacitance only with no threshold, and characterizes their output and "
+             "hidden power at the kit's grid points. The kit's transistor models default to pre_layout=1, "
+             "which widens the gate overlap and adds an outer fringe capacitance to stand in for a layout "
+             "not yet drawn. The plain netlists and the first extracted column run that way, and the last "
+             "column sets pre_layout=0 on every extracted transistor. The written libraries stay on the "
+             "plain netlists.", ""]
+
+    # give every reading by cell and netlist
     rows = []
-    for cell in list(cells) + [None]:
-        for kind in list(kit_power_reason.TABLE_KINDS) + [None]:
-            if reason.plain.count(cell, kind) == 0:
-                continue
-            rows.append([cell or "both cells", f"{kind[0]} {kind[1]}" if kind else "every table",
-                         reason.plain.count(cell, kind)]
-                        + [f"{percent(side.median(cell, kind))} ({signed(side.median(cell, kind, True))})"
-                           for side in (reason.plain, reason.extracted, reason.post_layout)])
-    lines += [table(["cell", "table kind", "entries", "plain (%)", "extracted (%)",
-                     "extracted, pre_layout=0 (%)"], rows), ""]
-    lines += ["Each figure is the median entry error against the kit in percent, and the median "
-              "signed error in brackets, which is positive where the project's energy exceeds the "
-              "kit's. Output tables are compared in each kit table's own accounting of the load's "
-              "energy.", ""]
+    for key, label in kit_power_reason.READINGS:
+        rows.append([label, "plain"] + _medians(reason.plain, key, cells))
+    for side, label in ((reason.extracted, "extracted"), (reason.post_layout, "extracted, pre_layout=0")):
+        rows.append(["event by event, each kit convention applied", label] + _medians(side, "gate", cells))
+    lines += [table(["comparison", "netlists", *cells, "both cells", "entries"], rows), "",
+              "Each figure is the median entry error against the kit in percent, with the median signed "
+              "error in brackets, which is positive where goagelib's energy exceeds the kit's. An entry "
+              "where only the kit's energy is 0 counts as infinite, and one where both are 0 is left out.", ""]
     lines += verdict(reason, cells)
+
+    # give each kit convention with its evidence
+    rows = []
+    for item in reason.plain.conventions:
+        cell = item["name"].split()[-1]
+        derived = item.get("derived")
+        own = reason.plain.slopes.get(cell)
+        rows.append([cell, item["committed"].text() if "committed" in item else item["figures"],
+                     f"{derived.slopes[0]:.4f} to {derived.slopes[1]:.4f}" if derived else "given",
+                     f"{own[0]:.4f} to {own[1]:.4f}" if own else "none",
+                     f"{derived.sibling_ratios[0]:.3f} to {derived.sibling_ratios[1]:.3f}"
+                     if derived and derived.sibling_ratios else "one output"])
+    lines += [heading("Kit conventions", "~"), "",
+              "Each cell's convention is committed in its description and read from the kit's tables alone. "
+              "The load share comes from the fitted slope of every kit output table against half and all of "
+              "C VDD^2, and is taken out of the kit's values. Whether each output of a two-output event "
+              "holds the whole event comes from the kit's one-output sibling, whose table of the same event "
+              "sets the scale. goagelib's tables hold no load energy and split a two-output event evenly, "
+              "and their own slopes are given beside the kit's.", "",
+              table(["cell", "kit convention", "kit slopes (pJ/pF)", "goagelib slopes (pJ/pF)",
+                     "own over sibling"], rows), "",
+              reason.plain.reading, ""]
     opposite = sorted(set(reason.plain.opposite))
     if opposite:
-        lines += ["The kit's tables " + ", ".join(opposite) + " hold a rise and a fall of equal size "
-                  "and opposite sign, which no physical value can match. They stay in the medians.", ""]
+        lines += ["Table by table, the kit's tables " + ", ".join(opposite) + " hold a rise and a fall of "
+                  "equal size and opposite sign, which no physical value can match.", ""]
+
+    # give OpenSTA's total power of the toggling flip-flop
+    toggle = reason.toggle
+    spice = toggle["ngspice"]
+    rows = [[f"{name}'s", *(f"{toggle[name][part] * 1e6:.3f}" for part in ("internal", "switching", "total")),
+             f"{spice * 1e6:.3f}", f"{(toggle[name]['total'] - spice) / spice * 100:+.2f}"]
+            for name in ("kit", "goagelib")]
+    lines += [heading("Total power of one toggling flip-flop", "~"), "",
+              f"The sta_power check of 'goagelib verify' times sg13g2_dfrbp_2 capturing a toggling D on every "
+              f"clock edge in OpenSTA and runs the same pattern in ngspice. Here the same run is compared with "
+              f"OpenSTA reading the kit's library of the cell and reading goagelib's, at {corner}.", "",
+              table(["library", "internal (uW)", "switching (uW)", "OpenSTA total (uW)", "ngspice (uW)",
+                     "error (%)"], rows), ""]
 
     # give the extracted capacitance of each cell
     rows = []
@@ -321,22 +351,34 @@ def reason_section(reason):
     return lines
 
 
+def _medians(comparison, reading, cells):
+    """Median and signed median of a reading for each cell and both, with the entry count."""
+    return ([f"{percent(comparison.median(reading, cell))} ({signed(comparison.median(reading, cell, True))})"
+             for cell in list(cells) + [None]] + [comparison.count(reading)])
+
+
 def verdict(reason, cells):
     """Sentences that read the medians, written from the figures of this run."""
-    plain, extracted, post = (side.median() for side in (reason.plain, reason.extracted, reason.post_layout))
-    lines = [f"Over both cells the median error is {plain:.2f}% on the plain netlists, {extracted:.2f}% on "
-             f"the extracted ones, and {post:.2f}% on the extracted ones with pre_layout=0."]
+    plain = reason.plain
+    table_median, twice, gate, opensta = (plain.median(key) for key in ("table", "twice", "gate", "opensta"))
+    extracted, post = reason.extracted.median("gate"), reason.post_layout.median("gate")
+    lines = [f"Table by table the median is {table_median:.2f}%. Summing each event in both libraries gives "
+             f"{twice:.2f}% with a two-output event counted on each of the kit's outputs and {gate:.2f}% "
+             f"with each kit convention applied, which is the gate's figure. Under OpenSTA's reading, which "
+             f"takes every table as written, it is {opensta:.2f}%."]
+    lines.append(f"By event the median is {extracted:.2f}% on the extracted netlists and {post:.2f}% on them "
+                 f"with pre_layout=0.")
     closest = min(extracted, post)
-    if closest < plain - 1.0:
-        lines.append(f"The extracted capacitance narrows the median by up to {plain - closest:.2f} points.")
+    if closest < gate - 1.0:
+        lines.append(f"The extracted capacitance narrows the median by up to {gate - closest:.2f} points.")
     else:
-        lines.append("The extracted capacitance does not narrow the median by a point or more, so the width "
-                     "does not come from the wiring that the plain netlists lack.")
-    by_cell = sorted(((reason.plain.median(cell), cell) for cell in cells if reason.plain.count(cell)),
+        lines.append("The extracted capacitance does not narrow the median by a point or more, so what is "
+                     "left does not come from the wiring that the plain netlists lack.")
+    by_cell = sorted(((plain.median("gate", cell), cell) for cell in cells if plain.count("gate", cell)),
                      reverse=True)
-    lines.append("On the plain netlists the median is "
+    lines.append("By event on the plain netlists the median is "
                  + ", ".join(f"{value:.2f}% for {cell}" for value, cell in by_cell)
-                 + f", so the tables of {by_cell[0][1]} carry the width.")
+                 + f", so the tables of {by_cell[0][1]} carry most of the width.")
     return [" ".join(lines), ""]
 
 

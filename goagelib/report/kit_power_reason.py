@@ -4,47 +4,61 @@ import statistics
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from goagelib import project
+from goagelib import corners, kit, project
 from goagelib.char import characterize
-from goagelib.liberty import cell_library
+from goagelib.liberty import cell_library, parse, write
 from goagelib.report.degradation import ReportError
-from goagelib.verify import kit_power
+from goagelib.verify import kit_events, kit_power, power_tables, sta_power
 
 # corner, cells and command of the measurement
 CORNER = "typ_1p20V_25C"
 CELLS = ("sg13g2_dfrbp_2", "sg13g2_dlhrq_1")
 COMMAND = "goagelib report"
 
-# table kinds of the comparison, by pin side and table
-TABLE_KINDS = (
-    ("output", "rise_power"), ("output", "fall_power"),
-    ("hidden", "rise_power"), ("hidden", "fall_power"),
+# readings of the comparison, in the order of the decomposition
+READINGS = (
+    ("table", "table by table"),
+    ("twice", "event by event, a two-output event counted on each output"),
+    ("gate", "event by event, each kit convention applied (the gate)"),
+    ("opensta", "event by event under OpenSTA's reading"),
 )
+
+# items of the kit power check that give each event reading
+_EVENT_ITEMS = {
+    "gate": "kit power median",
+    "twice": "kit power median with a two-output event counted on each output",
+    "opensta": "kit power median under OpenSTA's reading",
+}
 
 
 @dataclass
 class Comparison:
-    """Kit power errors of one set of libraries, by cell and table kind."""
+    """Kit power errors of one set of libraries, by reading and cell."""
 
     netlists: str
     libraries: list
     errors: dict = field(default_factory=dict)
     signed: dict = field(default_factory=dict)
+    conventions: list = field(default_factory=list)
+    slopes: dict = field(default_factory=dict)
     opposite: list = field(default_factory=list)
+    reading: str = ""
 
-    def median(self, cell=None, kind=None, signed=False):
-        """Median entry error in percent over the matching tables, or None without entries.
+    def _values(self, reading, cell, signed):
+        found = self.signed if signed else self.errors
+        return [error for (item_reading, item_cell), errors in found.items() for error in errors
+                if item_reading == reading and (cell is None or item_cell == cell)]
+
+    def median(self, reading="gate", cell=None, signed=False):
+        """Median entry error in percent, or None without entries.
 
         The signed median is positive where the project's energy exceeds the kit's.
         """
-        found = self.signed if signed else self.errors
-        values = [error for (item_cell, side, table), errors in found.items() for error in errors
-                  if (cell is None or item_cell == cell) and (kind is None or (side, table) == kind)]
+        values = self._values(reading, cell, signed)
         return statistics.median(values) if values else None
 
-    def count(self, cell=None, kind=None):
-        return sum(len(errors) for (item_cell, side, table), errors in self.errors.items()
-                   if (cell is None or item_cell == cell) and (kind is None or (side, table) == kind))
+    def count(self, reading="gate", cell=None):
+        return len(self._values(reading, cell, False))
 
 
 def post_layout(extraction, path):
@@ -89,21 +103,61 @@ def write_libraries(cells, netlists, folder, label, jobs, report):
 
 
 def compare(paths, label):
-    """Kit power comparison of written libraries, refusing any table that can't be compared."""
+    """Kit power comparison of written libraries under every reading, refusing any item that fails.
+
+    Only the gate's own verdict may fail, since an extracted set is a
+    measurement and not a release.
+    """
     items = kit_power.check([str(path) for path in paths], CORNER)
     failed = [item for item in items if not item["passed"] and item["name"] != "kit power median"]
     if failed:
         raise ReportError(f"kit power comparison on the {label} netlists can't be made: "
                           + "; ".join(f"{item['name']}: {item['figures']}" for item in failed))
     comparison = Comparison(netlists=label, libraries=[str(path) for path in paths])
+
+    # gather the table-by-table entries by cell
     for item in items:
-        if item.get("kind") != "compared":
-            continue
-        side = "output" if item["output"] else "hidden"
-        comparison.errors.setdefault((item["cell"], side, item["table"]), []).extend(item["errors"])
-        comparison.signed.setdefault((item["cell"], side, item["table"]), []).extend(item["signed"])
-        if item.get("opposite"):
-            comparison.opposite.append(item["name"])
-    if not comparison.errors:
+        if item.get("kind") == "compared":
+            comparison.errors.setdefault(("table", item["cell"]), []).extend(item["errors"])
+            comparison.signed.setdefault(("table", item["cell"]), []).extend(item["signed"])
+            if item.get("opposite"):
+                comparison.opposite.append(item["name"])
+
+    # gather the event entries of each reading by cell
+    by_name = {item["name"]: item for item in items}
+    for reading, name in _EVENT_ITEMS.items():
+        if name not in by_name:
+            raise ReportError(f"kit power comparison on the {label} netlists printed no item '{name}'")
+        for result in by_name[name]["results"]:
+            comparison.errors.setdefault((reading, result.cell), []).extend(result.errors)
+            comparison.signed.setdefault((reading, result.cell), []).extend(result.signed)
+    comparison.conventions = [item for item in items if item["name"].startswith("kit convention ")]
+    comparison.reading = by_name["OpenSTA's reading"]["figures"]
+
+    # fit the project's own load slopes
+    for path in paths:
+        library = parse(path)
+        scales = power_tables.units(library, str(path))
+        for cell in library.groups("cell"):
+            comparison.slopes[str(cell.name)] = kit_events.project_slopes(library, cell, scales)
+    if not comparison.count("gate"):
         raise ReportError(f"kit power comparison on the {label} netlists compared no entry")
     return comparison
+
+
+def toggle_power(libraries, folder):
+    """OpenSTA's power of the toggling sg13g2_dfrbp_2 with the kit's and goagelib's library, and ngspice's.
+
+    The kit's cell goes into a library file of its own, which OpenSTA reads
+    in place of the kit's whole file. The ngspice run is the one that the
+    sta_power check makes.
+    """
+    cell = sta_power.CELL
+    kit_path = Path(folder) / f"kit_{cell}.lib"
+    project.write_whole(kit_path, write(kit.kit_cell_library(cell, CORNER)))
+    project_path = Path(libraries) / CORNER / f"{cell}.lib"
+    header = sta_power.library_header(project_path)
+    found = {"kit": sta_power.sta_power(kit_path), "goagelib": sta_power.sta_power(project_path, header)}
+    netlist = sta_power.default_netlist(CORNER)
+    found["ngspice"] = sta_power.simulate(netlist, corners.get(CORNER), header)
+    return found

@@ -2,13 +2,13 @@
 
 import math
 import statistics
-from bisect import bisect_right
 from itertools import product
 
 from goagelib import corners, kit, logic
-from goagelib.char import kitdata
 from goagelib.liberty import LibertyError, find, get, parse, unquote
+from goagelib.verify import kit_events, sta_reading
 from goagelib.verify.mapping import library_paths
+from goagelib.verify.power_tables import KitPowerError, fit_slope, interpolate, read_table, units
 
 # median entry error that the specification allows, in percent
 BOUND_PERCENT = 40.0
@@ -20,21 +20,10 @@ _ROUNDING = 1e-9
 # rise and fall tables within this share of the larger entry count as opposite
 _OPPOSITE = 0.01
 
-# points closer to an axis end than this share of its span lie on it
-_SAME_POINT = 1e-9
-
 TABLES = ("rise_power", "fall_power", "power")
-
-_SLEW_AXES = ("input_transition_time", "input_net_transition", "related_pin_transition",
-              "constrained_pin_transition")
-_LOAD_AXES = ("total_output_net_capacitance",)
 
 # levels of clear_preset_var1 and clear_preset_var2 that fix a state variable
 _LEVELS = {"L": 0, "H": 1}
-
-
-class KitPowerError(ValueError):
-    """A library, table or expression that the check can't read."""
 
 
 def _item(name, passed, figures, **details):
@@ -45,162 +34,13 @@ def _text(value):
     return " ".join(unquote(str(value)).split()) if value is not None else ""
 
 
+def _count(number, word):
+    plural = word[:-1] + "ies" if word.endswith("y") else word + "s"
+    return f"{number} {word if number == 1 else plural}"
+
+
 def _percent(value):
     return "infinite" if math.isinf(value) else f"{value:.2f}%"
-
-
-# Units
-
-def units(library, source):
-    """Nanoseconds, picofarads and picojoules per unit of a library."""
-    try:
-        time = kitdata._unit_scale(_text(get(library, "time_unit", "")), "time_unit") / 1e-9
-        voltage = kitdata._unit_scale(_text(get(library, "voltage_unit", "")), "voltage_unit")
-    except kitdata.KitDataError as error:
-        raise KitPowerError(f"{source}: {error}") from None
-    load = get(library, "capacitive_load_unit", None)
-    if not isinstance(load, list) or len(load) != 2 or _text(load[1]).lower() not in kitdata.SCALE:
-        raise KitPowerError(f"{source}: capacitive_load_unit {load!r} can't be read")
-    try:
-        capacitance = float(_text(load[0])) * kitdata.SCALE[_text(load[1]).lower()] / 1e-12
-    except ValueError:
-        raise KitPowerError(f"{source}: capacitive_load_unit {load!r} can't be read") from None
-
-    # give energy in the capacitance unit times the voltage unit squared
-    return {"time": time, "capacitance": capacitance, "energy": capacitance * voltage * voltage}
-
-
-# Table reading
-
-def _numbers(values, what):
-    if isinstance(values, str):
-        values = [values]
-    numbers = []
-    for text in values:
-        for field in unquote(str(text)).split(","):
-            if not field.strip():
-                continue
-            try:
-                number = float(field)
-            except ValueError:
-                raise KitPowerError(f"{what} holds '{field.strip()}', which is not a number") from None
-            if not math.isfinite(number):
-                raise KitPowerError(f"{what} holds '{field.strip()}'")
-            numbers.append(number)
-    return numbers
-
-
-def table_indexes(library, table):
-    """Template of a table, None for a scalar, and each index that the table or else its template gives.
-
-    The indexes are (number, values) pairs, values as the library writes them.
-    """
-    name = _text(table.name) if table.name is not None else "scalar"
-    template = None
-    if name != "scalar":
-        template = find(library, "power_lut_template", name) or find(library, "lu_table_template", name)
-        if template is None:
-            raise KitPowerError(f"template '{name}' is not in the library")
-    indexes = []
-    for number in (1, 2, 3):
-        values = get(table, f"index_{number}", None)
-        if values is None and template is not None:
-            values = get(template, f"index_{number}", None)
-        if values is not None:
-            indexes.append((number, values))
-    return template, indexes
-
-
-def read_table(library, table, scales):
-    """Slews in ns, loads in pF and rows of energies in pJ of one power table.
-
-    rows[slew][load] holds the values; an axis the table lacks is an empty
-    list, and the rows then hold one entry along it.
-    """
-    template, indexes = table_indexes(library, table)
-
-    # place each index on the slew or load axis
-    axes = {}
-    for number, values in indexes:
-        variable = _text(get(template, f"variable_{number}", "")) if template is not None else ""
-        if variable in _SLEW_AXES:
-            axis, scale = "slews", scales["time"]
-        elif variable in _LOAD_AXES:
-            axis, scale = "loads", scales["capacitance"]
-        else:
-            raise KitPowerError(f"index_{number} has the variable '{variable}', neither a slew nor a load")
-        if axis in axes:
-            raise KitPowerError(f"the template gives two {axis[:-1]} axes")
-        points = [value * scale for value in _numbers(values, f"index_{number}")]
-        if not points or any(later <= earlier for earlier, later in zip(points, points[1:])):
-            raise KitPowerError(f"index_{number} does not rise strictly")
-        axes[axis] = (number, points)
-
-    # split the values into rows by slew
-    values = get(table, "values", None)
-    if values is None:
-        raise KitPowerError("the table has no values")
-    flat = [value * scales["energy"] for value in _numbers(values, "values")]
-    slews = axes.get("slews", (0, []))[1]
-    loads = axes.get("loads", (0, []))[1]
-    size = max(len(slews), 1) * max(len(loads), 1)
-    if len(flat) != size:
-        raise KitPowerError(f"the table holds {len(flat)} values for {size} index points")
-    columns = len(loads) or 1
-    if "loads" in axes and "slews" in axes and axes["loads"][0] < axes["slews"][0]:
-        rows = [[flat[load * len(slews) + slew] for load in range(columns)] for slew in range(len(slews))]
-    else:
-        rows = [flat[start:start + columns] for start in range(0, len(flat), columns)]
-    return {"slews": slews, "loads": loads, "rows": rows}
-
-
-# Interpolation and fit
-
-def _weights(points, value):
-    """Positions and weights of value on an axis, or None outside it."""
-    if not points:
-        return [(0, 1.0)]
-    if value is None:
-        return None
-    tolerance = _SAME_POINT * max(points[-1] - points[0], abs(points[-1]))
-    if value < points[0] - tolerance or value > points[-1] + tolerance:
-        return None
-    if len(points) == 1:
-        return [(0, 1.0)]
-    position = min(max(bisect_right(points, value) - 1, 0), len(points) - 2)
-    share = (value - points[position]) / (points[position + 1] - points[position])
-    share = min(max(share, 0.0), 1.0)
-    return [(position, 1.0 - share), (position + 1, share)]
-
-
-def interpolate(table, slew, load):
-    """Bilinear value of a table at a slew and load, or None outside its index.
-
-    A table is constant along an axis it lacks, so that axis is ignored.
-    """
-    rows = _weights(table["slews"], slew)
-    columns = _weights(table["loads"], load)
-    if rows is None or columns is None:
-        return None
-    return sum(row_weight * column_weight * table["rows"][row][column]
-               for row, row_weight in rows for column, column_weight in columns)
-
-
-def fit_slope(table):
-    """Common load slope of a table in pJ/pF, with one intercept per slew row.
-
-    A table without two loads is constant in load, so its slope is zero.
-    """
-    loads = table["loads"]
-    if len(loads) < 2:
-        return 0.0
-    mean_load = sum(loads) / len(loads)
-    spread = sum((load - mean_load) ** 2 for load in loads) * len(table["rows"])
-    covariance = 0.0
-    for row in table["rows"]:
-        mean_value = sum(row) / len(row)
-        covariance += sum((load - mean_load) * (value - mean_value) for load, value in zip(loads, row))
-    return covariance / spread
 
 
 def convert(value, outputs, slope, load):
@@ -569,11 +409,67 @@ def _refusal(corner):
     return None
 
 
-def check(libraries, corner, kit_library=None):
-    """Items comparing every kit internal power table with the project's libraries.
+def _convention(name, corner, kit_group, kit_cell, kit_scales, vdd, override, conventions):
+    """Convention of one cell and the item that states it with its evidence.
+
+    A convention given by the caller is taken as given. A committed one is
+    derived again from the kit's tables, and the item fails where the two
+    readings differ.
+    """
+    if conventions is not None:
+        if name not in conventions:
+            return None, _item(f"kit convention {name}", False, "no convention was given for the cell")
+        given = conventions[name]
+        return given, _item(f"kit convention {name}", True, f"given by the caller: {given.text()}")
+
+    committed = kit_events.committed(name)
+    sibling_library = sibling_group = None
+    if committed.sibling:
+        sibling_library = override if override is not None else kit.kit_cell_library(committed.sibling, corner)
+        sibling_group = kit_events.library_cell(sibling_library, committed.sibling)
+    derived, _ratios = kit_events.derive(kit_group, kit_cell, kit_scales, vdd, sibling_group, sibling_library)
+
+    # give the evidence of each reading
+    low, high = derived.slopes
+    evidence = [f"kit slopes {low:.4f} to {high:.4f} pJ/pF against {committed.load_share * vdd * vdd:.4f} "
+                f"for {kit_events.share_text(committed.load_share)} of VDD^2"]
+    if derived.sibling:
+        low, high = derived.sibling_ratios
+        evidence.append(f"each output over {derived.sibling}'s one at the first index point {low:.3f} to {high:.3f}")
+    agree = (derived.load_share, derived.whole_event) == (committed.load_share, committed.whole_event)
+    figures = (f"committed: {committed.text()}; " + ("the kit's tables give the same" if agree
+                                                       else f"the kit's tables give: {derived.text()}")
+               + f" ({', '.join(evidence)})")
+    return committed, _item(f"kit convention {name}", agree, figures, derived=derived, committed=committed)
+
+
+def _events_item(result):
+    """Item of one cell's event entries under the gate's reading."""
+    counts = (f"{_count(len(result.errors), 'entry')} of {_count(result.compared, 'event')} ({result.events} in all), "
+              f"{result.both_zero} entries where both are 0 left out, {result.kit_zero} where only the kit's "
+              f"is 0 counted as infinite")
+    median = f"median error {_percent(result.median)} over " if result.errors else "no entry compared, "
+    figures = median + counts
+    if result.left_out:
+        count = len(result.left_out)
+        figures += f"; {count} event{'' if count == 1 else 's'} left out: " + "; ".join(result.left_out)
+    return _item(f"kit power events {result.cell}", True, figures, result=result)
+
+
+def _pooled(results):
+    errors = [error for result in results for error in result.errors]
+    return (statistics.median(errors) if errors else None), len(errors)
+
+
+def check(libraries, corner, kit_library=None, conventions=None, reading=None):
+    """Items comparing the project's fresh power with the kit's, event by event.
 
     libraries are globs of project libraries at a fresh corner; kit_library
-    is a kit-like library that stands in for the kit's file.
+    is a kit-like library that stands in for the kit's file. conventions
+    maps each cell to its kit convention, taken as given; without it each
+    cell's committed convention is read and derived again from the kit.
+    reading is OpenSTA's reading as sta_reading.reading gives it; without
+    it sta is run on the kit's library of the corner.
     """
     refusal = _refusal(corner)
     if refusal:
@@ -590,8 +486,18 @@ def check(libraries, corner, kit_library=None):
         except (OSError, LibertyError, KitPowerError) as error:
             return [_item(f"kit library {kit_library}", False, f"can't be read: {error}")]
 
+    # take OpenSTA's reading of a group without a when from a run
+    items = []
+    if reading is None:
+        try:
+            reading = sta_reading.reading(kit.liberty_path(corner))
+        except (sta_reading.StaReadingError, kit.KitError, OSError) as error:
+            items.append(_item("OpenSTA's reading", False, f"can't be taken: {error}"))
+    if reading is not None:
+        items.append(_item("OpenSTA's reading", True, reading["text"]))
+
     # read the project's libraries
-    items, found = [], {}
+    found = {}
     paths, unmatched = library_paths(libraries)
     for pattern in unmatched:
         items.append(_item(f"library {pattern}", False, "no file matches"))
@@ -609,6 +515,7 @@ def check(libraries, corner, kit_library=None):
             found.setdefault(_text(cell.name), []).append((path, library, scales, cell))
 
     # compare every cell with the kit
+    table_items, results = [], {kit_events.GATE: [], kit_events.TWICE: [], kit_events.OPENSTA: []}
     for name, places in sorted(found.items()):
         if len(places) > 1:
             items.append(_item(name, False, f"in {len(places)} libraries "
@@ -623,17 +530,62 @@ def check(libraries, corner, kit_library=None):
         except (kit.KitError, LibertyError, KitPowerError, OSError) as error:
             items.append(_item(name, False, f"kit cell can't be read: {error}"))
             continue
-        items.extend(_cell_items(name, cell, library, scales, kit_cell, kit_group, kit_scales))
+        table_items.extend(_cell_items(name, cell, library, scales, kit_cell, kit_group, kit_scales))
 
-    # gate on the median of every compared entry
-    errors = [error for item in items for error in item.get("errors", [])]
-    tables = sum(item.get("kind") == "compared" for item in items)
-    if not errors:
-        items.append(_item("kit power median", False, "no kit table entry was compared"))
-        return items
-    median = statistics.median(errors)
-    items.append(_item("kit power median", median <= BOUND_PERCENT * (1 + _ROUNDING),
-                       f"median entry error {_percent(median)} over {len(errors)} entries of "
-                       f"{tables} table{'' if tables == 1 else 's'} (bound {BOUND_PERCENT:g}%)",
-                       median=median, entries=len(errors), tables=tables))
+        # sum each event under the gate's reading and beside it
+        try:
+            vdd = kit_events.supply(kit_group, "the kit library")
+            convention, item = _convention(name, corner, kit_group, kit_cell, kit_scales, vdd, kit_override,
+                                           conventions)
+            own = kit_events.project_slopes(library, cell, scales)
+            if own is not None:
+                item["figures"] += f"; goagelib's own slopes {own[0]:.4f} to {own[1]:.4f} pJ/pF"
+            items.append(item)
+            if convention is None:
+                continue
+            compare = (name, kit_group, kit_cell, kit_scales, library, cell, scales, convention, vdd)
+            gate = kit_events.compare_cell(*compare, reading=kit_events.GATE)
+            results[kit_events.GATE].append(gate)
+            results[kit_events.TWICE].append(kit_events.compare_cell(*compare, reading=kit_events.TWICE))
+            if reading is not None:
+                results[kit_events.OPENSTA].append(kit_events.compare_cell(
+                    *compare, reading=kit_events.OPENSTA, default_always=reading["every_toggle"]))
+        except (KitPowerError, LibertyError, kit.KitError, OSError) as error:
+            items.append(_item(f"kit power events {name}", False, f"can't be compared: {error}"))
+            continue
+        items.append(_events_item(gate))
+
+    # gate on the median of every event entry
+    median, entries = _pooled(results[kit_events.GATE])
+    if median is None:
+        items.append(_item("kit power median", False, "no event entry was compared"))
+    else:
+        events = sum(result.compared for result in results[kit_events.GATE])
+        items.append(_item("kit power median", median <= BOUND_PERCENT * (1 + _ROUNDING),
+                           f"median event entry error {_percent(median)} over {_count(entries, 'entry')} of "
+                           f"{_count(events, 'event')} of {_count(len(results[kit_events.GATE]), 'cell')} "
+                           f"(bound {BOUND_PERCENT:g}%)",
+                           median=median, entries=entries, events=events, results=results[kit_events.GATE]))
+        largest = kit_events.largest(results[kit_events.GATE])
+        items.append(_item("kit power largest differences", True,
+                           "; ".join(f"{number}. {kit_events.difference_text(entry)}"
+                                     for number, entry in enumerate(largest, 1)), largest=largest))
+
+    # print the other readings beside the gate
+    items.extend(table_items)
+    table_errors = [error for item in table_items for error in item.get("errors", [])]
+    tables = sum(item.get("kind") == "compared" for item in table_items)
+    if table_errors:
+        table_median = statistics.median(table_errors)
+        items.append(_item("kit power median table by table", True,
+                           f"median entry error {_percent(table_median)} over {len(table_errors)} entries of "
+                           f"{tables} table{'' if tables == 1 else 's'}, not gated",
+                           median=table_median, entries=len(table_errors), tables=tables))
+    for key, label in ((kit_events.TWICE, "with a two-output event counted on each output"),
+                       (kit_events.OPENSTA, "under OpenSTA's reading")):
+        other, count = _pooled(results[key])
+        if other is not None:
+            items.append(_item(f"kit power median {label}", True,
+                               f"median event entry error {_percent(other)} over {count} entries, not gated",
+                               median=other, entries=count, results=results[key]))
     return items

@@ -1,0 +1,78 @@
+/* kit_event_latch.lib with a made-up D group whose when names TE, a pin the latch lacks */
+library (kit_unknown_pin) {
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1uA";
+  capacitive_load_unit (1,pf);
+  leakage_power_unit : "1pW";
+  nom_voltage : 1.2;
+  power_lut_template (energy_3x3) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.2, 1");
+    index_2 ("0.001, 0.1, 0.3");
+  }
+  power_lut_template (passive_energy_3) {
+    variable_1 : input_transition_time;
+    index_1 ("0.02, 0.2, 1");
+  }
+  cell (latch) {
+    area : 30;
+    latch (IQ,IQN) {
+      clear : "!RESET_B";
+      data_in : "D";
+      enable : "GATE";
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      internal_power () {
+        related_pin : "D";
+        rise_power (energy_3x3) {
+          values ( \
+            "0.0005, 0.0005, 0.0005", \
+            "0.0005, 0.0005, 0.0005", \
+            "0.0005, 0.0005, 0.0005" \
+          );
+        }
+        fall_power (energy_3x3) {
+          values ( \
+            "-0.0005, -0.0005, -0.0005", \
+            "-0.0005, -0.0005, -0.0005", \
+            "-0.0005, -0.0005, -0.0005" \
+          );
+        }
+      }
+    }
+    pin (D) {
+      direction : "input";
+      internal_power () {
+        when : "TE";
+        rise_power (passive_energy_3) {
+          values ( \
+            "0.002, 0.002, 0.002" \
+          );
+        }
+      }
+      internal_power () {
+        rise_power (passive_energy_3) {
+          values ( \
+            "0.018, 0.018, 0.018" \
+          );
+        }
+        fall_power (passive_energy_3) {
+          values ( \
+            "0.018, 0.018, 0.018" \
+          );
+        }
+      }
+    }
+    pin (GATE) {
+      direction : "input";
+    }
+    pin (RESET_B) {
+      direction : "input";
+    }
+  }
+}

@@ -1,0 +1,53 @@
+/* Project latch with made-up errors of 49.8% from D and 30% from GATE against kit_two_events.lib, a median of 39.9% */
+library (project_two_under) {
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1uA";
+  capacitive_load_unit (1,pf);
+  leakage_power_unit : "1pW";
+  nom_voltage : 1.2;
+  power_lut_template (POWER_3x3) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.2, 1");
+    index_2 ("0.001, 0.1, 0.3");
+  }
+  cell (latch) {
+    area : 30;
+    latch (IQ,IQN) {
+      enable : "GATE";
+      data_in : "D";
+      clear : "!RESET_B";
+    }
+    pin (D) {
+      direction : input;
+    }
+    pin (GATE) {
+      direction : input;
+    }
+    pin (RESET_B) {
+      direction : input;
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      internal_power () {
+        related_pin : "D";
+        rise_power (POWER_3x3) {
+          values ("0.1498,0.1498,0.1498", \
+                  "0.1498,0.1498,0.1498", \
+                  "0.1498,0.1498,0.1498");
+        }
+      }
+      internal_power () {
+        related_pin : "GATE";
+        rise_power (POWER_3x3) {
+          values ("0.13,0.13,0.13", \
+                  "0.13,0.13,0.13", \
+                  "0.13,0.13,0.13");
+        }
+      }
+    }
+  }
+}

@@ -188,14 +188,30 @@ A constraint table is searched again at fixed points 35% into its first and last
 | mapping | `mapping` | Yosys maps `sta/designs/map.v` onto every library |
 | timed path | `path` | OpenSTA within 10% of ngspice on `sta/designs/path.v` |
 | constraints at unseen points | `constraints` | 5% or 2 ps, and a left-out table stands in `signoff/pending` |
-| hidden-power conditions | `hidden` | a `when` never names its own pin, and toggling the pin under it changes no output on the edges that the group gives energy for |
-| fresh power against the kit | `kit_power` | median error at most 40%, each kit table in its own accounting |
+| hidden-power conditions | `hidden` | a `when` never names its own pin, toggling the pin under it changes no output on the edges that the group gives energy for, and every toggle that moves no output is charged to exactly one group |
+| fresh power against the kit | `kit_power` | median error at most 40% over the energy of every event, each kit convention applied |
 | power at unseen points | `power` | 5% or 1 fJ, whichever is larger |
 | total power of one toggling flip-flop | `sta_power` | OpenSTA within 12% of ngspice on `sta/designs/toggle.v` |
 
 The power check runs every power table again at fixed points 35% into its intervals, in both axes and in the last interval, where no characterization run lies. The power and constraint checks write their own decks, whose prologues place the write steps later and twice as far apart as the characterizer's, with the same start step and history, and every line names the history of its runs. The timed path check names the history of ff1's data. The total-power check catches an event written whole on both Q and Q_N, which every table-by-table comparison would pass. Its bound of 12% holds the share by which OpenSTA's weighting of the hidden-power `when` conditions by signal probability differs from the run, where D equals Q at every clock fall. The check computes that share from the library's tables and prints it, 5.41% for `sg13g2_dfrbp_2` at `typ_1p20V_25C` in the `make verify` of this version.
 
-The kit comparison fits each kit output table's slope against load and converts the project's values to that table's accounting before it takes the error. The output tables of the kit's `sg13g2_dfrbp_2` rise by about 0.72 pJ/pF, half of VDD squared, and hold a capture's whole energy on both Q and Q_N, while those of its latch have no slope. The report gives every table's fitted slope.
+### Fresh power against the kit
+
+The kit and goagelib split one event's energy between tables differently, so the kit check compares whole events. An event is one input edge from one stable state of the cell, such as CLK rising with D = 1, Q = 0 and RESET_B = 1. For each library the check sums the tables that a Liberty reader charges for the event, at each of the kit's grid points of the edge's slew and the output's load.
+
+| side of the event | tables charged |
+|---|---|
+| each output that switches | the group of that output whose `related_pin` is the toggling pin and whose `when` holds before the edge |
+| the toggling input | every group of that pin whose `when` holds, or the group without `when` where none holds |
+
+Before it compares, the check applies the kit's own conventions for each cell. They are committed in the `[kit_power]` section of the cell's description, and the check derives them again from the kit's tables alone and fails where the two differ.
+
+| cell | kit convention | evidence in the kit |
+|---|---|---|
+| `sg13g2_dfrbp_2` | each output table holds half of C VDD^2, taken out before comparing, and Q and Q_N each hold a whole capture or clear, so the kit's outputs count once | fitted slopes of 0.7165 to 0.7205 pJ/pF against 0.72, and each table 1.27 to 1.43 times the one-output sibling `sg13g2_dfrbpq_2`'s table of the same event |
+| `sg13g2_dlhrq_1` | the output tables hold no load energy | fitted slopes of -0.0006 to 0.0002 pJ/pF |
+
+goagelib's own tables hold no load energy and split a two-output event evenly between Q and Q_N. The gate is the median error over every event entry of every compared cell. An entry where both energies are 0 is left out and counted, and one where only the kit's is 0 counts as infinite. An event whose output move one library charges to no table, such as the latch's RESET_B rise arc that goagelib leaves out, is left out and named. The check also prints the median per cell, the five largest differences in fJ, and, without gating, the old table-by-table figure and the event figure under OpenSTA's reading. That reading comes from a run of `sta/power_reading.tcl` on the kit's latch, in which OpenSTA 3.1.0 charges D's group without `when` on every toggle at a duty of 1.00, beside the groups whose `when` holds.
 
 ## Degradation report
 
@@ -217,17 +233,22 @@ The summary is committed as `doc/degradation.rst`. `make summary` writes it agai
 
 ### Kit power reason
 
-The fresh power may differ from the kit's tables by a median of 40%. To measure why, the report extracts `sg13g2_dfrbp_2` and `sg13g2_dlhrq_1` from the kit's layout with Magic and the kit's own rules, capacitance only, and characterizes their output and hidden power on the kit's grid at `typ_1p20V_25C`. The extracted netlists carry the kit's net names, matched by netgen, and each extraction refuses a layout whose transistors differ from the kit's. The written libraries stay on the plain netlists.
+The fresh power may differ from the kit's tables by a median of 40%. The report measures how far each step of the event comparison moves that median, and whether wiring capacitance explains what is left. For the second question it extracts `sg13g2_dfrbp_2` and `sg13g2_dlhrq_1` from the kit's layout with Magic and the kit's own rules, capacitance only, and characterizes their output and hidden power on the kit's grid at `typ_1p20V_25C`, with the models' `pre_layout` allowance at its default of 1 and at 0. The extracted netlists carry the kit's net names, matched by netgen, and each extraction refuses a layout whose transistors differ from the kit's. The written libraries stay on the plain netlists.
 
-The kit's transistor models default to `pre_layout=1`, an allowance for a layout not yet drawn, and the report runs the extracted netlists with and without it. The figures below are those of `doc/degradation.rst`, which `make report` wrote and which CI checks against its own run of it.
+The figures below are those of `doc/degradation.rst`, which `make report` wrote in this version and which CI checks against its own run.
 
-| netlists | median error | `sg13g2_dfrbp_2` | `sg13g2_dlhrq_1` |
-|---|---|---|---|
-| plain, as written | 38.89% | 10.40% | 99.87% |
-| extracted | 55.52% | 9.26% | 165.36% |
-| extracted, `pre_layout=0` | 39.64% | 10.16% | 121.63% |
+| comparison | netlists | both cells | `sg13g2_dfrbp_2` | `sg13g2_dlhrq_1` |
+|---|---|---|---|---|
+| table by table | plain | 38.89% | 10.40% | 99.87% |
+| by event, a two-output event counted on each output | plain | 39.37% | 39.36% | 40.17% |
+| by event, each kit convention applied (the gate) | plain | 16.79% | 13.74% | 40.17% |
+| by event under OpenSTA's reading | plain | 69.86% | 77.49% | 61.17% |
+| by event, each kit convention applied | extracted | 40.32% | 40.32% | 40.44% |
+| by event, each kit convention applied | extracted, `pre_layout=0` | 17.34% | 16.00% | 35.74% |
 
-Wiring capacitance thus does not explain the width. The latch's tables carry it, with its D to Q tables of equal size and opposite sign among them. The extracted totals are 17.721 fF for `sg13g2_dfrbp_2` and 8.150 fF for `sg13g2_dlhrq_1`. One extraction takes about a second, and the two sets of power runs took 2,198 runs in the 3 min 51 s of a `make report` of this version on 6 workers.
+Summing whole events, with the kit's capture counted once as its sibling shows it is held, takes the median from 38.89% to 16.79%. Wiring capacitance does not narrow it further. The report also times one toggling `sg13g2_dfrbp_2` in OpenSTA with either library against the ngspice run of the `sta_power` check. OpenSTA gives 77.476 uW with the kit's library and 35.268 uW with goagelib's, against 33.558 uW in ngspice. Two kit conventions count twice there: the kit's output tables hold half of the load's C VDD^2, which OpenSTA charges again as switching power, and Q and Q_N each hold a whole capture, which OpenSTA adds.
+
+The extracted totals are 17.721 fF for `sg13g2_dfrbp_2` and 8.150 fF for `sg13g2_dlhrq_1`, and one extraction takes about a second.
 
 ## Sample
 
