@@ -74,12 +74,13 @@ All corners share one set of aged netlists, so after `netlists` under a new prof
 
 | `make sample`, from an empty cache | runs | time points | steps taken | time on 2 workers |
 |---|---|---|---|---|
+| commit be5b960, the same, in its `.ci/run` under `taskset -c 0,1` | 2,548 | 0.956 million | 1.491 million | 927 s |
 | commit 5087f48, switched start, steps under a 20 ps cap, in its `.ci/run` under `taskset -c 0,1` | 2,548 | 0.956 million | 1.491 million | 810 s |
 | commit 828d267, the same under a 10 ps cap | 2,540 | 2.039 million | 2.446 million | 1,265 s |
 | commit adfd838, forced start, `make sample` in a clone under `taskset -c 0,1` | 2,547 | not counted | not counted | 1,424 s |
 | commit adfd838, the same again with a counter around each transient | 2,547 | 2.253 million | not counted | 1,228 s |
 
-Other simulations ran on the machine's other cores during all but the first of these runs, so their times compare only roughly. The whole `.ci/run` of commit 5087f48 took 36 min 28 s from a clean clone under `taskset -c 0,1`, within the 60 minutes that CI may take on 2 cores.
+Other simulations ran on the machine's other cores during all of these runs but that of commit 5087f48, so their times compare only roughly. The whole `.ci/run` of commit 5087f48 took 36 min 28 s from a clean clone under `taskset -c 0,1`, and that of commit be5b960 45 min 41 s, with a second `.ci/run` on the other six cores for its first 18 minutes. Both lie within the 60 minutes that CI may take on 2 cores. Most of the growth is the test of the doubled energies, whose 1,133 runs on the kit grid no cache holds when the tests start.
 
 Every run is stored in a cache, keyed by the deck with its netlists, the point, the corner, the measurement and the simulator and kit files. The cache lives in the checkout's `build/cache/`. Set `GOAGELIB_CACHE` to a folder to keep it elsewhere, for example to share it between clones, and move the folder there to keep the runs you have. A later run takes every stored point from the cache. Once the committed files of commit 44712ab were written, `goagelib characterize --cells sg13g2_dfrbp_2 --corners typ_1p20V_25C` ran again in 3.4 s with no simulation and wrote the same file.
 
