@@ -8,8 +8,9 @@ from pathlib import Path
 
 from goagelib import corners, project
 from goagelib.char import kitdata
-from goagelib.liberty import LibertyError, get, parse, unquote
+from goagelib.liberty import LibertyError, get, parse
 from goagelib.verify import power_tables
+from goagelib.verify.power_tables import words
 
 # arc family of an output timing group by its timing_type
 OUTPUT_FAMILIES = {
@@ -137,10 +138,6 @@ class Pair:
 
 # Reading
 
-def _text(value):
-    return " ".join(unquote(str(value)).split()) if value is not None else ""
-
-
 def _numbers(values, what):
     if isinstance(values, (int, float)):
         values = str(values)
@@ -163,8 +160,8 @@ def read_cell(path):
     cells = library.groups("cell")
     if len(cells) != 1:
         raise ReportError(f"library {path} holds {len(cells)} cells, not the one of a per-cell file")
-    if _text(cells[0].name) != path.stem:
-        raise ReportError(f"library {path} holds cell {_text(cells[0].name)}, not {path.stem}")
+    if words(cells[0].name) != path.stem:
+        raise ReportError(f"library {path} holds cell {words(cells[0].name)}, not {path.stem}")
     return library, cells[0], text
 
 
@@ -194,10 +191,10 @@ def _points(indexes):
 
 def _key_label(pin, group):
     """Key and label of a timing or internal power group, without its table."""
-    related = _text(get(group, "related_pin", ""))
-    when = _text(get(group, "when", ""))
+    related = words(get(group, "related_pin", ""))
+    when = words(get(group, "when", ""))
     if group.kind == "timing":
-        timing_type = _text(get(group, "timing_type", "combinational"))
+        timing_type = words(get(group, "timing_type", "combinational"))
         label = f"{pin} from {related} {timing_type}"
         key = (pin, "timing", related, timing_type, when)
     else:
@@ -212,7 +209,7 @@ def _kind(direction, group, measure, where):
     """Kind of a table by its pin direction, group and measure."""
     if group.kind == "internal_power":
         return "output internal power" if direction == "output" else "hidden power"
-    timing_type = _text(get(group, "timing_type", "combinational"))
+    timing_type = words(get(group, "timing_type", "combinational"))
     if measure in ("delay", "transition") and timing_type in OUTPUT_FAMILIES:
         return f"{OUTPUT_FAMILIES[timing_type]} {measure}"
     if measure == "constraint" and timing_type in CONSTRAINT_KINDS:
@@ -238,7 +235,7 @@ def tables(path):
 
     # leakage per state
     for group in cell.groups("leakage_power"):
-        when = _text(get(group, "when", ""))
+        when = words(get(group, "when", ""))
         label = f"leakage when {when}" if when else "leakage"
         values = _numbers(get(group, "value", ""), f"{path}: {label} value")
         if len(values) != 1:
@@ -246,8 +243,8 @@ def tables(path):
         add(("leakage_power", when), ("leakage", "", label, [], values, "leakage"), label)
 
     for pin in cell.groups("pin"):
-        name = _text(pin.name)
-        direction = _text(get(pin, "direction", ""))
+        name = words(pin.name)
+        direction = words(get(pin, "direction", ""))
 
         # pin capacitance of inputs
         if direction == "input":
@@ -281,7 +278,7 @@ def unit_scales(library, path):
     """SI value of one library unit of each quantity."""
     try:
         scales = power_tables.units(library, str(path))
-        leakage = kitdata._unit_scale(_text(get(library, "leakage_power_unit", "")), "leakage_power_unit")
+        leakage = kitdata._unit_scale(words(get(library, "leakage_power_unit", "")), "leakage_power_unit")
     except (power_tables.KitPowerError, kitdata.KitDataError) as error:
         raise ReportError(f"{path}: {error}") from None
     return {"time": scales["time"] * 1e-9, "capacitance": scales["capacitance"] * 1e-12,
@@ -300,9 +297,9 @@ def compare(fresh_path, aged_path):
     """Entries of one cell from its fresh and aged files, and the aged file's profile."""
     fresh_library, fresh_cell, _ = read_cell(fresh_path)
     aged_library, aged_cell, aged_text = read_cell(aged_path)
-    if _text(fresh_cell.name) != _text(aged_cell.name):
-        raise ReportError(f"{fresh_path} holds {_text(fresh_cell.name)} and {aged_path} "
-                          f"holds {_text(aged_cell.name)}")
+    if words(fresh_cell.name) != words(aged_cell.name):
+        raise ReportError(f"{fresh_path} holds {words(fresh_cell.name)} and {aged_path} "
+                          f"holds {words(aged_cell.name)}")
 
     # refuse units that differ
     for unit in UNITS:
@@ -318,7 +315,7 @@ def compare(fresh_path, aged_path):
         raise ReportError(f"{aged[key][2]} is in {aged_path} but not in {fresh_path}")
 
     # pair the entries point by point
-    cell = _text(fresh_cell.name)
+    cell = words(fresh_cell.name)
     scales = unit_scales(fresh_library, fresh_path)
     entries = []
     for key, (kind, edge, label, indexes, values, quantity) in fresh.items():

@@ -6,9 +6,9 @@ from pathlib import Path
 
 from goagelib import corners, kit, project
 from goagelib.char import characterize
-from goagelib.liberty import cell_library, parse, write
+from goagelib.liberty import cell_library, write
 from goagelib.report.degradation import ReportError
-from goagelib.verify import kit_events, kit_power, power_tables, sta_power
+from goagelib.verify import kit_power, sta_power
 
 # corner, cells and command of the measurement
 CORNER = "typ_1p20V_25C"
@@ -132,14 +132,8 @@ def compare(paths, label):
             comparison.errors.setdefault((reading, result.cell), []).extend(result.errors)
             comparison.signed.setdefault((reading, result.cell), []).extend(result.signed)
     comparison.conventions = [item for item in items if item["name"].startswith("kit convention ")]
+    comparison.slopes = {item["name"].split()[-1]: item["own_slopes"] for item in comparison.conventions}
     comparison.reading = by_name["OpenSTA's reading"]["figures"]
-
-    # fit the project's own load slopes
-    for path in paths:
-        library = parse(path)
-        scales = power_tables.units(library, str(path))
-        for cell in library.groups("cell"):
-            comparison.slopes[str(cell.name)] = kit_events.project_slopes(library, cell, scales)
     if not comparison.count("gate"):
         raise ReportError(f"kit power comparison on the {label} netlists compared no entry")
     return comparison

@@ -22,7 +22,7 @@ def _plural(count, word):
 
 # Judging one group
 
-def _stateplain_text(cell, pin, inputs, outputs):
+def _state_text(cell, pin, inputs, outputs):
     levels = [f"{name}={inputs[name]}" for name in cell.inputs if name != pin]
     levels += [f"{name}={level}" for name, level in outputs.items()]
     return " ".join(levels)
@@ -58,7 +58,7 @@ def _judge_edge(cell, pin, when, edge, old, new):
         after = cell.outputs(after_inputs, cell.toggled(inputs, after_inputs, pair))
         changes = [f"{name} from {outputs[name]} to {after[name]}" for name in outputs if after[name] != outputs[name]]
         if changes:
-            return len(states), (f"{edge} with {_stateplain_text(cell, pin, inputs, outputs)} "
+            return len(states), (f"{edge} with {_state_text(cell, pin, inputs, outputs)} "
                                  f"changes {' and '.join(changes)}")
     return len(states), None
 

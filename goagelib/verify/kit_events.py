@@ -5,10 +5,10 @@ import statistics
 from dataclasses import dataclass, field
 
 from goagelib import project
-from goagelib.liberty import find, get, unquote
+from goagelib.liberty import find, get
 from goagelib.verify import power_events
 from goagelib.verify.power_events import EventError
-from goagelib.verify.power_tables import KitPowerError, fit_slope, interpolate, read_table
+from goagelib.verify.power_tables import KitPowerError, fit_slope, interpolate, read_table, words
 
 # shares of C VDD^2 that a kit output table may hold
 LOAD_SHARES = (0.0, 0.5, 1.0)
@@ -29,10 +29,6 @@ LARGEST = 5
 GATE = "gate"
 TWICE = "twice"
 OPENSTA = "opensta"
-
-
-def _text(value):
-    return " ".join(unquote(str(value)).split()) if value is not None else ""
 
 
 # Kit conventions
@@ -84,7 +80,7 @@ def committed(cell, folder=None):
 def supply(library, source):
     """Nominal supply of a library in volts."""
     try:
-        return float(_text(get(library, "nom_voltage", None)))
+        return float(words(get(library, "nom_voltage", None)))
     except ValueError:
         raise KitPowerError(f"{source} gives no nom_voltage that can be read") from None
 
@@ -104,7 +100,7 @@ def output_slopes(library, cell_group, scales):
 
 def load_share(library, cell_group, scales, vdd):
     """Share of C VDD^2 that every output table of a kit cell holds, and the slopes it rests on."""
-    name = _text(cell_group.name)
+    name = words(cell_group.name)
     slopes = output_slopes(library, cell_group, scales)
     if not slopes:
         raise KitPowerError(f"kit cell {name} has no output power table with two loads, so its load share "
@@ -150,7 +146,7 @@ def sibling_ratios(library, cell_group, sibling_library, sibling_group, scales, 
             continue
         match = sibling_events.get(_event_key(event, common))
         if match is None or len(match.switched) != 1:
-            raise KitPowerError(f"sibling {_text(sibling_group.name)} has no event like {event.label()} "
+            raise KitPowerError(f"sibling {words(sibling_group.name)} has no event like {event.label()} "
                                 f"that moves one output")
         own, uncovered = power_events.charges(own_groups, event)
         theirs, sibling_uncovered = power_events.charges(sibling_groups, match)
@@ -170,11 +166,11 @@ def sibling_ratios(library, cell_group, sibling_library, sibling_group, scales, 
             mine -= share * (load or 0.0) * vdd * vdd
             other -= sibling_share * (load or 0.0) * vdd * vdd
             if other <= 0:
-                raise KitPowerError(f"sibling {_text(sibling_group.name)} holds no positive energy for "
+                raise KitPowerError(f"sibling {words(sibling_group.name)} holds no positive energy for "
                                     f"{match.label()} at slew {slew} ns and load {load} pF")
             ratios.append((f"{event.label()} on {charge.output}", mine / other))
     if not ratios:
-        raise KitPowerError(f"kit cell {_text(cell_group.name)} has no event that moves two outputs")
+        raise KitPowerError(f"kit cell {words(cell_group.name)} has no event that moves two outputs")
     return ratios
 
 
@@ -184,13 +180,13 @@ def derive(library, cell_group, scales, vdd, sibling_group=None, sibling_library
     The sibling, a kit cell with one output and the same storage, decides
     whether each output of a two-output event holds the whole event.
     """
-    name = _text(cell_group.name)
+    name = words(cell_group.name)
     share, slopes = load_share(library, cell_group, scales, vdd)
     convention = Convention(cell=name, load_share=share, slopes=(min(slopes), max(slopes)))
     if sibling_group is None:
         return convention, []
     sibling_library = sibling_library if sibling_library is not None else library
-    sibling = _text(sibling_group.name)
+    sibling = words(sibling_group.name)
     sibling_share, _ = load_share(sibling_library, sibling_group, scales, vdd)
     ratios = sibling_ratios(library, cell_group, sibling_library, sibling_group, scales, vdd, share, sibling_share)
     wholes = {ratio >= WHOLE_RATIO for _, ratio in ratios}

@@ -5,10 +5,10 @@ import statistics
 from itertools import product
 
 from goagelib import corners, kit, logic
-from goagelib.liberty import LibertyError, find, get, parse, unquote
-from goagelib.verify import kit_events, sta_reading
+from goagelib.liberty import LibertyError, find, get, parse
+from goagelib.verify import kit_events, power_events, sta_reading
 from goagelib.verify.mapping import library_paths
-from goagelib.verify.power_tables import KitPowerError, fit_slope, interpolate, read_table, units
+from goagelib.verify.power_tables import KitPowerError, fit_slope, interpolate, read_table, units, words
 
 # median entry error that the specification allows, in percent
 BOUND_PERCENT = 40.0
@@ -28,10 +28,6 @@ _LEVELS = {"L": 0, "H": 1}
 
 def _item(name, passed, figures, **details):
     return {"name": name, "passed": passed, "figures": figures, **details}
-
-
-def _text(value):
-    return " ".join(unquote(str(value)).split()) if value is not None else ""
 
 
 def _count(number, word):
@@ -75,11 +71,11 @@ def opposite(first, second):
 # Cell states
 
 def _direction(pin):
-    return _text(get(pin, "direction", ""))
+    return words(get(pin, "direction", ""))
 
 
 def _pins(cell, direction):
-    return [_text(name) for pin in cell.groups("pin") if _direction(pin) == direction for name in pin.args]
+    return [words(name) for pin in cell.groups("pin") if _direction(pin) == direction for name in pin.args]
 
 
 def _state_names(cell):
@@ -87,9 +83,9 @@ def _state_names(cell):
     names = []
     for group in cell.groups():
         if group.kind in ("ff", "latch"):
-            names.extend(_text(name) for name in group.args)
+            names.extend(words(name) for name in group.args)
         elif group.kind == "statetable" and len(group.args) == 2:
-            names.extend(_text(group.args[1]).split())
+            names.extend(words(group.args[1]).split())
     return names
 
 
@@ -101,7 +97,7 @@ def outputs_reading_state(cell):
         if _direction(pin) != "output":
             continue
         function = get(pin, "function", None) or get(pin, "state_function", None)
-        if function is not None and logic.names(_text(function)) & state:
+        if function is not None and logic.names(words(function)) & state:
             count += len(pin.args)
     return count
 
@@ -119,14 +115,14 @@ def cell_states(cell):
     for group in cell.groups():
         if group.kind in ("ff", "latch") and group.args:
             pairs.append(group)
-            free.append(_text(group.args[0]))
+            free.append(words(group.args[0]))
         elif group.kind == "statetable" and len(group.args) == 2:
-            free.extend(_text(group.args[1]).split())
+            free.extend(words(group.args[1]).split())
     outputs = []
     for pin in cell.groups("pin"):
         function = get(pin, "function", None) or get(pin, "state_function", None)
         if _direction(pin) == "output" and function is not None:
-            outputs.extend((_text(name), _text(function)) for name in pin.args)
+            outputs.extend((words(name), words(function)) for name in pin.args)
 
     states = []
     names = inputs + free
@@ -135,21 +131,21 @@ def cell_states(cell):
 
         # set the inverse of each state variable
         for group in pairs:
-            first = _text(group.args[0])
-            second = _text(group.args[1]) if len(group.args) > 1 else None
+            first = words(group.args[0])
+            second = words(group.args[1]) if len(group.args) > 1 else None
             if second:
                 values[second] = 1 - values[first]
             clear, preset = get(group, "clear", None), get(group, "preset", None)
             if clear is None or preset is None:
                 continue
-            if not (logic.evaluate(_text(clear), values) and logic.evaluate(_text(preset), values)):
+            if not (logic.evaluate(words(clear), values) and logic.evaluate(words(preset), values)):
                 continue
             for variable, attribute in ((first, "clear_preset_var1"), (second, "clear_preset_var2")):
-                level = _text(get(group, attribute, "N"))
+                level = words(get(group, attribute, "N"))
                 if variable and level in _LEVELS:
                     values[variable] = _LEVELS[level]
                 elif variable and level != "N":
-                    raise KitPowerError(f"{attribute} '{level}' of cell {_text(cell.name)} can't be read")
+                    raise KitPowerError(f"{attribute} '{level}' of cell {words(cell.name)} can't be read")
 
         # give each output the level of its function
         for name, function in outputs:
@@ -169,20 +165,6 @@ def when_set(when, states):
 
 
 # Power groups
-
-def power_groups(cell):
-    """Internal power groups of a cell as dicts of pin, related pin, when and tables."""
-    groups = []
-    for pin in cell.groups("pin"):
-        for group in pin.groups("internal_power"):
-            tables = {kind: find(group, kind) for kind in TABLES if find(group, kind) is not None}
-            when = get(group, "when", None)
-            for name in pin.args:
-                groups.append({"pin": _text(name), "direction": _direction(pin),
-                               "related": _text(get(group, "related_pin", "")),
-                               "when": _text(when) if when is not None else None, "tables": tables})
-    return groups
-
 
 def _label(cell, group, kind):
     text = f"{cell} {group['pin']} " + (f"from {group['related']}" if group["related"] else "hidden")
@@ -267,8 +249,8 @@ def _cell_items(name, project_cell, project_library, project_scales, kit_cell, k
     except ValueError as error:
         return [_item(f"{name} states", False, f"the cell's states can't be built: {error}",
                       kind="unreadable", errors=[])]
-    kit_groups = power_groups(kit_cell)
-    project_groups = power_groups(project_cell)
+    kit_groups = power_events.power_groups(kit_cell, TABLES)
+    project_groups = power_events.power_groups(project_cell, TABLES)
 
     # evaluate each when once
     sets = {}
@@ -451,8 +433,7 @@ def _events_item(result):
     median = f"median error {_percent(result.median)} over " if result.errors else "no entry compared, "
     figures = median + counts
     if result.left_out:
-        count = len(result.left_out)
-        figures += f"; {count} event{'' if count == 1 else 's'} left out: " + "; ".join(result.left_out)
+        figures += f"; {_count(len(result.left_out), 'event')} left out: " + "; ".join(result.left_out)
     return _item(f"kit power events {result.cell}", True, figures, result=result)
 
 
@@ -512,7 +493,7 @@ def check(libraries, corner, kit_library=None, conventions=None, reading=None):
         if not cells:
             items.append(_item(f"library {path}", False, "holds no cell"))
         for cell in cells:
-            found.setdefault(_text(cell.name), []).append((path, library, scales, cell))
+            found.setdefault(words(cell.name), []).append((path, library, scales, cell))
 
     # compare every cell with the kit
     table_items, results = [], {kit_events.GATE: [], kit_events.TWICE: [], kit_events.OPENSTA: []}
@@ -540,6 +521,7 @@ def check(libraries, corner, kit_library=None, conventions=None, reading=None):
             own = kit_events.project_slopes(library, cell, scales)
             if own is not None:
                 item["figures"] += f"; goagelib's own slopes {own[0]:.4f} to {own[1]:.4f} pJ/pF"
+            item["own_slopes"] = own
             items.append(item)
             if convention is None:
                 continue

@@ -5,6 +5,7 @@ from dataclasses import dataclass
 
 from goagelib import logic
 from goagelib.liberty import get, unquote
+from goagelib.verify.power_tables import words
 
 TABLES = ("rise_power", "fall_power")
 
@@ -18,10 +19,6 @@ class EventError(ValueError):
 
 class Undecided(ValueError):
     """A cell or state that the check can't judge."""
-
-
-def _text(value):
-    return " ".join(unquote(str(value)).split()) if value is not None else ""
 
 
 def plain_text(value):
@@ -242,18 +239,18 @@ def events(cell):
 
 # Power groups
 
-def power_groups(cell_group):
-    """Internal power groups of a cell as dicts of pin, direction, related pin, when and tables."""
+def power_groups(cell_group, kinds=TABLES):
+    """Internal power groups of a cell as dicts of pin, direction, related pin, when and tables of the kinds."""
     groups = []
     for pin in cell_group.groups("pin"):
-        direction = _text(get(pin, "direction", ""))
+        direction = words(get(pin, "direction", ""))
         for group in pin.groups("internal_power"):
-            tables = {kind: group.groups(kind)[0] for kind in TABLES if group.groups(kind)}
+            tables = {kind: group.groups(kind)[0] for kind in kinds if group.groups(kind)}
             when = get(group, "when", None)
             for name in pin.args:
-                groups.append({"pin": _text(name), "direction": direction,
-                               "related": _text(get(group, "related_pin", "")),
-                               "when": _text(when) if when is not None else None, "tables": tables})
+                groups.append({"pin": words(name), "direction": direction,
+                               "related": words(get(group, "related_pin", "")),
+                               "when": words(when) if when is not None else None, "tables": tables})
     return groups
 
 

@@ -18,7 +18,8 @@ class KitPowerError(ValueError):
     """A library, table or expression that the check can't read."""
 
 
-def _text(value):
+def words(value):
+    """Text of an attribute value with its quotes and runs of white space taken out."""
     return " ".join(unquote(str(value)).split()) if value is not None else ""
 
 
@@ -27,15 +28,15 @@ def _text(value):
 def units(library, source):
     """Nanoseconds, picofarads and picojoules per unit of a library."""
     try:
-        time = kitdata._unit_scale(_text(get(library, "time_unit", "")), "time_unit") / 1e-9
-        voltage = kitdata._unit_scale(_text(get(library, "voltage_unit", "")), "voltage_unit")
+        time = kitdata._unit_scale(words(get(library, "time_unit", "")), "time_unit") / 1e-9
+        voltage = kitdata._unit_scale(words(get(library, "voltage_unit", "")), "voltage_unit")
     except kitdata.KitDataError as error:
         raise KitPowerError(f"{source}: {error}") from None
     load = get(library, "capacitive_load_unit", None)
-    if not isinstance(load, list) or len(load) != 2 or _text(load[1]).lower() not in kitdata.SCALE:
+    if not isinstance(load, list) or len(load) != 2 or words(load[1]).lower() not in kitdata.SCALE:
         raise KitPowerError(f"{source}: capacitive_load_unit {load!r} can't be read")
     try:
-        capacitance = float(_text(load[0])) * kitdata.SCALE[_text(load[1]).lower()] / 1e-12
+        capacitance = float(words(load[0])) * kitdata.SCALE[words(load[1]).lower()] / 1e-12
     except ValueError:
         raise KitPowerError(f"{source}: capacitive_load_unit {load!r} can't be read") from None
 
@@ -69,7 +70,7 @@ def table_indexes(library, table):
 
     The indexes are (number, values) pairs, values as the library writes them.
     """
-    name = _text(table.name) if table.name is not None else "scalar"
+    name = words(table.name) if table.name is not None else "scalar"
     template = None
     if name != "scalar":
         template = find(library, "power_lut_template", name) or find(library, "lu_table_template", name)
@@ -96,7 +97,7 @@ def read_table(library, table, scales):
     # place each index on the slew or load axis
     axes = {}
     for number, values in indexes:
-        variable = _text(get(template, f"variable_{number}", "")) if template is not None else ""
+        variable = words(get(template, f"variable_{number}", "")) if template is not None else ""
         if variable in _SLEW_AXES:
             axis, scale = "slews", scales["time"]
         elif variable in _LOAD_AXES:

@@ -205,7 +205,7 @@ The kit and goagelib split one event's energy between tables differently, so the
 | each output that switches | the group of that output whose `related_pin` is the toggling pin and whose `when` holds before the edge |
 | the toggling input | every group of that pin whose `when` holds, or the group without `when` where none holds |
 
-Before it compares, the check applies the kit's own conventions for each cell. They are committed in the `[kit_power]` section of the cell's description, and the check derives them again from the kit's tables alone and fails where the two differ.
+Before it compares, the check applies the kit's own conventions for each cell. They are committed in the `[kit_power]` section of the cell's description, and the check derives them again from the kit's tables alone and fails where the two differ. The evidence below is what that derivation prints at `typ_1p20V_25C` in `make verify`, and `tests/test_verify_kit_power.py` holds the committed digits to it.
 
 | cell | kit convention | evidence in the kit |
 |---|---|---|
