@@ -41,8 +41,10 @@ sample: netlists
 verify: netlists libraries
 	$(GOAGELIB) verify \
 	  --fresh build/lib/typ_1p20V_25C.lib --aged build/lib/typ_1p20V_25C_eol.lib \
-	  --libraries 'lib/*/sg13g2_dfrbp_2.lib' 'build/lib/*.lib' \
+	  --libraries 'build/lib/*.lib' \
 	  --hidden-libraries 'lib/*/*.lib'
+	$(GOAGELIB) verify --only beside_kit --corner typ_1p20V_25C \
+	  --beside-fresh build/lib/typ_1p20V_25C.lib --beside-aged build/lib/typ_1p20V_25C_eol.lib
 	$(GOAGELIB) verify --only kit_power --kit-power-libraries 'lib/typ_1p20V_25C/*.lib' --corner typ_1p20V_25C
 	$(GOAGELIB) verify --only power --power-library build/lib/typ_1p20V_25C.lib --corner typ_1p20V_25C
 	$(GOAGELIB) verify --only power --power-library build/lib/typ_1p20V_25C_eol.lib --corner typ_1p20V_25C_eol

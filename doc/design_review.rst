@@ -148,6 +148,51 @@ The first case came from reading the kit's power tables beside goagelib's, event
      - The hidden-power condition check enumerates the same events as the comparison and requires exactly one group of the toggling pin to hold in each state where the toggle moves no output, with the table of its edge.
      - ``tests/test_verify_hidden_conditions.py`` (a flip-flop with one state left uncovered, one with two groups in the same state, one whose group lacks the edge's table, and the committed libraries)
 
+Use beside the kit's library
+---------------------------
+
+These cases came from timing and mapping a design whose registers come from goagelib's libraries and every other cell from the kit's, as a new user would. The last row is fault 14 of the plan's second review round.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - OpenSTA 3.1.0 names a cell from the first library read and times it with the last one read. With the kit's library first, ``get_lib_cells`` names the kit's ``sg13g2_dfrbp_2`` while the path is timed on goagelib's tables, and the other way round the cell is named as goagelib's and timed on the kit's. Nothing told the user which order gives which, and no check covered it.
+     - Wrong numbers, silently
+     - The recipe ``sta/beside_kit.tcl`` defines a fresh and an aged corner and reads the kit's library first and goagelib's second at each. The ``beside_kit`` check of ``make verify`` compares OpenSTA's clock-to-Q and setup lookups of goagelib's flip-flop with goagelib's tables, and a kit NAND's with the kit's, within 0.1 ps at both corners.
+     - ``tests/test_beside_kit.py`` (the check passes in the recipe's order and fails on clock-to-Q and setup at both corners in the other, the bound just past in either lookup, a hand calculation on a table whose axes run load first), and the ``beside_kit`` check in ``make verify``
+   * - 2
+     - OpenSTA matches timing groups between the two libraries by related pin, type, sense, ``when`` and ``sdf_cond``, and times a group without a match on the first library's table after Warning 1111. With the kit's library first, the latch's left-out constraints and the flip-flop's clear and preset arcs, which goagelib split by a ``when`` on CLK, were timed at end of life on the kit's fresh tables.
+     - Wrong numbers, silently
+     - Each timing group takes the keys of one kit group, and the writer refuses any other key and two groups under one key. The clear and preset arcs are one group each, over both clock phases, taking the larger delay and transition at each point. The recipe refuses a cell with any timing-group warning, a left-out arc among them, and a signal port that the other cell lacks.
+     - ``tests/test_cell_library.py`` (every written group keyed as the kit's, another ``when``, sense or ``sdf_cond`` refused, two groups under one key refused), ``tests/test_beside_kit.py`` (a copy with the clear arc's ``when`` changed, one with the removal arc left out and one with a port renamed, each refused, the changed copy refused after a ``suppress_msg`` of the warnings, and a sequential kit cell that goagelib lacks)
+   * - 3
+     - ``abc -liberty build/lib/typ_1p20V_25C_eol.lib`` stops with "Library with only 0 cell classes cannot be used", because a goagelib library holds no combinational cell. The mapping check passed only because its design had no logic between its registers.
+     - Blocks a requirement
+     - ``sta/map.tcl`` maps flip-flops and latches with ``dfflibmap`` to goagelib's library and logic with ``abc`` to the kit's library of the same corner. The design ``sta/designs/map.v`` holds logic between two register banks and a latch.
+     - ``tests/test_verify_mapping.py`` (the mapped netlist holds goagelib's 4 flip-flops and latch and the kit's logic cells, a library without the latch fails, the kit's library in goagelib's place fails), and the mapping check in ``make verify``
+   * - 4
+     - Aging can make hold slack larger. On ``sta/designs/path.v``, two ``sg13g2_dfrbp_2`` with a 0.1 ns clock transition, ``report_checks -path_delay min`` of OpenSTA gives 0.2194 ns at ff2/D on the fresh merged library of this version and 0.2434 ns on the aged one, so hold timed on the aged library alone is optimistic. The documents did not say to time hold on both.
+     - Wrong numbers, silently
+     - The recipe reports setup at the aged corner and hold at both, and the report gives the setup and hold slack of the recipe's design at both corners.
+     - ``tests/test_beside_kit.py`` (both corners' slacks), ``tests/test_report.py`` (the hold section)
+   * - 5
+     - The report gave the guard band in percent only, which for hold and removal, whose fresh values lie near zero, read 569% and 160%.
+     - Misleads the user
+     - Every kind's margin is given in ps, fJ, pW or fF beside the percent, and the constraint kinds in ps alone.
+     - ``tests/test_report.py`` (two kinds with unequal margins in both orders, a hold margin in ps with no percent, a fresh value of zero counted in the absolute columns, an fJ margin against a hand calculation)
+   * - 14
+     - With the kit's library read first, an arc that goagelib leaves out or writes under another ``when`` gets no corner match, and OpenSTA times it at end of life on the kit's fresh table after a warning. At 150 C a copied header would also state ``nom_temperature : 125``.
+     - Wrong numbers, silently
+     - Rows 1 and 2 above. The writer states each corner's own temperature, process and voltage from the specification, and takes no header value of the kit's library for them.
+     - ``tests/test_beside_kit.py`` (both reading orders, the copy with one ``when`` changed), ``tests/test_cell_library.py`` (a library at 150 C states 150 as its nominal and operating temperature)
+
 Power
 -----
 

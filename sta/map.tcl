@@ -1,24 +1,28 @@
-# Flip-flop mapping in Yosys
+# Register and logic mapping in Yosys
 #
-# Run it as "yosys -c sta/map.tcl" with three variables in the environment.
-# GOAGELIB_MAP_LIBERTY names the library, GOAGELIB_MAP_DESIGN the Verilog
-# design whose top module is map, and GOAGELIB_MAP_STAT the JSON file that
-# receives the cell counts of the mapped design.
+# Run it as "yosys -c sta/map.tcl" with four variables in the environment.
+# GOAGELIB_MAP_LIBERTY names goagelib's library, which maps the flip-flops
+# and latches, and GOAGELIB_MAP_KIT_LIBERTY the kit's library of the same
+# corner, which maps the logic. GOAGELIB_MAP_DESIGN names the Verilog design
+# whose top module is map, and GOAGELIB_MAP_STAT the JSON file that receives
+# the cell counts of the mapped design. Set TMPDIR=/tmp as well, since
+# yosys-abc can hang when TMPDIR is a long path.
 
 set liberty $::env(GOAGELIB_MAP_LIBERTY)
+set kit_liberty $::env(GOAGELIB_MAP_KIT_LIBERTY)
 set design $::env(GOAGELIB_MAP_DESIGN)
 set stat $::env(GOAGELIB_MAP_STAT)
 
-# read the cells as black boxes
+# read goagelib's cells as black boxes
 yosys read_liberty -lib $liberty
 yosys read_verilog $design
 
 # synthesize to internal gates
 yosys synth -top map
 
-# map flip-flops, then any logic
+# map registers to goagelib, logic to the kit
 yosys dfflibmap -liberty $liberty
-yosys abc -liberty $liberty
+yosys abc -liberty $kit_liberty
 yosys opt_clean
 
 # count cells

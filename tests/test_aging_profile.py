@@ -51,13 +51,16 @@ def test_aged_reset_arcs_are_not_faster(netlists, timing_type, tmp_path, monkeyp
     for arc in description["arc"]:
         if arc["timing_type"] != timing_type:
             continue
-        _, key = characterize.arc_edges(description, arc)[0]
-        for slew in SLEWS:
-            delays = {}
-            for name, path, corner in (("fresh", fresh, "typ_1p20V_25C"), ("aged", aged, "typ_1p20V_25C_eol")):
-                deck = bench.render(description, key, path, corners.get(corner), SLEWS[0])
-                values = bench.run_point(deck, slew, LOAD, thresholds)
-                delays[name] = values["delay"]
-            print(f"{arc['pin']} {timing_type} when {arc['when']} at {slew * 1e12:.0f} ps: "
-                  f"fresh {delays['fresh'] * 1e12:.2f} ps, aged {delays['aged'] * 1e12:.2f} ps")
-            assert delays["aged"] >= delays["fresh"] - ALLOWANCE
+        # run each clock phase that the arc lists
+        for _, key in characterize.arc_edges(description, arc):
+            state = dict(key.state)
+            for slew in SLEWS:
+                delays = {}
+                for name, path, corner in (("fresh", fresh, "typ_1p20V_25C"),
+                                           ("aged", aged, "typ_1p20V_25C_eol")):
+                    deck = bench.render(description, key, path, corners.get(corner), SLEWS[0])
+                    values = bench.run_point(deck, slew, LOAD, thresholds)
+                    delays[name] = values["delay"]
+                print(f"{arc['pin']} {timing_type} with CLK={state['CLK']} at {slew * 1e12:.0f} ps: "
+                      f"fresh {delays['fresh'] * 1e12:.2f} ps, aged {delays['aged'] * 1e12:.2f} ps")
+                assert delays["aged"] >= delays["fresh"] - ALLOWANCE

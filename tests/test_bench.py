@@ -133,7 +133,7 @@ def sample(netlists):
         header = kitdata.header(CELL, corner_name)
         for arc in description["arc"]:
             key = (arc["pin"], arc["related_pin"], arc.get("when"))
-            if key == ("Q", "CLK", None) or key == ("Q", "RESET_B", "!CLK"):
+            if key in (("Q", "CLK", None), ("Q", "RESET_B", None)):
                 arcs[(corner_name, arc["timing_type"])] = characterize.ArcCharacterizer(
                     CELL, arc, netlists[corner_name], corner, header, runner=None, workers=1)
     return arcs

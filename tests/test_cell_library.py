@@ -145,12 +145,14 @@ def kit_timing_groups(cell, corner):
     for pin in tree.require(library, "cell", cell).groups("pin"):
         for timing in pin.groups("timing"):
             when = tree.get(timing, "when", None)
+            condition = tree.get(timing, "sdf_cond", None)
             groups.append({
                 "pin": str(pin.args[0]),
                 "related_pin": str(tree.get(timing, "related_pin")).strip('"'),
                 "timing_type": str(tree.get(timing, "timing_type")),
                 "timing_sense": str(tree.get(timing, "timing_sense", "")),
                 "when": None if when is None else str(when).strip('"'),
+                "sdf_cond": None if condition is None else str(condition).strip('"'),
                 "tables": [table.kind for table in timing.groups()],
             })
     return groups
@@ -172,8 +174,9 @@ def test_largest_sdfbbp_file_stays_under_budget(tmp_path):
         loads = [value * 1e-12 for value in refined(grid["loads"], characterize.MAX_INDEX)]
         outputs = sorted({DELAY_TABLES[name] for name in group["tables"]}, reverse=True)
         arc = {key: group[key] for key in ("pin", "related_pin", "timing_type", "timing_sense")}
-        if group["when"]:
-            arc["when"] = group["when"]
+        for key in ("when", "sdf_cond"):
+            if group[key]:
+                arc[key] = group[key]
         arc["edge"] = [{"output": output, "input": "rise"} for output in outputs]
         arcs.append(arc_result(arc, grid["template"], slews, loads, generator))
     data = library_data(cell, corner, arcs, 32, generator)
@@ -218,7 +221,13 @@ def test_header_of_a_150C_library_states_extrapolation(corner_name):
     assert "no library hotter than slow_1p08V_125C at 125 C" in comment
     assert "threshold-shift law has no temperature term" in comment
     assert "same threshold shifts" in comment
-    parse_text(text)
+
+    # state the corner's own temperature, not that of the library whose header it takes
+    library = parse_text(text)
+    operating = tree.require(library, "operating_conditions", corner_name)
+    print(tree.get(library, "nom_temperature"), tree.get(operating, "temperature"))
+    assert float(tree.get(library, "nom_temperature")) == 150
+    assert float(tree.get(operating, "temperature")) == 150
 
 
 @pytest.mark.parametrize("corner_name", ["typ_1p20V_25C", "slow_1p08V_125C_eol"])
@@ -235,3 +244,42 @@ def test_hottest_kit_corner_and_extrapolation():
     print(hottest["name"], flags)
     assert hottest["name"] == "slow_1p08V_125C"
     assert [name for name, flag in flags.items() if flag] == ["slow_1p08V_150C", "slow_1p08V_150C_eol"]
+
+
+# Timing groups keyed as the kit's
+
+def test_every_written_timing_group_takes_a_kit_key():
+    text = cell_library.render(dfrbp_data(7), RUN)
+    written = tree.require(parse_text(text), "cell", "sg13g2_dfrbp_2")
+    keys = [kitdata.timing_key(str(pin.name), timing) for pin in written.groups("pin")
+            for timing in pin.groups("timing")]
+    kit_keys = [key for key in kitdata.timing_keys("sg13g2_dfrbp_2", "typ_1p20V_25C_eol")
+                if key[2] in ("rising_edge", "clear", "preset")]
+    print(f"{len(keys)} written groups, {len(kit_keys)} kit delay groups")
+    assert sorted(keys) == sorted(kit_keys)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"when": "!CLK"}, "clear from RESET_B when !CLK positive_unate at typ_1p20V_25C_eol has no kit timing group"),
+    ({"timing_sense": "negative_unate"}, "clear from RESET_B negative_unate at typ_1p20V_25C_eol has no kit"),
+    ({"sdf_cond": "CLK == 1'b0"}, "has no kit timing group with its keys"),
+])
+def test_writer_refuses_a_group_under_another_key(change, message):
+    data = dfrbp_data(7)
+    clear = next(result for result in data["arcs"] if result.arc["timing_type"] == "clear")
+    clear.arc.update(change)
+    with pytest.raises(LibertyError) as refusal:
+        cell_library.render(data, RUN)
+    print(refusal.value)
+    assert message in str(refusal.value)
+
+
+def test_writer_refuses_two_groups_under_one_key():
+    data = dfrbp_data(7)
+    clear = next(result for result in data["arcs"] if result.arc["timing_type"] == "clear")
+    data["arcs"].append(clear)
+    with pytest.raises(LibertyError) as refusal:
+        cell_library.render(data, RUN)
+    print(refusal.value)
+    assert "sg13g2_dfrbp_2 Q clear from RESET_B positive_unate at typ_1p20V_25C_eol is written twice" \
+        in str(refusal.value)

@@ -203,7 +203,8 @@ def test_verify_reads_every_library_first(check, capsys, tmp_path):
     status = command_line.main(["verify", "--only", check, "--corner", CORNER, "--fresh", library, "--aged", library,
                                 "--libraries", library, "--path-library", library, "--constraint-library", library,
                                 "--hidden-libraries", library, "--power-library", library,
-                                "--kit-power-libraries", library, "--sta-power-library", library])
+                                "--kit-power-libraries", library, "--sta-power-library", library,
+                                "--beside-fresh", library, "--beside-aged", library])
     output = capsys.readouterr().out
     print(output)
     assert status == 1

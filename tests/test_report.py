@@ -33,8 +33,20 @@ def copy_cases(tmp_path):
     return root
 
 
-def entry(fresh, aged, kind="setup"):
-    return Entry("report_cell", kind, "rise", "case", (), fresh, aged)
+# SI value of one library unit of each quantity, in ns, pJ, pW and pF
+SCALES = {"time": 1e-9, "energy": 1e-12, "leakage": 1e-12, "capacitance": 1e-12}
+
+
+def entry(fresh, aged, kind="clock-to-output delay", quantity="time"):
+    return Entry("report_cell", kind, "rise", "case", (), fresh, aged, quantity, SCALES[quantity])
+
+
+def band_rows(pairs):
+    """Header line of the guard band table, and its rows split into cells by kind."""
+    table = next(block for block in document.guard_band_section(pairs) if block.startswith("====="))
+    lines = table.splitlines()
+    rows = [re.split(r"  +", line) for line in lines[3:-1]]
+    return lines[1], {row[1]: row for row in rows}
 
 
 # D of each entry
@@ -164,26 +176,117 @@ def test_percentile_just_past_a_rank():
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_guard_band_in_both_orders(order):
-    # margins 10, 25, 10, -10 and, for a negative hold, 50 percent toward zero
-    values = [(0.1, 0.11), (0.2, 0.25), (0.4, 0.44), (0.3, 0.27), (-0.02, -0.01)][::order]
+    # margins of 10, 25, 10 and -10 percent, and of 10, 50, 40 and -30 ps
+    values = [(0.1, 0.11), (0.2, 0.25), (0.4, 0.44), (0.3, 0.27)][::order]
     band = degradation.guard_band([entry(fresh, aged) for fresh, aged in values])
-    print(order, {key: value for key, value in band.items() if key != "short"},
-          [item.margin for item in band["short"]])
-    assert band["greatest"] == pytest.approx(50.0)
-    assert band["percentile_95"] == pytest.approx(50.0)
-    assert band["median"] == pytest.approx(10.0)
-    assert [item.margin * 100 for item in band["short"]] == pytest.approx([50.0, 25.0])
+    print(order, band["percent"], band["absolute"], [item.margin for item in band["short"]])
+    assert band["count"] == 4 and band["percent"]["count"] == 4
+    assert band["percent"]["greatest"] == pytest.approx(25.0)
+    assert band["percent"]["percentile_95"] == pytest.approx(25.0)
+    assert band["percent"]["median"] == pytest.approx(10.0)
+    assert band["absolute"]["greatest"] == pytest.approx(50.0)
+    assert band["absolute"]["percentile_95"] == pytest.approx(50.0)
+    assert band["absolute"]["median"] == pytest.approx(25.0)
+    assert [item.margin * 100 for item in band["short"]] == pytest.approx([25.0])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("kind", ["hold", "clock-to-output delay"])
+def test_greatest_margin_of_two_kinds_in_both_orders(kind, order):
+    # 0.1 to 0.12 ns is 20 ps and 20 percent, 0.3 to 0.33 ns is 30 ps and 10 percent
+    values = [(0.1, 0.12), (0.3, 0.33)][::order]
+    band = degradation.guard_band([entry(fresh, aged, kind) for fresh, aged in values])
+    print(kind, order, band["percent"], band["absolute"])
+    assert band["absolute"]["greatest"] == pytest.approx(30.0)
+    if kind == "hold":
+        assert band["percent"] is None
+    else:
+        assert band["percent"]["greatest"] == pytest.approx(20.0)
 
 
 def test_guard_band_median_margin_is_not_short():
     band = degradation.guard_band([entry(0.1, 0.11), entry(0.1, 0.12), entry(0.1, 0.13)])
-    assert band["median"] == pytest.approx(20.0)
+    assert band["percent"]["median"] == pytest.approx(20.0)
     assert [round(item.margin * 100, 6) for item in band["short"]] == [30.0]
 
     # equal margins that differ only by rounding leave none short
     band = degradation.guard_band([entry(0.03, 0.033), entry(0.02, 0.022), entry(0.05, 0.055)])
-    print([item.margin for item in band["short"]], band["median"])
+    print([item.margin for item in band["short"]], band["short_median"])
     assert band["short"] == []
+
+
+def test_constraint_short_count_just_past_the_median():
+    # margins of 1, 2, 2, 2.01 and 5 ps about a median of 2 ps
+    values = [(0.01, 0.011), (0.01, 0.012), (0.02, 0.022), (0.03, 0.03201), (0.04, 0.045)]
+    band = degradation.guard_band([entry(fresh, aged, "hold") for fresh, aged in values])
+    print(band["short_median"], [item.move for item in band["short"]])
+    assert band["short_median"] == pytest.approx(2.0)
+    assert [item.move for item in band["short"]] == pytest.approx([5.0, 2.01])
+
+    # 0.033 - 0.03 ns is not exactly 3 ps, and is still not short of a median of 3 ps
+    band = degradation.guard_band([entry(0.03, 0.033, "hold"), entry(0.02, 0.023, "hold"),
+                                   entry(0.05, 0.053, "hold")])
+    print([item.move for item in band["short"]], band["short_median"])
+    assert band["short"] == []
+
+
+def test_hold_margin_in_ps_without_a_percent():
+    # -0.001 ns to 0.004 ns is 5 ps stricter, and changes sign
+    hold = entry(-0.001, 0.004, "hold")
+    band = degradation.guard_band([hold])
+    print(hold.apart, band["absolute"])
+    assert hold.apart == "sign differs between fresh and aged"
+    assert band["count"] == 1 and band["percent"] is None
+    assert band["absolute"]["greatest"] == pytest.approx(5.0)
+    assert band["short"] == []
+
+    # the table gives it in ps and reads n/a for the percent
+    headers, rows = band_rows([SimpleNamespace(aged_corner="typ_1p20V_25C_eol", entries=[hold])])
+    print(headers)
+    print(rows["hold"])
+    assert rows["hold"][2:] == ["1", "n/a", "n/a", "n/a", "+5.00 ps", "+5.00 ps", "+5.00 ps", "0"]
+    assert "greatest move" not in headers
+
+
+def test_zero_fresh_value_counts_in_the_absolute_columns():
+    # 0 to 0.002 pJ has no ratio but a margin of 2 fJ, and 0.01 to 0.011 pJ is 1 fJ and 10 percent
+    entries = [entry(0.0, 0.002, "hidden power", "energy"), entry(0.01, 0.011, "hidden power", "energy")]
+    band = degradation.guard_band(entries)
+    print(band["percent"], band["absolute"])
+    assert band["count"] == 2 and band["percent"]["count"] == 1
+    assert band["absolute"]["greatest"] == pytest.approx(2.0)
+    assert band["absolute"]["median"] == pytest.approx(1.5)
+    assert band["percent"]["greatest"] == pytest.approx(10.0)
+    _, rows = band_rows([SimpleNamespace(aged_corner="typ_1p20V_25C_eol", entries=entries)])
+    print(rows["hidden power"])
+    assert rows["hidden power"][2:] == ["2", "10.00", "10.00", "10.00", "+2.00 fJ", "+2.00 fJ", "+1.50 fJ", "0"]
+
+
+def test_absolute_margin_in_fj_against_a_hand_calculation():
+    entries, _ = degradation.compare(FRESH, AGED)
+
+    # the case is in pF and V, so pJ, and 0.004 pJ to 0.0046 pJ is 0.6 fJ
+    hidden = entries_of(entries, "CLK hidden power when D rise_power")
+    print("hidden power margins:", [f"{item.move:.4f} fJ" for item in hidden])
+    assert (hidden[-1].fresh, hidden[-1].aged) == (0.004, 0.0046)
+    assert hidden[-1].move == pytest.approx(0.6)
+    assert degradation.guard_band(hidden)["absolute"]["greatest"] == pytest.approx(0.6)
+
+
+def test_guard_band_of_no_entries_or_mixed_kinds_fails():
+    with pytest.raises(ReportError) as failure:
+        degradation.guard_band([])
+    print(failure.value)
+    with pytest.raises(ReportError) as failure:
+        degradation.guard_band([entry(0.1, 0.11), entry(0.1, 0.11, "hold")])
+    print(failure.value)
+    assert "hold" in str(failure.value)
+
+
+@pytest.mark.parametrize("value, text", [(175.0, "+175"), (0.6, "+0.600"), (-0.021, "-0.0210"),
+                                         (56.25, "+56.2"), (0.0, "0"), (-1234.4, "-1234")])
+def test_absolute_figures_keep_three_significant_figures(value, text):
+    assert document.significant(value) == text
 
 
 # Failing inputs
@@ -338,6 +441,16 @@ def test_report_text_of_the_case(tmp_path):
     print(row)
     assert row.split()[-5:] == ["6", "-22.50", "9.35", "-35.00", "-10.00"]
 
+    # the guard band of cell_rise, and of setup in ps alone over every entry
+    headers, rows = band_rows(pairs)
+    print(headers)
+    print(rows["clock-to-output delay"])
+    print(rows["setup"])
+    assert rows["clock-to-output delay"][2:] == ["6", "35.00", "35.00", "22.50", "+175 ps", "+175 ps", "+56.3 ps",
+                                                 "3"]
+    assert rows["setup"][2:] == ["4", "n/a", "n/a", "n/a", "+30.0 ps", "+30.0 ps", "+9.00 ps", "2"]
+    assert "percent columns read n/a" in text and "greatest move" not in text
+
     # the entries apart, the 150 C statement and the profile
     assert "fresh value is zero" in text and "sign differs between fresh and aged" in text
     assert "slow_1p08V_150C, slow_1p08V_150C_eol lie past slow_1p08V_125C at 125 C" in text
@@ -366,8 +479,16 @@ def test_short_list_holds_every_short_entry(tmp_path):
     print("\n".join(rows))
 
     # cell_rise margins 10 to 35 percent, median 22.5, leave 25, 30 and 35 short
-    delay = [row for row in rows if ",clock-to-output delay," in row]
-    assert [row.split(",")[-2] for row in delay] == ["35.0000", "30.0000", "25.0000"]
+    assert rows[0].split(",")[-5:] == ["margin_percent", "median_percent", "margin_absolute", "median_absolute",
+                                       "unit"]
+    delay = [row.split(",")[-5:] for row in rows if ",clock-to-output delay," in row]
+    assert delay == [["35.0000", "22.5000", "175.0000", "56.2500", "ps"],
+                     ["30.0000", "22.5000", "75.0000", "56.2500", "ps"],
+                     ["25.0000", "22.5000", "37.5000", "56.2500", "ps"]]
+
+    # setup margins of 5, 10, 30 and 8 ps, median 9 ps, leave 30 and the zero fresh value's 10 short
+    setup = [row.split(",")[-5:] for row in rows if ",setup," in row]
+    assert setup == [["n/a", "n/a", "30.0000", "9.0000", "ps"], ["n/a", "n/a", "10.0000", "9.0000", "ps"]]
 
 
 def test_stress_results_missing_or_garbled_fail(tmp_path):
@@ -423,3 +544,23 @@ def test_missing_template_fails(tmp_path):
         degradation.read_pairs(root)
     print(failure.value)
     assert "template 'delay_9x9' is not in the library" in str(failure.value) and "cell_rise" in str(failure.value)
+
+
+# Hold beside the kit's library
+
+def test_hold_section_gives_both_corners_and_the_change():
+    slacks = {("typ_1p20V_25C", "typ_1p20V_25C_eol"): {("fresh", "setup"): 1.5, ("fresh", "hold"): 0.2,
+                                                       ("aged", "setup"): 1.45, ("aged", "hold"): 0.2125}}
+    text = "\n".join(document.beside_section(slacks))
+    print(text)
+    assert "hold on both the fresh and the aged one" in text
+    assert re.search(r"typ_1p20V_25C +1\.5000 +0\.2000", text)
+    assert re.search(r"typ_1p20V_25C_eol +1\.4500 +0\.2125", text)
+    # 1.45 - 1.5 ns is -50 ps of setup slack, 0.2125 - 0.2 ns is +12.5 ps of hold slack
+    assert re.search(r"typ_1p20V_25C_eol less typ_1p20V_25C +-50\.0 ps +\+12\.5 ps", text)
+
+
+def test_report_without_a_flip_flop_pair_fails():
+    from goagelib.report import commands
+    with pytest.raises(degradation.ReportError, match="no pair of sg13g2_dfrbp_2"):
+        commands.beside_slacks([])

@@ -837,13 +837,13 @@ def test_real_kit_event_gate(real_items):
     assert not failures(real_items)
     assert "on every toggle" in by_name(real_items, "OpenSTA's reading")["figures"]
     median = by_name(real_items, MEDIAN)
-    assert median["median"] == pytest.approx(16.79, abs=0.005)
+    assert median["median"] == pytest.approx(16.60, abs=0.005)
     assert (median["entries"], median["events"]) == (1001, 65)
     assert "of 2 cells" in median["figures"]
 
     # check each cell's events
     flop = events_of(real_items, CELL)
-    assert flop.median == pytest.approx(13.74, abs=0.005)
+    assert flop.median == pytest.approx(13.57, abs=0.005)
     assert (len(flop.errors), flop.compared, flop.events, flop.left_out) == (504, 36, 36, [])
     latch = events_of(real_items, LATCH_CELL)
     assert latch.median == pytest.approx(40.17, abs=0.005)
@@ -855,7 +855,7 @@ def test_real_kit_event_gate(real_items):
 
     # print the other readings beside the gate
     for name, expected in ((TABLE_MEDIAN, 38.89), ("kit power median with a two-output event counted on each output",
-                                                   39.37), ("kit power median under OpenSTA's reading", 69.86)):
+                                                   39.15), ("kit power median under OpenSTA's reading", 69.82)):
         item = by_name(real_items, name)
         assert item["passed"] and "not gated" in item["figures"]
         assert item["median"] == pytest.approx(expected, abs=0.005)
@@ -1002,7 +1002,7 @@ def test_real_pass_through_of_dlhrq_1_summed_by_hand(real_items):
     project_whens = {group["attributes"].get("when") for group in _child(project_cell, "pin", "D")["groups"]
                      if group["kind"] == "internal_power"}
     assert project_whens == {"!GATE&RESET_B", "!GATE&!RESET_B", "GATE&!RESET_B"}
-    project_sum = _value(project_library, _power_group(project_cell, "Q", "D", "GATE&RESET_B"), "rise_power",
+    project_sum = _value(project_library, _power_group(project_cell, "Q", "D", None), "rise_power",
                          SLEW, LOAD)
     print(f"project: Q {project_sum} pJ")
 

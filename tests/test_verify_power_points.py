@@ -201,12 +201,12 @@ def test_power_tables_in_seconds_farads_and_joules():
     assert len(records) == 7
 
     # take the template's indexes, with energies in fJ since the load unit is 1 fF
-    rise = records[("output", "Q", "D", "GATE&RESET_B", "rise_power")]
+    rise = records[("output", "Q", "D", None, "rise_power")]
     assert rise["indexes"] == [pytest.approx([0.02e-9, 0.1e-9, 0.5e-9]), pytest.approx([1e-15, 10e-15, 40e-15])]
     assert rise["rows"][2] == pytest.approx([20 * FJ, 23 * FJ, 29 * FJ])
 
     # prefer a table's own index over its template's
-    fall = records[("output", "Q", "D", "GATE&RESET_B", "fall_power")]
+    fall = records[("output", "Q", "D", None, "fall_power")]
     assert fall["indexes"][0] == pytest.approx([0.02e-9, 0.2e-9, 1e-9])
     clear = records[("output", "Q", "RESET_B", None, "fall_power")]
     assert clear["indexes"][1] == pytest.approx([0.5e-15, 8e-15, 40e-15])
@@ -252,8 +252,8 @@ def test_garbled_tables_carry_their_errors():
                                                 power_points.library_scales(library)))
     for key, record in records.items():
         print(key, record.get("error"))
-    assert "no power_lut_template" in records[("output", "Q", "D", "GATE&RESET_B", "rise_power")]["error"]
-    assert "have 2 indexes, not 1" in records[("output", "Q", "D", "GATE&RESET_B", "fall_power")]["error"]
+    assert "no power_lut_template" in records[("output", "Q", "D", None, "rise_power")]["error"]
+    assert "have 2 indexes, not 1" in records[("output", "Q", "D", None, "fall_power")]["error"]
     assert "can't be read" in records[("hidden", "D", None, "!GATE&RESET_B", "rise_power")]["error"]
     assert "holds 2 values" in records[("hidden", "D", None, "!GATE&RESET_B", "fall_power")]["error"]
 
@@ -394,7 +394,7 @@ def test_garbled_tables_fail_in_the_check(tmp_path):
     assert not any(item["passed"] for item in items)
     names = [item["name"] for item in items]
     assert f"{CELL} D rise_power when !GATE&RESET_B" in names
-    assert f"{CELL} Q rise_power from D when GATE&RESET_B" in names
+    assert f"{CELL} Q rise_power from D" in names
 
 
 def test_a_cell_without_description_fails(tmp_path):

@@ -177,6 +177,27 @@ def table_grid(cell, corner, pin, related_pin, timing_type):
     raise KitDataError(f"{source}: cell {cell} pin {pin} has no {timing_type} table from {related_pin}")
 
 
+def timing_key(pin, group):
+    """Keys by which OpenSTA matches a timing group between two libraries.
+
+    They are the pin, related pin, type, sense, when and sdf_cond, with each
+    value's quotes and spaces taken out and an absent type read as
+    combinational.
+    """
+    def text(name, default=""):
+        return "".join(str(tree.get(group, name, default)).strip('"').split())
+    return (pin, text("related_pin"), text("timing_type", "combinational"), text("timing_sense"),
+            text("when"), text("sdf_cond"))
+
+
+def timing_keys(cell, corner):
+    """Keys of every timing group of a kit cell, the groups that a written cell must match."""
+    library = kit.kit_cell_library(cell, corner)
+    cell_group = tree.require(library, "cell", cell)
+    return [timing_key(str(pin.name), timing) for pin in cell_group.groups("pin")
+            for timing in pin.groups("timing")]
+
+
 def described_index(entry, name, kit_index, cell):
     """Index values that a cell description gives in library units, else the kit's.
 

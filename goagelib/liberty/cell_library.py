@@ -81,6 +81,7 @@ def render(data, run, aging=""):
         tables.sort(key=lambda table: order[table["name"]])
         timings.setdefault(arc["pin"], []).append({
             "when": arc.get("when"),
+            "sdf_cond": arc.get("sdf_cond"),
             "related_pin": arc["related_pin"],
             "timing_sense": arc["timing_sense"],
             "timing_type": arc["timing_type"],
@@ -140,11 +141,17 @@ def render(data, run, aging=""):
             continue
         timings.setdefault(entry["pin"], []).append({
             "when": None,
+            "sdf_cond": None,
             "related_pin": entry["related_pin"],
             "timing_sense": None,
             "timing_type": entry["timing_type"],
             "tables": tables,
         })
+
+    # Refuse a timing group that no kit group of the cell keys, or two that
+    # one kit group keys, since OpenSTA would time either on the kit's table
+    # when the kit's library is read first.
+    refuse_unkeyed(data["cell"], corner["name"], timings)
 
     # build every pin in the description's order
     pins = []
@@ -209,6 +216,32 @@ def render(data, run, aging=""):
         cell=cell,
     )
     return text
+
+
+def written_key(pin, group):
+    """Keys of a timing group that render is about to write, as kitdata.timing_key reads them."""
+    def text(value):
+        return "".join(str(value or "").split())
+    return (pin, text(group["related_pin"]), text(group["timing_type"]) or "combinational",
+            text(group["timing_sense"]), text(group["when"]), text(group["sdf_cond"]))
+
+
+def refuse_unkeyed(cell, corner_name, timings):
+    """Raise LibertyError unless each timing group matches one kit group of the cell alone."""
+    kit_keys = set(kitdata.timing_keys(cell, corner_name))
+    seen = set()
+    for pin, groups in timings.items():
+        for group in groups:
+            key = written_key(pin, group)
+            described = (f"{cell} {pin} {key[2]} from {key[1]}" + (f" when {key[4]}" if key[4] else "")
+                         + (f" {key[3]}" if key[3] else ""))
+            if key not in kit_keys:
+                raise LibertyError(f"{described} at {corner_name} has no kit timing group with its keys "
+                                   f"(related pin, type, sense, when and sdf_cond), so OpenSTA would time "
+                                   f"it on the kit's table beside the kit's library")
+            if key in seen:
+                raise LibertyError(f"{described} at {corner_name} is written twice")
+            seen.add(key)
 
 
 def project_path(path):

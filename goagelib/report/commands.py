@@ -9,6 +9,7 @@ from pathlib import Path
 from goagelib import help_text, project
 from goagelib.char import commands as char_commands
 from goagelib.report import degradation, document, extract, kit_power_reason
+from goagelib.verify import beside_kit
 
 OUT = project.BUILD / "report"
 SUMMARY = "degradation.rst"
@@ -87,6 +88,29 @@ def measure_reason(libraries, out, jobs, report):
                   hand=extract.hand_calculation(extractions[extract.HAND_CELL]), toggle=toggle)
 
 
+def beside_slacks(pairs, report=print):
+    """Slacks of the recipe's design at every corner pair whose flip-flop is written.
+
+    A refusal or a lookup that misses its table fails the report, since its
+    slacks would then come from the kit's tables.
+    """
+    slacks = {}
+    for pair in pairs:
+        if pair.cell != beside_kit.CELLS[0]:
+            continue
+        report(f"report: the recipe's design beside the kit's library at {pair.fresh_corner} "
+               f"and {pair.aged_corner}")
+        items = beside_kit.check(pair.fresh_path, pair.aged_path, pair.fresh_corner)
+        failed = [f"{item['name']}: {item['figures']}" for item in items if not item["passed"]]
+        if failed:
+            raise degradation.ReportError("the recipe's design can't be timed beside the kit's library: "
+                                          + " | ".join(failed))
+        slacks[(pair.fresh_corner, pair.aged_corner)] = next(item["slacks"] for item in items if "slacks" in item)
+    if not slacks:
+        raise degradation.ReportError(f"no pair of {beside_kit.CELLS[0]} to time beside the kit's library")
+    return slacks
+
+
 def build(libraries, out, jobs, report=print):
     """Write the whole report into out and return the summary's path."""
     start = time.monotonic()
@@ -104,15 +128,17 @@ def build(libraries, out, jobs, report=print):
     figures, _ = document.draw_histograms(pairs, out)
     report(f"report: {len(figures)} histograms in {out}")
 
-    # measure the kit power reason
+    # time the recipe's design, then measure the kit power reason
+    slacks = beside_slacks(pairs, report)
     reason = measure_reason(libraries, out, jobs, report)
 
     # write the report, its list and the summary
     project.write_whole(out / "report.rst", document.render(pairs, unwritten, records, reason, figures,
-                                                             document.LISTED_SHORT, full=True))
+                                                             document.LISTED_SHORT, full=True, slacks=slacks))
     document.write_short_csv(pairs, out / "guard_band_short.csv")
     summary = out / SUMMARY
-    project.write_whole(summary, document.render(pairs, unwritten, records, reason, full=False))
+    project.write_whole(summary, document.render(pairs, unwritten, records, reason, full=False,
+                                                     slacks=slacks))
     report(f"report: wrote {out / 'report.rst'} and {summary} in {time.monotonic() - start:.0f} s")
     return summary
 

@@ -30,6 +30,9 @@ CONSTRAINT_KINDS = {
     "min_pulse_width": "minimum pulse width",
 }
 
+# constraint kinds, whose guard band the report gives in time alone
+CONSTRAINTS = tuple(dict.fromkeys(CONSTRAINT_KINDS.values()))
+
 # measure and edge of each table group
 TABLES = {
     "cell_rise": ("delay", "rise"), "cell_fall": ("delay", "fall"),
@@ -113,7 +116,11 @@ class Entry:
 
     @property
     def move(self):
-        """Aged less fresh value in the report's display unit of the quantity."""
+        """Aged less fresh value in the report's display unit of the quantity.
+
+        This is also the margin in absolute units that a flat guard band must
+        add to cover the entry, and unlike the share it needs no ratio.
+        """
         return (self.aged - self.fresh) * self.scale / DISPLAY[self.quantity][1]
 
     def where(self):
@@ -397,19 +404,56 @@ def summary(entries):
     }
 
 
-def guard_band(entries):
-    """Flat margin in percent that covers every entry, the 95th percentile and the median,
-    with the entries that a margin set at the median leaves short, worst first.
-    """
-    usable = [entry for entry in entries if not entry.apart]
-    if not usable:
-        return None
-    margins = [entry.margin * 100 for entry in usable]
-    median = statistics.median(margins)
+def _margins(values):
+    """Greatest, 95th percentile and median of a list of margins."""
+    return {"greatest": max(values), "percentile_95": percentile(values, 0.95),
+            "median": statistics.median(values)}
 
-    # Count an entry short only past rounding, since 0.033/0.03 - 1 is not
-    # exactly 0.1 in binary and would fall short of a median of 0.1.
-    limit = median + _ROUNDING * max(1.0, abs(median))
-    short = sorted((entry for entry in usable if entry.margin * 100 > limit), key=lambda entry: -entry.margin)
-    return {"count": len(usable), "greatest": max(margins), "percentile_95": percentile(margins, 0.95),
-            "median": median, "short": short}
+
+def _past(value, median):
+    """Whether a margin lies past the median by more than rounding.
+
+    The limit allows for rounding, since 0.033/0.03 - 1 is not exactly 0.1
+    in binary, nor 0.033 - 0.03 ns exactly 3 ps, and either would fall
+    short of an equal median.
+    """
+    return value > median + _ROUNDING * max(1.0, abs(median))
+
+
+def guard_band(entries):
+    """Flat margins of one kind that cover every entry, the 95th percentile and the median,
+    with the entries that a margin set at the median leaves short, worst first.
+
+    The absolute margins are in the display unit and count every entry. The
+    percent margins count the entries with a ratio, and are None for a
+    constraint kind or when no entry has a ratio. A constraint kind is short
+    of its median absolute margin, and every other kind of its median
+    percent margin.
+    """
+    if not entries:
+        raise ReportError("a guard band of no entries")
+    kinds = {entry.kind for entry in entries}
+    if len(kinds) != 1:
+        raise ReportError(f"a guard band over the kinds {sorted(kinds)} at once")
+    kind = kinds.pop()
+    absolute = kind in CONSTRAINTS
+    band = {"kind": kind, "count": len(entries), "absolute": _margins([entry.move for entry in entries]),
+            "percent": None, "short": [], "short_median": None}
+
+    # take the percent margins of the entries with a ratio
+    usable = [entry for entry in entries if not entry.apart]
+    if not absolute and usable:
+        band["percent"] = _margins([entry.margin * 100 for entry in usable])
+        band["percent"]["count"] = len(usable)
+
+    # pick the entries short of the median, by the absolute margin for a constraint kind
+    if not absolute and band["percent"] is None:
+        return band
+    if absolute:
+        median, margins = band["absolute"]["median"], [(entry.move, entry) for entry in entries]
+    else:
+        median, margins = band["percent"]["median"], [(entry.margin * 100, entry) for entry in usable]
+    band["short_median"] = median
+    band["short"] = [entry for margin, entry in sorted(margins, key=lambda item: -item[0])
+                     if _past(margin, median)]
+    return band

@@ -2,6 +2,7 @@
 
 import csv
 import json
+import math
 import re
 from pathlib import Path
 
@@ -9,7 +10,7 @@ from goagelib import corners, project
 from goagelib.aging import shift
 from goagelib.liberty import cell_library
 from goagelib.report import histogram, kit_power_reason
-from goagelib.report.degradation import DISPLAY, KINDS, ReportError, guard_band, summary
+from goagelib.report.degradation import CONSTRAINTS, DISPLAY, KINDS, ReportError, guard_band, summary
 
 # short-of-median entries that the report lists for each kind; the CSV holds all
 LISTED_SHORT = 10
@@ -40,6 +41,14 @@ def percent(value):
 
 def signed(value):
     return "none" if value is None else f"{value:+.2f}"
+
+
+def significant(value):
+    """Signed value to three significant figures, without an exponent."""
+    if value == 0:
+        return "0"
+    places = max(0, 2 - math.floor(math.log10(abs(value))))
+    return f"{value:+.{places}f}"
 
 
 def slug(text):
@@ -178,55 +187,107 @@ def apart_section(pairs):
 
 def guard_band_section(pairs, listed=0):
     """Flat guard band that the aged tables justify, per corner and kind."""
+    constraints = ", ".join(CONSTRAINTS[:-1]) + " and " + CONSTRAINTS[-1]
+    units = [f"{unit} for {quantity}" for quantity, (unit, _) in DISPLAY.items()]
     lines = [heading("Guard band", "-"), "",
-             "A flat guard band adds one share of each fresh value to cover end of life. The margin "
-             "that an entry needs is (aged - fresh) / abs(fresh). It is positive where the aged "
-             "value is larger, or for a constraint stricter, which for a negative hold or removal "
-             "value is nearer zero. The greatest margin covers every entry. The 95th percentile "
-             "is the nearest-rank one. A margin set at the median leaves short every entry whose "
-             "own margin is larger. A negative greatest margin means that no entry grows. The "
-             "greatest move is the largest aged less fresh value in absolute terms.", ""]
+             f"A flat guard band adds one margin to every fresh value to cover end of life. The margin "
+             f"that an entry needs is aged - fresh, in {', '.join(units[:-1])} and {units[-1]}, and also "
+             f"(aged - fresh) / abs(fresh) in percent. It is positive where the aged value is larger, or "
+             f"for a constraint stricter, which for a negative hold or removal value is nearer zero. The "
+             f"greatest margin covers every entry, and a negative one means that no entry grows. The 95th "
+             f"percentile is the nearest-rank one. The table gives each figure first in percent and then "
+             f"in the unit of the kind.", "",
+             "The absolute columns count every entry of the kind. The percent columns count only the "
+             "entries with D in the table by kind above, and leave out an entry whose fresh value is "
+             "zero or whose sign changes with age. A margin set at the median leaves short every entry "
+             "whose own margin is larger.", "",
+             f"The constraint kinds {constraints} are given in ps alone, so their percent columns read "
+             f"n/a and their count short of the median is taken on the margin in ps. A constraint's "
+             f"fresh value often lies near zero or below it, where a share of it says nothing about the "
+             f"time that a timing check must add.", ""]
     rows, short_lists = [], []
     for (aged_corner, kind), entries in _by_kind(pairs).items():
         band = guard_band(entries)
-        usable = [entry for entry in entries if not entry.apart]
         unit = DISPLAY[kind_quantity(kind, entries)][0]
-        if band is None:
-            rows.append([aged_corner, kind, 0, "none", "none", "none", 0, "none"])
-            continue
-        greatest_move = max(usable, key=lambda entry: abs(entry.move)).move
-        rows.append([aged_corner, kind, band["count"], percent(band["greatest"]), percent(band["percentile_95"]),
-                     percent(band["median"]), len(band["short"]), f"{greatest_move:+.3g} {unit}"])
-        short_lists.append((aged_corner, kind, band))
-    lines += [table(["aged corner", "kind", "entries", "greatest margin", "95th percentile",
-                     "median margin", "short of median", "greatest move"], rows), ""]
+        absolute = band["absolute"]
+        if kind in CONSTRAINTS:
+            shares = ["n/a"] * 3
+        else:
+            found = band["percent"] or {}
+            shares = [percent(found.get(name)) for name in ("greatest", "percentile_95", "median")]
+        short = "none" if band["short_median"] is None else len(band["short"])
+        margins = [f"{significant(absolute[name])} {unit}" for name in ("greatest", "percentile_95", "median")]
+        rows.append([aged_corner, kind, band["count"], *shares, *margins, short])
+        short_lists.append((aged_corner, kind, unit, band))
+    lines += [table(["aged corner", "kind", "entries", "greatest (%)", "95th percentile (%)", "median (%)",
+                     "greatest", "95th percentile", "median", "short of median"], rows), ""]
 
     # list the worst entries that a median guard band leaves short
     if listed:
         lines += [heading("Entries short of a median guard band", "~"), "",
-                  f"Each kind lists its {listed} entries of largest margin. The file "
-                  f"guard_band_short.csv beside this report lists every one.", ""]
-        for aged_corner, kind, band in short_lists:
-            rows = [[entry.cell, entry.where(), percent(entry.margin * 100), percent(band["median"])]
-                    for entry in band["short"][:listed]]
-            if rows:
-                lines += [f"{kind} at {aged_corner}:", "", table(["cell", "entry", "margin", "median"], rows), ""]
+                  f"Each kind lists its {listed} entries of largest margin, in percent, or in ps for a "
+                  f"constraint kind. The file guard_band_short.csv beside this report lists every one.", ""]
+        for aged_corner, kind, unit, band in short_lists:
+            if not band["short"]:
+                continue
+            if kind in CONSTRAINTS:
+                headers = ["cell", "entry", f"margin ({unit})", f"median ({unit})"]
+                rows = [[entry.cell, entry.where(), significant(entry.move), significant(band["short_median"])]
+                        for entry in band["short"][:listed]]
+            else:
+                headers = ["cell", "entry", "margin (%)", "median (%)", f"margin ({unit})"]
+                rows = [[entry.cell, entry.where(), percent(entry.margin * 100), percent(band["short_median"]),
+                         significant(entry.move)] for entry in band["short"][:listed]]
+            lines += [f"{kind} at {aged_corner}:", "", table(headers, rows), ""]
     return lines
 
 
 def write_short_csv(pairs, path):
-    """Every entry that a median guard band leaves short, one row each."""
+    """Every entry that a median guard band leaves short, one row each.
+
+    A constraint kind has no percent margin and is short by its margin in
+    absolute units.
+    """
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["aged_corner", "kind", "cell", "entry", "fresh", "aged", "margin_percent",
-                         "median_percent"])
+                         "median_percent", "margin_absolute", "median_absolute", "unit"])
         for (aged_corner, kind), entries in _by_kind(pairs).items():
             band = guard_band(entries)
-            if band is None:
-                continue
+            unit = DISPLAY[kind_quantity(kind, entries)][0]
             for entry in band["short"]:
+                if kind in CONSTRAINTS:
+                    shares = ["n/a", "n/a"]
+                else:
+                    shares = [f"{entry.margin * 100:.4f}", f"{band['short_median']:.4f}"]
                 writer.writerow([aged_corner, kind, entry.cell, entry.where(), f"{entry.fresh:g}",
-                                 f"{entry.aged:g}", f"{entry.margin * 100:.4f}", f"{band['median']:.4f}"])
+                                 f"{entry.aged:g}", *shares, f"{entry.move:.4f}",
+                                 f"{band['absolute']['median']:.4f}", unit])
+
+
+def beside_section(slacks):
+    """Setup and hold slack of the recipe's design at each corner pair, beside the kit's library.
+
+    `slacks` maps each (fresh corner, aged corner) to the slacks of the
+    beside_kit check, keyed by ("fresh" or "aged", "setup" or "hold").
+    """
+    lines = [heading("Hold beside the kit's library", "-"), "",
+             "You time setup on the aged library, and hold on both the fresh and the aged one. Aging "
+             "moves both the clock-to-output delay and the hold time of a flip-flop, so hold slack can "
+             "grow or shrink with age, and the aged library alone can be optimistic for hold. The recipe "
+             "sta/beside_kit.tcl reads the kit's library and goagelib's at a fresh and an aged corner, and "
+             "reports setup at the aged one and hold at both. This run timed its design "
+             "sta/designs/beside_kit.v, kit logic between two sg13g2_dfrbp_2, at ff2/D with a 2 ns clock.", ""]
+    rows = []
+    for (fresh_corner, aged_corner), found in slacks.items():
+        for side, corner in (("fresh", fresh_corner), ("aged", aged_corner)):
+            rows.append([corner, f"{found[(side, 'setup')]:.4f}", f"{found[(side, 'hold')]:.4f}"])
+
+        # give the change in ps from the slacks in ns
+        changes = [(found[("aged", kind)] - found[("fresh", kind)]) * 1e3 for kind in ("setup", "hold")]
+        rows.append([f"{aged_corner} less {fresh_corner}", *(f"{change:+.1f} ps" for change in changes)])
+    lines += [table(["corner", "setup slack (ns)", "hold slack (ns)"], rows), ""]
+    return lines
 
 
 def stress_section(records, full=True):
@@ -384,8 +445,11 @@ def verdict(reason, cells):
 
 # Whole documents
 
-def render(pairs, unwritten, records, reason, figures=None, listed=0, full=True):
-    """Text of the report, or of the committed summary without figures and long lists."""
+def render(pairs, unwritten, records, reason, figures=None, listed=0, full=True, slacks=None):
+    """Text of the report, or of the committed summary without figures and long lists.
+
+    The hold section comes only with the slacks of the beside_kit check.
+    """
     title = "Degradation report" if full else "Degradation summary"
     what = "report" if full else "summary of the report in build/report"
     libraries = sorted({str(cell_library.project_path(path)) for pair in pairs
@@ -414,6 +478,8 @@ def render(pairs, unwritten, records, reason, figures=None, listed=0, full=True)
     lines += cell_section(pairs)
     lines += apart_section(pairs)
     lines += guard_band_section(pairs, listed)
+    if slacks is not None:
+        lines += beside_section(slacks)
     lines += stress_section(records, full)
     lines += reason_section(reason)
     return "\n".join(lines).rstrip() + "\n"

@@ -4,10 +4,10 @@ import glob
 import sys
 
 from goagelib.liberty import parse
-from goagelib.verify import (aging_order, constraints, hidden_conditions, kit_power, mapping, paths, pending,
-                             power_points, sta_power)
+from goagelib.verify import (aging_order, beside_kit, constraints, hidden_conditions, kit_power, mapping, paths,
+                             pending, power_points, sta_power)
 
-CHECKS = ("aging", "mapping", "path", "constraints", "hidden", "power", "kit_power", "sta_power")
+CHECKS = ("aging", "mapping", "path", "constraints", "hidden", "power", "kit_power", "sta_power", "beside_kit")
 
 # options that each check needs, by its attribute name
 NEEDS = {
@@ -19,6 +19,7 @@ NEEDS = {
     "power": ("power_library", "corner"),
     "kit_power": ("kit_power_libraries", "corner"),
     "sta_power": ("sta_power_library", "corner"),
+    "beside_kit": ("beside_fresh", "beside_aged", "corner"),
 }
 
 
@@ -33,9 +34,11 @@ def register(subparsers):
     parser.add_argument("--fresh", metavar="LIB", help="fresh library of the aging order check")
     parser.add_argument("--aged", metavar="LIB", help="aged library of the same corner family")
     parser.add_argument("--libraries", nargs="+", metavar="GLOB",
-                        help="libraries that Yosys maps sta/designs/map.v with")
+                        help="goagelib libraries named CORNER.lib whose registers Yosys maps "
+                             "sta/designs/map.v with, the kit's library of CORNER mapping its logic")
     parser.add_argument("--path-library", metavar="LIB", help="library of the timed path check")
-    parser.add_argument("--corner", metavar="NAME", help="corner of the timed path check")
+    parser.add_argument("--corner", metavar="NAME",
+                        help="corner of the checks that simulate or read the kit, the fresh one of beside_kit")
     parser.add_argument("--path-netlist", metavar="NETLIST",
                         help=f"netlist of the timed path (default {paths.NETLIST} "
                              f"with cell {paths.CELL})")
@@ -53,6 +56,9 @@ def register(subparsers):
                         help="fresh libraries whose power is compared with the kit's tables at --corner")
     parser.add_argument("--sta-power-library", metavar="LIB",
                         help="library whose OpenSTA total power of one toggling flip-flop is compared with ngspice")
+    parser.add_argument("--beside-fresh", metavar="LIB",
+                        help="fresh library that sta/beside_kit.tcl reads after the kit's at --corner")
+    parser.add_argument("--beside-aged", metavar="LIB", help="aged library that sta/beside_kit.tcl reads beside it")
     parser.add_argument("--only", metavar="CHECKS",
                         help=f"comma-separated checks to run, of {','.join(CHECKS)}")
     parser.set_defaults(func=run)
@@ -66,7 +72,7 @@ def register(subparsers):
 def selected_checks(arguments):
     """Checks to run: those named by --only, else those whose first option is given.
 
-    The first option names the check's own input; --corner serves two checks.
+    The first option names the check's own input; --corner serves several checks.
     """
     if arguments.only is not None:
         names = [name.strip() for name in arguments.only.split(",") if name.strip()]
@@ -79,7 +85,7 @@ def selected_checks(arguments):
 
 # options that name libraries or globs of them
 LIBRARY_OPTIONS = ("fresh", "aged", "libraries", "path_library", "constraint_library", "hidden_libraries",
-                   "power_library", "kit_power_libraries", "sta_power_library")
+                   "power_library", "kit_power_libraries", "sta_power_library", "beside_fresh", "beside_aged")
 
 
 def read_libraries(name, arguments):
@@ -125,6 +131,8 @@ def _items(name, arguments):
         return kit_power.check(arguments.kit_power_libraries, arguments.corner)
     if name == "sta_power":
         return sta_power.check(arguments.sta_power_library, arguments.corner)
+    if name == "beside_kit":
+        return beside_kit.check(arguments.beside_fresh, arguments.beside_aged, arguments.corner)
     return paths.check(arguments.path_library, arguments.corner, arguments.path_netlist)
 
 

@@ -21,7 +21,6 @@ pin (Q) {
 direction : output;
 internal_power () {
 related_pin : "D";
-when : "GATE&RESET_B";
 rise_power (TIMING_3x3) {
 values ("10,11,13",\
 "12,14,17",\

@@ -28,7 +28,6 @@ pin (Q) {
 direction : output;
 internal_power () {
 related_pin : "D";
-when : "GATE&RESET_B";
 rise_power (POWER_3x3) {
 values ("10,11,13",\
 "12,14,17",\

@@ -31,7 +31,7 @@ Tests marked `miss` are failing cases that stay in the suite. Each one has a `mi
 | Magic and netgen | the extraction of the kit power reason |
 | ngspice 45 with `libngspice.so` | every simulation, through `ctypes` |
 | the ihp-sg13g2 kit under `$PDK_ROOT` | netlists, models, `.spiceinit`, header values and index vectors |
-| Yosys and OpenSTA (`yosys`, `sta`) | the mapping and timed-path checks |
+| Yosys and OpenSTA (`yosys`, `sta`) | the mapping, timed-path and beside-the-kit checks, and the recipes in `sta/` |
 | `signoff` | the project's sign-off |
 | GNU make and patch | the build and the planted faults |
 
@@ -70,7 +70,7 @@ All corners share one set of aged netlists, so after `netlists` under a new prof
 
 ## Runs and the cache
 
-`characterize`, `refine` and `sample` run one ngspice simulation in each worker process, and `-j` sets the number of workers. It defaults to the core count. The characterization that wrote this version's files took 292 s for `sg13g2_dfrbp_2` at `typ_1p20V_25C` and 323 s at `typ_1p20V_25C_eol` on 8 workers, and 205 s and 194 s for `sg13g2_dlhrq_1`, which refines its grids, on 2 workers, with the runs of the history measurement in the cache.
+`characterize`, `refine` and `sample` run one ngspice simulation in each worker process, and `-j` sets the number of workers. It defaults to the core count. The characterization that wrote this version's files took 292 s for `sg13g2_dfrbp_2` at `typ_1p20V_25C` and 323 s at `typ_1p20V_25C_eol` on 8 workers, and 205 s and 194 s for `sg13g2_dlhrq_1`, which refines its grids, on 2 workers, with the runs of the history measurement in the cache. The clear and preset arcs of `sg13g2_dfrbp_2` then became one timing group each, over both clock phases. Refining those two arcs alone at both corners simulated the points that the merged grids add, and `make characterize` wrote this version's files again from the cache with no further run.
 
 | `make sample`, from an empty cache | runs | time points | steps taken | time on 2 workers |
 |---|---|---|---|---|
@@ -103,17 +103,76 @@ When a non-interactive shell starts the command in the background with `&`, the 
 | group | Liberty | how it is measured |
 |---|---|---|
 | clock to output | `rising_edge` timing on Q and Q_N (GATE to Q of the latch), cell_rise, cell_fall and both transitions | one edge of CLK or GATE from a switched start, every output loaded alike |
-| latch data to output | `combinational`, `positive_unate`, with `when : "GATE&RESET_B"` | one edge of D while the latch is open |
-| asynchronous clear and preset | `clear` on Q and `preset` on Q_N, split by a `when` on CLK | one edge of RESET_B from a switched start |
-| output internal power | `internal_power` on each output with `related_pin` and the arc's `when`, rise_power and fall_power by input slew and output load | the same runs as the timing arcs |
+| latch data to output | `combinational`, `positive_unate` | one edge of D while the latch is open |
+| asynchronous clear and preset | `clear` on Q and `preset` on Q_N, each one group over both clock phases | one edge of RESET_B from a switched start with CLK low and one with CLK high, each table taking the larger value |
+| output internal power | `internal_power` on each output with `related_pin`, rise_power and fall_power by input slew and output load | the same runs as the timing arcs, the mean over the arc's states |
 | hidden power | `internal_power` on CLK, GATE, D and RESET_B with a `when`, rise_power and fall_power by input slew | one edge of the pin from each state that its `when` allows, no output switching |
 | constraints | setup and hold of D, recovery and removal of RESET_B, pulse widths of CLK and RESET_B | a bracketed secant to 1 ps on the inverse of the output's push-out past 10% |
 | pin capacitance | `capacitance`, `rise_capacitance`, `fall_capacitance` | charge over swing in a state where no output moves |
 | leakage | `leakage_power` with `when` for every state, and `cell_leakage_power` | operating point, with a `.nodeset` that picks the side of each storage loop |
 
+Every timing group carries the keys of one timing group of the kit's cell (related pin, type, sense, `when` and `sdf_cond`), and the writer refuses a group under any other key, or two under one. Where goagelib measures more states than one kit group covers, as the two clock phases of the clear arc, the group takes the strictest of them, the larger delay and the larger transition at each point. The kit's groups carry no `when` on these cells, so neither do goagelib's. The next section shows why the keys matter.
+
 Thresholds, units and index vectors come from the kit's shipped library of the matching corner. Every run but leakage reaches its start state by switching the cell's inputs, as the next section describes. Leakage is a DC operating point, the state that the inputs hold after any history has died out. Its `.nodeset` lines only choose which of the two stable solutions of each storage loop Newton's method lands in, and the bench refuses a solution whose storage nodes sit away from their levels.
 
 Energy is taken from the supply over a window that starts with the swept edge and ends once every output has settled and at least 1 ns has passed since the input ramp ended. The window's energy less the end state's leakage over the window, less the charge that each rising output's load drew times VDD, is the internal energy. That charge is C VDD squared once the output has settled. Values are in pJ, the capacitance unit times the voltage unit squared. A capture of `sg13g2_dfrbp_2` switches Q and Q_N in one event, so each of their tables holds half of it, and OpenSTA counts the event once. A hidden-power table is the mean over the states that its `when` allows. The groups on CLK cover D equal to Q, reset, and CLK falling with D unlike Q, which switches the master while Q holds.
+
+## Use beside the kit's library
+
+A design takes goagelib's cells for its flip-flops and latches and the kit's library for everything else. You time it in OpenSTA with the recipe `sta/beside_kit.tcl` and map it in Yosys with `sta/map.tcl`.
+
+### Timing in OpenSTA
+
+The recipe defines two corners, `fresh` and `aged`, and reads at each the kit's library first and goagelib's second. You time setup at the aged corner and hold at both, since aging moves the clock-to-output delay and the hold time of a flip-flop together, and hold slack can grow or shrink with age.
+
+```
+source sta/beside_kit.tcl
+goagelib_read_libraries $kit_library build/lib/typ_1p20V_25C.lib build/lib/typ_1p20V_25C_eol.lib
+read_verilog design.v
+link_design top
+goagelib_check_design
+read_sdc design.sdc
+goagelib_report_checks -digits 4
+```
+
+Here `$kit_library` is the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`. `goagelib_report_checks` runs `report_checks` for setup at `aged` and for hold at `fresh` and at `aged`, and passes its arguments on.
+
+The order of the reads matters. OpenSTA 3.1.0 names each cell from the first library read that holds it, and times it at a corner with the last library read there. It matches the timing groups of the two cells by their keys, and times a group that has no match on the first library's table after Warning 1111. Read the other way round, the same design is timed at both corners on the kit's fresh tables of `sg13g2_dfrbp_2`, and nothing but the values shows it.
+
+The recipe therefore stops with an error that names the cell and the group in these cases.
+
+| case | what the recipe prints |
+|---|---|
+| goagelib writes a group under other keys than the kit's, such as another `when` | goagelib's group has no kit group with its keys |
+| goagelib leaves out an arc of the kit's cell | the kit's group is left out of goagelib's cell |
+| a signal port of one cell is missing from the other | the port is not in the other cell |
+| the design holds a sequential kit cell that goagelib's library lacks | the instance would be timed fresh at end of life |
+| both corners get the same goagelib file | the aged read adds no library |
+
+The reads take back a `suppress_msg` of warnings 1110 and 1111 first, since a suppressed warning would hide a group without a match. A cell whose arcs are left out at a corner, such as `sg13g2_dlhrq_1` today, whose constraints stand in `signoff/pending`, is refused wherever it is read. Read a library of the cells that your design uses, which `goagelib subset IN -c CELL... -o OUT` cuts from a merged library.
+
+Three warnings are left once the recipe accepts its libraries.
+
+| warning | reason |
+|---|---|
+| Warning 1110, port VDD not found in the kit's cell | goagelib's cells carry the `pg_pin` groups VDD and VSS that the specification requires, and the kit's cells have none. OpenSTA reads a `pg_pin` as a port. |
+| Warning 1110, port VSS not found in the kit's cell | as above |
+| Warning 1140, library already exists | `define_corners` needs the kit's library read once for each corner, and the second read finds it loaded |
+
+`make verify` runs the `beside_kit` check. It times `sta/designs/beside_kit.v`, a NAND and an inverter of the kit between two `sg13g2_dfrbp_2` of goagelib, with a 50 ps clock transition and 4 fF of wire on every net, so that every lookup lies between grid points. It compares OpenSTA's clock-to-Q delay and transition and the setup time of goagelib's flip-flop with goagelib's own table at the slew and load that `report_dcalc` gives, and the NAND's delay and transition with the kit's table, at both corners. Each must agree within 0.1 ps. The test `tests/test_beside_kit.py` runs the same check with goagelib's libraries read first, and there the clock-to-Q and setup items fail at both corners.
+
+### Mapping in Yosys
+
+`sta/map.tcl` maps flip-flops and latches with `dfflibmap` to goagelib's library and logic with `abc` to the kit's, since a library of sequential cells gives ABC nothing to map. It takes its inputs from the environment.
+
+| variable | names |
+|---|---|
+| `GOAGELIB_MAP_LIBERTY` | goagelib's library |
+| `GOAGELIB_MAP_KIT_LIBERTY` | the kit's library of the same corner |
+| `GOAGELIB_MAP_DESIGN` | the Verilog design, whose top module is `map` |
+| `GOAGELIB_MAP_STAT` | the JSON file that receives the cell counts |
+
+Run it as `TMPDIR=/tmp yosys -c sta/map.tcl`, since yosys-abc can hang where TMPDIR is a long path.
 
 ## Start state and history
 
@@ -186,7 +245,8 @@ A constraint table is searched again at fixed points 35% into its first and last
 | check | `goagelib verify --only` | bound |
 |---|---|---|
 | aging never speeds a cell up | `aging` | aged delay at least the fresh one less 1 ps |
-| mapping | `mapping` | Yosys maps `sta/designs/map.v` onto every library |
+| mapping | `mapping` | Yosys maps the 4 flip-flops and the latch of `sta/designs/map.v` to goagelib's merged library of each corner and its logic to the kit's library of that corner |
+| beside the kit's library | `beside_kit` | OpenSTA's lookups of goagelib's and the kit's tables on `sta/designs/beside_kit.v` within 0.1 ps of each table |
 | timed path | `path` | OpenSTA within 10% of ngspice on `sta/designs/path.v` |
 | constraints at unseen points | `constraints` | 5% or 2 ps, and a left-out table stands in `signoff/pending` |
 | hidden-power conditions | `hidden` | a `when` never names its own pin, toggling the pin under it changes no output on the edges that the group gives energy for, and every toggle that moves no output is charged to exactly one group |
@@ -220,15 +280,15 @@ goagelib's own tables hold no load energy and split a two-output event evenly be
 
 | file | holds |
 |---|---|
-| `report.rst` | statistics of D by kind and by cell, the guard band, the stress table of every cell, and the kit power reason |
+| `report.rst` | statistics of D by kind and by cell, the guard band, the hold slack beside the kit's library, the stress table of every cell, and the kit power reason |
 | `CORNER_KIND.png` | one histogram of D for each arc kind at each aged corner |
-| `guard_band_short.csv` | every entry that a flat guard band set at the median leaves short |
+| `guard_band_short.csv` | every entry that a flat guard band set at the median leaves short, with its margin in percent and in the kind's unit |
 | `degradation.rst` | the summary, without pictures and long lists |
 | `extract/`, `extracted/`, `post_layout/` | Magic's run folders and the kit-grid power libraries of the extracted netlists |
 
 The kinds are clock-to-output, data-to-output and clear and preset delay and transition, setup, hold, recovery, removal, minimum pulse width, output internal power, hidden power, leakage per state and pin capacitance. An arc that slows with age has a negative D, as the equation of "The Impact of Aging on the Radiation Robustness of Combinational Cells" defines it. An entry whose fresh value is zero, or whose sign differs between fresh and aged, has no useful ratio. It is counted and listed apart and left out of the statistics.
 
-The guard band table gives, for each kind, the flat margin (aged - fresh) / abs(fresh) that covers every entry, its 95th percentile, and the entries that a margin set at the median leaves short. This is the figure that the aged tables let you put in place of a flat guard band.
+The guard band table gives, for each kind, the flat margin that covers every entry, its 95th percentile and its median, both as aged - fresh in ps, fJ, pW or fF and as (aged - fresh) / abs(fresh) in percent, with the count of entries that a margin set at the median leaves short. The constraint kinds are given in ps alone, since their fresh values often lie near zero, where a percent says nothing. This is the figure that the aged tables let you put in place of a flat guard band. The report also gives the setup and hold slack of the recipe's design at the fresh and the aged corner, since you time hold on both.
 
 The summary is committed as `doc/degradation.rst`. `make summary` writes it again, and CI fails when the committed file differs from what `make report` writes from the committed libraries.
 
@@ -241,13 +301,13 @@ The figures below are those of `doc/degradation.rst`, which `make report` wrote 
 | comparison | netlists | both cells | `sg13g2_dfrbp_2` | `sg13g2_dlhrq_1` |
 |---|---|---|---|---|
 | table by table | plain | 38.89% | 10.40% | 99.87% |
-| by event, a two-output event counted on each output | plain | 39.37% | 39.36% | 40.17% |
-| by event, each kit convention applied (the gate) | plain | 16.79% | 13.74% | 40.17% |
-| by event under OpenSTA's reading | plain | 69.86% | 77.49% | 61.17% |
-| by event, each kit convention applied | extracted | 40.32% | 40.32% | 40.44% |
-| by event, each kit convention applied | extracted, `pre_layout=0` | 17.34% | 16.00% | 35.74% |
+| by event, a two-output event counted on each output | plain | 39.15% | 39.15% | 40.17% |
+| by event, each kit convention applied (the gate) | plain | 16.60% | 13.57% | 40.17% |
+| by event under OpenSTA's reading | plain | 69.82% | 77.44% | 61.17% |
+| by event, each kit convention applied | extracted | 41.38% | 41.38% | 40.44% |
+| by event, each kit convention applied | extracted, `pre_layout=0` | 17.02% | 15.26% | 35.74% |
 
-Summing whole events, with the kit's capture counted once as its sibling shows it is held, takes the median from 38.89% to 16.79%. Wiring capacitance does not narrow it further. The report also times one toggling `sg13g2_dfrbp_2` in OpenSTA with either library against the ngspice run of the `sta_power` check. OpenSTA gives 77.476 uW with the kit's library and 35.268 uW with goagelib's, against 33.558 uW in ngspice. Two kit conventions count twice there: the kit's output tables hold half of the load's C VDD^2, which OpenSTA charges again as switching power, and Q and Q_N each hold a whole capture, which OpenSTA adds.
+Summing whole events, with the kit's capture counted once as its sibling shows it is held, takes the median from 38.89% to 16.60%. Wiring capacitance does not narrow it further. The report also times one toggling `sg13g2_dfrbp_2` in OpenSTA with either library against the ngspice run of the `sta_power` check. OpenSTA gives 77.476 uW with the kit's library and 35.268 uW with goagelib's, against 33.558 uW in ngspice. Two kit conventions count twice there: the kit's output tables hold half of the load's C VDD^2, which OpenSTA charges again as switching power, and Q and Q_N each hold a whole capture, which OpenSTA adds.
 
 The extracted totals are 17.721 fF for `sg13g2_dfrbp_2` and 8.150 fF for `sg13g2_dlhrq_1`, and one extraction takes about a second.
 
