@@ -183,7 +183,7 @@ These cases came from timing and mapping a design whose registers come from goag
      - The recipe reports setup at the aged corner and hold at both, and the report gives the setup and hold slack of the recipe's design at both corners.
      - ``tests/test_beside_kit.py`` (both corners' slacks), ``tests/test_report.py`` (the hold section)
    * - 5
-     - The report gave the guard band in percent only, which for hold and removal, whose fresh values lie near zero, read 569% and 160%.
+     - The report gave the guard band in percent only, which for hold and removal, whose fresh values lie near zero, read 569% and 160% in the summary that ``make report`` wrote for commit 54d75f1.
      - Misleads the user
      - Every kind's margin is given in ps, fJ, pW or fF beside the percent, and the constraint kinds in ps alone.
      - ``tests/test_report.py`` (two kinds with unequal margins in both orders, a hold margin in ps with no percent, a fresh value of zero counted in the absolute columns, an fJ margin against a hand calculation)

@@ -23,7 +23,6 @@
 
 namespace eval goagelib {
   variable libraries {}
-  variable warnings {}
 }
 
 # Read one library at a corner and return what OpenSTA printed
@@ -79,9 +78,6 @@ proc goagelib_judge_warnings {corner name text} {
   foreach line [split $text "\n"] {
     if {![regexp {^Warning (\d+): (.*)$} $line -> number message]} {
       continue
-    }
-    if {[lsearch -exact $goagelib::warnings $line] < 0} {
-      lappend goagelib::warnings $line
     }
 
     # take a timing group without a match in either direction

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from goagelib import kit, project
-from goagelib.liberty import QStr, find, find_all, get, parse, set_attr, write_file
+from goagelib.liberty import QStr, find, find_all, get, parse, parse_text, set_attr, write_file
 from goagelib.verify import beside_kit
 
 CASES = Path(__file__).parent / "cases" / "beside_kit"
@@ -222,3 +222,20 @@ def test_suppressed_warning_is_taken_back(tmp_path):
     print(done.stdout[-600:], done.stderr[-600:])
     assert done.returncode != 0
     assert "goagelib's Reg Set/Clr group RESET_B -> Q has no kit group with its keys" in done.stdout + done.stderr
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('"0.11, 0.17"', '"0.11, O.17"', "'O.17', which is not a number"),
+    ('"0.11, 0.17"', '"0.11"', "holds 5 values, not its index size"),
+    ("variable_2 : input_net_transition;", "", "index_2 without a variable"),
+])
+def test_garbled_table_fails(old, new, message):
+    text = (CASES / "swapped_axes.lib").read_text()
+    assert old in text
+    library = parse_text(text.replace(old, new))
+    variables = {"input_net_transition": 0.04, "total_output_net_capacitance": 0.0775}
+    with pytest.raises(beside_kit.BesideKitError) as failure:
+        beside_kit.table_value(library, "swapped_axes.lib", beside_kit.ARCS[2], ("^", "v"), "delay",
+                               variables, {"time": 1e-9, "capacitance": 1e-12})
+    print(failure.value)
+    assert message in str(failure.value)

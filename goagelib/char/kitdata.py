@@ -177,17 +177,22 @@ def table_grid(cell, corner, pin, related_pin, timing_type):
     raise KitDataError(f"{source}: cell {cell} pin {pin} has no {timing_type} table from {related_pin}")
 
 
-def timing_key(pin, group):
+def matching_key(pin, related_pin, timing_type, timing_sense, when, sdf_cond):
     """Keys by which OpenSTA matches a timing group between two libraries.
 
-    They are the pin, related pin, type, sense, when and sdf_cond, with each
-    value's quotes and spaces taken out and an absent type read as
-    combinational.
+    Each value loses its quotes and spaces, a missing one reads as empty,
+    and an absent type reads as combinational.
     """
-    def text(name, default=""):
-        return "".join(str(tree.get(group, name, default)).strip('"').split())
-    return (pin, text("related_pin"), text("timing_type", "combinational"), text("timing_sense"),
-            text("when"), text("sdf_cond"))
+    def text(value):
+        return "".join(str(value or "").strip('"').split())
+    return (pin, text(related_pin), text(timing_type) or "combinational", text(timing_sense), text(when),
+            text(sdf_cond))
+
+
+def timing_key(pin, group):
+    """Matching keys of a timing group of a parsed library."""
+    return matching_key(pin, *(tree.get(group, name, "") for name in
+                               ("related_pin", "timing_type", "timing_sense", "when", "sdf_cond")))
 
 
 def timing_keys(cell, corner):

@@ -219,11 +219,9 @@ def render(data, run, aging=""):
 
 
 def written_key(pin, group):
-    """Keys of a timing group that render is about to write, as kitdata.timing_key reads them."""
-    def text(value):
-        return "".join(str(value or "").split())
-    return (pin, text(group["related_pin"]), text(group["timing_type"]) or "combinational",
-            text(group["timing_sense"]), text(group["when"]), text(group["sdf_cond"]))
+    """Matching keys of a timing group that render is about to write."""
+    return kitdata.matching_key(pin, group["related_pin"], group["timing_type"], group["timing_sense"],
+                                group["when"], group["sdf_cond"])
 
 
 def refuse_unkeyed(cell, corner_name, timings):

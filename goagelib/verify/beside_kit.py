@@ -5,9 +5,9 @@ import tempfile
 from pathlib import Path
 
 from goagelib import kit, project
-from goagelib.char import kitdata
 from goagelib.char.lookup import interpolate
 from goagelib.liberty import LibertyError, find, find_all, get, parse, subset_file, unquote
+from goagelib.verify import power_tables
 from goagelib.verify.paths import run_script
 
 ROOT = project.ROOT
@@ -163,20 +163,10 @@ def run(kit_library, fresh, aged, order="kit_first", design=DESIGN, script=SCRIP
 def scales(library, source):
     """Seconds per time unit and farads per capacitance unit of a library."""
     try:
-        time = kitdata._unit_scale(unquote(str(get(library, "time_unit"))), "time_unit")
-        load = get(library, "capacitive_load_unit")
-        capacitance = float(load[0]) * kitdata.SCALE[unquote(str(load[1])).lower()]
-    except (LibertyError, kitdata.KitDataError, KeyError, IndexError, TypeError, ValueError) as error:
-        raise BesideKitError(f"{source}: units can't be read: {error}") from None
-    return {"time": time, "capacitance": capacitance}
-
-
-def _numbers(value, what):
-    text = ",".join(unquote(str(item)) for item in (value if isinstance(value, list) else [value]))
-    try:
-        return [float(item) for item in text.replace("\\", "").split(",") if item.strip()]
-    except ValueError:
-        raise BesideKitError(f"{what} can't be read") from None
+        found = power_tables.units(library, source)
+    except power_tables.KitPowerError as error:
+        raise BesideKitError(f"units can't be read: {error}") from None
+    return {"time": found["time"] * 1e-9, "capacitance": found["capacitance"] * 1e-12}
 
 
 def read_table(library, source, cell, pin, related_pin, timing_type, table_name):
@@ -199,31 +189,29 @@ def read_table(library, source, cell, pin, related_pin, timing_type, table_name)
     table = find(groups[0], table_name)
     if table is None:
         raise BesideKitError(f"{source} has no {table_name} of {cell} {pin} from {related_pin}")
+    what = f"{source}: {table_name} of {cell} {pin}"
 
-    # take each index from the table, else from its template
-    template = find(library, "lu_table_template", str(table.name))
-    if template is None:
-        raise BesideKitError(f"{source} has no template {table.name} of {cell} {pin} {table_name}")
+    # take each index from the table, else from its template, on the template's variables
     variables, indexes = [], []
-    for number in (1, 2):
-        variable = get(template, f"variable_{number}", None)
-        if variable is None:
-            continue
-        values = get(table, f"index_{number}", None) or get(template, f"index_{number}", None)
-        if values is None:
-            raise BesideKitError(f"{source}: {table_name} of {cell} {pin} has no index_{number}")
-        scale = unit["capacitance"] if "capacitance" in str(variable) else unit["time"]
-        variables.append(str(variable))
-        indexes.append([value * scale for value in _numbers(values, f"index_{number} of {table_name}")])
+    try:
+        template, found = power_tables.table_indexes(library, table)
+        for number, values in found:
+            variable = power_tables.words(get(template, f"variable_{number}", "")) if template else ""
+            if not variable:
+                raise BesideKitError(f"{what} has index_{number} without a variable")
+            scale = unit["capacitance"] if "capacitance" in variable else unit["time"]
+            variables.append(variable)
+            indexes.append([value * scale for value in power_tables.numbers(values, f"index_{number}")])
+        flat = [value * unit["time"] for value in power_tables.numbers(get(table, "values"), "values")]
+    except (power_tables.KitPowerError, LibertyError) as error:
+        raise BesideKitError(f"{what}: {error}") from None
 
     # split the values into rows along the first variable
-    if not indexes:
-        raise BesideKitError(f"{source}: template {table.name} of {cell} {pin} names no variable")
-    flat = [value * unit["time"] for value in _numbers(get(table, "values"), f"values of {table_name}")]
+    if not indexes or len(indexes) > 2:
+        raise BesideKitError(f"{what} has {len(indexes)} indexes, not one or two")
     width = len(indexes[-1])
     if len(flat) != width * (len(indexes[0]) if len(indexes) == 2 else 1):
-        raise BesideKitError(f"{source}: {table_name} of {cell} {pin} holds {len(flat)} values, "
-                             f"not its index size")
+        raise BesideKitError(f"{what} holds {len(flat)} values, not its index size")
     rows = [flat[start:start + width] for start in range(0, len(flat), width)]
     return variables, indexes, rows
 
@@ -281,7 +269,7 @@ def compare(output, libraries, order):
 
 
 def cut_cells(path, folder, cells=CELLS):
-    """One library holding only the design's goagelib cells, in a temporary folder."""
+    """Library in folder holding only the design's goagelib cells of the library at path."""
     out = Path(folder) / Path(path).name
     try:
         subset_file(out, path, list(cells))
