@@ -302,3 +302,48 @@ These cases came from probes of a fresh clone with bad input, signals and a dama
      - Guesswork
      - Each help says what the command does, lists the specification's corners and the described cells, and gives every default.
      - ``tests/test_command_line.py``
+
+Header, limits and profile
+--------------------------
+
+These cases came from reading goagelib's files beside the kit's library, and from stopping runs and moving a profile out of ``profiles/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The header lacked the kit's ``default_max_transition`` (2.5074), ``default_max_capacitance`` (0.3), ``default_fanout_load``, ``default_input_pin_cap`` and the other ``default_*`` values, which a tool takes for a pin that gives none.
+     - Other limits than the kit's
+     - Every header attribute and group of the kit's library of the corner is written as the kit writes it, wire loads and templates among them, but for the kit's release stamps and the corner's own values.
+     - ``tests/test_kit_header.py`` (every committed file against the kit's header, and copies with a default or a wire load changed in one digit)
+   * - 2
+     - Input pins carried ``max_transition : 2.507``, rounded to four digits below the last index value 2.5074, so the grid's own top point was a slew violation. Outputs lacked the kit's ``min_capacitance : 0.001``, cells their ``cell_footprint``, and the flip-flop's D wrote ``nextstate_type`` unquoted where the kit quotes it.
+     - False violations, and a cell that can't be swapped by footprint
+     - The writer copies ``max_transition``, ``min_capacitance``, ``max_capacitance`` and ``nextstate_type`` of each pin and the cell's ``cell_footprint`` from the kit's cell as the kit writes them, and refuses a kit limit that is not a number.
+     - ``tests/test_kit_header.py`` (every pin of every committed file against the kit's, copies with one limit changed in its last digit, a quote dropped or the footprint left out, and no table stopping short of a pin's limit), ``tests/test_kitdata.py`` (a garbled kit limit stops)
+   * - 3
+     - The 150 C corners take the header of the kit's 125 C library, so a value copied from it would state ``nom_temperature : 125``.
+     - Wrong corner, silently
+     - ``nom_temperature``, ``nom_voltage``, ``operating_conditions`` and ``default_operating_conditions`` come from the corner, and the kit's header must hold each so that none is left out.
+     - ``tests/test_cell_library.py`` (a library at either 150 C corner states 150 in every attribute that names a temperature), ``tests/test_kit_header.py`` (the written header at ``slow_1p08V_150C_eol``), ``tests/test_kitdata.py`` (a kit header without one of them stops)
+   * - 4
+     - A library named its mission profile by the file's stem alone, so two profiles under one name gave the same comment. Its ``Run:`` line failed from another folder with "error: profile auto_mission not found" when the profile lay outside ``profiles/``, and a profile called ``default`` there was dropped from the line.
+     - Libraries that can't be told apart or made again
+     - The comment of an aged library names the profile, each input's and IQ's probability and the SHA-256 of the shift table. The ``Run:`` line names a profile of ``profiles/`` by its name and any other by its whole path.
+     - ``tests/test_profile_netlists.py`` (the lines under ``profiles/reset_rarely.toml``, and a copy with one probability changed giving another digest), ``tests/test_command_line.py`` (the line of a profile outside ``profiles/`` read from three folders)
+   * - 5
+     - SIGTERM ended a run with status 130, the status of SIGINT.
+     - A script can't tell the two stops apart
+     - The status is 143 after SIGTERM and 130 after SIGINT.
+     - ``tests/test_interrupt.py``
+   * - 6
+     - Every stop left an empty ``build/runs/worker-PID/`` folder for each worker, since a terminated worker runs no clean-up.
+     - The build folder grows without bound
+     - The command removes the folder of each ended worker that holds nothing but its ``.spiceinit``, and keeps any other.
+     - ``tests/test_interrupt.py`` (no folder left after a stop by SIGINT or SIGTERM, an abort that keeps the one folder holding a file, and the removal on folders with and without one)

@@ -26,8 +26,8 @@ INPUT_ERRORS = (kit.KitError, corners.CornerError, StressError, NetlistError, Ch
 # exit status of a refused input, as argparse gives for a bad option
 INPUT_STATUS = 2
 
-# exit status after SIGINT or SIGTERM, as a shell reports SIGINT
-STOPPED_STATUS = 130
+# exit status after SIGINT or SIGTERM, as a shell reports a command that the signal ended
+STOPPED_STATUS = {"SIGINT": 130, "SIGTERM": 143}
 
 
 def parser():
@@ -73,7 +73,7 @@ def main(argv=None):
         return 0
     except KeyboardInterrupt as error:
         print(f"goagelib: {str(error) or 'stopped by SIGINT'}", file=sys.stderr)
-        return STOPPED_STATUS
+        return STOPPED_STATUS[getattr(error, "signal_name", "SIGINT")]
 
 
 if __name__ == "__main__":

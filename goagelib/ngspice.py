@@ -43,6 +43,12 @@ _ERROR_PATTERN = re.compile(
 
 _session = None
 
+# folder that holds each worker's run folder
+RUN_ROOT = project.BUILD / "runs"
+
+# the one file that a session puts in its run folder
+SPICEINIT = ".spiceinit"
+
 
 def library_path():
     """Locate libngspice."""
@@ -53,12 +59,35 @@ def library_path():
     raise SimulationError("libngspice not found: set GOAGELIB_NGSPICE_LIB or install ngspice")
 
 
-def session(run_root=project.BUILD / "runs"):
+def run_folder(run_root, pid):
+    """Run folder of the session in process `pid`."""
+    return Path(run_root) / f"worker-{pid}"
+
+
+def session(run_root=RUN_ROOT):
     """Return this process's session, starting it on first use."""
     global _session
     if _session is None:
-        _session = Session(Path(run_root) / f"worker-{os.getpid()}")
+        _session = Session(run_folder(run_root, os.getpid()))
     return _session
+
+
+def remove_idle_folders(run_root, pids):
+    """Remove the run folders of ended processes that hold nothing but their .spiceinit; return those kept.
+
+    A stopped worker can't remove its own folder, so its parent does. A
+    folder with anything else in it stays for inspection.
+    """
+    kept = []
+    for pid in pids:
+        folder = run_folder(run_root, pid)
+        if not folder.is_dir():
+            continue
+        if {path.name for path in folder.iterdir()} <= {SPICEINIT}:
+            shutil.rmtree(folder, ignore_errors=True)
+        else:
+            kept.append(folder)
+    return kept
 
 
 class Session:
@@ -87,7 +116,7 @@ class Session:
         self.runs = 0
 
         # prepare the run folder
-        shutil.copy(kit.spiceinit_path(), self.run_folder / ".spiceinit")
+        shutil.copy(kit.spiceinit_path(), self.run_folder / SPICEINIT)
         os.environ["PDK"] = kit.KIT
         os.environ["PDK_ROOT"] = str(kit.pdk_root())
         os.environ["OMP_NUM_THREADS"] = "1"

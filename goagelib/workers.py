@@ -6,6 +6,8 @@ import multiprocessing
 import os
 import signal
 
+from goagelib import ngspice
+
 # prctl option that names the signal a process gets when its parent ends
 PR_SET_PDEATHSIG = 1
 
@@ -60,12 +62,14 @@ class Pool(concurrent.futures.ProcessPoolExecutor):
     `initializer` runs in each worker after `start_worker`. Every worker
     starts at once from the calling thread, which must outlive the pool.
     Leaving a `with` block on a KeyboardInterrupt, Stopped among them,
-    aborts the pool rather than waiting for its jobs.
+    aborts the pool rather than waiting for its jobs. With `run_root`, an
+    abort removes the workers' run folders there that hold nothing of theirs.
     """
 
-    def __init__(self, workers, initializer=None, initargs=()):
+    def __init__(self, workers, initializer=None, initargs=(), run_root=None):
         super().__init__(max_workers=max(1, workers), mp_context=multiprocessing.get_context("spawn"),
                          initializer=start_worker, initargs=(os.getpid(), initializer, initargs))
+        self.run_root = run_root
 
         # Start every worker now from this thread, through the executor's
         # private _launch_processes. Linux sends the death signal when the
@@ -75,8 +79,10 @@ class Pool(concurrent.futures.ProcessPoolExecutor):
         self._launch_processes()
 
     def abort(self):
-        """Cancel queued jobs and end every worker without waiting for its job."""
-        abort(self)
+        """Cancel queued jobs, end every worker without waiting for its job, and remove its idle run folder."""
+        pids = abort(self)
+        if self.run_root is not None:
+            ngspice.remove_idle_folders(self.run_root, pids)
 
     def __exit__(self, kind, error, trace):
         if kind is not None and issubclass(kind, KeyboardInterrupt):
@@ -89,7 +95,8 @@ def abort(pool):
     """Cancel a process pool's queued jobs, then terminate and join its workers.
 
     The futures of jobs in hand fail with BrokenProcessPool, and further
-    submits raise, so threads that wait on the pool end soon.
+    submits raise, so threads that wait on the pool end soon. Returns the
+    ended workers' process ids.
     """
     # Take the workers from the private _processes, the executor's only
     # record of them, before shutdown drops it.
@@ -101,3 +108,4 @@ def abort(pool):
         process.terminate()
     for process in processes:
         process.join()
+    return [process.pid for process in processes]

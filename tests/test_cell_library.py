@@ -14,6 +14,9 @@ ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "goagelib.limits.toml"
 RUN = "test run of the compact writer"
 
+# made-up profile record of an aged corner's netlist
+AGING = {"profile": "test_profile", "probabilities": [("D", 0.5), ("IQ", 0.25)], "digest": "0" * 64}
+
 # timing tables that the writer takes from an arc's edges
 DELAY_TABLES = {"cell_rise": "rise", "rise_transition": "rise", "cell_fall": "fall", "fall_transition": "fall"}
 
@@ -113,7 +116,7 @@ def test_writer_refuses_big_file(tmp_path):
     data = dfrbp_data(40)
     path = tmp_path / "sg13g2_dfrbp_2.lib"
     with pytest.raises(LibertyError) as refusal:
-        cell_library.write(data, path, RUN)
+        cell_library.write(data, path, RUN, AGING)
     print(refusal.value)
     assert "sg13g2_dfrbp_2" in str(refusal.value)
     assert "typ_1p20V_25C_eol" in str(refusal.value)
@@ -122,16 +125,16 @@ def test_writer_refuses_big_file(tmp_path):
 
 def test_writer_budget_to_the_byte(tmp_path, monkeypatch):
     data = dfrbp_data(7)
-    size = len(cell_library.render(data, RUN).encode())
+    size = len(cell_library.render(data, RUN, AGING).encode())
 
     # one byte past the budget is refused
     monkeypatch.setattr(cell_library, "BYTE_BUDGET", size - 1)
     with pytest.raises(LibertyError):
-        cell_library.write(data, tmp_path / "over.lib", RUN)
+        cell_library.write(data, tmp_path / "over.lib", RUN, AGING)
 
     # a file of exactly the budget is written
     monkeypatch.setattr(cell_library, "BYTE_BUDGET", size)
-    written = cell_library.write(data, tmp_path / "at.lib", RUN)
+    written = cell_library.write(data, tmp_path / "at.lib", RUN, AGING)
     print(f"file of {size} bytes refused at a budget of {size - 1}, written at {size}")
     assert written == size
     assert (tmp_path / "at.lib").stat().st_size == size
@@ -183,7 +186,7 @@ def test_largest_sdfbbp_file_stays_under_budget(tmp_path):
 
     # write and read back
     path = tmp_path / f"{cell}.lib"
-    size = cell_library.write(data, path, RUN)
+    size = cell_library.write(data, path, RUN, AGING)
     written = tree.require(parse_text(path.read_text(), filename=str(path)), "cell", cell)
     timings = sum(len(pin.groups("timing")) for pin in written.groups("pin"))
     tables = sum(len(timing.groups()) for pin in written.groups("pin") for timing in pin.groups("timing"))
@@ -212,7 +215,7 @@ def latch_data(corner_name):
 
 @pytest.mark.parametrize("corner_name", ["slow_1p08V_150C", "slow_1p08V_150C_eol"])
 def test_header_of_a_150C_library_states_extrapolation(corner_name):
-    text = cell_library.render(latch_data(corner_name), RUN)
+    text = cell_library.render(latch_data(corner_name), RUN, AGING)
     comment = " ".join(text.split("*/", 1)[0].split())
     print(comment)
 
@@ -222,17 +225,21 @@ def test_header_of_a_150C_library_states_extrapolation(corner_name):
     assert "threshold-shift law has no temperature term" in comment
     assert "same threshold shifts" in comment
 
-    # state the corner's own temperature, not that of the library whose header it takes
+    # state the corner's own temperature wherever the library states one, not that of
+    # the kit library whose header it takes
     library = parse_text(text)
-    operating = tree.require(library, "operating_conditions", corner_name)
-    print(tree.get(library, "nom_temperature"), tree.get(operating, "temperature"))
-    assert float(tree.get(library, "nom_temperature")) == 150
-    assert float(tree.get(operating, "temperature")) == 150
+    stated = [(group.kind, attribute.name, str(attribute.value)) for group in library.walk()
+              for attribute in group.attributes() if "temperature" in attribute.name]
+    print(stated)
+    assert [name for _, name, _ in stated] == ["nom_temperature", "temperature"]
+    assert all(float(value) == 150 for _, _, value in stated)
+    assert tree.require(library, "operating_conditions", corner_name)
+    assert tree.get(library, "default_operating_conditions") == corner_name
 
 
 @pytest.mark.parametrize("corner_name", ["typ_1p20V_25C", "slow_1p08V_125C_eol"])
 def test_header_of_a_kit_corner_has_no_extrapolation_note(corner_name):
-    text = cell_library.render(latch_data(corner_name), RUN)
+    text = cell_library.render(latch_data(corner_name), RUN, AGING)
     comment = text.split("*/", 1)[0]
     assert "extrapolated" not in comment
     assert "temperature term" not in comment
@@ -249,7 +256,7 @@ def test_hottest_kit_corner_and_extrapolation():
 # Timing groups keyed as the kit's
 
 def test_every_written_timing_group_takes_a_kit_key():
-    text = cell_library.render(dfrbp_data(7), RUN)
+    text = cell_library.render(dfrbp_data(7), RUN, AGING)
     written = tree.require(parse_text(text), "cell", "sg13g2_dfrbp_2")
     keys = [kitdata.timing_key(str(pin.name), timing) for pin in written.groups("pin")
             for timing in pin.groups("timing")]
@@ -269,7 +276,7 @@ def test_writer_refuses_a_group_under_another_key(change, message):
     clear = next(result for result in data["arcs"] if result.arc["timing_type"] == "clear")
     clear.arc.update(change)
     with pytest.raises(LibertyError) as refusal:
-        cell_library.render(data, RUN)
+        cell_library.render(data, RUN, AGING)
     print(refusal.value)
     assert message in str(refusal.value)
 
@@ -279,7 +286,7 @@ def test_writer_refuses_two_groups_under_one_key():
     clear = next(result for result in data["arcs"] if result.arc["timing_type"] == "clear")
     data["arcs"].append(clear)
     with pytest.raises(LibertyError) as refusal:
-        cell_library.render(data, RUN)
+        cell_library.render(data, RUN, AGING)
     print(refusal.value)
     assert "sg13g2_dfrbp_2 Q clear from RESET_B positive_unate at typ_1p20V_25C_eol is written twice" \
         in str(refusal.value)

@@ -1,6 +1,7 @@
 # Command line on bad input
 
 import os
+import shlex
 import shutil
 import subprocess
 import sys
@@ -10,6 +11,7 @@ import pytest
 
 from goagelib import __main__ as command_line
 from goagelib import corners, kit, project
+from goagelib.aging import stress
 from goagelib.char import commands as char_commands
 from goagelib.liberty import cell_library
 from goagelib.verify import commands as verify_commands
@@ -271,6 +273,29 @@ def test_run_line_names_one_cell_and_corner():
     found = char_commands.run_command("sg13g2_dfrbp_2", "typ_1p20V_25C_eol", "reset_rarely")
     assert found.endswith("--corners typ_1p20V_25C_eol --profile reset_rarely")
     assert char_commands.run_command("sg13g2_dfrbp_2", "typ_1p20V_25C", "reset_rarely").endswith(CORNER)
+    by_path = char_commands.run_command("sg13g2_dfrbp_2", "typ_1p20V_25C_eol", ROOT / "profiles" / "reset_rarely.toml")
+    assert by_path == found
+
+
+def run_line_profile(run, folder, monkeypatch):
+    """Profile file that a Run: line's command reads when started in a folder."""
+    monkeypatch.chdir(folder)
+    arguments = command_line.parser().parse_args(shlex.split(run)[1:])
+    return stress.profile_path(arguments.profile).resolve()
+
+
+@pytest.mark.parametrize("name", ["auto_mission.toml", "default.toml", "with space.toml"])
+def test_run_line_of_a_profile_outside_profiles_works_from_any_folder(tmp_path, monkeypatch, name):
+    """A profile given by a path relative to one folder is named in the Run: line by its whole path."""
+    home, elsewhere = tmp_path / "mission", tmp_path / "elsewhere"
+    home.mkdir()
+    elsewhere.mkdir()
+    (home / name).write_text("default = 0.5\n\n[pins]\nRESET_B = 0.95\n")
+    monkeypatch.chdir(home)
+    run = char_commands.run_command("sg13g2_dfrbp_2", "typ_1p20V_25C_eol", name)
+    print(f"profile {name} given in {home}: {run}")
+    for folder in (home, elsewhere, ROOT):
+        assert run_line_profile(run, folder, monkeypatch) == (home / name).resolve()
 
 
 def test_committed_files_name_their_own_command():

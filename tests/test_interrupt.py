@@ -212,10 +212,16 @@ def wait_for_end(processes, seconds=STOP_SECONDS):
 
 
 def check_stopped(command, name):
-    """Check a stopped command's workers, library and last line; return the runs it kept."""
+    """Check a stopped command's workers, their run folders, library and last line; return the runs it kept."""
     left = [pid for pid, start in command.workers if alive((pid, start))]
     print(f"  workers alive at exit: {left}")
     assert not left
+
+    # find no run folder of an ended worker, as each held only its .spiceinit
+    folders = [str(ngspice.run_folder(ngspice.RUN_ROOT, pid)) for pid, _ in command.workers
+               if ngspice.run_folder(ngspice.RUN_ROOT, pid).exists()]
+    print(f"  run folders of its workers left: {folders}")
+    assert not folders
 
     written = [str(path) for path in command.out.rglob("*")] if command.out.exists() else []
     print(f"  files under {command.out}: {written}")
@@ -300,7 +306,7 @@ def test_sigterm_stops_the_run_as_sigint_does(netlist, tmp_path):
     try:
         command.wait_for_runs(entries=5)
         status, _ = command.stop(signal.SIGTERM)
-        assert status == 130
+        assert status == 143
         check_stopped(command, "SIGTERM")
     finally:
         command.end()
@@ -326,14 +332,44 @@ def test_a_clean_close_removes_the_run_folders(tmp_path):
     assert left == []
 
 
-def test_an_aborted_worker_keeps_its_run_folder(tmp_path):
+def _leave_a_file(_):
+    """Put a file of this worker's own in its run folder, and return the folder."""
+    folder = ngspice.session().run_folder
+    (folder / "deck.sp").write_text("* left for inspection\n")
+    return str(folder), 0
+
+
+def test_an_abort_removes_idle_run_folders_and_keeps_the_others(tmp_path):
     run_root = tmp_path / "runs"
     runner = characterize.Runner(2, run_root)
-    folder = Path(runner.map(_run_folder, [None])[0])
+    marked = Path(runner.map(_leave_a_file, [None])[0])
+
+    # wait for the other worker's session, which starts as the worker does
+    deadline = time.monotonic() + START_SECONDS
+    while len(list(run_root.iterdir())) < 2:
+        assert time.monotonic() < deadline, f"the second worker made no run folder within {START_SECONDS} s"
+        time.sleep(0.1)
+    seen = sorted(path.name for path in run_root.iterdir())
     runner.abort()
     runner.close()
-    print(f"after an abort the run root holds {sorted(path.name for path in run_root.iterdir())}")
-    assert folder.exists()
+    left = sorted(path.name for path in run_root.iterdir())
+    print(f"workers' folders {seen}, {marked.name} with a file of its own; after an abort {left}")
+    assert len(seen) == 2
+    assert left == [marked.name]
+
+
+def test_removing_idle_folders_keeps_a_folder_with_a_file(tmp_path):
+    idle, busy = ngspice.run_folder(tmp_path, 11), ngspice.run_folder(tmp_path, 12)
+    for folder in (idle, busy):
+        folder.mkdir()
+        (folder / ngspice.SPICEINIT).write_text("* copy\n")
+    (busy / "output.raw").write_text("")
+    empty = ngspice.run_folder(tmp_path, 13)
+    empty.mkdir()
+    kept = ngspice.remove_idle_folders(tmp_path, [11, 12, 13, 14])
+    print(f"kept {kept}, left {sorted(path.name for path in tmp_path.iterdir())}")
+    assert kept == [busy]
+    assert sorted(path.name for path in tmp_path.iterdir()) == [busy.name]
 
 
 def _sleep(folder):

@@ -36,16 +36,37 @@ def test_header_of_kit_corner():
     (r"^\s*capacitive_load_unit\s*\(.*$", "", "capacitive_load_unit"),
     (r"^\s*capacitive_load_unit\s*\(.*$", "capacitive_load_unit (1,xf);", "capacitive_load_unit"),
     (r"^\s*default_max_transition\s*:.*$", "", "default_max_transition"),
+    (r"^\s*nom_voltage\s*:.*$", "", "nom_voltage"),
+    (r"^\s*nom_process\s*:.*$", "nom_process : one;", "nom_process"),
+    (r"^\s*default_operating_conditions\s*:.*$", "", "default_operating_conditions"),
+    (r"^\s*operating_conditions\s*\(", "other_conditions (", "operating_conditions"),
 ])
 def test_missing_or_garbled_header_value_stops(monkeypatch, pattern, replacement, attribute):
-    text, count = re.subn(pattern, replacement, kit_slice_text(), count=1, flags=re.MULTILINE)
-    assert count == 1
-    library = parse_text(text, filename="edited kit slice")
-    monkeypatch.setattr(kit, "kit_cell_library", lambda cell, corner: library)
+    edit_kit(monkeypatch, pattern, replacement)
     with pytest.raises(kitdata.KitDataError) as refusal:
         kitdata.header(CELL, CORNER)
     print(refusal.value)
     assert attribute in str(refusal.value)
+
+
+def edit_kit(monkeypatch, pattern, replacement):
+    """Let the kit lookup return the kit slice with the first line that matches replaced."""
+    text, count = re.subn(pattern, replacement, kit_slice_text(), count=1, flags=re.MULTILINE)
+    assert count == 1
+    library = parse_text(text, filename="edited kit slice")
+    monkeypatch.setattr(kit, "kit_cell_library", lambda cell, corner: library)
+
+
+@pytest.mark.parametrize("pattern, replacement, named", [
+    (r"^(\s*)max_transition : 2\.5074;", r"\g<1>max_transition : wide;", "pin CLK: max_transition"),
+    (r"^(\s*)max_capacitance : 0\.6;", r"\g<1>max_capacitance : 0.6.1;", "pin Q: max_capacitance"),
+])
+def test_a_garbled_kit_limit_stops(monkeypatch, pattern, replacement, named):
+    edit_kit(monkeypatch, pattern, replacement)
+    with pytest.raises(kitdata.KitDataError) as refusal:
+        kitdata.cell_attributes(CELL, CORNER)
+    print(refusal.value)
+    assert named in str(refusal.value)
 
 
 def test_arc_grid_takes_the_table_index():

@@ -9,6 +9,7 @@ from goagelib import __main__ as command_line
 from goagelib import cache, corners, kit, project
 from goagelib.aging import netlist, stress
 from goagelib.char import commands as char_commands
+from goagelib.liberty import cell_library
 
 CELL = "sg13g2_dlhrq_1"
 AGED = "typ_1p20V_25C_eol"
@@ -115,3 +116,34 @@ def test_stress_results_are_kept_by_profile(tmp_path, monkeypatch):
     assert default["profile"] == "default" and rarely["profile"] == "reset_rarely"
     assert default["probabilities"]["pins"] == {} and rarely["probabilities"]["pins"] == {"RESET_B": 0.999}
     assert default["devices"] != rarely["devices"]
+
+
+def profile_lines(cell, profile, stress_root):
+    """Profile lines of the header comment of a library of the cell at the aged corner."""
+    record = char_commands.aging_record(cell, profile, stress_root)
+    text = cell_library.comment(cell, corners.get(AGED), "test run", "aged.sp", record)
+    return [line.strip().removesuffix(" */") for line in text.splitlines()
+            if "profile" in line.lower() or "sha256" in line]
+
+
+def test_profile_lines_name_probabilities_and_digest(tmp_path, monkeypatch):
+    """A library names its profile's probabilities and shift digest, and a changed copy of the profile gives others."""
+    monkeypatch.setattr(cache, "CACHE_ROOT", tmp_path / "cache")
+    rarely = project.PROFILES / "reset_rarely.toml"
+    stress.analyse_cell(CELL, rarely, output_root=tmp_path / "stress")
+    shifts = stress.stored_shifts(CELL, stress.load_profile(rarely), tmp_path / "stress")
+    lines = profile_lines(CELL, stress.load_profile(rarely), tmp_path / "stress")
+    print("\n".join(lines))
+    assert "Mission profile reset_rarely, probability high: D 0.5, GATE 0.5, RESET_B 0.999, IQ 0.5" in lines
+    assert f"Shift table sha256: {netlist.shift_digest(shifts)}" in lines
+
+    # change one probability of a copy under the same name, in another folder
+    copy = tmp_path / "copy" / "reset_rarely.toml"
+    copy.parent.mkdir()
+    copy.write_text(rarely.read_text().replace("RESET_B = 0.999", "RESET_B = 0.99"))
+    stress.analyse_cell(CELL, copy, output_root=tmp_path / "copy_stress")
+    changed = profile_lines(CELL, stress.load_profile(copy), tmp_path / "copy_stress")
+    print("\n".join(changed))
+    assert "Mission profile reset_rarely, probability high: D 0.5, GATE 0.5, RESET_B 0.99, IQ 0.5" in changed
+    digests = [line for line in lines + changed if line.startswith("Shift table sha256:")]
+    assert len(digests) == 2 and digests[0] != digests[1]

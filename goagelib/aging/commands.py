@@ -3,7 +3,7 @@
 import argparse
 import os
 
-from goagelib import corners, help_text, kit, workers
+from goagelib import corners, help_text, kit, ngspice, workers
 from goagelib.aging import netlist, stress
 
 
@@ -85,7 +85,7 @@ def run_netlists(arguments):
         if jobs == 1:
             shifts = _collect(_stress_worker(cell, arguments.profile) for cell in cells)
         else:
-            with workers.Pool(jobs) as pool:
+            with workers.Pool(jobs, run_root=ngspice.RUN_ROOT) as pool:
                 shifts = _collect(pool.map(_stress_worker, cells, [arguments.profile] * len(cells)))
 
     paths = netlist.write_netlists(cells, selected, shifts, kit.KIT, profile=profile.name)

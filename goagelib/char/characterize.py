@@ -95,7 +95,7 @@ class Runner:
     hundred runs with the counts and the job in hand.
     """
 
-    def __init__(self, workers, run_root=project.BUILD / "runs", report=None):
+    def __init__(self, workers, run_root=ngspice.RUN_ROOT, report=None):
         self.workers = max(1, workers)
         self.simulated = 0
         self.lock = threading.Lock()
@@ -105,7 +105,7 @@ class Runner:
         queue = multiprocessing.get_context("spawn").Queue()
         self.counter = progress.Counter(report if report is not None else lambda line: None)
         self.listener = progress.Listener(queue, self.counter)
-        self.pool = Pool(self.workers, _worker_start, (run_root, queue))
+        self.pool = Pool(self.workers, _worker_start, (run_root, queue), run_root=run_root)
 
     def run(self, jobs):
         """Run jobs and return their results in order."""
@@ -392,7 +392,7 @@ class ArcCharacterizer:
         return result
 
 
-def characterize(cell, corner_name, netlist, workers=None, run_root=project.BUILD / "runs", report=None,
+def characterize(cell, corner_name, netlist, workers=None, run_root=ngspice.RUN_ROOT, report=None,
                  kit_grid=False, constraints=True):
     """Characterize one cell at one corner and return its measured data.
 

@@ -3,6 +3,7 @@
 import argparse
 import json
 import os
+import shlex
 import sys
 import time
 from pathlib import Path
@@ -112,12 +113,30 @@ def checked_netlist(cell, corner_name, profile):
     return path
 
 
-def run_command(cell, corner_name, profile_name):
-    """Command that writes one cell at one corner, the same for every run of it."""
+def run_command(cell, corner_name, profile_file=stress.DEFAULT_PROFILE):
+    """Command that writes one cell at one corner, the same for every run of it and from any folder."""
     command = f"goagelib characterize --cells {cell} --corners {corner_name}"
-    if corners.get(corner_name)["aged"] and profile_name != stress.DEFAULT_PROFILE.stem:
-        command += f" --profile {profile_name}"
-    return command
+    path = stress.profile_path(profile_file).resolve()
+    if not corners.get(corner_name)["aged"] or path == stress.DEFAULT_PROFILE.resolve():
+        return command
+
+    # Name a profile of the project's folder by its name and any other by its
+    # whole path, since a name or a relative path resolves only from one folder.
+    if path.parent == project.PROFILES.resolve():
+        return f"{command} --profile {path.stem}"
+    return f"{command} --profile {shlex.quote(str(path))}"
+
+
+def aging_record(cell, profile, stress_root=None):
+    """Mission profile of an aged cell: its name, the probability of each input and of IQ, and the shift table's digest.
+
+    The shifts come from the cell's stress result under the profile, in
+    `stress_root` or else the build folder.
+    """
+    pins = stress.input_pins(characterize.description(cell)) + [stress.STATE]
+    return {"profile": profile.name,
+            "probabilities": [(pin, profile.probability(pin)) for pin in pins],
+            "digest": aged_netlist.shift_digest(stress.stored_shifts(cell, profile, stress_root))}
 
 
 def build(cells, corner_names, out, jobs, profile_file):
@@ -133,7 +152,7 @@ def build(cells, corner_names, out, jobs, profile_file):
         corner = corners.get(corner_name)
         for cell in cells:
             netlist = netlists[(cell, corner_name)]
-            run = run_command(cell, corner_name, profile.name)
+            run = run_command(cell, corner_name, profile_file)
             start = time.monotonic()
             print(f"characterize {cell} at {corner_name} with {jobs} workers", flush=True)
             data = characterize.characterize(cell, corner_name, netlist, workers=jobs,
@@ -192,7 +211,7 @@ def build(cells, corner_names, out, jobs, profile_file):
 
             # write the library and a short record of the run
             path = Path(out) / corner_name / f"{cell}.lib"
-            aging = f"by the stress-probability method under mission profile {profile.name}" if corner["aged"] else ""
+            aging = aging_record(cell, profile) if corner["aged"] else None
             size = cell_library.write(data, path, run, aging)
             record = {
                 "cell": cell, "corner": corner_name, "runs": data["runs"], "points": round(data["points"]),

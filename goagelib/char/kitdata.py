@@ -5,6 +5,8 @@ from dataclasses import dataclass
 
 from goagelib import kit
 from goagelib.liberty import tree
+from goagelib.liberty.merge import header_items
+from goagelib.liberty.model import Attribute, Group
 
 # header attributes that every bench and every written file takes from the kit
 UNITS = ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit",
@@ -16,6 +18,16 @@ THRESHOLDS = (
     "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
     "slew_derate_from_library",
 )
+
+# header attributes that stamp the kit's own file and its release, which
+# goagelib's files don't take
+RELEASE = ("comment", "date", "revision")
+
+# cell and pin attributes that a written cell takes from the kit's cell as the kit writes them
+CELL_ATTRIBUTES = ("cell_footprint",)
+PIN_LIMITS = ("max_transition", "min_capacitance", "max_capacitance")
+PIN_ATTRIBUTES = ("nextstate_type", *PIN_LIMITS)
+
 SCALE = {"ns": 1e-9, "ps": 1e-12, "pf": 1e-12, "ff": 1e-15, "pw": 1e-12, "nw": 1e-9, "uw": 1e-6,
          "v": 1.0, "mv": 1e-3, "ua": 1e-6, "ma": 1e-3, "kohm": 1e3, "ohm": 1.0}
 
@@ -32,8 +44,8 @@ class Header:
     units: dict
     capacitive_load_unit: tuple
     thresholds: dict
-    values: dict
     templates: list
+    items: list
 
     @property
     def time_scale(self):
@@ -131,10 +143,65 @@ def header(cell, corner):
             templates.append({"kind": group.kind, "name": str(group.args[0]),
                               "variables": [v for v in variables if v],
                               "indexes": [i for i in indexes if i is not None]})
-    values = {name: _number(library, name, source)
-              for name in ("default_max_transition", "default_max_capacitance")}
+
+    # require the default limits and the values that each corner replaces
+    for name in ("default_max_transition", "default_max_capacitance", "nom_process", "nom_temperature",
+                 "nom_voltage"):
+        _number(library, name, source)
+    operating = tree.find(library, "operating_conditions")
+    if operating is None or tree.get(library, "default_operating_conditions", None) is None:
+        raise KitDataError(f"{source} lacks header group operating_conditions or default_operating_conditions")
+    _number(operating, "process", source)
     return Header(corner=corner, units=units, capacitive_load_unit=capacitive,
-                  thresholds=thresholds, values=values, templates=templates)
+                  thresholds=thresholds, templates=templates, items=header_items(library))
+
+
+def written_header(header, corner):
+    """Header items of a written library: the kit's, with the corner's own values in their place.
+
+    The kit's release stamps are left out. `corner` holds the name, `temp`
+    and `vdd` of a specification corner, written in the form `number` gives.
+    """
+    items = []
+    for item in header.items:
+        name = item.kind if isinstance(item, Group) else item.name
+        if name in RELEASE:
+            continue
+        if name == "nom_temperature":
+            items.append(Attribute(name, corner["temp"]))
+        elif name == "nom_voltage":
+            items += [Attribute(name, corner["vdd"]),
+                      Attribute("voltage_map", ["VDD", corner["vdd"]], complex=True),
+                      Attribute("voltage_map", ["VSS", "0"], complex=True)]
+        elif name == "operating_conditions":
+            items.append(Group(name, [corner["name"]], [Attribute("process", tree.get(item, "process")),
+                                                       Attribute("temperature", corner["temp"]),
+                                                       Attribute("voltage", corner["vdd"])]))
+        elif name == "default_operating_conditions":
+            items.append(Attribute(name, corner["name"]))
+        else:
+            items.append(item)
+    return items
+
+
+def cell_attributes(cell, corner):
+    """Footprint of a kit cell and the limits and next-state type of each pin, as the kit writes them.
+
+    Returns the cell's attributes and a list for each pin. A limit that
+    is not a number stops the run.
+    """
+    library = kit.kit_cell_library(cell, corner)
+    source = str(kit.liberty_path(corner))
+    cell_group = tree.require(library, "cell", cell)
+    found = {"cell": [attribute for name in CELL_ATTRIBUTES for attribute in cell_group.attributes(name)],
+             "pins": {}}
+    for pin in cell_group.groups("pin"):
+        attributes = [attribute for name in PIN_ATTRIBUTES for attribute in pin.attributes(name)]
+        for attribute in attributes:
+            if attribute.name in PIN_LIMITS:
+                _number(pin, attribute.name, f"{source}: cell {cell} pin {pin.name}")
+        found["pins"][str(pin.name)] = attributes
+    return found
 
 
 def arc_grid(cell, corner, pin, related_pin, timing_type):

@@ -1,5 +1,6 @@
 # Compact per-cell Liberty writer
 
+import textwrap
 from pathlib import Path
 
 import jinja2
@@ -8,6 +9,7 @@ from goagelib import corners, project
 from goagelib.char import kitdata, power
 from goagelib.liberty.merge import CELL_FILE_BUDGET
 from goagelib.liberty.model import LibertyError
+from goagelib.liberty.write import format_value, write_item
 
 TEMPLATES = project.TEMPLATES
 
@@ -46,11 +48,12 @@ def library_name(corner):
     return f"goagelib_{corner['name']}"
 
 
-def render(data, run, aging=""):
+def render(data, run, aging=None):
     """Text of one cell's library from characterized data in library units.
 
     `data` holds cell, corner, header, description, arcs, capacitances and
-    leakages in SI units, as characterize returns them.
+    leakages in SI units, as characterize returns them. `aging` gives the
+    mission profile of an aged corner's netlist, as `aging_record` returns it.
     """
     header = data["header"]
     corner = data["corner"]
@@ -153,25 +156,25 @@ def render(data, run, aging=""):
     # when the kit's library is read first.
     refuse_unkeyed(data["cell"], corner["name"], timings)
 
-    # build every pin in the description's order
+    # build every pin in the description's order, with the kit cell's limits
+    kit_cell = kitdata.cell_attributes(data["cell"], corner["name"])
     pins = []
     for name, pin in description["pins"].items():
+        kit_pin = {attribute.name: format_value(attribute.value) for attribute in kit_cell["pins"].get(name, [])}
         attributes = []
         if pin["direction"] == "input":
             if pin.get("clock"):
                 attributes.append(("clock", "true"))
-            if pin.get("nextstate_type"):
-                attributes.append(("nextstate_type", pin["nextstate_type"]))
+            if "nextstate_type" in kit_pin:
+                attributes.append(("nextstate_type", kit_pin["nextstate_type"]))
             capacitance = data["capacitances"][name]
             rise, fall = capacitance["rise"] / capacitance_scale, capacitance["fall"] / capacitance_scale
             attributes += [("capacitance", number((rise + fall) / 2)),
                            ("rise_capacitance", number(rise)),
-                           ("fall_capacitance", number(fall)),
-                           ("max_transition", number(header.values["default_max_transition"]))]
+                           ("fall_capacitance", number(fall))]
         else:
             attributes.append(("function", f'"{pin["function"]}"'))
-            loads = [load for result in data["arcs"] if result.arc["pin"] == name for load in result.loads]
-            attributes.append(("max_capacitance", number(max(loads) / capacitance_scale)))
+        attributes += [(limit, kit_pin[limit]) for limit in kitdata.PIN_LIMITS if limit in kit_pin]
         pins.append({"name": name, "direction": pin["direction"], "attributes": attributes,
                      "timings": timings.get(name, []), "powers": powers.get(name, [])})
 
@@ -192,30 +195,47 @@ def render(data, run, aging=""):
     cell = {
         "name": data["cell"],
         "area": number(data["area"]),
+        "attributes": [(attribute.name, format_value(attribute.value)) for attribute in kit_cell["cell"]],
         "leakage": number(average / leakage_scale),
         "leakage_states": states,
         "storage": storage,
         "pins": pins,
     }
+    written_corner = {"name": corner["name"], "temp": number(corner["temp"]), "vdd": number(corner["vdd"])}
     text = _environment.get_template("library.lib.j2").render(
-        run=run,
-        netlist=project_path(data["netlist"]),
-        aging=aging,
+        comment=comment(data["cell"], corner, run, project_path(data["netlist"]), aging),
         library=library_name(corner),
-        corner={"name": corner["name"], "temp": number(corner["temp"]), "vdd": number(corner["vdd"]),
-                "aged": corner["aged"]},
-        notes=corners.temperature_notes(corner),
-        units=[(name, header.units[name]) for name in ("time_unit", "voltage_unit", "current_unit",
-                                                       "pulling_resistance_unit", "leakage_power_unit")],
-        capacitive_load_unit=header.capacitive_load_unit,
-        thresholds=[(name, number(value)) for name, value in header.thresholds.items()],
-        templates=[{"kind": template["kind"], "name": template["name"],
-                    "variables": template["variables"],
-                    "indexes": [index_text(index) for index in template["indexes"]]}
-                   for template in header.templates],
+        header="".join(write_item(item, indent="") for item in kitdata.written_header(header, written_corner)),
         cell=cell,
     )
     return text
+
+
+def comment(cell, corner, run, netlist, aging=None):
+    """Header comment: what wrote the file, from which netlist, under which profile, and any extrapolation."""
+    if corner["aged"]:
+        if aging is None:
+            raise LibertyError(f"{cell} at {corner['name']} is aged, but no mission profile was given")
+        source = f"aged, by the stress-probability method under mission profile {aging['profile']}"
+    else:
+        source = "fresh kit subcircuit"
+    lines = [f"/* {cell} at {corner['name']}: generated by goagelib, do not edit.",
+             f"   Run: {run}",
+             f"   Netlist: {netlist} ({source})"]
+
+    # name the profile's probabilities and shift table, so that two profiles' files differ
+    if corner["aged"]:
+        probabilities = ", ".join(f"{pin} {value:g}" for pin, value in aging["probabilities"])
+        lines += [f"   Mission profile {aging['profile']}, probability high: {probabilities}",
+                  f"   Shift table sha256: {aging['digest']}"]
+
+    # say why a corner past the kit's hottest library is extrapolated
+    notes = corners.temperature_notes(corner)
+    if notes:
+        lines.append("")
+        for note in notes:
+            lines += ["   " + line for line in textwrap.wrap(note, 88)]
+    return "\n".join(lines) + " */"
 
 
 def written_key(pin, group):
@@ -254,7 +274,7 @@ def _same(values, index):
     return len(values) == len(index) and all(number(a) == number(b) for a, b in zip(values, index))
 
 
-def write(data, path, run, aging=""):
+def write(data, path, run, aging=None):
     """Write one cell's library, refusing a file over the byte budget."""
     text = render(data, run, aging)
     size = len(text.encode())

@@ -105,6 +105,18 @@ def _write_group(group: Group, pad: str, indent: str, out: List[str]) -> None:
     out.append(f"{pad}}}\n")
 
 
+def write_item(item, indent: str = "  ") -> str:
+    """Liberty text of one attribute, or of a group and everything below it."""
+    out: List[str] = []
+    if isinstance(item, Group):
+        _write_group(item, "", indent, out)
+    elif isinstance(item, Attribute):
+        _write_attribute(item, "", indent, out)
+    else:
+        raise LibertyError(f"item {item!r} is neither Group nor Attribute")
+    return "".join(out)
+
+
 def write(group: Group, indent: str = "  ") -> str:
     """Liberty text of a group and everything below it, without comments."""
     out: List[str] = []

@@ -52,7 +52,22 @@ Tests marked `miss` are failing cases that stay in the suite. Each one has a `mi
 
 At a fresh corner the netlist is the kit's subcircuit unchanged. At an end-of-life corner each transistor's gate gets a series source `VAGE_<device>` that raises its threshold magnitude by its shift. The characterizer and the sign-off simulate the same files.
 
-Each per-cell file in `lib/` is a whole library with its header, so you can read it alone. It is generated and stays under 50 KB, and `goagelib merge` refuses a one-cell file over that budget. Its header names the command that writes just that cell at that corner, so a run that changes no table leaves no diff.
+Each per-cell file in `lib/` is a whole library with its header, so you can read it alone. It is generated and stays under 50 KB, and `goagelib merge` refuses a one-cell file over that budget. Its header comment names the command that writes just that cell at that corner, so a run that changes no table leaves no diff. The command names a profile outside `profiles/` by its whole path, so that it runs from any folder.
+
+### Header and limits
+
+A library is read beside the kit's, so it carries the kit's header and limits as the kit writes them. Only the values that belong to the file or the corner differ.
+
+| part | written |
+|---|---|
+| every header attribute and group of the kit's library of the corner, the `default_*` values, units, thresholds, wire loads and templates among them | as the kit writes it |
+| the kit's `comment`, `date` and `revision` | left out, since they stamp the kit's own file |
+| `nom_temperature`, `nom_voltage`, `operating_conditions` and `default_operating_conditions` | from the corner in the specification |
+| `nom_process` and the `process` of `operating_conditions` | the kit's value 1, which all six kit libraries carry, since the corner's name tells the process |
+| `voltage_map` of VDD and VSS | added, for the `pg_pin` groups |
+| `cell_footprint` of the cell, `max_transition`, `min_capacitance`, `max_capacitance` and `nextstate_type` of each pin | as the kit's cell writes them |
+
+The 150 C corners take the header of the kit's `slow_1p08V_125C` library, and still state 150 wherever they state a temperature. `tests/test_kit_header.py` compares every committed file with the kit's header and cell, and checks that no table stops short of a pin's `max_transition` or `max_capacitance`.
 
 A command that refuses an input prints one line `error: ...` that names the input, and exits with status 2. `goagelib COMMAND --help` describes each command, lists the corners and cells it takes, and gives its defaults.
 
@@ -67,6 +82,13 @@ A mission profile gives the probability that each input pin, and the stored stat
 | `goagelib characterize --profile NAME` | refuses an aged netlist written under another profile, or one whose aging sources don't match the profile's stress result |
 
 All corners share one set of aged netlists, so after `netlists` under a new profile every aged corner follows it.
+
+The header comment of a library at an aged corner names the profile, the probability that each input pin and `IQ` is high, and the SHA-256 of the cell's shift table, the digest that the aged netlist's banner carries too. Two profiles therefore give libraries that differ in their comments even where they share a name. A library at a fresh corner names no profile, since its netlist is the kit's.
+
+```
+   Mission profile reset_rarely, probability high: CLK 0.5, D 0.5, RESET_B 0.999, IQ 0.5
+   Shift table sha256: ...
+```
 
 ## Runs and the cache
 
@@ -86,7 +108,9 @@ Every run is stored in a cache, keyed by the deck with its netlists, the point, 
 
 A cache entry that can't be read, or lacks a measurement, is simulated again. A warning names its file, and the new result replaces it. Entries are written under a temporary name and renamed, so a stopped run can't leave half an entry.
 
-Ctrl-C or SIGTERM stops a characterization within seconds. Its workers end, no library is written, and one line says how many runs are kept in the cache. The same command then goes on from them. Each worker simulates in its own folder `build/runs/worker-PID/`, which it removes when it ends cleanly. A killed worker leaves its folder for you to inspect.
+Ctrl-C or SIGTERM stops a characterization within seconds. Its workers end, no library is written, and one line says how many runs are kept in the cache. The same command then goes on from them. The exit status is 130 after SIGINT and 143 after SIGTERM, as a shell reports a command that the signal ended.
+
+Each worker simulates in its own folder `build/runs/worker-PID/`, which it removes when it ends cleanly. When a stop ends the workers, the command removes each of their folders that holds nothing but the `.spiceinit` it was given. A folder that holds anything else, and the folder of a worker that was killed on its own or whose command was killed, stays for you to inspect.
 
 When a non-interactive shell starts the command in the background with `&`, the command inherits an ignored SIGINT and Python keeps it ignored. Stop such a run with SIGTERM, which takes the same path as Ctrl-C.
 
