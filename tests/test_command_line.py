@@ -16,7 +16,7 @@ from goagelib.char import commands as char_commands
 from goagelib.liberty import cell_library
 from goagelib.verify import commands as verify_commands
 
-from test_cell_library import dfrbp_data
+from test_cell_library import AGING, dfrbp_data
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "command_line"
@@ -164,6 +164,7 @@ def test_characterize_reports_oversized_cell(capsys, monkeypatch, tmp_path):
     for result in data["arcs"]:
         result.worst_error = {"slew": None, "load": None}
     monkeypatch.setattr(char_commands, "checked_netlist", lambda cell, corner, profile: tmp_path / "cell.sp")
+    monkeypatch.setattr(char_commands, "aging_record", lambda cell, profile: AGING)
     monkeypatch.setattr(char_commands.characterize, "characterize", lambda *arguments, **options: data)
     monkeypatch.setattr(cell_library, "BYTE_BUDGET", 1000)
     line = refused(["characterize", "--cells", "sg13g2_dfrbp_2", "--corners", "typ_1p20V_25C_eol",
@@ -181,6 +182,7 @@ def test_sample_prints_the_summed_time_points(capsys, monkeypatch, tmp_path):
     for result in data["arcs"]:
         result.worst_error = {"slew": None, "load": None}
     monkeypatch.setattr(char_commands, "checked_netlist", lambda cell, corner, profile: tmp_path / "cell.sp")
+    monkeypatch.setattr(char_commands, "aging_record", lambda cell, profile: AGING)
     monkeypatch.setattr(char_commands.characterize, "characterize", lambda *arguments, **options: data)
     monkeypatch.setattr(char_commands, "SAMPLE_OUT", tmp_path / "sample")
     monkeypatch.setattr(char_commands.cell_library, "write", lambda *arguments: 1000)
