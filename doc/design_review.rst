@@ -333,7 +333,7 @@ These cases came from reading goagelib's files beside the kit's library, and fro
      - ``nom_temperature``, ``nom_voltage``, ``operating_conditions`` and ``default_operating_conditions`` come from the corner, and the kit's header must hold each so that none is left out.
      - ``tests/test_cell_library.py`` (a library at either 150 C corner states 150 in every attribute that names a temperature), ``tests/test_kit_header.py`` (the written header at ``slow_1p08V_150C_eol``), ``tests/test_kitdata.py`` (a kit header without one of them stops)
    * - 4
-     - A library named its mission profile by the file's stem alone, so two profiles under one name gave the same comment. Its ``Run:`` line failed from another folder with "error: profile auto_mission not found" when the profile lay outside ``profiles/``, and a profile called ``default`` there was dropped from the line.
+     - A library named its mission profile by the file's stem alone, so two profiles under one name gave the same comment. Its ``Run:`` line failed from another folder with "error: profile auto_mission not found" when the profile lay outside ``profiles/``, and a file ``default.toml`` outside ``profiles/`` was dropped from the line as if it were the project's default.
      - Libraries that can't be told apart or made again
      - The comment of an aged library names the profile, each input's and IQ's probability and the SHA-256 of the shift table. The ``Run:`` line names a profile of ``profiles/`` by its name and any other by its whole path.
      - ``tests/test_profile_netlists.py`` (the lines under ``profiles/reset_rarely.toml``, and a copy with one probability changed giving another digest), ``tests/test_command_line.py`` (the line of a profile outside ``profiles/`` read from three folders)

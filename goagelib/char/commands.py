@@ -146,6 +146,8 @@ def build(cells, corner_names, out, jobs, profile_file):
     profile = stress.checked_profile(profile_file)
     netlists = {(cell, corner_name): checked_netlist(cell, corner_name, profile)
                 for corner_name in corner_names for cell in cells}
+    agings = ({cell: aging_record(cell, profile) for cell in cells}
+              if any(corners.get(corner_name)["aged"] for corner_name in corner_names) else {})
 
     total_runs, total_points, total_steps = 0, 0.0, 0
     for corner_name in corner_names:
@@ -211,7 +213,7 @@ def build(cells, corner_names, out, jobs, profile_file):
 
             # write the library and a short record of the run
             path = Path(out) / corner_name / f"{cell}.lib"
-            aging = aging_record(cell, profile) if corner["aged"] else None
+            aging = agings[cell] if corner["aged"] else None
             size = cell_library.write(data, path, run, aging)
             record = {
                 "cell": cell, "corner": corner_name, "runs": data["runs"], "points": round(data["points"]),
