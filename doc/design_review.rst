@@ -187,11 +187,46 @@ These cases came from timing and mapping a design whose registers come from goag
      - Misleads the user
      - Every kind's margin is given in ps, fJ, pW or fF beside the percent, and the constraint kinds in ps alone.
      - ``tests/test_report.py`` (two kinds with unequal margins in both orders, a hold margin in ps with no percent, a fresh value of zero counted in the absolute columns, an fJ margin against a hand calculation)
+   * - 6
+     - ``sg13g2_dlhrq_1`` was written without its setup, hold, recovery, removal and pulse-width tables, so the recipe refused the latch beside the kit's library, and a counter with a reset latch that ``sta/map.tcl`` mapped could be timed in no way that the user guide describes.
+     - Blocks a requirement
+     - The latch's constraint tables are written at both typical corners, keyed as the kit cell's, so the recipe accepts the latch.
+     - ``tests/test_recipe_latch.py`` (``sta/designs/map.v`` mapped with its latch and timed through the recipe at both corners, OpenSTA's setup and hold lookups within 0.1 ps of goagelib's tables at OpenSTA's slews, and the recipe refusing the design when the latch's setup group is cut from the aged library)
    * - 14
      - With the kit's library read first, an arc that goagelib leaves out or writes under another ``when`` gets no corner match, and OpenSTA times it at end of life on the kit's fresh table after a warning. At 150 C a copied header would also state ``nom_temperature : 125``.
      - Wrong numbers, silently
      - Rows 1 and 2 above. The writer states each corner's own temperature, process and voltage from the specification, and takes no header value of the kit's library for them.
      - ``tests/test_beside_kit.py`` (both reading orders, the copy with one ``when`` changed), ``tests/test_cell_library.py`` (a library at 150 C states 150 as its nominal and operating temperature)
+
+Latch constraints
+-----------------
+
+These cases are faults 15, 16 and 17 of the plan's third review round. They came from the kit's own tables of ``sg13g2_dlhrq_1`` and from OpenSTA 3.1.0, and the latch's constraint tables came with their fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - The kit's ``sg13g2_dlhrq_1`` at ``slow_1p08V_125C``, D at 2.5074 ns and GATE at 0.0186 ns, has a hold of -0.531 ns and a setup of 0.550 ns. A hold search placed only after the closing edge passes every trial and returns 0 ns, and a fixed settle time fails a correct capture at a large load.
+     - Wrong numbers
+     - Each latch trial is judged by the value that Q holds once GATE has closed, at a run end after the reference delay with its push-out and three of the reference output's transitions. Every search may place the constrained edge on either side of the closing edge, over the slower input's whole ramp and 1 ns more, and returns a negative value where the limit lies before it.
+     - ``tests/test_latch_constraint_sign.py`` (the written setup and hold at that point at both typical corners have the sign of the kit's value at ``typ_1p20V_25C``), ``tests/test_latch_constraint_bench.py`` (a hold and a setup at a grid point against a second bench with its own deck and switched history, within 2 ps), ``tests/test_latch_constraint.py`` (each criterion just inside and just past its limit, a capture that moved and came back, a limit before the closing edge, and a bracket that can't close, naming the table and point), and the ``constraints`` check of ``make verify`` at unseen points
+   * - 16
+     - The clock gate's disabling edge has no GCLK pulse in its reference trial, so a push-out criterion has nothing to measure, and a runt pulse gets no verdict.
+     - Blocks a requirement
+     - One criterion for each sense of GATE and SCE, with the high level at 90% of VDD and the low at 10%, so that a runt pulse fails. This comes with the clock gate ``sg13g2_slgcp_1``, which is not built yet and stands in ``signoff/pending``.
+     - A trial that makes a runt pulse on GCLK and must fail, which comes with the clock gate and is not built yet
+   * - 17
+     - A rise table in a latch's ``clear`` group is written and counted, but OpenSTA 3.1.0 builds only the fall arc and drops it without a message, and a separate release group raises Warning 1111 beside the kit, whose cell has no such arc.
+     - Wrong numbers, silently
+     - goagelib writes no release table. ``recovery_falling`` covers the release against the closing edge, and the user guide says that the release through an open latch is not timed, as in the kit. ``signoff/pending`` keeps the arc with that reason.
+     - ``tests/test_sta_edges.py`` (every written library read by OpenSTA, failing where a written table has no arc in ``report_edges``, and a made-up latch with a rise table in its clear group, which fails)
 
 Power
 -----

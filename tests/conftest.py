@@ -39,3 +39,18 @@ def built_netlist(cell, corner, seconds=120):
         assert done.returncode == 0, done.stderr
     assert path.exists(), f"netlists wrote no {path}"
     return path
+
+
+def pwl(start_level, edges, vdd):
+    """PWL text of a test bench's source from its level at t = 0 and its edges (start, ramp, new level).
+
+    The direct benches that the tests write keep this apart from the
+    characterizer's own sources.
+    """
+    points = [(0.0, start_level * vdd)]
+    level = start_level
+    for start, ramp, new_level in sorted(edges):
+        assert start > points[-1][0], f"edge at {start:.4g} s overlaps the one before"
+        points += [(start, level * vdd), (start + ramp, new_level * vdd)]
+        level = new_level
+    return " ".join(f"{moment:.12g} {volts:.6g}" for moment, volts in points)

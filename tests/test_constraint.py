@@ -325,3 +325,37 @@ def test_union_of_two_indexes_takes_near_values_once():
     print(constraint.union_index(first, second))
     assert constraint.union_index(first, second) == [1e-9, 2e-9, 3e-9, 4e-9, 5e-9 + 2e-15]
     assert constraint.union_index(second + [5e-9], first) == [1e-9, 2e-9, 3e-9, 4e-9, 5e-9, 5e-9 + 2e-15]
+
+
+def test_worst_record_is_the_one_nearest_its_bound():
+    # 2.5 ps on a direct of -39 ps misses the 2 ps floor, while 2.7 ps on -330 ps lies within 5%
+    near_zero = {"table": -36.8e-12, "direct": -39.3e-12, "error": 2.5e-12}
+    large = {"table": -332.4e-12, "direct": -329.7e-12, "error": -2.7e-12}
+    for records in ([near_zero, large], [large, near_zero]):
+        worst = constraint.worst_record(records)
+        print(f"worst of {[record['error'] * 1e12 for record in records]} ps: {worst['error'] * 1e12:+.1f} ps")
+        assert worst is near_zero
+    with pytest.raises(constraint.ConstraintError, match="no unseen-point record"):
+        constraint.worst_record([])
+
+
+@pytest.mark.parametrize("lean, axis", [(0.0, 0), (0.8e-12, 1)])
+def test_refinement_splits_a_cell_whose_centre_misses(monkeypatch, lean, axis):
+    # A bump of 6 ps that is zero on every grid line of the first cell and
+    # largest at its centre. With a gentle bend along the related slew,
+    # under the refinement bound on its own, the related axis splits.
+    slews = [0.02e-9, 0.5e-9, 1.3e-9, 2.5e-9]
+
+    def model(related, constrained):
+        value = 100e-12 + 0.05 * constrained + 0.02 * related
+        if constrained < slews[1] and related < slews[1]:
+            shares = [(slew - slews[0]) / (slews[1] - slews[0]) for slew in (constrained, related)]
+            value += 6e-12 * np.sin(np.pi * shares[0]) * np.sin(np.pi * shares[1])
+        return value + lean * np.sin(np.pi * min(max((related - slews[0]) / (slews[1] - slews[0]), 0.0), 1.0))
+
+    index_1, index_2 = refine_on_model(monkeypatch, model, [list(slews), list(slews)])
+    print(f"bend {lean * 1e12:g} ps: {index_1} {index_2}")
+    middle = (slews[0] + slews[1]) / 2
+    split, kept = (index_1, index_2) if axis == 0 else (index_2, index_1)
+    assert any(abs(value - middle) < 1e-18 for value in split)
+    assert all(abs(value - middle) > 1e-18 for value in kept)

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 import pytest
-from conftest import built_netlist
+from conftest import built_netlist, pwl
 
 from goagelib import corners, kit, ngspice, project
 from goagelib.char import measure
@@ -157,17 +157,6 @@ def position(index, value):
         if math.isclose(entry, value, rel_tol=1e-6):
             return place
     raise AssertionError(f"{value:.4g} is not in the index {index}")
-
-
-def pwl(start_level, edges, vdd):
-    """PWL text of a source from its level at t = 0 and its edges (start, ramp, new level)."""
-    points = [(0.0, start_level * vdd)]
-    level = start_level
-    for start, ramp, new_level in sorted(edges):
-        assert start > points[-1][0], f"edge at {start:.4g} s overlaps the one before"
-        points += [(start, level * vdd), (start + ramp, new_level * vdd)]
-        level = new_level
-    return " ".join(f"{moment:.12g} {volts:.6g}" for moment, volts in points)
 
 
 def deck(title, cell, netlist, corner, waves, loads, initial=""):

@@ -42,3 +42,27 @@ def test_garbled_values_fail():
 def test_missing_library_fails(tmp_path):
     with pytest.raises(constraints.ConstraintCheckError, match="can't be read"):
         constraints.check(tmp_path / "missing.lib", "typ_1p20V_25C", tmp_path / "missing.sp")
+
+
+def library_of(tmp_path, cells):
+    """Library file of empty cells, enough for the check to pick its cells."""
+    text = "library (cells) {\ntime_unit : \"1ns\";\n" + "".join(f"cell ({cell}) {{\n}}\n" for cell in cells) + "}\n"
+    path = tmp_path / "cells.lib"
+    path.write_text(text)
+    return path
+
+
+def test_one_netlist_for_two_cells_fails(tmp_path):
+    path = library_of(tmp_path, ["sg13g2_dfrbp_2", "sg13g2_dlhrq_1"])
+    with pytest.raises(constraints.ConstraintCheckError, match="one netlist was named for 2 cells") as refusal:
+        constraints.check(path, "typ_1p20V_25C", tmp_path / "flop.sp")
+    print(refusal.value)
+
+
+def test_library_without_a_constrained_cell_fails(tmp_path, monkeypatch):
+    # a made-up cell whose description gives no constraint
+    monkeypatch.setattr(constraints.characterize, "description", lambda cell: {"cell": cell})
+    path = library_of(tmp_path, ["plain_cell"])
+    with pytest.raises(constraints.ConstraintCheckError, match="holds no cell with constraints") as refusal:
+        constraints.check(path, "typ_1p20V_25C")
+    print(refusal.value)

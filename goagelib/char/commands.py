@@ -186,11 +186,14 @@ def build(cells, corner_names, out, jobs, profile_file):
             for result in data.get("constraints", []):
                 entry = result["constraint"]
                 for name, records in result.get("unseen", {}).items():
-                    worst = max(records, key=lambda record: abs(record["error"]))
+
+                    # take the point nearest its bound, which decides the verdict
+                    worst = constraint.worst_record(records)
                     label = f"{entry['pin']}/{entry['related_pin']}/{entry['timing_type']}/{name}"
                     state = "left out" if name in result.get("missed", {}) else "written"
                     print(f"  {label}: {state}, history {result['histories'][name]}, worst error at unseen points "
-                          f"{worst['error'] * 1e12:+.1f} ps (table {worst['table'] * 1e12:.1f} ps, "
+                          f"{worst['error'] * 1e12:+.1f} ps against a bound of "
+                          f"{constraint.bound(worst['direct']) * 1e12:.1f} ps (table {worst['table'] * 1e12:.1f} ps, "
                           f"direct {worst['direct'] * 1e12:.1f} ps)", flush=True)
                     if name in result.get("missed", {}):
                         left_out.append({"table": label, "error_ps": round(worst["error"] * 1e12, 1),

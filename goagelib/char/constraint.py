@@ -9,6 +9,7 @@ from goagelib.char import bench, history, kitdata, measure, progress
 from goagelib.char.lookup import interpolate
 
 MEASUREMENT = "constraint-v7"
+HELD_MEASUREMENT = "constraint-held-v1"
 
 # a capture passes while its clock-to-output delay stays within 10% of the reference
 PUSH_OUT = 0.10
@@ -47,6 +48,19 @@ LEAST_PUSH_OUT = 1e-3
 # margin of a removal whose output holds
 HELD_MARGIN = 1.0
 
+# least output move that a latch's margin takes, as a share of the supply
+LEAST_MOVE = 1e-6
+
+# A latch trial runs on past its last ramp for the reference delay with
+# its push-out, and then for three of the reference output's transitions,
+# so that the held value has settled whatever the load.
+SETTLE_TRANSITIONS = 3
+
+# A latch search may place the constrained edge this far past the slower
+# input's whole ramp on either side of the closing edge, and fails where its
+# bracket can't close within that span.
+BRACKET_SPAN = 1e-9
+
 # bound of a table against a direct search at an unseen point, as for delay
 BOUND_PERCENT = 5.0
 BOUND_SECONDS = 2e-12
@@ -59,7 +73,7 @@ UNSEEN_SHARE = 0.35
 REFINE_PERCENT = 2.5
 REFINE_SECONDS = 1e-12
 REFINE_ROUNDS = 4
-MAX_CONSTRAINT_INDEX = 8
+MAX_CONSTRAINT_INDEX = 12
 
 
 def unseen_points(indexes):
@@ -77,11 +91,22 @@ def unseen_points(indexes):
     return [(inside[0][0], inside[1][1]), (inside[0][1], inside[1][0])]
 
 
+def bound(direct, percent=BOUND_PERCENT, seconds=BOUND_SECONDS):
+    """Largest error allowed against a direct search, its share or its floor."""
+    return max(abs(direct) * percent / 100.0, seconds)
+
+
+def worst_record(records):
+    """Unseen-point record whose error lies nearest its bound, or past it furthest."""
+    if not records:
+        raise ConstraintError("no unseen-point record to judge")
+    return max(records, key=lambda record: abs(record["error"]) / bound(record["direct"]))
+
+
 def compare(written, direct, percent=BOUND_PERCENT, seconds=BOUND_SECONDS):
     """Error of a written value against a direct search, and whether it lies within bound."""
     error = written - direct
-    bound = max(abs(direct) * percent / 100.0, seconds)
-    return error, abs(error) <= bound
+    return error, abs(error) <= bound(direct, percent, seconds)
 
 
 class ConstraintError(RuntimeError):
@@ -99,6 +124,14 @@ class Check:
     holds instead of moving. `plan` writes the start state through the pins,
     with ramps of `prologue_ramp` and steps placed by `spacing`, before the
     timed edges.
+
+    A flip-flop's trial is judged by the output's move after the related
+    edge (`judged_by` "move"). A latch's output follows its data while the
+    enable is open, so its trial is judged by the value that it holds once
+    the enable has closed (`judged_by` "held"). There `expect` is the move
+    that a capture of the constrained edge makes, which a setup, a recovery
+    and a pulse need and a hold and a removal must not show, and the delay
+    runs from the constrained edge, or from the pulse's `measure_from` edge.
     """
 
     cell: str
@@ -114,10 +147,11 @@ class Check:
     plan: history.Plan = None
     prologue_ramp: float = 0.0
     spacing: tuple = (history.FIRST_STEP, history.STAGE)
+    judged_by: str = "move"
 
 
 def search_limit(margin, guess, step=GUESS_STEP, resolution=RESOLUTION, expansions=EXPANSIONS, slope=None,
-                 held=None):
+                 held=None, bounds=None):
     """Least value whose margin is at most zero, by a bracketed secant from a guess.
 
     `margin` is at most zero where a value passes and above zero where it
@@ -132,8 +166,9 @@ def search_limit(margin, guess, step=GUESS_STEP, resolution=RESOLUTION, expansio
     that the next trial usually closes the bracket. A passing margin equal
     to `held` says nothing of the distance to the limit, so while the passing
     end carries it the line runs through the last two failing trials.
-    Returns (value, calls, slope), the slope taken between the final
-    bracket's ends.
+    With `bounds` (low, high) no trial lies outside them, and a search that
+    reaches a bound without bracketing the limit fails there. Returns
+    (value, calls, slope), the slope taken between the final bracket's ends.
     """
     calls = 0
 
@@ -145,7 +180,9 @@ def search_limit(margin, guess, step=GUESS_STEP, resolution=RESOLUTION, expansio
             raise ConstraintError(f"the margin at {value:.4g} s is not a number")
         return found
 
-    # bracket the limit from the guess
+    # bracket the limit from the guess, within the bounds where given
+    if bounds is not None:
+        guess = min(max(guess, bounds[0]), bounds[1])
     points = [(guess, trial(guess))]
     for _ in range(expansions + 1):
         value, found = points[-1]
@@ -160,7 +197,14 @@ def search_limit(margin, guess, step=GUESS_STEP, resolution=RESOLUTION, expansio
             root = value - found / slope
         if root is not None and (root - value) * direction > 0:
             jump = min(abs(root - value) + resolution / 2, 8 * step)
-        points.append((value + direction * jump, trial(value + direction * jump)))
+        following = value + direction * jump
+        if bounds is not None:
+            following = min(max(following, bounds[0]), bounds[1])
+            if following == value:
+                side = "failing" if found <= 0 else "passing"
+                raise ConstraintError(f"the bracket from {bounds[0]:.4g} s to {bounds[1]:.4g} s can't close: "
+                                      f"no {side} value within it")
+        points.append((following, trial(following)))
         if (points[-1][1] <= 0) != (points[-2][1] <= 0):
             break
         step *= 2
@@ -353,29 +397,229 @@ class Trial:
         return 1 / PUSH_OUT - 1 / max(delay / self.reference - 1, LEAST_PUSH_OUT)
 
 
-def reference_delay(text, check, corner, related_slew, constrained_slew, thresholds):
-    """Output delay with the constrained edge far from the related one; returns (delay, runs).
+@dataclass(frozen=True)
+class Reference:
+    """Output delay and transition of a latch trial with the constrained edge far from the closing one."""
 
-    The far edge of a setup, hold, recovery or removal takes the reference
-    slew, so that every point of one related slew shares the run through the
-    cache. A pulse keeps its own slew, since both of its edges are the pin's.
-    A removal's reference is the capture that a release far before the clock
-    lets through.
+    delay: float
+    transition: float
+
+
+class HeldTrial(Trial):
+    """Runs trials of a latch's check, each judged by the value held once the enable has closed."""
+
+    def times(self, edges):
+        """50% times of the edge that the delay runs from and of the closing edge."""
+        def centre(edge):
+            return edge[0] + edge[1] / 2
+
+        if self.check.placement == "pulse":
+            pulse = sorted(edges[self.check.pin])
+            return centre(pulse[self.check.measure_from]), centre(pulse[1])
+        return centre(edges[self.check.pin][0]), centre(edges[self.check.related_pin][0])
+
+    def simulate(self, value):
+        """Delay, transition, largest move after closing, end level and return time of the output.
+
+        The delay and transition are -1 where the output never made the
+        expected move after the edge that the delay runs from, and the
+        return time, from the closing edge to the output's crossing back
+        toward its old level, is -1 where it never crossed back.
+        """
+        vdd = self.corner["vdd"]
+        edges, _ = edge_plan(self.check, self.related_slew, self.constrained_slew, value, event_start(self.check))
+        origin, closing = self.times(edges)
+        alters = [f"@v{pin.lower()}[pwl] = [ {points} ]" for pin, points in waves(self.check, edges, vdd).items()]
+
+        # end the run once the held value has settled past the reference's move
+        last = max(start + ramp for pin_edges in edges.values() for start, ramp, _ in pin_edges)
+        if self.reference is None:
+            stop = last + WINDOW
+        else:
+            stop = (last + (1 + PUSH_OUT) * self.reference.delay
+                    + SETTLE_TRANSITIONS * self.reference.transition)
+
+        point = {"related_slew": self.related_slew, "constrained_slew": self.constrained_slew,
+                 "value": round(value, 15), "stop": round(stop, 15), "step_cap": bench.STEP_CAP,
+                 "alters": "\n".join(alters)}
+        digest = cache.key(self.text, point, self.corner, HELD_MEASUREMENT)
+        required = ("delay", "transition", "deviation", "end", "returned", "points", "steps")
+        stored = cache.load(digest, required=required)
+        if stored is not None:
+            progress.note(True, self.text.splitlines()[0])
+            return stored
+
+        step = bench.STEP_CAP
+        circuit = ngspice.session().load(self.text)
+        output = f"v({self.check.output.lower()})"
+        try:
+            result = bench.transient(circuit, stop, step, [output], [], alters)
+        except ngspice.SimulationError as error:
+            raise ConstraintError(f"{self.text.splitlines()[0]} at {value:.4g} s: {error}") from error
+        self.runs += 1
+
+        # time the expected move after its edge, and read the move after closing
+        moments, trace = result["time"], result[output]
+        delay, transition = output_move(moments, trace, vdd, self.check.expect, origin, self.thresholds)
+        old = 0.0 if self.check.expect == "rise" else vdd
+        after = moments >= closing
+        deviation = float(np.max(np.abs(trace[after] - old))) if np.any(after) else float("nan")
+        if deviation != deviation:
+            raise ConstraintError(f"{self.text.splitlines()[0]} at {value:.4g} s: the run ends before the "
+                                  f"closing edge")
+        returned, _ = output_move(moments, trace, vdd, "fall" if self.check.expect == "rise" else "rise", closing,
+                                  self.thresholds)
+        outcome = {"delay": delay, "transition": transition, "deviation": deviation, "end": float(trace[-1]),
+                   "returned": returned, "points": float(moments[-1]) / step, "steps": len(moments)}
+        cache.store(digest, outcome)
+        progress.note(False, self.text.splitlines()[0], outcome["points"], outcome["steps"])
+        return outcome
+
+    def holds_new(self, outcome):
+        """True where the output ends within 10% of the supply of the captured level."""
+        vdd = self.corner["vdd"]
+        new = vdd if self.check.expect == "rise" else 0.0
+        return abs(outcome["end"] - new) <= HELD * vdd
+
+    def margin(self, value):
+        """Margin of one trial value: at most zero where it passes, above zero where it fails.
+
+        The margin of a setup, hold, recovery or removal is a logarithm, so
+        that it stays within a few units on both sides of the limit and the
+        secant closes the bracket in few trials. A setup or recovery passes
+        where the output ends at the captured level within 10% more delay
+        than the reference. Its margin is log(1 + 1/0.10) less log(1 + 1/push-out)
+        where the output takes the captured level, which is zero at a
+        push-out of 10%, and where it doesn't, log(1 + 1/0.10) and the
+        logarithm of the supply over the largest move after closing. A hold
+        or removal passes where the output moves no more than 10% of the
+        supply after the closing edge, and its margin is the logarithm of
+        that move over 10% of the supply. Near the limit the latch resolves
+        slowly and that move grows about exponentially in the trial value,
+        so its logarithm is nearly straight. Where the output takes the
+        captured level, the margin is log(1/0.10), the value of a move of
+        the whole supply, and log(1 + 1/push-out). Both kinds join where
+        the push-out grows without bound. A pulse passes where the output
+        ends at its new level, with the flat margin -HELD_MARGIN. It fails
+        with the reference delay over the time from the pulse's closing
+        edge until the output crosses back to its old level, which falls
+        to zero as the latch comes near its balance point. Where the output
+        never crossed half the supply, the margin is log(1/0.10) and the
+        logarithm of half the supply over the largest move after closing.
+        A pulse no wider than its own ramp, whose two ramps a straight-ramp
+        source can't draw apart, fails with 1/0.10.
+        """
+        vdd = self.corner["vdd"]
+        if self.check.placement == "pulse" and value < self.constrained_slew / 0.6 + RESOLUTION / 4:
+            return 1 / PUSH_OUT
+        outcome = self.simulate(value)
+        captured = outcome["delay"] >= 0 and self.holds_new(outcome)
+        push_out = max(outcome["delay"] / self.reference.delay - 1, LEAST_PUSH_OUT)
+        deviation = max(outcome["deviation"], LEAST_MOVE * vdd)
+        if self.check.placement == "pulse":
+            if self.holds_new(outcome):
+                return -HELD_MARGIN
+            if outcome["returned"] > 0:
+                return self.reference.delay / outcome["returned"]
+            return float(np.log(1 / HELD) + np.log(vdd / 2 / min(deviation, vdd / 2)))
+        if stays(self.check):
+            if captured:
+                return float(np.log(1 / HELD) + np.log(1 + 1 / push_out))
+            return float(np.log(deviation / (HELD * vdd)))
+        if captured:
+            return float(np.log(1 + 1 / PUSH_OUT) - np.log(1 + 1 / push_out))
+        return float(np.log(1 + 1 / PUSH_OUT) + np.log(vdd / deviation))
+
+
+def stays(check):
+    """True for a hold or a removal, which passes where the output keeps its level."""
+    return check.timing_type.startswith(("hold", "removal"))
+
+
+def output_move(moments, trace, vdd, direction, after, thresholds):
+    """Delay from `after` to the output's threshold crossing and its transition, or (-1, -1)."""
+    level = vdd * thresholds["output"][direction] / 100.0
+    lower = vdd * thresholds["slew_lower"][direction] / 100.0
+    upper = vdd * thresholds["slew_upper"][direction] / 100.0
+    try:
+        crossing = measure.crossing(moments, trace, level, direction, after)
+        if direction == "rise":
+            first = measure.crossing(moments, trace, lower, "rise", after)
+            second = measure.crossing(moments, trace, upper, "rise", first)
+        else:
+            first = measure.crossing(moments, trace, upper, "fall", after)
+            second = measure.crossing(moments, trace, lower, "fall", first)
+    except measure.MeasurementError:
+        return -1.0, -1.0
+    return crossing - after, (second - first) / thresholds["slew_derate"]
+
+
+def trial_class(check):
+    """Trial class of a check by how its trials are judged."""
+    if check.judged_by == "move":
+        return Trial
+    if check.judged_by == "held":
+        return HeldTrial
+    raise ConstraintError(f"{check.cell} {check.timing_type} {check.table}: unknown judgement {check.judged_by!r}")
+
+
+def reference_slews(check, related_slew, constrained_slew):
+    """Related and constrained slews of the reference run of a point.
+
+    The far edge takes the reference slew, so that every point that shares
+    the other slew shares the run through the cache. A flip-flop times its
+    output from the related edge, so the constrained edge is the far one. A
+    latch times it from the constrained edge, so the closing edge is the far
+    one. A pulse keeps its own slew, since both of its edges are the pin's.
     """
     if check.placement == "pulse":
-        probe = Trial(text, check, corner, related_slew, constrained_slew, thresholds)
-        far = constrained_slew / 0.6 + FAR_GAP
-    else:
-        probe = Trial(text, check, corner, related_slew, REFERENCE_SLEW, thresholds)
-        far = (related_slew + REFERENCE_SLEW) / 0.6 / 2 + FAR_GAP
+        return related_slew, constrained_slew
+    if check.judged_by == "held":
+        return REFERENCE_SLEW, constrained_slew
+    return related_slew, REFERENCE_SLEW
 
-    # time a removal's capture with the release far before the clock
-    if check.timing_type.startswith("removal"):
+
+def reference_delay(text, check, corner, related_slew, constrained_slew, thresholds):
+    """Output delay with the constrained edge far from the related one; returns (reference, runs).
+
+    A flip-flop's reference is its delay in seconds, and a latch's a
+    Reference with the output's transition too. A removal's reference is
+    the capture that a release far before the clock lets through, and a
+    latch's hold is timed the same way, with the data far before the
+    closing edge.
+    """
+    related, constrained = reference_slews(check, related_slew, constrained_slew)
+    probe = trial_class(check)(text, check, corner, related, constrained, thresholds)
+    if check.placement == "pulse":
+        far = constrained / 0.6 + FAR_GAP
+    else:
+        far = (related + constrained) / 0.6 / 2 + FAR_GAP
+
+    # time a removal's capture, and a latch's, with the constrained edge far before the related one
+    if check.timing_type.startswith("removal") or (check.judged_by == "held" and check.placement == "after"):
         far = -far
+    if check.judged_by == "held":
+        outcome = probe.simulate(far)
+        if outcome["delay"] < 0 or not probe.holds_new(outcome):
+            raise ConstraintError(f"{text.splitlines()[0]}: the reference run gives no output edge that holds")
+        return Reference(outcome["delay"], outcome["transition"]), probe.runs
     delay = probe.simulate(far)
     if delay is None:
         raise ConstraintError(f"{text.splitlines()[0]}: the reference run gives no output edge")
     return delay, probe.runs
+
+
+def search_bounds(check, related_slew, constrained_slew):
+    """Least and greatest trial value of a latch's search, or None for a flip-flop's.
+
+    A latch's window can lie on either side of its closing edge, so the
+    constrained edge may go from the slower input's whole ramp and the span
+    before the closing edge to as far after it.
+    """
+    if check.judged_by != "held" or check.placement == "pulse":
+        return None
+    reach = max(related_slew, constrained_slew) / 0.6 + BRACKET_SPAN
+    return -reach, reach
 
 
 def search(task, slope=None):
@@ -385,16 +629,24 @@ def search(task, slope=None):
     The slope of a neighbouring search, where given, aims the second trial.
     """
     text, check, corner, related_slew, constrained_slew, thresholds, guess = task
-    trial = Trial(text, check, corner, related_slew, constrained_slew, thresholds)
+    trial = trial_class(check)(text, check, corner, related_slew, constrained_slew, thresholds)
     trial.reference, runs = reference_delay(text, check, corner, related_slew, constrained_slew, thresholds)
     if check.placement == "pulse" and guess is not None:
         guess = max(guess, constrained_slew / 0.6)
+    bounds = search_bounds(check, related_slew, constrained_slew)
+
+    # Take a latch's pulse as its own ramp where a pulse just wider already
+    # passes, since no narrower one can be drawn. The two ramps must not touch.
+    if check.judged_by == "held" and check.placement == "pulse":
+        ramp = constrained_slew / 0.6 + RESOLUTION / 2
+        if (guess is None or guess <= ramp + RESOLUTION) and trial.margin(ramp) <= 0:
+            return ramp, runs + trial.runs, 0.0
     try:
-        held = -HELD_MARGIN if check.timing_type.startswith("removal") else None
+        held = -HELD_MARGIN if check.judged_by == "move" and check.timing_type.startswith("removal") else None
         if guess is None:
-            value, _, slope = search_limit(trial.margin, 0.0, FIRST_STEP, held=held)
+            value, _, slope = search_limit(trial.margin, 0.0, FIRST_STEP, held=held, bounds=bounds)
         else:
-            value, _, slope = search_limit(trial.margin, guess, slope=slope, held=held)
+            value, _, slope = search_limit(trial.margin, guess, slope=slope, held=held, bounds=bounds)
     except ConstraintError as error:
         raise ConstraintError(f"{text.splitlines()[0]} at related slew {related_slew:.4g} s, constrained "
                               f"slew {constrained_slew:.4g} s: {error}") from error
@@ -486,8 +738,7 @@ def measure_tables(description, cell, netlist, corner, header, runner, indexes_b
     # run each table's reference runs once, which the rows would otherwise race to make
     references = []
     for _, _, (text, check, corner_record, table_thresholds, rows) in tables:
-        slews = sorted({point for row in rows for point in row}) if check.placement == "pulse" else \
-            sorted({(related, rows[0][0][1]) for related, _ in rows[0]})
+        slews = sorted({reference_slews(check, related, constrained) for row in rows for related, constrained in row})
         references += [(text, check, corner_record, related, constrained, table_thresholds)
                        for related, constrained in slews]
     runs = sum(used for _, used in runner.map_with_runs(_reference_job, references))
@@ -563,7 +814,8 @@ def table_check(description, cell, entry, table, smallest_slew):
     check = Check(cell=cell, pin=entry["pin"], related_pin=entry["related_pin"],
                   timing_type=entry["timing_type"], table=table["name"],
                   state=tuple(sorted(table["state"].items())), placement=table["placement"],
-                  output=table["output"], expect=table["expect"], measure_from=table.get("measure_from", 0))
+                  output=table["output"], expect=table["expect"], measure_from=table.get("measure_from", 0),
+                  judged_by="held" if "latch" in description else "move")
     try:
         plan = history.choose(description, history.kind_of(check.timing_type), table["state"])
     except history.HistoryError as error:
@@ -595,10 +847,13 @@ def refine_indexes(description, cell, netlist, corner, header, runner, rounds=RE
 
     Starts from the kit's grids. Each round searches every table on the
     current grid and at the midpoint of each new interval, along every grid
-    line of the other axis, and inserts the midpoints that miss by more than
-    half the unseen-point bound. A pulse table first gains the slew at which
-    its limit turns to the ramp's. Each axis stops at MAX_CONSTRAINT_INDEX
-    values. Returns the indexes of each constraint in the description's order.
+    line of the other axis, and at the centre of each new cell, and inserts
+    the midpoints that miss by more than half the unseen-point bound. A
+    centre that misses splits the axis whose midpoints on the cell's own
+    grid lines missed more. A pulse table first gains the slew at which its
+    limit turns to the ramp's. Each axis stops at MAX_CONSTRAINT_INDEX
+    values. Returns the indexes of each constraint in the description's
+    order.
     """
     thresholds = header.measurement_thresholds()
     entries = description.get("constraint", [])
@@ -608,6 +863,8 @@ def refine_indexes(description, cell, netlist, corner, header, runner, rounds=RE
         grids.append((grid["template"], [[value * header.time_scale for value in index]
                                          for index in grid["indexes"]]))
     checked = [[set() for _ in indexes] for _, indexes in grids]
+    checked_cells = [set() for _ in grids]
+    line_misses = {}
     for round_number in range(rounds):
         results, runs, points = measure_tables(description, cell, netlist, corner, header, runner, grids)
         report(f"  round {round_number + 1}: {points} points in {runs} runs on the current grids")
@@ -627,12 +884,13 @@ def refine_indexes(description, cell, netlist, corner, header, runner, rounds=RE
                         report(f"  {cell} {result['constraint']['pin']} {result['constraint']['timing_type']}: "
                                f"the pulse limit turns to the ramp at {slew * 1e12:.1f} ps")
 
-        # search the midpoint of every interval not checked yet
+        # search the midpoint of every interval not checked yet, and the centre of every new cell
         probes, owners = [], []
         for number, result in enumerate(results):
             if number in turned:
                 continue
             entry, indexes = result["constraint"], grids[number][1]
+            points = []
             for axis, index in enumerate(indexes):
                 for low, high in zip(index[:-1], index[1:]):
                     if (low, high) in checked[number][axis]:
@@ -642,20 +900,44 @@ def refine_indexes(description, cell, netlist, corner, header, runner, rounds=RE
                     lines = indexes[1 - axis] if len(indexes) == 2 else [None]
                     for line in lines:
                         point = (middle,) if line is None else ((middle, line) if axis == 0 else (line, middle))
-                        for table in entry["tables"]:
-                            check = table_check(description, cell, entry, table, header.smallest_slew)
-                            text = render(description, check, netlist, corner)
-                            written = interpolate(result["indexes"], result["tables"][table["name"]], point)
-                            constrained, related = (point[0], point[1]) if len(point) == 2 else (point[0], point[0])
-                            probes.append((text, check, corner, related, constrained, thresholds, written))
-                            owners.append((number, axis, (low, high), point, written))
+                        points.append((("line", axis, (low, high)), point))
+
+            # A table can bend most where neither axis is on the grid, so
+            # probe the centre of each cell that a new interval bounds.
+            if len(indexes) == 2:
+                for first in zip(indexes[0][:-1], indexes[0][1:]):
+                    for second in zip(indexes[1][:-1], indexes[1][1:]):
+                        if (first, second) in checked_cells[number]:
+                            continue
+                        checked_cells[number].add((first, second))
+                        points.append((("centre", first, second), (sum(first) / 2, sum(second) / 2)))
+            for owner, point in points:
+                for table in entry["tables"]:
+                    check = table_check(description, cell, entry, table, header.smallest_slew)
+                    text = render(description, check, netlist, corner)
+                    written = interpolate(result["indexes"], result["tables"][table["name"]], point)
+                    constrained, related = (point[0], point[1]) if len(point) == 2 else (point[0], point[0])
+                    probes.append((text, check, corner, related, constrained, thresholds, written))
+                    owners.append((number, owner))
         grown = bool(turned)
-        misses = {}
-        for (number, axis, interval, point, written), (direct, used) in zip(
-                owners, runner.map_with_runs(_search_job, probes)):
-            bound = max(abs(direct) * REFINE_PERCENT / 100.0, REFINE_SECONDS)
-            excess = abs(written - direct) / bound
-            key = (number, axis, interval)
+        misses, centres = {}, {}
+        searched = runner.map_with_runs(_search_job, probes)
+        for (number, owner), probe, (direct, used) in zip(owners, probes, searched):
+            excess = abs(probe[-1] - direct) / bound(direct, REFINE_PERCENT, REFINE_SECONDS)
+            found = misses if owner[0] == "line" else centres
+            key = (number, owner[1], owner[2])
+            found[key] = max(found.get(key, 0.0), excess)
+        line_misses.update(misses)
+
+        # Give a cell's centre that misses to the axis whose midpoints on the
+        # cell's own grid lines missed more, since a curve along one axis
+        # shows at the centre as well.
+        for (number, first, second), excess in centres.items():
+            if excess <= 1.0:
+                continue
+            along = [line_misses.get((number, 0, first), 0.0), line_misses.get((number, 1, second), 0.0)]
+            axis = 0 if along[0] >= along[1] else 1
+            key = (number, axis, (first, second)[axis])
             misses[key] = max(misses.get(key, 0.0), excess)
 
         # insert the midpoints that miss, worst first, while the index has room
@@ -668,7 +950,7 @@ def refine_indexes(description, cell, netlist, corner, header, runner, rounds=RE
             grown = True
             entry = entries[number]
             report(f"  {cell} {entry['pin']} {entry['timing_type']}: index_{axis + 1} gains "
-                   f"{(interval[0] + interval[1]) / 2 * 1e12:.1f} ps, midpoint missed by "
+                   f"{(interval[0] + interval[1]) / 2 * 1e12:.1f} ps, midpoint or cell centre missed by "
                    f"{excess * 100:.0f}% of half the bound")
         if not grown:
             break

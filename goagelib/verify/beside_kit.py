@@ -68,8 +68,8 @@ def _item(name, passed, figures, **details):
 
 # OpenSTA side
 
-def parse_output(text):
-    """Lookups, slacks and warnings that beside_kit_check.tcl printed.
+def parse_output(text, arcs=ARCS):
+    """Lookups, slacks and warnings that beside_kit_check.tcl printed, or a script in its form.
 
     Lookups are keyed by corner and the arc's two pins, each a list of
     (from edge, to edge, quantity, variables, value). Every line that is
@@ -134,7 +134,7 @@ def parse_output(text):
 
     # require every corner's arcs and slacks
     for corner in ("fresh", "aged"):
-        for arc in ARCS:
+        for arc in arcs:
             if (corner, arc["from"], arc["to"]) not in lookups:
                 raise BesideKitError(f"OpenSTA printed no lookup of {arc['from']} to {arc['to']} at {corner}")
         for kind in ("setup", "hold"):
@@ -240,7 +240,7 @@ def table_value(library, source, arc, edge, quantity, variables, sta_scales):
 
 # Comparison
 
-def compare(output, libraries, order):
+def compare(output, libraries, order, arcs=ARCS):
     """Items of every looked-up arc at each corner against its own library's table.
 
     `libraries` maps "kit", "fresh" and "aged" to (tree, path). OpenSTA
@@ -250,7 +250,7 @@ def compare(output, libraries, order):
     sta_scales = scales(first[0], first[1])
     items = []
     for corner in ("fresh", "aged"):
-        for arc in ARCS:
+        for arc in arcs:
             library, source = libraries["kit"] if arc["side"] == "kit" else libraries[corner]
             differences, worst = [], 0.0
             for from_edge, to_edge, quantity, variables, value in \

@@ -45,7 +45,8 @@ def register(subparsers):
     parser.add_argument("--constraint-library", metavar="LIB",
                         help="library whose constraint tables are searched directly at unseen points")
     parser.add_argument("--constraint-netlist", metavar="NETLIST",
-                        help="netlist of the constraint searches (default that of the corner)")
+                        help="netlist of the constraint searches of a library of one cell (default each "
+                             "cell's own at the corner)")
     parser.add_argument("--hidden-libraries", nargs="+", metavar="GLOB",
                         help="libraries whose hidden-power conditions are judged by their ff or latch group")
     parser.add_argument("--power-library", metavar="LIB",
@@ -121,8 +122,7 @@ def _items(name, arguments):
     if name == "mapping":
         return mapping.check(arguments.libraries)
     if name == "constraints":
-        netlist = arguments.constraint_netlist or paths.default_netlist(arguments.corner)
-        return constraints.check(arguments.constraint_library, arguments.corner, netlist)
+        return constraints.check(arguments.constraint_library, arguments.corner, arguments.constraint_netlist)
     if name == "hidden":
         return hidden_conditions.check(arguments.hidden_libraries)
     if name == "power":

@@ -6,7 +6,7 @@ import os
 from goagelib import corners
 from goagelib.char import characterize, constraint, kitdata
 from goagelib.liberty import LibertyError, find, get, parse
-from goagelib.verify import direct, pending
+from goagelib.verify import direct, paths, pending
 
 
 class ConstraintCheckError(RuntimeError):
@@ -64,19 +64,61 @@ def _search(task):
     return value, runs
 
 
-def check(library_path, corner_name, netlist, cell="sg13g2_dfrbp_2", workers=None):
-    """Items comparing every constraint table with direct searches at unseen points."""
+def check(library_path, corner_name, netlist=None, cells=None, workers=None):
+    """Items comparing every constraint table with direct searches at unseen points.
+
+    Checks each named cell, or each cell of the library whose description
+    has constraints, on its own netlist at the corner. A netlist given by
+    name serves one cell alone.
+    """
     try:
         library = parse(library_path)
     except (OSError, LibertyError) as error:
         raise ConstraintCheckError(f"library {library_path} can't be read: {error}") from error
     corner = corners.get(corner_name)
+    if cells is None:
+        cells = [str(group.args[0]) for group in library.groups("cell")
+                 if characterize.description(str(group.args[0])).get("constraint")]
+    if not cells:
+        raise ConstraintCheckError(f"library {library_path} holds no cell with constraints")
+    if netlist is not None and len(cells) > 1:
+        raise ConstraintCheckError(f"one netlist was named for {len(cells)} cells: {', '.join(cells)}")
+
+    # plan the direct searches of every cell
+    plans, items = [], []
+    for cell in cells:
+        cell_netlist = netlist if netlist is not None else paths.default_netlist(corner_name, cell)
+        cell_plans, cell_items = _plan(library, cell, corner_name, corner, cell_netlist)
+        plans += cell_plans
+        items += cell_items
+
+    # run the searches side by side
+    with characterize.Runner(workers or os.cpu_count() or 1) as runner:
+        results = runner.map(_search, [plan[-1] for plan in plans])
+
+    for (cell, entry, name, point, written, chosen, _), found in zip(plans, results):
+        error, passed = constraint.compare(written, found)
+        slews = " ".join(f"{value * 1e12:.1f}" for value in point)
+        items.append({
+            "name": f"{cell} {entry['pin']} {entry['timing_type']} {name} at slews {slews} ps, "
+                    f"{direct.history_text([chosen])}",
+            "passed": passed,
+            "figures": f"table {written * 1e12:.2f} ps, direct search {found * 1e12:.2f} ps, "
+                       f"error {error * 1e12:+.2f} ps (bound {constraint.BOUND_PERCENT:g}% or "
+                       f"{constraint.BOUND_SECONDS * 1e12:g} ps)",
+            "table": written, "direct": found, "error": error,
+        })
+    return items
+
+
+def _plan(library, cell, corner_name, corner, netlist):
+    """Direct searches at the unseen points of one cell's written tables, and items of those left out.
+
+    A table that the library leaves out must stand in the pending list.
+    """
     description = characterize.description(cell)
     header = kitdata.header(cell, corner_name)
     thresholds = header.measurement_thresholds()
-
-    # plan a direct search at each unseen point of each written table; a table
-    # that the library leaves out must stand in the pending list
     plans, items = [], []
     listed = {key for key, _ in pending.rows()}
     for entry in description.get("constraint", []):
@@ -102,23 +144,6 @@ def check(library_path, corner_name, netlist, cell="sg13g2_dfrbp_2", workers=Non
             for point in constraint.unseen_points(indexes):
                 written = constraint.interpolate(indexes, rows, point)
                 constrained, related = (point[0], point[1]) if len(point) == 2 else (point[0], point[0])
-                plans.append((entry, table["name"], point, written, probe.plan.history,
+                plans.append((cell, entry, table["name"], point, written, probe.plan.history,
                               (text, probe, corner, related, constrained, thresholds, written)))
-
-    # run the searches side by side
-    with characterize.Runner(workers or os.cpu_count() or 1) as runner:
-        results = runner.map(_search, [plan[-1] for plan in plans])
-
-    for (entry, name, point, written, chosen, _), found in zip(plans, results):
-        error, passed = constraint.compare(written, found)
-        slews = " ".join(f"{value * 1e12:.1f}" for value in point)
-        items.append({
-            "name": f"{cell} {entry['pin']} {entry['timing_type']} {name} at slews {slews} ps, "
-                    f"{direct.history_text([chosen])}",
-            "passed": passed,
-            "figures": f"table {written * 1e12:.2f} ps, direct search {found * 1e12:.2f} ps, "
-                       f"error {error * 1e12:+.2f} ps (bound {constraint.BOUND_PERCENT:g}% or "
-                       f"{constraint.BOUND_SECONDS * 1e12:g} ps)",
-            "table": written, "direct": found, "error": error,
-        })
-    return items
+    return plans, items

@@ -92,7 +92,7 @@ The header comment of a library at an aged corner names the profile, the probabi
 
 ## Runs and the cache
 
-`characterize`, `refine` and `sample` run one ngspice simulation in each worker process, and `-j` sets the number of workers. It defaults to the core count. The characterization that wrote this version's files took 292 s for `sg13g2_dfrbp_2` at `typ_1p20V_25C` and 323 s at `typ_1p20V_25C_eol` on 8 workers, and 205 s and 194 s for `sg13g2_dlhrq_1`, which refines its grids, on 2 workers, with the runs of the history measurement in the cache. The clear and preset arcs of `sg13g2_dfrbp_2` then became one timing group each, over both clock phases. Refining those two arcs alone at both corners simulated the points that the merged grids add, and `make characterize` wrote this version's files again from the cache with no further run.
+`characterize`, `refine` and `sample` run one ngspice simulation in each worker process, and `-j` sets the number of workers. It defaults to the core count. The characterization that wrote this version's files took 292 s for `sg13g2_dfrbp_2` at `typ_1p20V_25C` and 323 s at `typ_1p20V_25C_eol` on 8 workers, and 123 s and 176 s for `sg13g2_dlhrq_1`, which refines its arcs, on 8 workers, with the runs of its history measurement and of `goagelib refine` in the cache. That refinement of the latch at `typ_1p20V_25C` took 7 min 13 s on 8 workers, with the runs of two earlier refinements under lower limits in the cache. The clear and preset arcs of `sg13g2_dfrbp_2` then became one timing group each, over both clock phases. Refining those two arcs alone at both corners simulated the points that the merged grids add, and `make characterize` wrote this version's files again from the cache with no further run.
 
 | `make sample`, from an empty cache | runs | time points | steps taken | time on 2 workers |
 |---|---|---|---|---|
@@ -119,7 +119,7 @@ When a non-interactive shell starts the command in the background with `&`, the 
 | cell | kind | written at | left out and listed in `signoff/pending` |
 |---|---|---|---|
 | sg13g2_dfrbp_2 | flip-flop, rising edge, clear | typ_1p20V_25C, typ_1p20V_25C_eol | constraint tables that miss at unseen points |
-| sg13g2_dlhrq_1 | latch, transparent high, clear | typ_1p20V_25C, typ_1p20V_25C_eol | setup, hold, recovery, removal and pulse widths |
+| sg13g2_dlhrq_1 | latch, transparent high, clear | typ_1p20V_25C, typ_1p20V_25C_eol | the release of RESET_B through the open latch, which the kit does not time either, and constraint tables that miss at unseen points |
 | sg13g2_sdfbbp_1, sg13g2_dllrq_1, sg13g2_slgcp_1 | | not yet | the whole cell |
 
 ## What a library holds
@@ -131,7 +131,7 @@ When a non-interactive shell starts the command in the background with `&`, the 
 | asynchronous clear and preset | `clear` on Q and `preset` on Q_N, each one group over both clock phases | one edge of RESET_B from a switched start with CLK low and one with CLK high, each table taking the larger value |
 | output internal power | `internal_power` on each output with `related_pin`, rise_power and fall_power by input slew and output load | the same runs as the timing arcs, the mean over the arc's states |
 | hidden power | `internal_power` on CLK, GATE, D and RESET_B with a `when`, rise_power and fall_power by input slew | one edge of the pin from each state that its `when` allows, no output switching |
-| constraints | setup and hold of D, recovery and removal of RESET_B, pulse widths of CLK and RESET_B | a bracketed secant to 1 ps on the inverse of the output's push-out past 10% |
+| constraints | setup and hold of D, recovery and removal of RESET_B, pulse widths of CLK or GATE and of RESET_B | a bracketed secant to 1 ps, on the output's push-out past 10% for the flip-flop and on the value held after closing for the latch |
 | pin capacitance | `capacitance`, `rise_capacitance`, `fall_capacitance` | charge over swing in a state where no output moves |
 | leakage | `leakage_power` with `when` for every state, and `cell_leakage_power` | operating point, with a `.nodeset` that picks the side of each storage loop |
 
@@ -140,6 +140,40 @@ Every timing group carries the keys of one timing group of the kit's cell (relat
 Thresholds, units and index vectors come from the kit's shipped library of the matching corner. Every run but leakage reaches its start state by switching the cell's inputs, as the next section describes. Leakage is a DC operating point, the state that the inputs hold after any history has died out. Its `.nodeset` lines only choose which of the two stable solutions of each storage loop Newton's method lands in, and the bench refuses a solution whose storage nodes sit away from their levels.
 
 Energy is taken from the supply over a window that starts with the swept edge and ends once every output has settled and at least 1 ns has passed since the input ramp ended. The window's energy less the end state's leakage over the window, less the charge that each rising output's load drew times VDD, is the internal energy. That charge is C VDD squared once the output has settled. Values are in pJ, the capacitance unit times the voltage unit squared. A capture of `sg13g2_dfrbp_2` switches Q and Q_N in one event, so each of their tables holds half of it, and OpenSTA counts the event once. A hidden-power table is the mean over the states that its `when` allows. The groups on CLK cover D equal to Q, reset, and CLK falling with D unlike Q, which switches the master while Q holds.
+
+### Constraints of a latch
+
+A latch captures as its enable closes, GATE falling for `sg13g2_dlhrq_1`, and its output follows D while GATE is high. A trial can't be judged by the output's move after GATE, so each trial is judged by the value that Q holds once GATE has closed. The run goes on past its last ramp for the reference delay with its 10% push-out and three of the reference output's transitions, so that the held value has settled whatever the load. In the reference run the constrained edge's ramp ends 2 ns before GATE's ramp starts.
+
+| table | state before the measured edges | a trial passes when |
+|---|---|---|
+| `setup_falling` of D | GATE high, Q equal to D | Q ends at the new level of D and reached it within 10% more delay, timed from D's edge, than in the reference run |
+| `hold_falling` of D | GATE high, Q equal to D | Q moves no more than 10% of VDD after GATE's 50% time |
+| `recovery_falling` of RESET_B | GATE and D high, RESET_B low | as for setup, with the release of RESET_B as the moving edge |
+| `removal_falling` of RESET_B | GATE and D high, RESET_B low | as for hold |
+| `min_pulse_width` of GATE, a high pulse | GATE and Q low, D high | Q ends high |
+| `min_pulse_width` of RESET_B, a low pulse | GATE low, D and Q high | Q ends low |
+
+The window of a latch can lie on either side of its closing edge. The kit's own `sg13g2_dlhrq_1` at `slow_1p08V_125C`, with D at 2.5074 ns and GATE at 0.0186 ns, has a hold of -0.531 ns and a setup of 0.550 ns. A search may therefore place the constrained edge anywhere from the slower input's whole ramp and 1 ns more before GATE's 50% time to as far after it, and it returns a negative value where the limit lies before the closing edge. A search that finds no passing or no failing trial in that span stops the characterization and names the table and its point.
+
+The margin of a setup, hold, recovery or removal trial is a logarithm, so that it stays within a few units on both sides of the limit. A hold or removal takes the logarithm of Q's largest move after closing over 10% of VDD. Near the limit the latch resolves slowly and that move grows about exponentially with the offset, so its logarithm is nearly straight and the secant closes the bracket in few runs. A setup or recovery takes the logarithm of its push-out, or of how far Q fell short of the new level. A pulse no wider than its own ramp can't be drawn, so a pulse table takes the ramp itself wherever a pulse just wider than it already passes.
+
+The characterization that wrote this version's files gave the figures below. The share before the closing edge counts the negative entries of each table at `typ_1p20V_25C`, over all its points and at the kit's 16 points, beside the kit's own table of that corner. The worst error is that of the unseen-point search nearest its bound at each corner, given with that bound.
+
+| table | negative, all points | negative, kit's points | kit's table | worst error at unseen points, fresh | aged |
+|---|---|---|---|---|---|
+| `setup_falling` rise | 0 of 144 | 0 of 16 | 0 of 16 | +3.0 ps of 16.7 ps | +2.9 ps of 20.1 ps |
+| `setup_falling` fall | 65 of 144 | 7 of 16 | 7 of 16 | +0.2 ps of 9.0 ps | +0.9 ps of 10.6 ps |
+| `hold_falling` rise | 144 of 144 | 16 of 16 | 15 of 16 | +0.2 ps of 2.0 ps | +0.0 ps of 2.0 ps |
+| `hold_falling` fall | 83 of 144 | 9 of 16 | 9 of 16 | +0.6 ps of 12.6 ps | -0.8 ps of 11.4 ps |
+| `recovery_falling` rise | 103 of 132 | 12 of 16 | 12 of 16 | +1.0 ps of 6.9 ps | +0.6 ps of 9.0 ps |
+| `removal_falling` rise | 33 of 144 | 4 of 16 | 4 of 16 | +0.2 ps of 6.6 ps | +0.5 ps of 8.6 ps |
+| `min_pulse_width` of GATE | | | | +0.5 ps of 3.9 ps | +0.5 ps of 4.2 ps |
+| `min_pulse_width` of RESET_B | | | | +0.5 ps of 4.1 ps | +0.5 ps of 4.5 ps |
+
+The one sign that differs from the kit's is the hold of D rising at D 18.6 ps and GATE 2.5074 ns, which the kit gives as +4.6 ps and goagelib as -14.2 ps.
+
+Releasing RESET_B while the latch is open lets D through to Q. Liberty's `clear` group holds only the output's fall, OpenSTA 3.1.0 drops a rise table there without a message, and the kit's cell has no arc for the release, so goagelib writes none. The release through an open latch is therefore not timed, as in the kit, and `recovery_falling` covers the release against the closing edge. `signoff/pending` keeps the arc as `arc:sg13g2_dlhrq_1/*/RESET_B/rise`. `tests/test_sta_edges.py` reads every written library with OpenSTA and fails where a written table has no arc in `report_edges`.
 
 ## Use beside the kit's library
 
@@ -173,7 +207,7 @@ The recipe therefore stops with an error that names the cell and the group in th
 | the design holds a sequential kit cell that goagelib's library lacks | the instance would be timed fresh at end of life |
 | both corners get the same goagelib file | the aged read adds no library |
 
-The reads take back a `suppress_msg` of warnings 1110 and 1111 first, since a suppressed warning would hide a group without a match. A cell whose arcs are left out at a corner, such as `sg13g2_dlhrq_1` today, whose constraints stand in `signoff/pending`, is refused wherever it is read. Read a library of the cells that your design uses, which `goagelib subset IN -c CELL... -o OUT` cuts from a merged library.
+The reads take back a `suppress_msg` of warnings 1110 and 1111 first, since a suppressed warning would hide a group without a match. A cell whose arcs are left out at a corner, such as a constraint table that misses its check and stands in `signoff/pending`, is refused wherever it is read. Read a library of the cells that your design uses, which `goagelib subset IN -c CELL... -o OUT` cuts from a merged library.
 
 Three warnings are left once the recipe accepts its libraries.
 
@@ -185,6 +219,8 @@ Three warnings are left once the recipe accepts its libraries.
 
 `make verify` runs the `beside_kit` check. It times `sta/designs/beside_kit.v`, a NAND and an inverter of the kit between two `sg13g2_dfrbp_2` of goagelib, with a 50 ps clock transition and 4 fF of wire on every net, so that every lookup lies between grid points. It compares OpenSTA's clock-to-Q delay and transition and the setup time of goagelib's flip-flop with goagelib's own table at the slew and load that `report_dcalc` gives, and the NAND's delay and transition with the kit's table, at both corners. Each must agree within 0.1 ps. The test `tests/test_beside_kit.py` runs the same check with goagelib's libraries read first, and there the clock-to-Q and setup items fail at both corners.
 
+A design with a latch is timed the same way. `tests/test_recipe_latch.py` maps `sta/designs/map.v` with `sta/map.tcl`, its four flip-flops and its latch to goagelib's library and its logic to the kit's, and times the mapped netlist through the recipe with `sta/latch_check.tcl`. The setup and hold of the latch's D against GATE that OpenSTA looks up at each corner must equal goagelib's own tables at the slews that `report_dcalc` gives within 0.1 ps, and the recipe must refuse the same design when the latch's setup group is cut from the aged library.
+
 ### Mapping in Yosys
 
 `sta/map.tcl` maps flip-flops and latches with `dfflibmap` to goagelib's library and logic with `abc` to the kit's, since a library of sequential cells gives ABC nothing to map. It takes its inputs from the environment.
@@ -195,6 +231,7 @@ Three warnings are left once the recipe accepts its libraries.
 | `GOAGELIB_MAP_KIT_LIBERTY` | the kit's library of the same corner |
 | `GOAGELIB_MAP_DESIGN` | the Verilog design, whose top module is `map` |
 | `GOAGELIB_MAP_STAT` | the JSON file that receives the cell counts |
+| `GOAGELIB_MAP_NETLIST` | the Verilog file that receives the mapped netlist, where you set it |
 
 Run it as `TMPDIR=/tmp yosys -c sta/map.tcl`, since yosys-abc can hang where TMPDIR is a long path.
 
@@ -241,10 +278,15 @@ The table gives the runs of `goagelib history --cell CELL --corners typ_1p20V_25
 | sg13g2_dlhrq_1 | clock to output | 2ns | 6.86 ps | 0.57 ps | held at 8 of 16 points |
 | sg13g2_dlhrq_1 | data to output | 0.5ns | 0.43 ps | 0.00 ps | none |
 | sg13g2_dlhrq_1 | clear | 10ns | 2.99 ps | 0.00 ps | held at 8 of 24 points |
+| sg13g2_dlhrq_1 | setup | 0.5ns | 3.36 ps | 0.06 ps | none |
+| sg13g2_dlhrq_1 | hold | held | 2.98 ps | 0.31 ps | none |
+| sg13g2_dlhrq_1 | recovery | held | 6.48 ps | 1.44 ps | none |
+| sg13g2_dlhrq_1 | removal | 10ns | 6.26 ps | 1.53 ps | none |
+| sg13g2_dlhrq_1 | pulse width | 2ns | 3.22 ps | 0.45 ps | none |
 | sg13g2_dlhrq_1 | hidden power | held | 0.56 fJ | 0.39 fJ | held at 4 of 88 points |
 | sg13g2_dlhrq_1 | pin capacitance | held | 0.11 fF | 0.00 fF | none |
 
-Where the chosen history does not apply to a bench, the bench takes the next of its kind's ranking. Histories that tie on the worst shortfall rank by their mean shortfall, which decides the hidden power of `sg13g2_dfrbp_2`, where every T history falls 0.31 fJ short at its worst point. The latch's GATE to Q arc shows the largest spread, 6.86 ps between a D held from the start and a D that moved shortly before GATE. The timed path check moves ff1's D the first T of the clock-to-output ranking before each clock edge, 2 ns for `sg13g2_dfrbp_2`.
+Where the chosen history does not apply to a bench, the bench takes the next of its kind's ranking. Histories that tie on the worst shortfall rank by their mean shortfall, which decides the hidden power of `sg13g2_dfrbp_2`, where every T history falls 0.31 fJ short at its worst point. The latch's GATE to Q arc shows the largest spread, 6.86 ps between a D held from the start and a D that moved shortly before GATE. Among the latch's constraints the recovery and the removal spread most, 6.48 ps and 6.26 ps, and no history is the strictest at every point of either, so each takes the one whose worst shortfall is least. The timed path check moves ff1's D the first T of the clock-to-output ranking before each clock edge, 2 ns for `sg13g2_dfrbp_2`.
 
 ### Cost of a prologue
 
@@ -254,11 +296,11 @@ A prologue adds simulated time, not runs. Under a fixed step cap small enough fo
 
 ## Grids
 
-A timing arc starts from its kit grid and gains midpoints where bilinear interpolation misses a simulated midpoint by more than 2.5% or 1 ps, or its power by more than 2.5% or 0.5 fJ. A constraint table starts from the kit's 4 by 4 grid and gains the midpoint of every interval where interpolation misses a direct search by more than 2.5% or 1 ps, up to 8 values an axis. A pulse-width table also gains the slew at which its limit turns from the cell's own response to the input ramp, since a pulse can't be narrower than its ramp.
+A timing arc starts from its kit grid and gains midpoints where bilinear interpolation misses a simulated midpoint by more than 2.5% or 1 ps, or its power by more than 2.5% or 0.5 fJ. A constraint table starts from the kit's 4 by 4 grid and gains the midpoint of every interval where interpolation misses a direct search by more than 2.5% or 1 ps, up to 12 values an axis. The searches lie at the midpoints along every grid line of the other axis and at the centre of every cell, and a centre that misses splits the axis whose midpoints on the cell's own grid lines missed more. The index values of `sg13g2_dfrbp_2` come from an earlier refinement, which stopped at 8 values an axis and searched no cell centres. A pulse-width table also gains the slew at which its limit turns from the cell's own response to the input ramp, since a pulse can't be narrower than its ramp.
 
-`goagelib refine` does this once for a cell at the corners you name and prints the index values, the union over those corners. You write them into `cells/CELL.toml`, and from then on `goagelib characterize` and `make sample` measure each arc and table on those points alone. The kit's index values stay a subset. A cell without such values, `sg13g2_dlhrq_1` today, is refined in every characterization.
+`goagelib refine` does this once for a cell at the corners you name and prints the index values, the union over those corners. You write them into `cells/CELL.toml`, and from then on `goagelib characterize` and `make sample` measure each arc and table on those points alone. The kit's index values stay a subset. An arc without such values, as every arc of `sg13g2_dlhrq_1` today, is refined in every characterization.
 
-A constraint table is searched again at fixed points 35% into its first and last intervals, and a table that misses those searches by more than 5% or 2 ps is left out of the library and listed in `signoff/pending` with its error. Each constraint point starts from a guess taken from the points above it and to its left in the same table, and the tables are searched one anti-diagonal at a time so that those points are known. The margin of a trial is the inverse of the output's push-out, which is nearly straight in the offset near the limit, so the line through two trials lands within the 1 ps resolution in about four runs.
+A constraint table is searched again at fixed points 35% into its first and last intervals, and a table that misses those searches by more than 5% or 2 ps is left out of the library and listed in `signoff/pending` with its error. Each constraint point starts from a guess taken from the points above it and to its left in the same table, and the tables are searched one anti-diagonal at a time so that those points are known. The margin of a flip-flop's trial is the inverse of the output's push-out, which is nearly straight in the offset near the limit, so the line through two trials lands within the 1 ps resolution in about four runs. A latch's margin is a logarithm, as Constraints of a latch describes.
 
 `goagelib characterize`, `goagelib refine` and `make sample` print a progress line every hundred runs.
 
@@ -337,7 +379,7 @@ The extracted totals are 17.721 fF for `sg13g2_dfrbp_2` and 8.150 fF for `sg13g2
 
 ## Sample
 
-`make sample` characterizes `sg13g2_dfrbp_2` at `typ_1p20V_25C_eol` into `build/sample/` from an empty cache, on the index values of its description, prints its run count, time points, steps and time, and fails past 2,800 runs. `[[rebuilt]]` in `signoff/goagelib.toml` compares it with the committed file. Its run count and times are given under Runs and the cache. `sg13g2_dlhrq_1` stays out of the sample, because the 1,097 runs of its refining characterization at `typ_1p20V_25C` would take the sum past the budget.
+`make sample` characterizes `sg13g2_dfrbp_2` at `typ_1p20V_25C_eol` into `build/sample/` from an empty cache, on the index values of its description, prints its run count, time points, steps and time, and fails past 2,800 runs. `[[rebuilt]]` in `signoff/goagelib.toml` compares it with the committed file. Its run count and times are given under Runs and the cache. `sg13g2_dlhrq_1` stays out of the sample, because its characterization would take the sum past the budget. From an empty cache in a folder of its own, `goagelib characterize --cells sg13g2_dlhrq_1 --corners typ_1p20V_25C_eol` took 4,047 runs of 1.121 million time points in 239 s on 8 workers, and wrote a file equal to the committed one.
 
 ## Corners
 
