@@ -1,5 +1,6 @@
 # Latch constraint criteria and searches
 
+import numpy as np
 import pytest
 
 from goagelib.char import constraint
@@ -194,3 +195,37 @@ def test_unknown_judgement_fails():
                              judged_by="sideways")
     with pytest.raises(constraint.ConstraintError, match="unknown judgement"):
         constraint.trial_class(check)
+
+
+# Output move measurement
+
+THRESHOLDS = {"output": {"rise": 50.0, "fall": 50.0}, "slew_lower": {"rise": 20.0, "fall": 20.0},
+              "slew_upper": {"rise": 80.0, "fall": 80.0}, "slew_derate": 1.0}
+
+
+def test_output_move_against_a_hand_calculation():
+    # Q ramps from 0 V at 100 ps to 1.2 V at 200 ps, so it crosses 0.6 V at 150 ps,
+    # and 20% to 80% take 60 ps; timed from 40 ps the delay is 110 ps
+    moments = np.linspace(0.0, 400e-12, 4001)
+    trace = np.clip((moments - 100e-12) / 100e-12, 0.0, 1.0) * VDD
+    delay, transition = constraint.output_move(moments, trace, VDD, "rise", 40e-12, THRESHOLDS)
+    print(f"delay {delay * 1e12:.3f} ps, transition {transition * 1e12:.3f} ps")
+    assert delay == pytest.approx(110e-12, abs=0.05e-12)
+    assert transition == pytest.approx(60e-12, abs=0.05e-12)
+
+    # the falling sense finds no move on a rising trace
+    assert constraint.output_move(moments, trace, VDD, "fall", 40e-12, THRESHOLDS) == (-1.0, -1.0)
+
+
+def test_output_move_after_the_edge_only():
+    # a move that ends before the edge it is timed from is no move
+    moments = np.linspace(0.0, 400e-12, 4001)
+    trace = np.clip((moments - 100e-12) / 100e-12, 0.0, 1.0) * VDD
+    assert constraint.output_move(moments, trace, VDD, "rise", 250e-12, THRESHOLDS) == (-1.0, -1.0)
+
+
+def test_output_move_of_a_garbled_trace_fails():
+    for moments, trace in ((np.array([0.0, 1e-12]), np.array([0.0, 0.6, 1.2])), (np.array([0.0]), np.array([0.0]))):
+        with pytest.raises(constraint.ConstraintError, match="can't be timed") as refusal:
+            constraint.output_move(moments, trace, VDD, "rise", 0.0, THRESHOLDS)
+        print(refusal.value)

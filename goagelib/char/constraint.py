@@ -537,7 +537,14 @@ def stays(check):
 
 
 def output_move(moments, trace, vdd, direction, after, thresholds):
-    """Delay from `after` to the output's threshold crossing and its transition, or (-1, -1)."""
+    """Delay from `after` to the output's threshold crossing and its transition, or (-1, -1).
+
+    Only a waveform that never crosses gives (-1, -1). One whose time and
+    voltage vectors differ in length, or hold under two points, fails.
+    """
+    if np.shape(moments) != np.shape(trace) or np.size(moments) < 2:
+        raise ConstraintError(f"an output waveform can't be timed: {np.size(trace)} voltages at {np.size(moments)} "
+                              f"times")
     level = vdd * thresholds["output"][direction] / 100.0
     lower = vdd * thresholds["slew_lower"][direction] / 100.0
     upper = vdd * thresholds["slew_upper"][direction] / 100.0
