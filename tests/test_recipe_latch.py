@@ -2,12 +2,11 @@
 
 import os
 import subprocess
-from pathlib import Path
 
 import pytest
 
 from goagelib import kit, project
-from goagelib.liberty import merge_files, parse
+from goagelib.liberty import find, get, merge_files, parse, write_file
 from goagelib.verify import beside_kit, mapping
 from goagelib.verify.paths import run_script
 
@@ -74,29 +73,15 @@ def test_recipe_times_the_mapped_latch(libraries):
 
 
 def test_recipe_refuses_the_latch_without_its_constraints(libraries, tmp_path):
-    # drop the latch's setup groups from the aged library, as a table left out would
+    # drop the latch's setup group from the aged library, as a table left out would
     merged, netlist = libraries
-    text = Path(merged["aged"]).read_text()
-    kept, cut = [], 0
-    lines = text.splitlines(keepends=True)
-    index = 0
-    while index < len(lines):
-        line = lines[index]
-        if line.strip() == "timing () {" and index + 2 < len(lines) and "setup_falling" in "".join(
-                lines[index:index + 4]):
-            depth = 0
-            while True:
-                depth += lines[index].count("{") - lines[index].count("}")
-                index += 1
-                if depth == 0:
-                    break
-            cut += 1
-            continue
-        kept.append(line)
-        index += 1
-    assert cut == 1, f"found {cut} setup_falling groups in the aged library, not one"
+    library = parse(merged["aged"])
+    pin = find(find(library, "cell", "sg13g2_dlhrq_1"), "pin", "D")
+    setups = [timing for timing in pin.groups("timing") if str(get(timing, "timing_type")) == "setup_falling"]
+    assert len(setups) == 1, f"found {len(setups)} setup_falling groups in the aged library, not one"
+    pin.items.remove(setups[0])
     aged = tmp_path / "typ_1p20V_25C_eol.lib"
-    aged.write_text("".join(kept))
+    write_file(aged, library)
 
     # the recipe must stop and name the group left out
     print("timing with the latch's setup group left out of the aged library")

@@ -463,10 +463,10 @@ class HeldTrial(Trial):
         delay, transition = output_move(moments, trace, vdd, self.check.expect, origin, self.thresholds)
         old = 0.0 if self.check.expect == "rise" else vdd
         after = moments >= closing
-        deviation = float(np.max(np.abs(trace[after] - old))) if np.any(after) else float("nan")
-        if deviation != deviation:
+        if not np.any(after):
             raise ConstraintError(f"{self.text.splitlines()[0]} at {value:.4g} s: the run ends before the "
                                   f"closing edge")
+        deviation = float(np.max(np.abs(trace[after] - old)))
         returned, _ = output_move(moments, trace, vdd, "fall" if self.check.expect == "rise" else "rise", closing,
                                   self.thresholds)
         outcome = {"delay": delay, "transition": transition, "deviation": deviation, "end": float(trace[-1]),
@@ -918,10 +918,12 @@ def refine_indexes(description, cell, netlist, corner, header, runner, rounds=RE
                             continue
                         checked_cells[number].add((first, second))
                         points.append((("centre", first, second), (sum(first) / 2, sum(second) / 2)))
+            benches = []
+            for table in entry["tables"]:
+                check = table_check(description, cell, entry, table, header.smallest_slew)
+                benches.append((table, check, render(description, check, netlist, corner)))
             for owner, point in points:
-                for table in entry["tables"]:
-                    check = table_check(description, cell, entry, table, header.smallest_slew)
-                    text = render(description, check, netlist, corner)
+                for table, check, text in benches:
                     written = interpolate(result["indexes"], result["tables"][table["name"]], point)
                     constrained, related = (point[0], point[1]) if len(point) == 2 else (point[0], point[0])
                     probes.append((text, check, corner, related, constrained, thresholds, written))
