@@ -28,8 +28,8 @@ Plan review
    * - 3
      - ``sg13g2_sdfbbp_1`` in the kit's formatting is 60 KB, past the 50 KB budget.
      - Misses a requirement
-     - The compact writer prints four significant digits, unindented rows without spaces, one line per leakage state, and an index only where it differs from the template. Refinement stops at 12 points an axis, and the writer refuses a file over 50 KB, naming cell and corner.
-     - ``tests/test_cell_library.py``, which writes ``sg13g2_sdfbbp_1`` at ``slow_1p08V_150C_eol`` on 12 by 12 tables
+     - The compact writer prints four significant digits, unindented rows without spaces, one line per leakage state, and an index only where it differs from the template. Refinement stops at 12 points an axis of a timing arc and 16 of a constraint table, and the writer refuses a file over 50 KB, naming cell and corner.
+     - ``tests/test_cell_library.py``, which writes the timing groups of ``sg13g2_sdfbbp_1`` at ``slow_1p08V_150C_eol`` on 12 by 12 tables
    * - 4
      - A cache key without the included netlist leaves every aged result a stale hit after a new mission profile.
      - Wrong numbers, silently
@@ -216,7 +216,7 @@ These cases are faults 15, 16 and 17 of the plan's third review round. They came
      - The kit's ``sg13g2_dlhrq_1`` at ``slow_1p08V_125C``, D at 2.5074 ns and GATE at 0.0186 ns, has a hold of -0.531 ns and a setup of 0.550 ns. A hold search placed only after the closing edge passes every trial and returns 0 ns, and a fixed settle time fails a correct capture at a large load.
      - Wrong numbers
      - Each latch trial is judged by the value that Q holds once GATE has closed, at a run end after the reference delay with its push-out and three of the reference output's transitions. Every search may place the constrained edge on either side of the closing edge, over the slower input's whole ramp and 1 ns more, and returns a negative value where the limit lies before it.
-     - ``tests/test_latch_constraint_sign.py`` (the written setup and hold at that point at both typical corners have the sign of the kit's value at ``typ_1p20V_25C``), ``tests/test_latch_constraint_bench.py`` (a hold and a setup at a grid point against a second bench with its own deck and switched history, within 2 ps), ``tests/test_latch_constraint.py`` (each criterion just inside and just past its limit, a capture that moved and came back, a limit before the closing edge, and a bracket that can't close, naming the table and point), and the ``constraints`` check of ``make verify`` at unseen points
+     - ``tests/test_latch_constraint_sign.py`` (the written setup and hold at that point at both typical corners have the sign of the kit's value at ``typ_1p20V_25C``), ``tests/test_latch_clocked_start.py`` (a hold and a setup at a grid point within 2 ps of the strictest of two switched starts of a second bench with its own deck), ``tests/test_latch_constraint.py`` (each criterion just inside and just past its limit, a capture that moved and came back, a limit before the closing edge, and a bracket that can't close, naming the table and point), and the ``constraints`` check of ``make verify`` at unseen points
    * - 16
      - The clock gate's disabling edge has no GCLK pulse in its reference trial, so a push-out criterion has nothing to measure, and a runt pulse gets no verdict.
      - Blocks a requirement
@@ -227,6 +227,26 @@ These cases are faults 15, 16 and 17 of the plan's third review round. They came
      - Wrong numbers, silently
      - goagelib writes no release table. ``recovery_falling`` covers the release against the closing edge, and the user guide says that the release through an open latch is not timed, as in the kit. ``signoff/pending`` keeps the arc with that reason.
      - ``tests/test_sta_edges.py`` (every written library read by OpenSTA, failing where a written table has no arc in ``report_edges``, and a made-up latch with a rise table in its clear group, which fails)
+
+Latch constraints after a reopened latch
+----------------------------------------
+
+This case came from direct searches of the written latch tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - After the latch reopened from the other value, recovery and D-falling hold read up to 11.7 ps optimistic. Setup missed inside its first GATE interval.
+     - Optimistic timing
+     - Reopened history per table, 16 values an axis, unseen points in every interval.
+     - ``tests/test_latch_clocked_start.py``
 
 Power
 -----

@@ -183,7 +183,9 @@ def test_sample_prints_the_summed_time_points(capsys, monkeypatch, tmp_path):
         result.worst_error = {"slew": None, "load": None}
     monkeypatch.setattr(char_commands, "checked_netlist", lambda cell, corner, profile: tmp_path / "cell.sp")
     monkeypatch.setattr(char_commands, "aging_record", lambda cell, profile: AGING)
-    monkeypatch.setattr(char_commands.characterize, "characterize", lambda *arguments, **options: data)
+    asked = []
+    monkeypatch.setattr(char_commands.characterize, "characterize",
+                        lambda *arguments, **options: asked.append(options) or data)
     monkeypatch.setattr(char_commands, "SAMPLE_OUT", tmp_path / "sample")
     monkeypatch.setattr(char_commands.cell_library, "write", lambda *arguments: 1000)
     status = command_line.main(["sample", "-j", "2"])
@@ -191,6 +193,12 @@ def test_sample_prints_the_summed_time_points(capsys, monkeypatch, tmp_path):
     print(line)
     assert status == 0
     assert "2540 simulator runs of 2.039 million time points" in line and "2.446 million steps" in line
+
+    # the sample leaves the searches at unseen points to make verify, and characterize runs them
+    assert asked and all(options["unseen"] is False for options in asked)
+    monkeypatch.setattr(char_commands, "run_command", lambda *arguments: "goagelib characterize")
+    char_commands.build(["sg13g2_dfrbp_2"], ["typ_1p20V_25C"], tmp_path / "lib", 2, "default")
+    assert asked[-1]["unseen"] is True
 
 
 def stray_token_library(tmp_path):

@@ -213,15 +213,52 @@ def test_pwl_points_refuse_overlapping_ramps():
     print(refusal.value)
 
 
+def test_pwl_points_take_a_rounding_overlap_as_touching():
+    # a pulse as wide as its ramp, its second edge rounded just before the first one's end
+    end = 1e-8 + 2e-9
+    touching = bench.pwl_points(0, [(1e-8, 2e-9, 1), (end - 0.5 * bench.ROUNDING, 2e-9, 0)], 1.2)
+    print(touching)
+    assert touching.split()[4] == touching.split()[6] == f"{end:.9g}"
+    with pytest.raises(bench.BenchError, match="overlaps") as refusal:
+        bench.pwl_points(0, [(1e-8, 2e-9, 1), (end - 2 * bench.ROUNDING - 1e-18, 2e-9, 0)], 1.2)
+    print(refusal.value)
+
+
 # Unseen points and their comparison
 
 def test_unseen_points_leave_every_axis_and_the_last_interval():
-    # 35% into the first and the last interval of each axis
+    # 35% into each interval, and on a small table into every cell
     indexes = [[1.0, 2.0, 4.0, 8.0], [10.0, 20.0, 40.0]]
     points = constraint.unseen_points(indexes)
     print(points)
-    assert points == [pytest.approx((1.35, 27.0)), pytest.approx((5.4, 13.5))]
+    assert sorted(points) == [pytest.approx(point) for point in
+                              [(1.35, 13.5), (1.35, 27.0), (2.7, 13.5), (2.7, 27.0), (5.4, 13.5), (5.4, 27.0)]]
     assert constraint.unseen_points([[1.0, 2.0, 4.0]]) == [pytest.approx((1.35,)), pytest.approx((2.7,))]
+
+
+@pytest.mark.parametrize("sizes", [(12, 12), (5, 12), (12, 5), (2, 9)])
+def test_unseen_points_sample_every_interval_of_each_axis_at_both_ends_of_the_other(sizes):
+    indexes = [[2.0 ** number for number in range(size)] for size in sizes]
+    points = constraint.unseen_points(indexes)
+    cells = [tuple(int(np.searchsorted(index, value)) - 1 for index, value in zip(indexes, point)) for point in points]
+    print(f"{sizes}: {len(points)} points in cells {cells}")
+    assert len(set(cells)) == len(cells)
+    for axis in (0, 1):
+        other = 1 - axis
+        for number in range(sizes[axis] - 1):
+            met = {cell[other] for cell in cells if cell[axis] == number}
+            assert met, f"interval {number} of axis {axis + 1} is never sampled"
+    corners = {(first, second) for first in (0, sizes[0] - 2) for second in (0, sizes[1] - 2)}
+    assert corners <= set(cells)
+    for point, cell in zip(points, cells):
+        for index, value, number in zip(indexes, point, cell):
+            assert value == pytest.approx(index[number] + 0.35 * (index[number + 1] - index[number]))
+
+
+def test_unseen_points_refuse_an_index_without_an_interval():
+    with pytest.raises(constraint.ConstraintError, match="no interval") as refusal:
+        constraint.unseen_points([[1.0], [1.0, 2.0]])
+    print(refusal.value)
 
 
 def test_interpolation_off_grid_in_both_axes_and_the_last_interval():

@@ -107,6 +107,92 @@ def test_storage_follows_flop_and_latch_logic(flop, latch):
     assert not storage.race({"GATE": 0, "D": 0, "RESET_B": 1}, {"GATE": 1, "D": 1, "RESET_B": 1})
 
 
+# Reopened history
+
+@pytest.mark.parametrize("state, write, closed", [
+    ({"GATE": 1, "D": 1, "RESET_B": 0, "IQ": 0}, "reopen from reset", {"GATE": 0, "D": 1, "RESET_B": 0}),
+    ({"GATE": 1, "D": 1, "RESET_B": 1, "IQ": 1}, "reopen after reset", {"GATE": 0, "D": 1, "RESET_B": 1}),
+    ({"GATE": 1, "D": 0, "RESET_B": 1, "IQ": 0}, "reopen after one", {"GATE": 0, "D": 0, "RESET_B": 1}),
+])
+def test_reopened_latch_closes_on_the_other_value_and_opens_in_the_start_state(latch, state, write, closed):
+    plan = history.plan(latch, state, "reopened")
+    transitions, event = history.schedule(plan, RAMP, 1e-15)
+    print(plan, transitions, f"event {event * 1e9:.4f} ns")
+    assert plan.write == write
+    assert vectors(plan)[-3] == closed and plan.moved() == []
+    opening = max(transitions)
+    assert opening[1:] == ("GATE", 1)
+    assert event - (opening[0] + RAMP) == pytest.approx(2e-9, rel=1e-12)
+
+    # the closed latch holds the value opposite to the D that it then passes
+    storage = history.Storage(latch)
+    held = storage.forced(vectors(plan)[0])
+    for before, after in zip(vectors(plan)[:-3], vectors(plan)[1:-2]):
+        held = storage.step(before, after, held)
+    assert held == 1 - state["D"]
+
+
+def test_reopened_history_refuses_a_closed_state_and_a_flop(latch, flop):
+    with pytest.raises(history.HistoryError, match="does not end in the start state|capturing edge") as refusal:
+        history.plan(latch, {"GATE": 0, "D": 1, "RESET_B": 1, "IQ": 1}, "reopened")
+    print(refusal.value)
+    with pytest.raises(history.HistoryError, match="no write of cells/sg13g2_dfrbp_2.toml serves") as refusal:
+        history.plan(flop, {"CLK": 0, "D": 0, "RESET_B": 1, "IQ": 0}, "reopened")
+    print(refusal.value)
+
+
+def test_a_reopen_on_the_value_it_passes_and_an_unknown_write_history_fail(latch):
+    same = dict(latch, write=[{"name": "same", "history": "reopened",
+                               "steps": [{"GATE": 1, "RESET_B": 1, "D": 1}, {"GATE": 0}, {"GATE": 1}]}])
+    with pytest.raises(history.HistoryError, match="holds 1 before it opens, the value that it then passes") as refusal:
+        history.plan(same, {"GATE": 1, "D": 1, "RESET_B": 1, "IQ": 1}, "reopened")
+    print(refusal.value)
+    unknown = dict(latch, write=[dict(latch["write"][0], history="reopend")])
+    with pytest.raises(history.HistoryError, match="names history 'reopend'") as refusal:
+        history.plan(unknown, {"GATE": 1, "D": 1, "RESET_B": 1, "IQ": 1}, "held")
+    print(refusal.value)
+
+
+def test_reopen_writes_serve_no_other_history(latch):
+    states = [table["state"] for entry in latch["constraint"] for table in entry["tables"]]
+    states += [state for arc in latch["arc"] for edge in arc["edge"] for state in edge["states"]]
+    taken = set()
+    for state in states:
+        for name in history.HISTORIES[:-1]:
+            try:
+                taken.add(history.plan(latch, state, name).write)
+            except history.HistoryError:
+                pass
+    print(f"writes taken by the other histories: {sorted(taken)}")
+    assert taken and not [write for write in taken if write.startswith("reopen")]
+
+
+def test_a_ranking_may_not_name_a_history_outside_its_kinds(latch):
+    broken = dict(latch, history=dict(latch["history"], clock_to_output=["reopened", "2ns"]))
+    with pytest.raises(history.HistoryError, match="serves no clock_to_output bench") as refusal:
+        history.ranking(broken, "clock_to_output")
+    print(refusal.value)
+
+
+@pytest.mark.parametrize("own", [["reopened", "held"], ["held", "reopened"]])
+def test_a_table_takes_its_own_ranking_and_others_their_kinds(latch, own):
+    label = "D hold_falling fall_constraint"
+    described = dict(latch, history=dict(latch["history"], hold=["10ns", "held"], tables={label: own}))
+    state = {"GATE": 1, "D": 1, "RESET_B": 1, "IQ": 1}
+    assert history.choose(described, "hold", state, label).history == own[0]
+    assert history.choose(described, "hold", state, "D hold_falling rise_constraint").history == "10ns"
+    assert history.choose(described, "hold", state).history == "10ns"
+
+
+def test_a_ranking_of_no_constraint_table_fails(latch):
+    header = kitdata.header("sg13g2_dlhrq_1", CORNER)
+    described = dict(latch, history=dict(latch["history"], tables={"D hold_falling sideways": ["held"]}))
+    entry = described["constraint"][0]
+    with pytest.raises(constraint.ConstraintError, match="names D hold_falling sideways") as refusal:
+        constraint.table_check(described, "sg13g2_dlhrq_1", entry, entry["tables"][0], header.smallest_slew)
+    print(refusal.value)
+
+
 # Schedule
 
 @pytest.mark.parametrize("name", ["0.5ns", "2ns", "10ns"])
@@ -158,10 +244,39 @@ def test_ranking_counts_histories_that_did_not_apply():
     found = spread.rank(records({"a": {"0.5ns": 5e-12, "held": 6e-12}, "b": {"0.5ns": 4e-12}}))
     print(found["hold"])
     assert found["hold"]["ranking"][0] == "held"
-    assert found["hold"]["not_applicable"] == {"0.5ns": 0, "2ns": 2, "10ns": 2, "held": 1}
+    assert found["hold"]["not_applicable"] == {"0.5ns": 0, "2ns": 2, "10ns": 2, "held": 1, "reopened": 2}
+
+
+@pytest.mark.parametrize("order", [("held", "reopened"), ("reopened", "held")])
+def test_tables_rank_apart_in_either_order(order):
+    strict, loose = order
+    found = spread.rank(records({"a": {strict: 32e-12, loose: 30e-12}, "b": {strict: 9e-12, loose: 10e-12}}),
+                        by="table")
+    print(found)
+    assert found["a"]["ranking"][:2] == [strict, loose] and found["b"]["ranking"][:2] == [loose, strict]
+    assert found["a"]["kind"] == "hold" and found["b"]["worst_shortfall"][strict] == pytest.approx(1e-12)
+    by_kind = spread.rank(records({"a": {strict: 32e-12, loose: 30e-12}, "b": {strict: 9e-12, loose: 10e-12}}))
+    assert by_kind["hold"]["ranking"][:2] == [strict, loose]
+
+
+def test_a_table_under_two_kinds_fails():
+    mixed = records({"a": {"held": 1e-12}}) + [dict(records({"a": {"2ns": 1e-12}})[0], kind="setup")]
+    with pytest.raises(spread.SpreadError, match="name the kinds hold, setup") as refusal:
+        spread.rank(mixed, by="table")
+    print(refusal.value)
+
+
+def test_table_ranking_leaves_out_other_kinds_and_refuses_an_unknown_grouping():
+    delay = [{"kind": "clock_to_output", "bench": "Q rise", "history": "2ns", "point": [0], "value": 1e-10}]
+    assert spread.rank(delay, by="table") == {}
+    with pytest.raises(spread.SpreadError, match="by kind or by table") as refusal:
+        spread.rank(delay, by="corner")
+    print(refusal.value)
 
 
 @pytest.mark.parametrize("record, message", [
+    ({"kind": "hidden_power", "bench": "a", "history": "reopened", "point": [0], "value": 1.0},
+     "serves no hidden_power bench"),
     ({"kind": "hold", "bench": "a", "history": "1ns", "point": [0], "value": 1.0}, "unknown history"),
     ({"kind": "slew", "bench": "a", "history": "held", "point": [0], "value": 1.0}, "unknown history or kind"),
     ({"kind": "hold", "bench": "a", "history": "held", "point": [0], "value": float("nan")}, "no number"),
@@ -260,12 +375,12 @@ def test_spread_plans_every_admitted_history_at_the_table_corners():
     description = characterize.description(cell)
     netlist = project.BUILD / "netlist" / CORNER / f"{cell}.sp"
 
-    # the clock-to-output rise admits all four histories, the fall no held one
+    # the clock-to-output rise admits the four histories of its kind, the fall no held one
     benches = spread.arc_benches(description, cell, netlist, corner, header)
     clock = {(label, name) for kind, label, name, _, points in benches if label.startswith("Q rise from CLK")
              or label.startswith("Q fall from CLK")}
     print(sorted(clock))
-    assert {name for label, name in clock if label.startswith("Q rise")} == set(history.HISTORIES)
+    assert {name for label, name in clock if label.startswith("Q rise")} == {"0.5ns", "2ns", "10ns", "held"}
     assert {name for label, name in clock if label.startswith("Q fall")} == {"0.5ns", "2ns", "10ns"}
     assert all(len(points) == 4 for *_, points in benches)
 
@@ -274,3 +389,17 @@ def test_spread_plans_every_admitted_history_at_the_table_corners():
     hold = [key for key, _ in searches if key[1] == "D hold_rising rise_constraint"]
     print(hold)
     assert len(hold) == 12 and {key[2] for key in hold} == {"0.5ns", "2ns", "10ns"}
+
+
+def test_spread_searches_latch_constraints_reopened_and_arcs_not():
+    corner = corners.get(CORNER)
+    cell = "sg13g2_dlhrq_1"
+    header = kitdata.header(cell, CORNER)
+    description = characterize.description(cell)
+    netlist = project.BUILD / "netlist" / CORNER / f"{cell}.sp"
+    searches = spread.constraint_searches(description, cell, netlist, corner, header)
+    recovery = {key[2] for key, _ in searches if key[1] == "RESET_B recovery_falling rise_constraint"}
+    pulses = {key[2] for key, _ in searches if "min_pulse_width" in key[1]}
+    arcs = {name for *_, name, _, _ in spread.arc_benches(description, cell, netlist, corner, header)}
+    print(f"recovery {sorted(recovery)}, pulses {sorted(pulses)}, arcs {sorted(arcs)}")
+    assert "reopened" in recovery and "reopened" not in pulses and "reopened" not in arcs

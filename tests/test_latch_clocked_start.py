@@ -1,4 +1,4 @@
-# Latch constraints from a clocked start
+# Latch constraints against a second bench
 
 import functools
 import math
@@ -310,12 +310,7 @@ def compare(corner_name, case, slews, found, start_name, began):
     assert abs(error) <= bound
 
 
-def missed_at_both(row):
-    """Both typical corners, each a listed miss under a row of signoff/pending."""
-    return [pytest.param(corner, marks=pytest.mark.miss(row)) for corner in (FRESH, AGED)]
-
-
-@pytest.mark.parametrize("corner_name", missed_at_both("miss:latch-clocked-recovery"))
+@pytest.mark.parametrize("corner_name", [FRESH, AGED])
 def test_recovery_after_clocked_start(corner_name):
     """Recovery of RESET_B against GATE falling, from the clocked start closed in reset and opened on D = 1."""
     began = time.monotonic()
@@ -326,7 +321,7 @@ def test_recovery_after_clocked_start(corner_name):
 
 
 @pytest.mark.parametrize("slews", [(1.6e-9, 2.0e-9), (0.35e-9, 0.7e-9)], ids=["1.6ns-2.0ns", "0.35ns-0.7ns"])
-@pytest.mark.parametrize("corner_name", missed_at_both("miss:latch-clocked-hold"))
+@pytest.mark.parametrize("corner_name", [FRESH, AGED])
 def test_hold_after_clocked_start(corner_name, slews):
     """Hold of D falling against GATE falling, from the clocked start closed on 0 and opened on D = 1."""
     began = time.monotonic()
@@ -335,7 +330,7 @@ def test_hold_after_clocked_start(corner_name, slews):
     compare(corner_name, HOLD, slews, found, CLOSED_ON_ZERO.name, began)
 
 
-@pytest.mark.parametrize("corner_name", missed_at_both("miss:latch-setup-first-gate-interval"))
+@pytest.mark.parametrize("corner_name", [FRESH, AGED])
 def test_setup_after_clocked_start(corner_name):
     """Setup of D rising against GATE falling, the larger of two starts.
 
@@ -354,3 +349,51 @@ def test_setup_after_clocked_start(corner_name):
         print(f"{corner_name} setup from the {name}: {value * 1e12:+.2f} ps")
     strictest = max(limits, key=limits.get)
     compare(corner_name, SETUP, slews, limits[strictest], strictest, began)
+
+
+# Grid point of the second-bench check of setup and hold of D rising, D slew and GATE slew
+GRID_POINT = (516.36e-12, 18.6e-12)
+
+# largest gap allowed between the table and this bench at a grid point
+GRID_BOUND = 2e-12
+
+# Same value start: reset with the latch open, release, close on 0 and
+# reopen on D = 0. The characterizer writes its states through other steps
+# at other times.
+SAME_VALUE = History(
+    "same value start (reset while open, closed on 0, opened on D = 0)",
+    starts={"RESET_B": 0, "GATE": 1, "D": 0},
+    edges={"RESET_B": ((0.3e-9, 1),), "GATE": ((1.2e-9, 0), (2.2e-9, 1)), "D": ()},
+    held=0)
+
+HOLD_RISING = Case("hold", "D", "hold_falling", "rise_constraint", (-700e-12, 300e-12))
+
+
+@pytest.mark.parametrize("case", [SETUP, HOLD_RISING], ids=["setup", "hold"])
+def test_grid_point_agrees_with_the_strictest_start(case):
+    """Setup and hold of D rising at a grid point of typ_1p20V_25C, the larger of two starts, within 2 ps.
+
+    The starts are the same value start and the clocked start that closes
+    the latch on 1 and opens it on D = 0. Each table takes the strictest
+    history of its ranking, so the bench takes the strictest start.
+    """
+    began = time.monotonic()
+    indexes, rows = read_table(library(FRESH), CELL, case.pin, "GATE", case.timing_type, case.table_name)
+    row = [number for number, value in enumerate(indexes[0]) if abs(value - GRID_POINT[0]) < 1e-15]
+    column = [number for number, value in enumerate(indexes[1]) if abs(value - GRID_POINT[1]) < 1e-15]
+    assert row and column, f"{GRID_POINT} is not a grid point of {case.timing_type} {case.table_name}"
+    table = rows[row[0]][column[0]]
+
+    # search both starts and keep the strictest
+    limits = {}
+    for history in (SAME_VALUE, CLOSED_ON_ONE):
+        print(f"\n{FRESH} {case.name} from the {history.name}")
+        limits[history.name] = ClockedStartBench(FRESH, case, history, GRID_POINT).limit()
+    for name, value in limits.items():
+        print(f"{FRESH} {case.name} from the {name}: {value * 1e12:+.2f} ps")
+    strictest = max(limits, key=limits.get)
+    print(f"{case.timing_type} {case.table_name} at D {GRID_POINT[0] * 1e12:g} ps and GATE "
+          f"{GRID_POINT[1] * 1e12:g} ps: table {table * 1e12:+.2f} ps, bench {limits[strictest] * 1e12:+.2f} ps from "
+          f"the {strictest}, difference {(table - limits[strictest]) * 1e12:+.2f} ps "
+          f"({time.monotonic() - began:.1f} s)")
+    assert abs(table - limits[strictest]) <= GRID_BOUND

@@ -28,6 +28,9 @@ SETTLED = 0.01
 STEP_CAP = 20e-12
 TOLERANCES = "trtol=1 reltol=1e-5"
 
+# largest rounding of a PWL time that a source takes as no overlap
+ROUNDING = 1e-18
+
 # least time that a run goes on after the swept ramp ends. Internal nodes of
 # sg13g2_dfrbp_2 drew 1.7 fJ of a 32 fJ capture after Q had settled at 1 fF,
 # and a tail of 1 ns left under 0.1 fJ of it out.
@@ -99,6 +102,11 @@ def pwl_points(start_level, edges, vdd):
     level = int(start_level)
     points = [(0.0, level)]
     for begin, ramp, new in sorted(edges):
+        # Take a ramp that starts within rounding of the last one's end as
+        # starting there, since a pulse as wide as its own ramp places its
+        # second edge at that end through sums that round either way.
+        if points[-1][0] - ROUNDING <= begin < points[-1][0]:
+            begin = points[-1][0]
         if begin < points[-1][0]:
             raise BenchError(f"a ramp starting at {begin:.4g} s overlaps the one before it")
         points.append((begin, level))

@@ -393,13 +393,14 @@ class ArcCharacterizer:
 
 
 def characterize(cell, corner_name, netlist, workers=None, run_root=ngspice.RUN_ROOT, report=None,
-                 kit_grid=False, constraints=True):
+                 kit_grid=False, constraints=True, unseen=True):
     """Characterize one cell at one corner and return its measured data.
 
     `report` takes a progress line every hundred runs. With `kit_grid`
-    every arc is measured on the kit's own grid alone, and without
-    `constraints` no constraint table is searched. Any exception ends
-    the workers at once. A KeyboardInterrupt, or Stopped from SIGTERM,
+    every arc is measured on the kit's own grid alone, without
+    `constraints` no constraint table is searched, and without `unseen`
+    none is searched again at its unseen points. Any exception ends the
+    workers at once. A KeyboardInterrupt, or Stopped from SIGTERM,
     becomes Stopped with one line that counts the runs kept in the cache.
     """
     corner = corners.get(corner_name)
@@ -426,7 +427,7 @@ def characterize(cell, corner_name, netlist, workers=None, run_root=ngspice.RUN_
         constraint_future = None
         if constraints:
             constraint_future = threads.submit(constraint.characterize_constraints, cell_description,
-                                               cell, netlist, corner, header, runner)
+                                               cell, netlist, corner, header, runner, unseen)
         arcs = [future.result() for future in arc_futures]
         capacitances = capacitance_future.result()
         leakages = leakage_future.result()

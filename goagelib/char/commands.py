@@ -66,9 +66,11 @@ def register(subparsers):
         description=help_text.paragraph(
             "Run every arc, hidden-power, capacitance and constraint bench of a cell at the "
             "corners of its tables under every history its start state admits (inputs "
-            "moved 0.5 ns, 2 ns or 10 ns before the event, or held from the start), rank "
-            "the histories of each kind strictest first, and print the ranking in the form "
-            "that cells/CELL.toml takes. The records go to build/history/CELL.json."),
+            "moved 0.5 ns, 2 ns or 10 ns before the event, held from the start, or for a "
+            "latch's constraints the latch reopened from the other value), rank the "
+            "histories of each kind and of each constraint table strictest first, and print "
+            "the rankings in the form that cells/CELL.toml takes. The records go to "
+            "build/history/CELL.json."),
         epilog=lists)
     parser.add_argument("--cell", required=True, help="cell, of those listed below")
     parser.add_argument("--corners", nargs="+", required=True, help="corners, of those listed below")
@@ -82,7 +84,8 @@ def register(subparsers):
         description=help_text.paragraph(
             f"Characterize {', '.join(SAMPLE_CELLS)} at {', '.join(SAMPLE_CORNERS)} into "
             "build/sample under the default profile, as CI does, and fail past the run "
-            "budget. The sign-off compares the result with the committed file."),
+            "budget. It leaves out the searches at unseen points, which make verify runs "
+            "on the committed libraries. The sign-off compares the result with the committed file."),
         epilog=lists)
     parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count(), help=JOBS_HELP)
     parser.add_argument("--budget", type=int, default=SAMPLE_RUN_BUDGET,
@@ -139,8 +142,12 @@ def aging_record(cell, profile, stress_root=None):
             "digest": aged_netlist.shift_digest(stress.stored_shifts(cell, profile, stress_root))}
 
 
-def build(cells, corner_names, out, jobs, profile_file):
-    """Characterize and write each cell at each corner; return the runs, their time points and their steps."""
+def build(cells, corner_names, out, jobs, profile_file, unseen=True):
+    """Characterize and write each cell at each corner; return the runs, their time points and their steps.
+
+    Without `unseen` no constraint table is searched again at its unseen
+    points, so none is left out.
+    """
 
     # check every input before the first run
     profile = stress.checked_profile(profile_file)
@@ -157,7 +164,7 @@ def build(cells, corner_names, out, jobs, profile_file):
             run = run_command(cell, corner_name, profile_file)
             start = time.monotonic()
             print(f"characterize {cell} at {corner_name} with {jobs} workers", flush=True)
-            data = characterize.characterize(cell, corner_name, netlist, workers=jobs,
+            data = characterize.characterize(cell, corner_name, netlist, workers=jobs, unseen=unseen,
                                              report=lambda line: print(line, flush=True))
             total_runs += data["runs"]
             total_points += data["points"]
@@ -308,7 +315,8 @@ def run_history(arguments):
                                report=lambda line: print(line, flush=True))
         records += [dict(record, corner=corner_name) for record in found]
     ranking = spread.rank(records)
-    path = spread.write(arguments.cell, records, ranking)
+    tables = spread.rank(records, by="table")
+    path = spread.write(arguments.cell, records, ranking, tables)
 
     # print each kind's spread and the ranking in the description's form
     command = f"goagelib history --cell {arguments.cell} --corners {' '.join(arguments.corners)}"
@@ -323,13 +331,27 @@ def run_history(arguments):
         print(f"# {kind}: spread {figures['spread'] * scale:.2f} {unit} over {figures['points']} points; "
               f"worst shortfall {shortfalls} {unit}; not applicable {missing or 'nowhere'}")
         print(f"{kind} = {json.dumps(figures['ranking'])}")
+
+    # print each constraint table's own ranking
+    if tables:
+        print("[history.tables]")
+    for table, figures in tables.items():
+        _, unit, scale = spread.QUANTITIES[figures["kind"]]
+        shortfalls = ", ".join(f"{name} {value * scale:.2f}" for name, value in figures["worst_shortfall"].items())
+        missing = ", ".join(f"{name} at {count}" for name, count in figures["not_applicable"].items() if count)
+        print(f"# {table}: spread {figures['spread'] * scale:.2f} {unit} over {figures['points']} points; "
+              f"worst shortfall {shortfalls} {unit}; not applicable {missing or 'nowhere'}")
+        print(f"{json.dumps(table)} = {json.dumps(figures['ranking'])}")
     return 0
 
 
 def run_sample(arguments):
     """Rebuild the sample and fail past its run budget."""
     start = time.monotonic()
-    runs, points, steps = build(SAMPLE_CELLS, SAMPLE_CORNERS, SAMPLE_OUT, arguments.jobs, stress.DEFAULT_PROFILE)
+    # Leave the searches at unseen points to make verify, which runs them
+    # on every committed library at the same points with its own prologue.
+    runs, points, steps = build(SAMPLE_CELLS, SAMPLE_CORNERS, SAMPLE_OUT, arguments.jobs, stress.DEFAULT_PROFILE,
+                                unseen=False)
     seconds = time.monotonic() - start
     print(f"sample: {runs} simulator runs of {points / 1e6:.3f} million time points, simulated time over "
           f"step cap, with {steps / 1e6:.3f} million steps taken, in {seconds:.0f} s on {arguments.jobs} workers "

@@ -72,23 +72,37 @@ UNSEEN_SHARE = 0.35
 # rounds, and the longest index of an axis
 REFINE_PERCENT = 2.5
 REFINE_SECONDS = 1e-12
-REFINE_ROUNDS = 4
-MAX_CONSTRAINT_INDEX = 12
+REFINE_ROUNDS = 6
+MAX_CONSTRAINT_INDEX = 16
 
 
 def unseen_points(indexes):
-    """Fixed off-grid points of a table, 35% into each axis's first and last interval.
+    """Fixed off-grid points of a table, 35% into every interval of each axis.
 
-    A two-axis table pairs the first interval of one axis with the last
-    interval of the other, both ways round, so that both axes and the last
-    interval are off the grid. They avoid the midpoints that refinement
-    checks, which sit at 50%.
+    A one-axis table has a point in each interval. A two-axis table walks
+    both diagonals of its cells, so that every interval of each axis and
+    each of the four corner cells holds a point. The points avoid
+    the midpoints and centres that refinement checks, which sit at 50%.
     """
-    inside = [[index[0] + UNSEEN_SHARE * (index[1] - index[0]),
-               index[-2] + UNSEEN_SHARE * (index[-1] - index[-2])] for index in indexes]
+    def inside(index, number):
+        return index[number] + UNSEEN_SHARE * (index[number + 1] - index[number])
+
+    counts = [len(index) - 1 for index in indexes]
+    if min(counts) < 1:
+        raise ConstraintError(f"an index of {min(counts) + 1} values has no interval")
     if len(indexes) == 1:
-        return [(value,) for value in inside[0]]
-    return [(inside[0][0], inside[1][1]), (inside[0][1], inside[1][0])]
+        return [(inside(indexes[0], number),) for number in range(counts[0])]
+
+    # pair the intervals along the main diagonal and the other
+    steps = max(counts)
+    cells = []
+    for step in range(steps):
+        first = step * counts[0] // steps
+        second = step * counts[1] // steps
+        for cell in ((first, second), (first, counts[1] - 1 - second)):
+            if cell not in cells:
+                cells.append(cell)
+    return [(inside(indexes[0], first), inside(indexes[1], second)) for first, second in cells]
 
 
 def bound(direct, percent=BOUND_PERCENT, seconds=BOUND_SECONDS):
@@ -784,11 +798,15 @@ def measure_tables(description, cell, netlist, corner, header, runner, indexes_b
     return results, runs, points
 
 
-def characterize_constraints(description, cell, netlist, corner, header, runner):
-    """Every constraint table of a cell on its index, searched again at unseen points, in seconds."""
+def characterize_constraints(description, cell, netlist, corner, header, runner, unseen=True):
+    """Every constraint table of a cell on its index, in seconds, searched again at unseen points unless told not to."""
     thresholds = header.measurement_thresholds()
     indexes_by_entry = [entry_indexes(entry, cell, corner, header) for entry in description.get("constraint", [])]
     results, runs, points = measure_tables(description, cell, netlist, corner, header, runner, indexes_by_entry)
+    if not unseen:
+        for result in results:
+            result["search"] = {"runs": runs, "points": points}
+        return results
 
     # search each table again at fixed unseen points, and leave out those that miss
     probes, owners = [], []
@@ -816,15 +834,29 @@ def characterize_constraints(description, cell, netlist, corner, header, runner)
     return results
 
 
+def table_label(entry, table):
+    """Name of a constraint table as `[history.tables]` and the history records give it."""
+    return f"{entry['pin']} {entry['timing_type']} {table['name']}"
+
+
 def table_check(description, cell, entry, table, smallest_slew):
-    """Check of one table, with the history that its kind ranks first among those its state admits."""
+    """Check of one table, with the first history of its ranking that its state admits.
+
+    The table takes its own ranking from `[history.tables]` where the
+    description gives one, and its kind's otherwise.
+    """
+    labels = {table_label(each, named) for each in description.get("constraint", []) for named in each["tables"]}
+    strange = sorted(set(description.get("history", {}).get("tables", {})) - labels)
+    if strange:
+        raise ConstraintError(f"{cell}: [history.tables] names {', '.join(strange)}, which is no constraint table")
     check = Check(cell=cell, pin=entry["pin"], related_pin=entry["related_pin"],
                   timing_type=entry["timing_type"], table=table["name"],
                   state=tuple(sorted(table["state"].items())), placement=table["placement"],
                   output=table["output"], expect=table["expect"], measure_from=table.get("measure_from", 0),
                   judged_by="held" if "latch" in description else "move")
     try:
-        plan = history.choose(description, history.kind_of(check.timing_type), table["state"])
+        plan = history.choose(description, history.kind_of(check.timing_type), table["state"],
+                              table_label(entry, table))
     except history.HistoryError as error:
         raise ConstraintError(f"{cell} {check.timing_type} {check.table}: {error}") from None
     return replace(check, plan=plan, prologue_ramp=smallest_slew / 0.6)
@@ -952,12 +984,16 @@ def refine_indexes(description, cell, netlist, corner, header, runner, rounds=RE
         # insert the midpoints that miss, worst first, while the index has room
         for (number, axis, interval), excess in sorted(misses.items(), key=lambda item: -item[1]):
             index = grids[number][1][axis]
+            entry = entries[number]
+            if excess > 1.0 and len(index) >= MAX_CONSTRAINT_INDEX:
+                report(f"  {cell} {entry['pin']} {entry['timing_type']}: index_{axis + 1} is full, so the interval "
+                       f"{interval[0] * 1e12:.1f} to {interval[1] * 1e12:.1f} ps stays unsplit, missed by "
+                       f"{excess * 100:.0f}% of half the bound")
             if excess <= 1.0 or len(index) >= MAX_CONSTRAINT_INDEX:
                 continue
             index.append((interval[0] + interval[1]) / 2)
             index.sort()
             grown = True
-            entry = entries[number]
             report(f"  {cell} {entry['pin']} {entry['timing_type']}: index_{axis + 1} gains "
                    f"{(interval[0] + interval[1]) / 2 * 1e12:.1f} ps, midpoint or cell centre missed by "
                    f"{excess * 100:.0f}% of half the bound")

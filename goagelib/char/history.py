@@ -8,12 +8,17 @@ from goagelib import logic
 # every input that must change into its start level, with ramps that end T
 # before the first ramp of the measured event. In the held history the
 # inputs that the write leaves free sit at their start levels from t = 0.
-HISTORIES = ("0.5ns", "2ns", "10ns", "held")
-HISTORY_TIMES = {"0.5ns": 0.5e-9, "2ns": 2e-9, "10ns": 10e-9, "held": 10e-9}
+# In the reopened history a latch closes on the other value and opens
+# again in the start state, 2 ns before the event.
+HISTORIES = ("0.5ns", "2ns", "10ns", "held", "reopened")
+HISTORY_TIMES = {"0.5ns": 0.5e-9, "2ns": 2e-9, "10ns": 10e-9, "held": 10e-9, "reopened": 2e-9}
 
 # Kinds of bench that choose their history apart
 KINDS = ("clock_to_output", "data_to_output", "asynchronous", "setup", "hold", "recovery", "removal",
          "pulse_width", "hidden_power", "pin_capacitance")
+
+# kinds that a history serves, where it serves only some
+SERVED = {"reopened": ("setup", "hold", "recovery", "removal", "pulse_width")}
 
 # prologue timing in seconds: the first write step, the gap between steps,
 # and the start of an event that nothing precedes
@@ -144,10 +149,24 @@ class Plan:
         return sorted(pin for pin in after if before[pin] != after[pin])
 
 
-def _writes(description):
-    """Writes of the description, each with its steps and the levels it needs of other pins."""
+def serves(name, kind):
+    """True where a history may start a bench of this kind."""
+    return kind in SERVED.get(name, KINDS)
+
+
+def _writes(description, history_name):
+    """Writes of the description that serve a history, each with its steps and the levels it needs of other pins.
+
+    A write that names a history serves that history alone, and the others
+    take the writes that name none.
+    """
     writes = []
     for entry in description.get("write", []):
+        named = entry.get("history")
+        if named is not None and named not in SERVED:
+            raise HistoryError(f"write {entry['name']} names history {named!r}, which takes no writes of its own")
+        if named != (history_name if history_name in SERVED else None):
+            continue
         steps = [dict(step) for step in entry["steps"]]
         if not steps:
             raise HistoryError(f"write {entry['name']} has no steps")
@@ -167,7 +186,10 @@ def plan(description, state, history):
     takes the state itself at t = 0 where the inputs force it, and needs a
     write whose other pins can sit at their start levels throughout. The
     start step must switch no output, since the event may follow it within
-    0.5 ns. Raises HistoryError where no write serves.
+    0.5 ns. The reopened history takes only the writes that name it, and
+    each must end in the start state with a step that opens a latch holding
+    the value opposite to the one that it then passes. Raises HistoryError
+    where no write serves.
     """
     if history not in HISTORIES:
         raise HistoryError(f"unknown history {history!r}, not one of {', '.join(HISTORIES)}")
@@ -181,7 +203,9 @@ def plan(description, state, history):
     start = {pin: int(state[pin]) for pin in storage.inputs}
     stored = int(state["IQ"])
 
-    candidates = _writes(description)
+    candidates = _writes(description, history)
+    if not candidates and history in SERVED:
+        raise HistoryError(f"no write of cells/{description.get('cell', '?')}.toml serves history {history}")
     if history == "held":
         candidates = [("none", [], {})] + candidates
     reasons = []
@@ -236,9 +260,37 @@ def _simulate(storage, vectors, stored, history):
         return None, f"it stores {value}, not {stored}"
     if len(vectors) > 1 and switching[-1]:
         return None, "its start step switches an output"
-    if history != "held" and (len(vectors) < 2 or vectors[-2] == vectors[-1]):
+    if history == "reopened":
+        reason = _reopens(storage, vectors)
+        if reason is not None:
+            return None, reason
+    elif history != "held" and (len(vectors) < 2 or vectors[-2] == vectors[-1]):
         return None, "no input moves into the start state after it"
     return tuple(switching), None
+
+
+def _reopens(storage, vectors):
+    """Reason that a write does not reopen a latch on the other value, or None where it does.
+
+    `vectors` ends with the start state, after the write's last step.
+    """
+    if storage.kind != "latch":
+        return "only a latch can be reopened"
+    if len(vectors) < 3 or vectors[-2] != vectors[-1]:
+        return "it does not end in the start state"
+    before, after = vectors[-3], vectors[-2]
+    opens = (logic.evaluate(storage.clock, _values(before, 0)), logic.evaluate(storage.clock, _values(after, 0)))
+    if opens != (0, 1):
+        return "its last step does not open the latch"
+
+    # replay the steps before the opening to find the value the closed latch holds
+    held = storage.forced(vectors[0])
+    for first, second in zip(vectors[:-3], vectors[1:-2]):
+        held = storage.step(first, second, held)
+    passed = logic.evaluate(storage.data, _values(after, held))
+    if held == passed:
+        return f"the latch holds {held} before it opens, the value that it then passes"
+    return None
 
 
 def hold_time(load):
@@ -273,23 +325,34 @@ def schedule(plan_, ramp, load, spacing=(FIRST_STEP, STAGE)):
     return tuple(transitions), last_end + HISTORY_TIMES[plan_.history]
 
 
-def ranking(description, kind):
-    """Histories of a kind, strictest first, as the description gives them."""
-    chosen = description.get("history", {}).get(kind)
+def ranking(description, kind, table=None):
+    """Histories of a kind, strictest first, as the description gives them.
+
+    A constraint table named as in `[history.tables]`, such as "D
+    hold_falling fall_constraint", takes its own ranking there where the
+    description gives one, and its kind's ranking where it gives none.
+    """
+    histories = description.get("history", {})
+    own = histories.get("tables", {}).get(table) if table is not None else None
+    chosen = own or histories.get(kind)
     if not chosen:
         raise HistoryError(f"cells/{description.get('cell', '?')}.toml gives no history for {kind}")
+    what = f"history of {table}" if own else f"history of {kind}"
     unknown = [name for name in chosen if name not in HISTORIES]
     if unknown:
-        raise HistoryError(f"history of {kind} names {', '.join(unknown)}, not one of {', '.join(HISTORIES)}")
+        raise HistoryError(f"{what} names {', '.join(unknown)}, not one of {', '.join(HISTORIES)}")
+    unserved = [name for name in chosen if not serves(name, kind)]
+    if unserved:
+        raise HistoryError(f"{what} names {', '.join(unserved)}, which serves no {kind} bench")
     return list(chosen)
 
 
-def choose(description, kind, state):
-    """Plan under the first history of the kind's ranking that the state admits."""
+def choose(description, kind, state, table=None):
+    """Plan under the first history of the ranking that the state admits, the table's where it has one."""
     reasons = []
-    for history in ranking(description, kind):
+    for name in ranking(description, kind, table):
         try:
-            return plan(description, state, history)
+            return plan(description, state, name)
         except HistoryError as error:
             reasons.append(str(error))
-    raise HistoryError(f"{kind}: {'; '.join(reasons)}")
+    raise HistoryError(f"{table or kind}: {'; '.join(reasons)}")

@@ -49,7 +49,7 @@ def arc_benches(description, cell, netlist, corner, header):
         for _, edge in characterize.arc_edges(description, arc):
             label = (f"{arc['pin']} {edge.output} from {arc['related_pin']} {edge.input}"
                      f"{' when ' + arc['when'] if arc.get('when') else ''} ({edge.index})")
-            for name in history.HISTORIES:
+            for name in _served(arc["timing_type"]):
                 if _admits(description, dict(edge.state), name):
                     keyed = dataclasses.replace(edge, history=name)
                     deck = bench.render(description, keyed, netlist, corner, header.smallest_slew)
@@ -73,9 +73,16 @@ def hidden_benches(description, netlist, corner, header, load):
     return benches
 
 
+def _served(timing_type):
+    """Histories that may start a bench of this Liberty timing type."""
+    return [name for name in history.HISTORIES if history.serves(name, history.kind_of(timing_type))]
+
+
 def _each_history(description, kind, label, edge, netlist, corner, header, points):
     found = []
     for name in history.HISTORIES:
+        if not history.serves(name, kind):
+            continue
         if _admits(description, dict(edge.state), name):
             deck = bench.render(description, dataclasses.replace(edge, history=name), netlist, corner,
                                 header.smallest_slew)
@@ -96,8 +103,8 @@ def constraint_searches(description, cell, netlist, corner, header):
             points = [(slew, slew) for slew in _corners(indexes[0])]
         for table in entry["tables"]:
             check = constraint.table_check(description, cell, entry, table, header.smallest_slew)
-            label = f"{entry['pin']} {entry['timing_type']} {table['name']}"
-            for name in history.HISTORIES:
+            label = constraint.table_label(entry, table)
+            for name in _served(entry["timing_type"]):
                 if not _admits(description, table["state"], name):
                     continue
                 planned = dataclasses.replace(check, plan=history.plan(description, table["state"], name))
@@ -154,31 +161,46 @@ def measure(cell, corner_name, netlist, workers, report=print):
     return records
 
 
-def rank(records):
-    """Histories of each kind, strictest first, with the figures behind the order.
+def rank(records, by="kind"):
+    """Histories of each kind, or of each constraint table, strictest first, with the figures behind the order.
 
     At each bench and point the strictest value is the largest over the
     histories that ran there: the latest output, the largest constraint,
     the most energy or capacitance. A history's shortfall is how far its
     value lies below that. Histories rank by their worst shortfall, then
-    by their mean shortfall, then in the order of the user guide. Returns
-    a dict by kind with the ranking, the spread (the largest difference
-    between two histories at one point), each history's worst shortfall
-    and the count of points where it did not apply.
+    by their mean shortfall, then in the order of the user guide. With
+    `by` "table" the records of each constraint table rank apart, keyed by
+    the table's name. Returns a dict by kind or table with the kind, the
+    ranking, the spread (the largest difference between two histories at
+    one point), each history's worst shortfall and the count of points
+    where it did not apply, over the histories that serve the kind.
     """
-    by_kind = {}
+    if by not in ("kind", "table"):
+        raise SpreadError(f"records rank by kind or by table, not by {by!r}")
+    groups = {}
     for record in records:
         if record["history"] not in history.HISTORIES or record["kind"] not in QUANTITIES:
             raise SpreadError(f"record {record} names an unknown history or kind")
+        if not history.serves(record["history"], record["kind"]):
+            raise SpreadError(f"record {record} names a history that serves no {record['kind']} bench")
         value = float(record["value"])
         if value != value:
             raise SpreadError(f"record {record} holds no number")
+        if by == "table" and QUANTITIES[record["kind"]][0] != "constraint":
+            continue
+        group = record["kind"] if by == "kind" else record["bench"]
         point = (record["bench"], tuple(record["point"]), record.get("corner"))
-        by_kind.setdefault(record["kind"], {}).setdefault(point, {})[record["history"]] = value
+        kinds, points = groups.setdefault(group, (set(), {}))
+        kinds.add(record["kind"])
+        points.setdefault(point, {})[record["history"]] = value
 
     result = {}
-    for kind, points in by_kind.items():
-        shortfalls = {name: [] for name in history.HISTORIES}
+    for group, (kinds, points) in groups.items():
+        if len(kinds) > 1:
+            raise SpreadError(f"records of {group} name the kinds {', '.join(sorted(kinds))}")
+        [kind] = kinds
+        served = [name for name in history.HISTORIES if history.serves(name, kind)]
+        shortfalls = {name: [] for name in served}
         spread, widest = 0.0, None
         for point, values in points.items():
             strictest = max(values.values())
@@ -186,23 +208,25 @@ def rank(records):
                 spread, widest = strictest - min(values.values()), point
             for name, value in values.items():
                 shortfalls[name].append(strictest - value)
-        ran = [name for name in history.HISTORIES if shortfalls[name]]
+        ran = [name for name in served if shortfalls[name]]
         order = sorted(ran, key=lambda name: (max(shortfalls[name]), sum(shortfalls[name]) / len(shortfalls[name]),
                                               history.HISTORIES.index(name)))
-        order += [name for name in history.HISTORIES if name not in order]
-        result[kind] = {
+        order += [name for name in served if name not in order]
+        result[group] = {
+            "kind": kind,
             "ranking": order,
             "spread": spread,
             "widest": widest,
             "worst_shortfall": {name: max(shortfalls[name]) for name in ran},
-            "not_applicable": {name: len(points) - len(shortfalls[name]) for name in history.HISTORIES},
+            "not_applicable": {name: len(points) - len(shortfalls[name]) for name in served},
             "points": len(points),
         }
     return result
 
 
-def write(cell, records, ranking, path=None):
-    """Write the records and the ranking of a cell as JSON, and return the path."""
+def write(cell, records, ranking, tables=None, path=None):
+    """Write the records and the rankings of a cell by kind and by table as JSON, and return the path."""
     path = path or OUTPUT / f"{cell}.json"
-    project.write_whole(path, json.dumps({"cell": cell, "ranking": ranking, "records": records}, indent=1))
+    project.write_whole(path, json.dumps({"cell": cell, "ranking": ranking, "tables": tables or {},
+                                          "records": records}, indent=1))
     return path

@@ -92,7 +92,7 @@ The header comment of a library at an aged corner names the profile, the probabi
 
 ## Runs and the cache
 
-`characterize`, `refine` and `sample` run one ngspice simulation in each worker process, and `-j` sets the number of workers. It defaults to the core count. The characterization that wrote this version's files took 292 s for `sg13g2_dfrbp_2` at `typ_1p20V_25C` and 323 s at `typ_1p20V_25C_eol` on 8 workers, and 123 s and 176 s for `sg13g2_dlhrq_1`, which refines its arcs, on 8 workers, with the runs of its history measurement and of `goagelib refine` in the cache. That refinement of the latch at `typ_1p20V_25C` took 7 min 13 s on 8 workers, with the runs of two earlier refinements under lower limits in the cache. The clear and preset arcs of `sg13g2_dfrbp_2` then became one timing group each, over both clock phases. Refining those two arcs alone at both corners simulated the points that the merged grids add, and `make characterize` wrote this version's files again from the cache with no further run.
+`characterize`, `refine` and `sample` run one ngspice simulation in each worker process, and `-j` sets the number of workers. It defaults to the core count. The characterization that wrote this version's files took 79 s for `sg13g2_dfrbp_2` at `typ_1p20V_25C` and 368 s at `typ_1p20V_25C_eol` on 7 workers, with the runs of a stopped run on one worker in the cache at `typ_1p20V_25C`, and 156 s and 274 s for `sg13g2_dlhrq_1`, which refines its arcs, on 7 workers, with the runs of its history measurement and of `goagelib refine` in the cache. That refinement of the latch at `typ_1p20V_25C` took 33 min 7 s on 7 workers from an empty cache. It added no value in its fifth round, and no axis of the latch's constraint tables reached more than 14 values.
 
 | `make sample`, from an empty cache | runs | time points | steps taken | time on 2 workers |
 |---|---|---|---|---|
@@ -145,14 +145,14 @@ Energy is taken from the supply over a window that starts with the swept edge an
 
 A latch captures as its enable closes, GATE falling for `sg13g2_dlhrq_1`, and its output follows D while GATE is high. A trial can't be judged by the output's move after GATE, so each trial is judged by the value that Q holds once GATE has closed. The run goes on past its last ramp for the reference delay with its 10% push-out and three of the reference output's transitions, so that the held value has settled whatever the load. In the reference run the constrained edge's ramp ends 2 ns before GATE's ramp starts.
 
-| table | state before the measured edges | a trial passes when |
-|---|---|---|
-| `setup_falling` of D | GATE high, Q equal to D | Q ends at the new level of D and reached it within 10% more delay, timed from D's edge, than in the reference run |
-| `hold_falling` of D | GATE high, Q equal to D | Q moves no more than 10% of VDD after GATE's 50% time |
-| `recovery_falling` of RESET_B | GATE and D high, RESET_B low | as for setup, with the release of RESET_B as the moving edge |
-| `removal_falling` of RESET_B | GATE and D high, RESET_B low | as for hold |
-| `min_pulse_width` of GATE, a high pulse | GATE and Q low, D high | Q ends high |
-| `min_pulse_width` of RESET_B, a low pulse | GATE low, D and Q high | Q ends low |
+| table | state before the measured edges | history | a trial passes when |
+|---|---|---|---|
+| `setup_falling` of D | GATE high, Q equal to D | `0.5ns` for D rising, `2ns` for D falling | Q ends at the new level of D and reached it within 10% more delay, timed from D's edge, than in the reference run |
+| `hold_falling` of D | GATE high, Q equal to D | `reopened` | Q moves no more than 10% of VDD after GATE's 50% time |
+| `recovery_falling` of RESET_B | GATE and D high, RESET_B low | `reopened` | as for setup, with the release of RESET_B as the moving edge |
+| `removal_falling` of RESET_B | GATE and D high, RESET_B low | `10ns` | as for hold |
+| `min_pulse_width` of GATE, a high pulse | GATE and Q low, D high | `0.5ns` | Q ends high |
+| `min_pulse_width` of RESET_B, a low pulse | GATE low, D and Q high | `10ns` | Q ends low |
 
 The window of a latch can lie on either side of its closing edge. The kit's own `sg13g2_dlhrq_1` at `slow_1p08V_125C`, with D at 2.5074 ns and GATE at 0.0186 ns, has a hold of -0.531 ns and a setup of 0.550 ns. A search may therefore place the constrained edge anywhere from the slower input's whole ramp and 1 ns more before GATE's 50% time to as far after it, and it returns a negative value where the limit lies before the closing edge. A search that finds no passing or no failing trial in that span stops the characterization and names the table and its point.
 
@@ -162,16 +162,25 @@ The characterization that wrote this version's files gave the figures below. The
 
 | table | negative, all points | negative, kit's points | kit's table | worst error at unseen points, fresh | aged |
 |---|---|---|---|---|---|
-| `setup_falling` rise | 0 of 144 | 0 of 16 | 0 of 16 | +3.0 ps of 16.7 ps | +2.9 ps of 20.1 ps |
-| `setup_falling` fall | 65 of 144 | 7 of 16 | 7 of 16 | +0.2 ps of 9.0 ps | +0.9 ps of 10.6 ps |
-| `hold_falling` rise | 144 of 144 | 16 of 16 | 15 of 16 | +0.2 ps of 2.0 ps | +0.0 ps of 2.0 ps |
-| `hold_falling` fall | 83 of 144 | 9 of 16 | 9 of 16 | +0.6 ps of 12.6 ps | -0.8 ps of 11.4 ps |
-| `recovery_falling` rise | 103 of 132 | 12 of 16 | 12 of 16 | +1.0 ps of 6.9 ps | +0.6 ps of 9.0 ps |
-| `removal_falling` rise | 33 of 144 | 4 of 16 | 4 of 16 | +0.2 ps of 6.6 ps | +0.5 ps of 8.6 ps |
-| `min_pulse_width` of GATE | | | | +0.5 ps of 3.9 ps | +0.5 ps of 4.2 ps |
-| `min_pulse_width` of RESET_B | | | | +0.5 ps of 4.1 ps | +0.5 ps of 4.5 ps |
+| `setup_falling` rise | 0 of 196 | 0 of 16 | 0 of 16 | +1.5 ps of 5.0 ps | +1.8 ps of 5.5 ps |
+| `setup_falling` fall | 83 of 196 | 7 of 16 | 7 of 16 | +0.6 ps of 2.5 ps | +0.6 ps of 2.0 ps |
+| `hold_falling` rise | 182 of 182 | 16 of 16 | 15 of 16 | -1.1 ps of 4.5 ps | -1.9 ps of 4.9 ps |
+| `hold_falling` fall | 101 of 182 | 9 of 16 | 9 of 16 | +0.7 ps of 2.0 ps | +0.8 ps of 2.0 ps |
+| `recovery_falling` rise | 106 of 156 | 11 of 16 | 12 of 16 | +0.5 ps of 2.2 ps | +0.5 ps of 2.0 ps |
+| `removal_falling` rise | 39 of 156 | 4 of 16 | 4 of 16 | +0.4 ps of 2.0 ps | +1.2 ps of 2.0 ps |
+| `min_pulse_width` of GATE | | | | +4.5 ps of 17.5 ps | +9.2 ps of 17.5 ps |
+| `min_pulse_width` of RESET_B | | | | +9.9 ps of 17.6 ps | +15.8 ps of 17.6 ps |
 
-The one sign that differs from the kit's is the hold of D rising at D 18.6 ps and GATE 2.5074 ns, which the kit gives as +4.6 ps and goagelib as -14.2 ps.
+Two signs differ from the kit's. The hold of D rising at D 18.6 ps and GATE 2.5074 ns is +4.6 ps in the kit's table and -5.7 ps in goagelib's. The recovery at RESET_B 1.263 ns and GATE 0.51636 ns is -25.3 ps in the kit's table and +8.3 ps in goagelib's, which takes the reopened history there, with the latch holding 0 in reset before it opened.
+
+`tests/test_latch_clocked_start.py` searches the recovery, the hold of D falling and the setup of D rising again with a bench of its own, after the latch closed on the other value and opened, at points inside the tables' intervals. Its run on this version's files found every table within its bound of 5% or 2 ps at both corners.
+
+| table | D or RESET_B slew, GATE slew | fresh, table and bench | aged, table and bench |
+|---|---|---|---|
+| `recovery_falling` rise | 1.6 ns, 2.0 ns | -109.72 ps, -109.67 ps | -111.60 ps, -111.62 ps |
+| `hold_falling` fall | 1.6 ns, 2.0 ns | +28.84 ps, +28.61 ps | +21.98 ps, +22.12 ps |
+| `hold_falling` fall | 0.35 ns, 0.7 ns | +19.61 ps, +18.19 ps | +23.75 ps, +22.46 ps |
+| `setup_falling` rise | 18.6 ps, 80 ps | +83.01 ps, +80.66 ps | +91.42 ps, +88.72 ps |
 
 Releasing RESET_B while the latch is open lets D through to Q. Liberty's `clear` group holds only the output's fall, OpenSTA 3.1.0 drops a rise table there without a message, and the kit's cell has no arc for the release, so goagelib writes none. The release through an open latch is therefore not timed, as in the kit, and `recovery_falling` covers the release against the closing edge. `signoff/pending` keeps the arc as `arc:sg13g2_dlhrq_1/*/RESET_B/rise`. `tests/test_sta_edges.py` reads every written library with OpenSTA and fails where a written table has no arc in `report_edges`.
 
@@ -255,14 +264,17 @@ The writes of a cell stand in `[[write]]` of its description, and the bench take
 |---|---|
 | `0.5ns`, `2ns`, `10ns` | The start step moves at least one input, and its ramps end T before the event. |
 | `held` | The inputs that the write leaves free sit at their start levels from t = 0, and the write's own pins make their last move 10 ns before the event. A state that the inputs force is held from t = 0 with no write at all. |
+| `reopened` | A latch closes holding the value opposite to the D that it will pass, in reset where that value is 0, and then opens in the start state, its enable's ramp ending 2 ns before the event. It serves the setup, hold, recovery, removal and pulse-width benches alone. |
 
-T is measured from the end of an input's last prologue ramp to the start of the event's first ramp, the clock or the searched data edge, so no two ramps of one source overlap even at the slowest slew, where a ramp lasts 4.18 ns. A start state admits a T history only where some input must move into it after a write, and the held history only where a write leaves the other inputs at their start levels. `sg13g2_dfrbp_2` holding Q = 1 with D = 0 has no held history, and a state that a capture leaves with every input at its start level, such as the clear arcs with CLK high, has no T history. The history command counts such histories as not applicable.
+While a latch is open, nodes of its feedback that no transistor drives, such as net92 between XP6 and XP5 of `sg13g2_dlhrq_1`, keep the charge of the phase before it opened. That charge moves the hold of D falling and the recovery of RESET_B, so those tables take the reopened history, whose latch held the other value before it opened.
+
+T is measured from the end of an input's last prologue ramp to the start of the event's first ramp, the clock or the searched data edge, so no two ramps of one source overlap even at the slowest slew, where a ramp lasts 4.18 ns. A start state admits a T history only where some input must move into it after a write, the held history only where a write leaves the other inputs at their start levels, and the reopened history only where the latch is open. The reopened history takes only the writes of the description that name it, and no other history takes those. `sg13g2_dfrbp_2` holding Q = 1 with D = 0 has no held history, and a state that a capture leaves with every input at its start level, such as the clear arcs with CLK high, has no T history. The history command counts such histories as not applicable.
 
 ### Choosing the history of each kind
 
-`goagelib history --cell CELL --corners CORNER...` runs every arc, hidden-power, capacitance and constraint bench of the cell at the corners of its tables under every history that its start state admits. It ranks the histories of each kind by their worst shortfall from the strictest value at any point, where the strictest is the latest output, the largest setup, hold, recovery, removal or pulse width, or the most energy or capacitance. You write the ranking into `[history]` of the description, and each bench takes the first history of its kind that its state admits. The records go to `build/history/CELL.json`. The measurement runs apart from the CI sample.
+`goagelib history --cell CELL --corners CORNER...` runs every arc, hidden-power, capacitance and constraint bench of the cell at the corners of its tables under every history that its start state admits. It ranks the histories of each kind by their worst shortfall from the strictest value at any point, where the strictest is the latest output, the largest setup, hold, recovery, removal or pulse width, or the most energy or capacitance. It also ranks the histories of each constraint table apart. You write the rankings into `[history]` of the description, and those of the tables into `[history.tables]`, keyed as "D hold_falling fall_constraint". Each bench takes the first history of its kind that its state admits, and a constraint table the first of its own ranking where it has one. The records go to `build/history/CELL.json`. The measurement runs apart from the CI sample.
 
-The table gives the runs of `goagelib history --cell CELL --corners typ_1p20V_25C typ_1p20V_25C_eol` that chose the committed rankings. The spread is the largest difference between two histories at one point, and the shortfall is how far the chosen history falls below the strictest one at its worst point. Each point is one bench at one table corner and one of the two corners.
+The table gives the runs of `goagelib history --cell CELL --corners typ_1p20V_25C typ_1p20V_25C_eol` that chose the committed rankings, by kind, and for the latch's constraints by table. The run of the latch took 2 min 55 s on 7 workers from an empty cache. The spread is the largest difference between two histories at one point, and the shortfall is how far the chosen history falls below the strictest one at its worst point. Each point is one bench at one table corner and one of the two corners.
 
 | cell | kind | chosen | spread | shortfall of the chosen | not applicable |
 |---|---|---|---|---|---|
@@ -278,15 +290,18 @@ The table gives the runs of `goagelib history --cell CELL --corners typ_1p20V_25
 | sg13g2_dlhrq_1 | clock to output | 2ns | 6.86 ps | 0.57 ps | held at 8 of 16 points |
 | sg13g2_dlhrq_1 | data to output | 0.5ns | 0.43 ps | 0.00 ps | none |
 | sg13g2_dlhrq_1 | clear | 10ns | 2.99 ps | 0.00 ps | held at 8 of 24 points |
-| sg13g2_dlhrq_1 | setup | 0.5ns | 3.36 ps | 0.06 ps | none |
-| sg13g2_dlhrq_1 | hold | held | 2.98 ps | 0.31 ps | none |
-| sg13g2_dlhrq_1 | recovery | held | 6.48 ps | 1.44 ps | none |
-| sg13g2_dlhrq_1 | removal | 10ns | 6.26 ps | 1.53 ps | none |
-| sg13g2_dlhrq_1 | pulse width | 2ns | 3.22 ps | 0.45 ps | none |
+| sg13g2_dlhrq_1 | setup, D rising | 0.5ns | 24.04 ps | 0.06 ps | none |
+| sg13g2_dlhrq_1 | setup, D falling | 2ns | 12.61 ps | 0.00 ps | none |
+| sg13g2_dlhrq_1 | hold, D rising | reopened | 15.79 ps | 0.00 ps | none |
+| sg13g2_dlhrq_1 | hold, D falling | reopened | 11.36 ps | 0.00 ps | none |
+| sg13g2_dlhrq_1 | recovery | reopened | 19.91 ps | 6.78 ps | none |
+| sg13g2_dlhrq_1 | removal | 10ns | 17.78 ps | 1.53 ps | none |
+| sg13g2_dlhrq_1 | pulse width of GATE | 0.5ns | 3.22 ps | 0.00 ps | reopened at 4 of 4 points |
+| sg13g2_dlhrq_1 | pulse width of RESET_B | 10ns | 0.62 ps | 0.00 ps | reopened at 4 of 4 points |
 | sg13g2_dlhrq_1 | hidden power | held | 0.56 fJ | 0.39 fJ | held at 4 of 88 points |
 | sg13g2_dlhrq_1 | pin capacitance | held | 0.11 fF | 0.00 fF | none |
 
-Where the chosen history does not apply to a bench, the bench takes the next of its kind's ranking. Histories that tie on the worst shortfall rank by their mean shortfall, which decides the hidden power of `sg13g2_dfrbp_2`, where every T history falls 0.31 fJ short at its worst point. The latch's GATE to Q arc shows the largest spread, 6.86 ps between a D held from the start and a D that moved shortly before GATE. Among the latch's constraints the recovery and the removal spread most, 6.48 ps and 6.26 ps, and no history is the strictest at every point of either, so each takes the one whose worst shortfall is least. The timed path check moves ff1's D the first T of the clock-to-output ranking before each clock edge, 2 ns for `sg13g2_dfrbp_2`.
+Where the chosen history does not apply to a bench, the bench takes the next of its kind's ranking. Histories that tie on the worst shortfall rank by their mean shortfall, which decides the hidden power of `sg13g2_dfrbp_2`, where every T history falls 0.31 fJ short at its worst point. The latch's GATE to Q arc shows the largest spread, 6.86 ps between a D held from the start and a D that moved shortly before GATE. Among the latch's constraints the reopened history spreads most, since its latch held the other value. It gives the largest hold of both senses at every point. It gives the largest recovery at the RESET_B slew of 2.5074 ns, 15.0 ps to 18.9 ps above the next, and a held start gives a recovery up to 6.78 ps larger at 18.6 ps, which lies within 5% or 2 ps of the value there. It gives the least setup and removal, so those tables keep a T history. The timed path check moves ff1's D the first T of the clock-to-output ranking before each clock edge, 2 ns for `sg13g2_dfrbp_2`.
 
 ### Cost of a prologue
 
@@ -296,11 +311,11 @@ A prologue adds simulated time, not runs. Under a fixed step cap small enough fo
 
 ## Grids
 
-A timing arc starts from its kit grid and gains midpoints where bilinear interpolation misses a simulated midpoint by more than 2.5% or 1 ps, or its power by more than 2.5% or 0.5 fJ. A constraint table starts from the kit's 4 by 4 grid and gains the midpoint of every interval where interpolation misses a direct search by more than 2.5% or 1 ps, up to 12 values an axis. The searches lie at the midpoints along every grid line of the other axis and at the centre of every cell, and a centre that misses splits the axis whose midpoints on the cell's own grid lines missed more. The index values of `sg13g2_dfrbp_2` come from an earlier refinement, which stopped at 8 values an axis and searched no cell centres. A pulse-width table also gains the slew at which its limit turns from the cell's own response to the input ramp, since a pulse can't be narrower than its ramp.
+A timing arc starts from its kit grid and gains midpoints where bilinear interpolation misses a simulated midpoint by more than 2.5% or 1 ps, or its power by more than 2.5% or 0.5 fJ. A constraint table starts from the kit's 4 by 4 grid and gains the midpoint of every interval where interpolation misses a direct search by more than 2.5% or 1 ps, over at most 6 rounds and up to 16 values an axis. The searches lie at the midpoints along every grid line of the other axis and at the centre of every cell, and a centre that misses splits the axis whose midpoints on the cell's own grid lines missed more. The index values of `sg13g2_dfrbp_2` come from an earlier refinement, which stopped at 8 values an axis and searched no cell centres. The CLK axis of its `hold_rising` tables also holds 80.82 ps, the midpoint of the first interval, where interpolation missed searches at unseen points of that interval by up to 2.57 ps at `typ_1p20V_25C`. A pulse-width table also gains the slew at which its limit turns from the cell's own response to the input ramp, since a pulse can't be narrower than its ramp.
 
 `goagelib refine` does this once for a cell at the corners you name and prints the index values, the union over those corners. You write them into `cells/CELL.toml`, and from then on `goagelib characterize` and `make sample` measure each arc and table on those points alone. The kit's index values stay a subset. An arc without such values, as every arc of `sg13g2_dlhrq_1` today, is refined in every characterization.
 
-A constraint table is searched again at fixed points 35% into its first and last intervals, and a table that misses those searches by more than 5% or 2 ps is left out of the library and listed in `signoff/pending` with its error. Each constraint point starts from a guess taken from the points above it and to its left in the same table, and the tables are searched one anti-diagonal at a time so that those points are known. The margin of a flip-flop's trial is the inverse of the output's push-out, which is nearly straight in the offset near the limit, so the line through two trials lands within the 1 ps resolution in about four runs. A latch's margin is a logarithm, as Constraints of a latch describes.
+A constraint table is searched again at fixed points 35% into its intervals, along both diagonals of its cells, so that every interval of each axis and each corner cell holds one. A table that misses those searches by more than 5% or 2 ps is left out of the library and listed in `signoff/pending` with its error. Each constraint point starts from a guess taken from the points above it and to its left in the same table, and the tables are searched one anti-diagonal at a time so that those points are known. The margin of a flip-flop's trial is the inverse of the output's push-out, which is nearly straight in the offset near the limit, so the line through two trials lands within the 1 ps resolution in about four runs. A latch's margin is a logarithm, as Constraints of a latch describes.
 
 `goagelib characterize`, `goagelib refine` and `make sample` print a progress line every hundred runs.
 
@@ -314,7 +329,7 @@ A constraint table is searched again at fixed points 35% into its first and last
 | mapping | `mapping` | Yosys maps the 4 flip-flops and the latch of `sta/designs/map.v` to goagelib's merged library of each corner and its logic to the kit's library of that corner |
 | beside the kit's library | `beside_kit` | OpenSTA's lookups of goagelib's and the kit's tables on `sta/designs/beside_kit.v` within 0.1 ps of each table |
 | timed path | `path` | OpenSTA within 10% of ngspice on `sta/designs/path.v` |
-| constraints at unseen points | `constraints` | 5% or 2 ps, and a left-out table stands in `signoff/pending` |
+| constraints at unseen points, 35% into every interval along both diagonals of each table | `constraints` | 5% or 2 ps, and a left-out table stands in `signoff/pending` |
 | hidden-power conditions | `hidden` | a `when` never names its own pin, toggling the pin under it changes no output on the edges that the group gives energy for, and every toggle that moves no output is charged to exactly one group |
 | fresh power against the kit | `kit_power` | median error at most 40% over the energy of every event, each kit convention applied |
 | power at unseen points | `power` | 5% or 1 fJ, whichever is larger |
@@ -379,7 +394,7 @@ The extracted totals are 17.721 fF for `sg13g2_dfrbp_2` and 8.150 fF for `sg13g2
 
 ## Sample
 
-`make sample` characterizes `sg13g2_dfrbp_2` at `typ_1p20V_25C_eol` into `build/sample/` from an empty cache, on the index values of its description, prints its run count, time points, steps and time, and fails past 2,800 runs. `[[rebuilt]]` in `signoff/goagelib.toml` compares it with the committed file. Its run count and times are given under Runs and the cache. `sg13g2_dlhrq_1` stays out of the sample, because its characterization would take the sum past the budget. From an empty cache in a folder of its own, `goagelib characterize --cells sg13g2_dlhrq_1 --corners typ_1p20V_25C_eol` took 4,047 runs of 1.121 million time points in 239 s on 8 workers, and wrote a file equal to the committed one.
+`make sample` characterizes `sg13g2_dfrbp_2` at `typ_1p20V_25C_eol` into `build/sample/` from an empty cache, on the index values of its description, prints its run count, time points, steps and time, and fails past 2,800 runs. It leaves out the characterizer's searches at unseen points, which `make verify` runs in CI at the same points on every committed library. A table that those searches would leave out of a committed file therefore shows as a difference in the rebuilt check. The `make sample` of this version's files, from an empty cache, took 2,520 runs of 0.931 million time points in 263 s on 8 workers and wrote a file equal to the committed one. `[[rebuilt]]` in `signoff/goagelib.toml` compares it with the committed file. Its run count and times are given under Runs and the cache. `sg13g2_dlhrq_1` stays out of the sample, because its characterization would take the sum past the budget. The characterization of the latch at `typ_1p20V_25C_eol` that wrote this version's file took 5,046 runs of 1.650 million time points in 274 s on 7 workers, with no run of that corner in the cache but those of `goagelib history`.
 
 ## Corners
 
