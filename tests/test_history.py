@@ -368,12 +368,15 @@ def test_no_bench_sets_a_node_and_no_ramps_overlap_at_the_slowest_slew(cell):
     assert ("constraint" in kinds) == bool(description.get("constraint"))
 
 
+def spread_inputs(cell):
+    """Description, netlist, corner and kit header of a cell at the test corner."""
+    return (characterize.description(cell), project.BUILD / "netlist" / CORNER / f"{cell}.sp", corners.get(CORNER),
+            kitdata.header(cell, CORNER))
+
+
 def test_spread_plans_every_admitted_history_at_the_table_corners():
-    corner = corners.get(CORNER)
     cell = "sg13g2_dfrbp_2"
-    header = kitdata.header(cell, CORNER)
-    description = characterize.description(cell)
-    netlist = project.BUILD / "netlist" / CORNER / f"{cell}.sp"
+    description, netlist, corner, header = spread_inputs(cell)
 
     # the clock-to-output rise admits the four histories of its kind, the fall no held one
     benches = spread.arc_benches(description, cell, netlist, corner, header)
@@ -392,11 +395,8 @@ def test_spread_plans_every_admitted_history_at_the_table_corners():
 
 
 def test_spread_searches_latch_constraints_reopened_and_arcs_not():
-    corner = corners.get(CORNER)
     cell = "sg13g2_dlhrq_1"
-    header = kitdata.header(cell, CORNER)
-    description = characterize.description(cell)
-    netlist = project.BUILD / "netlist" / CORNER / f"{cell}.sp"
+    description, netlist, corner, header = spread_inputs(cell)
     searches = spread.constraint_searches(description, cell, netlist, corner, header)
     recovery = {key[2] for key, _ in searches if key[1] == "RESET_B recovery_falling rise_constraint"}
     pulses = {key[2] for key, _ in searches if "min_pulse_width" in key[1]}

@@ -286,6 +286,18 @@ def bisect(name, bracket, passes):
     return high
 
 
+def strictest_limit(corner_name, case, histories, slews):
+    """Name of the start whose limit is the largest, and that limit, over the given starts."""
+    limits = {}
+    for history in histories:
+        print(f"\n{corner_name} {case.name} from the {history.name}")
+        limits[history.name] = ClockedStartBench(corner_name, case, history, slews).limit()
+    for name, value in limits.items():
+        print(f"{corner_name} {case.name} from the {name}: {value * 1e12:+.2f} ps")
+    strictest = max(limits, key=limits.get)
+    return strictest, limits[strictest]
+
+
 @functools.cache
 def library(corner_name):
     """Committed library of the latch at a corner, parsed once."""
@@ -339,16 +351,8 @@ def test_setup_after_clocked_start(corner_name):
     """
     began = time.monotonic()
     slews = (18.6e-12, 80e-12)
-
-    # search both starts and keep the strictest
-    limits = {}
-    for history in (CLOSED_ON_ONE, DATA_MOVED):
-        print(f"\n{corner_name} setup from the {history.name}")
-        limits[history.name] = ClockedStartBench(corner_name, SETUP, history, slews).limit()
-    for name, value in limits.items():
-        print(f"{corner_name} setup from the {name}: {value * 1e12:+.2f} ps")
-    strictest = max(limits, key=limits.get)
-    compare(corner_name, SETUP, slews, limits[strictest], strictest, began)
+    strictest, found = strictest_limit(corner_name, SETUP, (CLOSED_ON_ONE, DATA_MOVED), slews)
+    compare(corner_name, SETUP, slews, found, strictest, began)
 
 
 # Grid point of the second-bench check of setup and hold of D rising, D slew and GATE slew
@@ -383,17 +387,8 @@ def test_grid_point_agrees_with_the_strictest_start(case):
     column = [number for number, value in enumerate(indexes[1]) if abs(value - GRID_POINT[1]) < 1e-15]
     assert row and column, f"{GRID_POINT} is not a grid point of {case.timing_type} {case.table_name}"
     table = rows[row[0]][column[0]]
-
-    # search both starts and keep the strictest
-    limits = {}
-    for history in (SAME_VALUE, CLOSED_ON_ONE):
-        print(f"\n{FRESH} {case.name} from the {history.name}")
-        limits[history.name] = ClockedStartBench(FRESH, case, history, GRID_POINT).limit()
-    for name, value in limits.items():
-        print(f"{FRESH} {case.name} from the {name}: {value * 1e12:+.2f} ps")
-    strictest = max(limits, key=limits.get)
+    strictest, found = strictest_limit(FRESH, case, (SAME_VALUE, CLOSED_ON_ONE), GRID_POINT)
     print(f"{case.timing_type} {case.table_name} at D {GRID_POINT[0] * 1e12:g} ps and GATE "
-          f"{GRID_POINT[1] * 1e12:g} ps: table {table * 1e12:+.2f} ps, bench {limits[strictest] * 1e12:+.2f} ps from "
-          f"the {strictest}, difference {(table - limits[strictest]) * 1e12:+.2f} ps "
-          f"({time.monotonic() - began:.1f} s)")
-    assert abs(table - limits[strictest]) <= GRID_BOUND
+          f"{GRID_POINT[1] * 1e12:g} ps: table {table * 1e12:+.2f} ps, bench {found * 1e12:+.2f} ps from "
+          f"the {strictest}, difference {(table - found) * 1e12:+.2f} ps ({time.monotonic() - began:.1f} s)")
+    assert abs(table - found) <= GRID_BOUND
