@@ -220,7 +220,7 @@ def test_pwl_points_take_a_rounding_overlap_as_touching():
     print(touching)
     assert touching.split()[4] == touching.split()[6] == f"{end:.9g}"
     with pytest.raises(bench.BenchError, match="overlaps") as refusal:
-        bench.pwl_points(0, [(1e-8, 2e-9, 1), (end - 2 * bench.ROUNDING - 1e-18, 2e-9, 0)], 1.2)
+        bench.pwl_points(0, [(1e-8, 2e-9, 1), (end - 1.5 * bench.ROUNDING, 2e-9, 0)], 1.2)
     print(refusal.value)
 
 
@@ -237,7 +237,7 @@ def test_unseen_points_leave_every_axis_and_the_last_interval():
 
 
 @pytest.mark.parametrize("sizes", [(12, 12), (5, 12), (12, 5), (2, 9)])
-def test_unseen_points_sample_every_interval_of_each_axis_at_both_ends_of_the_other(sizes):
+def test_unseen_points_sample_every_interval_of_each_axis_and_every_corner_cell(sizes):
     indexes = [[2.0 ** number for number in range(size)] for size in sizes]
     points = constraint.unseen_points(indexes)
     cells = [tuple(int(np.searchsorted(index, value)) - 1 for index, value in zip(indexes, point)) for point in points]

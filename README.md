@@ -311,7 +311,7 @@ A prologue adds simulated time, not runs. Under a fixed step cap small enough fo
 
 ## Grids
 
-A timing arc starts from its kit grid and gains midpoints where bilinear interpolation misses a simulated midpoint by more than 2.5% or 1 ps, or its power by more than 2.5% or 0.5 fJ. A constraint table starts from the kit's 4 by 4 grid and gains the midpoint of every interval where interpolation misses a direct search by more than 2.5% or 1 ps, over at most 6 rounds and up to 16 values an axis. The searches lie at the midpoints along every grid line of the other axis and at the centre of every cell, and a centre that misses splits the axis whose midpoints on the cell's own grid lines missed more. The index values of `sg13g2_dfrbp_2` come from an earlier refinement, which stopped at 8 values an axis and searched no cell centres. The CLK axis of its `hold_rising` tables also holds 80.82 ps, the midpoint of the first interval, where interpolation missed searches at unseen points of that interval by up to 2.57 ps at `typ_1p20V_25C`. A pulse-width table also gains the slew at which its limit turns from the cell's own response to the input ramp, since a pulse can't be narrower than its ramp.
+A timing arc starts from its kit grid and gains midpoints where bilinear interpolation misses a simulated midpoint by more than 2.5% or 1 ps, or its power by more than 2.5% or 0.5 fJ. A constraint table starts from the kit's 4 by 4 grid and gains the midpoint of every interval where interpolation misses a direct search by more than 2.5% or 1 ps, over at most 6 rounds and up to 16 values an axis. The searches lie at the midpoints along every grid line of the other axis and at the centre of every cell, and a centre that misses splits the axis whose midpoints on the cell's own grid lines missed more. The index values of `sg13g2_dfrbp_2` come from an earlier refinement, which stopped at 8 values an axis and searched no cell centres. The CLK axis of its `hold_rising` tables also holds 80.82 ps, the midpoint of the first interval, where the constraints check of every interval, run on the files of the version before, found interpolation 2.57 ps optimistic at 62.2 ps and 62.2 ps at `typ_1p20V_25C`. A pulse-width table also gains the slew at which its limit turns from the cell's own response to the input ramp, since a pulse can't be narrower than its ramp.
 
 `goagelib refine` does this once for a cell at the corners you name and prints the index values, the union over those corners. You write them into `cells/CELL.toml`, and from then on `goagelib characterize` and `make sample` measure each arc and table on those points alone. The kit's index values stay a subset. An arc without such values, as every arc of `sg13g2_dlhrq_1` today, is refined in every characterization.
 
