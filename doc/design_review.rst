@@ -248,6 +248,26 @@ This case came from direct searches of the written latch tables.
      - Reopened history per table, 16 values an axis, unseen points in every interval.
      - ``tests/test_latch_clocked_start.py``
 
+Latch clear power
+-----------------
+
+This case came from direct runs of the latch's clear at unseen points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Q's clear group on RESET_B had no ``when``, and read up to 5.05 fJ high with the latch open and 2.45 fJ low when closed.
+     - Wrong power
+     - A group for each GATE level, and a power check of each state's run.
+     - ``tests/test_latch_clear_energy.py``
+
 Power
 -----
 

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from goagelib import ngspice
-from goagelib.char import bench, power
+from goagelib.char import bench, characterize, power
 
 CASES = Path(__file__).resolve().parent / "cases" / "energy"
 CORNER = {"name": "typ_1p20V_25C", "process": "tt", "vdd": 1.2, "temp": 25.0, "aged": False}
@@ -95,3 +95,56 @@ def test_end_values_take_the_swept_pin_after_its_edge():
     values = power.end_values({}, edge, {"Q": 0, "Q_N": 1})
     print(values)
     assert values == {"CLK": 0, "D": 1, "RESET_B": 1, "Q": 0, "Q_N": 1}
+
+
+# Power groups of an arc
+
+def _clear_arc(**changes):
+    """The latch's clear arc from its description, with keys changed or dropped (None)."""
+    description = characterize.description("sg13g2_dlhrq_1")
+    arc = dict(next(arc for arc in description["arc"] if arc["related_pin"] == "RESET_B"))
+    for name, value in changes.items():
+        if value is None:
+            arc.pop(name, None)
+        else:
+            arc[name] = value
+    return description, arc
+
+
+def test_power_when_gives_each_state_to_the_group_that_holds():
+    description, arc = _clear_arc()
+    groups = power.arc_power_groups(description, arc)
+    print(groups)
+    assert groups == [("!GATE", {0: [0, 1]}), ("GATE", {0: [2]})]
+
+
+def test_an_arc_without_power_when_takes_every_state_in_one_group():
+    description, arc = _clear_arc(power_when=None)
+    groups = power.arc_power_groups(description, arc)
+    print(groups)
+    assert groups == [(None, {0: [0, 1, 2]})]
+
+
+def test_state_levels_give_outputs_by_their_function():
+    description, _ = _clear_arc()
+    levels = power.state_levels(description, {"GATE": 1, "D": 1, "RESET_B": 1, "IQ": 1})
+    print(levels)
+    assert levels == {"GATE": 1, "D": 1, "RESET_B": 1, "Q": 1}
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"power_when": ["!GATE", "GATE&!D"]}, "0 conditions of power_when hold at D=1 GATE=1"),
+    ({"power_when": ["!GATE", "Q"]}, "2 conditions of power_when hold at D=0 GATE=0"),
+    ({"power_when": ["!GATE", "GATE", "GATE&!D"]}, "GATE&!D holds at no state"),
+    ({"power_when": ["!GATE", "GATE&&D"]}, "can't be judged"),
+    ({"power_when": ["!GATE", "CLK"]}, "can't be judged"),
+    ({"power_when": "GATE"}, "not a list of conditions"),
+    ({"power_when": []}, "not a list of conditions"),
+    ({"power_when": ["GATE", "GATE"]}, "names a condition twice"),
+    ({"when": "GATE"}, "both a when and power_when"),
+])
+def test_power_when_refuses_a_state_in_none_or_two_and_garbled_lists(changes, message):
+    description, arc = _clear_arc(**changes)
+    with pytest.raises(power.PowerError, match=message) as refusal:
+        power.arc_power_groups(description, arc)
+    print(refusal.value)

@@ -178,7 +178,6 @@ def picked_table(corner_name, levels):
     return picked[0]
 
 
-@pytest.mark.miss("miss:latch-clear-energy-by-gate")
 @pytest.mark.parametrize("history", [OPEN, CLOSED_D_HIGH, CLOSED_D_LOW], ids=["open", "closed-d1", "closed-d0"])
 @pytest.mark.parametrize("corner_name", [FRESH, AGED])
 def test_clear_energy_against_the_picked_table(corner_name, history):

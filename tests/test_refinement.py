@@ -1,5 +1,7 @@
 # Interpolation, refinement bound and grid refinement
 
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
@@ -83,27 +85,32 @@ def flat_energy(slew, load):
     return 10e-15 + 2e-6 * slew + 5e-3 * load
 
 
-def model_characterizer(delay, energy=flat_energy):
+def model_characterizer(delay, energy=flat_energy, energies=None, groups=None):
     """An arc characterizer whose measurements come from delay and energy models.
 
-    The transition is half the delay. The constructor is bypassed, so no kit
+    The arc has one edge. `energies` gives the energy model of each side
+    state, one state with `energy` unless given, and `groups` the power
+    groups, one without a when over every state unless given. The
+    transition is half the delay. The constructor is bypassed, so no kit
     grid is read and nothing is simulated.
     """
+    energies = energies or [energy]
     item = object.__new__(characterize.ArcCharacterizer)
     item.arc = {"edge": [{"output": "rise", "input": "rise"}]}
-    item.decks = [(0, None)]
+    item.decks = [(0, SimpleNamespace(edge=SimpleNamespace(index=number))) for number in range(len(energies))]
+    item.power_groups = groups or [(None, {0: list(range(len(energies)))})]
     item.slews, item.loads = list(KIT_SLEWS), list(KIT_LOADS)
     item.template = "TIMING_DELAY_7x7ds1"
     item.fixed = False
     item.measured = {}
 
-    # fill measurements from the model
+    # fill measurements from the models
     def measure(points):
         for point in points:
             value = delay(*point)
-            item.measured.setdefault(point, {0: {"delay": value, "transition": value / 2,
-                                                 "energy": energy(*point), "window": 1e-9, "switched": 1,
-                                                 "levels": {}}})
+            item.measured.setdefault(point, {
+                number: {"delay": value, "transition": value / 2, "energy": model(*point), "window": 1e-9,
+                         "switched": 1, "levels": {}} for number, model in enumerate(energies)})
     item.measure = measure
     return item
 
@@ -195,6 +202,48 @@ def test_refinement_inserts_load_midpoints_where_only_power_curves():
     assert result.inserted["slew"] == []
     assert result.inserted["load"]
     assert result.inserted["load"][0] == pytest.approx((KIT_LOADS[0] + KIT_LOADS[1]) / 2, rel=1e-12)
+
+
+# a clear arc's three states, the first two under one when and the third under another
+CLEAR_GROUPS = [("!GATE", {0: [0, 1]}), ("GATE", {0: [2]})]
+
+
+def straight_delay(slew, load):
+    return 20e-12 + 0.1 * slew + 2e3 * load
+
+
+def test_each_power_group_takes_the_mean_of_its_own_states():
+    # 17 and 17.2 fJ under the first when, 10 fJ under the second
+    energies = [lambda slew, load: 17e-15, lambda slew, load: 17.2e-15, lambda slew, load: 10e-15]
+    item = model_characterizer(straight_delay, energies=energies, groups=CLEAR_GROUPS)
+    result = item.run()
+    groups = item.power_tables(None)
+    for group in groups:
+        print(group["when"], np.unique(np.round(group["tables"]["rise_power"] * 1e15, 6)), "fJ")
+    assert [group["when"] for group in groups] == ["!GATE", "GATE"]
+    assert np.allclose(groups[0]["tables"]["rise_power"], 17.1e-15, rtol=1e-12, atol=0)
+    assert np.allclose(groups[1]["tables"]["rise_power"], 10e-15, rtol=1e-12, atol=0)
+    assert groups[0]["tables"]["rise_power"].shape == (len(result.slews), len(result.loads))
+
+
+@pytest.mark.parametrize("order", ["curved first", "curved last"])
+def test_refinement_checks_each_power_group_apart(order):
+    # Two states curve up by 40 fJ in load and the third down by 80 fJ, so
+    # the mean over all three is flat and only the groups' tables curve.
+    def up(slew, load):
+        return 20e-15 + 40e-15 * np.sqrt(load / KIT_LOADS[-1])
+
+    def down(slew, load):
+        return 20e-15 - 80e-15 * np.sqrt(load / KIT_LOADS[-1])
+
+    energies = [up, up, down] if order == "curved first" else [down, up, up]
+    groups = CLEAR_GROUPS if order == "curved first" else [("GATE", {0: [0]}), ("!GATE", {0: [1, 2]})]
+    flat = model_characterizer(straight_delay, energies=energies).run()
+    grouped = model_characterizer(straight_delay, energies=energies, groups=groups).run()
+    print(f"{order}: one group inserted {flat.inserted}, two groups inserted {grouped.inserted}")
+    assert flat.inserted["load"] == []
+    assert grouped.inserted["load"]
+    assert grouped.inserted["load"][0] == pytest.approx((KIT_LOADS[0] + KIT_LOADS[1]) / 2, rel=1e-12)
 
 
 def test_described_grid_is_measured_without_midpoints():

@@ -846,16 +846,16 @@ def test_real_kit_event_gate(real_items):
     assert flop.median == pytest.approx(13.57, abs=0.005)
     assert (len(flop.errors), flop.compared, flop.events, flop.left_out) == (504, 36, 36, [])
     latch = events_of(real_items, LATCH_CELL)
-    assert latch.median == pytest.approx(40.17, abs=0.005)
+    assert latch.median == pytest.approx(29.08, abs=0.005)
     assert (len(latch.errors), latch.compared, latch.events, latch.kit_zero) == (497, 29, 30, 31)
     assert latch.left_out == ["RESET_B rise with D=1 GATE=1 Q=0 (Q rise): the project charges no table on Q"]
 
-    # A cell's own median is not gated, so the latch's 40.17% passes.
+    # pass a cell's own median, which is not gated
     assert by_name(real_items, f"kit power events {LATCH_CELL}")["passed"]
 
     # print the other readings beside the gate
-    for name, expected in ((TABLE_MEDIAN, 38.89), ("kit power median with a two-output event counted on each output",
-                                                   39.15), ("kit power median under OpenSTA's reading", 69.82)):
+    for name, expected in ((TABLE_MEDIAN, 37.46), ("kit power median with a two-output event counted on each output",
+                                                   38.74), ("kit power median under OpenSTA's reading", 68.92)):
         item = by_name(real_items, name)
         assert item["passed"] and "not gated" in item["figures"]
         assert item["median"] == pytest.approx(expected, abs=0.005)

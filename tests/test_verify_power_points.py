@@ -198,7 +198,7 @@ def test_power_tables_in_seconds_farads_and_joules():
     records = _by_key(power_points.power_tables(cell, power_points.power_templates(library), scales))
     for key in records:
         print(key)
-    assert len(records) == 7
+    assert len(records) == 8
 
     # take the template's indexes, with energies in fJ since the load unit is 1 fF
     rise = records[("output", "Q", "D", None, "rise_power")]
@@ -208,8 +208,13 @@ def test_power_tables_in_seconds_farads_and_joules():
     # prefer a table's own index over its template's
     fall = records[("output", "Q", "D", None, "fall_power")]
     assert fall["indexes"][0] == pytest.approx([0.02e-9, 0.2e-9, 1e-9])
-    clear = records[("output", "Q", "RESET_B", None, "fall_power")]
+    clear = records[("output", "Q", "RESET_B", "!GATE", "fall_power")]
     assert clear["indexes"][1] == pytest.approx([0.5e-15, 8e-15, 40e-15])
+
+    # read each when's table of one pin and related pin apart
+    assert clear["rows"][0] == pytest.approx([8 * FJ, 9 * FJ, 10 * FJ])
+    assert records[("output", "Q", "RESET_B", "GATE", "fall_power")]["rows"][0] == pytest.approx(
+        [5 * FJ, 6 * FJ, 7 * FJ])
 
     # read hidden tables by slew alone
     hidden = records[("hidden", "D", None, "!GATE&RESET_B", "fall_power")]
@@ -280,10 +285,11 @@ def test_plan_names_extra_and_missing_tables(tmp_path):
 
     # plan a deck for each side state of the tables that can be checked
     print([power_points.label(key) for key in planned])
-    assert len(planned) == 6
+    assert len(planned) == 7
     assert len(planned[("hidden", "D", None, "!GATE&RESET_B", "rise_power")].decks) == 2
-    assert len(planned[("output", "Q", "RESET_B", None, "fall_power")].decks) == 3
-    assert planned[("output", "Q", "RESET_B", None, "fall_power")].load is None
+    assert [dict(deck.edge.state)["GATE"] for deck in planned[("output", "Q", "RESET_B", "!GATE", "fall_power")].decks] == [0, 0]
+    assert [dict(deck.edge.state)["GATE"] for deck in planned[("output", "Q", "RESET_B", "GATE", "fall_power")].decks] == [1]
+    assert planned[("output", "Q", "RESET_B", "GATE", "fall_power")].load is None
 
 
 def test_a_left_out_arc_passes_only_where_the_pending_list_names_it(tmp_path, monkeypatch):
@@ -340,32 +346,80 @@ def _hidden_probe(leakages, states):
 LATCH_LEAKAGES = [{"when": "D&!GATE&RESET_B&!Q", "power": 1e-6}, {"when": "D&!GATE&RESET_B&Q", "power": 2e-6}]
 
 
-def test_direct_energy_is_the_mean_over_states_less_end_leakage():
+def test_direct_energy_of_each_state_less_its_end_leakage():
     probe = _hidden_probe(LATCH_LEAKAGES, [0, 1])
     runs = [{"energy": 10 * FJ, "window": 2e-9, "switched": 0, "levels": {"Q": 0}},
             {"energy": 14 * FJ, "window": 2e-9, "switched": 0, "levels": {"Q": 1}}]
 
-    # 10 - 1 uW * 2 ns and 14 - 2 uW * 2 ns, so (8 + 10) / 2
-    energy = power_points.direct_energy(probe, runs)
-    print(f"direct energy {energy / FJ:.6f} fJ, by hand 9 fJ")
-    assert energy == pytest.approx(9 * FJ, rel=1e-12)
+    # 10 - 1 uW * 2 ns and 14 - 2 uW * 2 ns
+    energies = [power_points.direct_energy(probe, deck, values) for deck, values in zip(probe.decks, runs)]
+    print(f"direct energies {energies[0] / FJ:.6f} and {energies[1] / FJ:.6f} fJ, by hand 8 and 10 fJ")
+    assert energies == [pytest.approx(8 * FJ, rel=1e-12), pytest.approx(10 * FJ, rel=1e-12)]
 
 
 def test_a_failed_run_fails_its_point():
     probe = _hidden_probe(LATCH_LEAKAGES, [0, 1])
-    runs = [{"energy": 10 * FJ, "window": 2e-9, "switched": 0, "levels": {"Q": 0}},
-            "sg13g2_dlhrq_1 D rise: the outputs did not settle"]
     with pytest.raises(power_points.PowerCheckError, match="run failed") as caught:
-        power_points.direct_energy(probe, runs)
+        power_points.direct_energy(probe, probe.decks[1], "sg13g2_dlhrq_1 D rise: the outputs did not settle")
     print(caught.value)
 
 
 def test_an_end_state_without_leakage_fails_its_point():
     probe = _hidden_probe(LATCH_LEAKAGES[:1], [1])
-    runs = [{"energy": 14 * FJ, "window": 2e-9, "switched": 0, "levels": {"Q": 1}}]
+    run = {"energy": 14 * FJ, "window": 2e-9, "switched": 0, "levels": {"Q": 1}}
     with pytest.raises(power_points.PowerCheckError, match="0 leakage states hold") as caught:
-        power_points.direct_energy(probe, runs)
+        power_points.direct_energy(probe, probe.decks[0], run)
     print(caught.value)
+
+
+def _clear_probe(table_fj):
+    """A probe of the latch's Q fall_power from RESET_B when !GATE, a flat table at one point, two states."""
+    key = ("output", "Q", "RESET_B", "!GATE", "fall_power")
+    edges = [bench.Edge(cell=CELL, pin="Q", related_pin="RESET_B", bench="async_to_q", output="fall", input="fall",
+                        state=(("D", level), ("GATE", 0), ("IQ", 1), ("RESET_B", 1)), index=level, history="10ns")
+             for level in (0, 1)]
+    rows = [[table_fj * FJ] * 3 for _ in range(3)]
+    return power_points.Probe(cell=CELL, key=key, indexes=[SLEWS, LOADS], rows=rows, points=[(1.5, 15.0)],
+                              decks=[SimpleNamespace(edge=edge) for edge in edges],
+                              description=characterize.description(CELL),
+                              leakages=[{"when": "!D&!GATE&!RESET_B&!Q", "power": 0.0},
+                                        {"when": "D&!GATE&!RESET_B&!Q", "power": 0.0}])
+
+
+def _clear_runs(first_fj, second_fj):
+    return [{(1.5, 15.0): {"energy": energy * FJ, "window": 2e-9, "switched": 1, "levels": {"Q": 0}}}
+            for energy in (first_fj, second_fj)]
+
+
+@pytest.mark.parametrize("first, second", [(8.0, 14.0), (14.0, 8.0)])
+def test_each_state_is_compared_with_the_table_not_their_mean(first, second):
+    # the mean of 11 fJ matches the table, but each state lies 3 fJ off it
+    items = power_points.probe_items(_clear_probe(11.0), _clear_runs(first, second))
+    for item in items:
+        print(f"{'PASS' if item['passed'] else 'FAIL'} {item['name']}: {item['figures']}")
+    assert len(items) == 2
+    assert not any(item["passed"] for item in items)
+    assert [item["direct"] / FJ for item in items] == pytest.approx([first, second])
+    assert "state D=0 GATE=0 IQ=1 RESET_B=1, history 10ns" in items[0]["name"]
+    assert "state D=1 GATE=0 IQ=1 RESET_B=1, history 10ns" in items[1]["name"]
+
+
+@pytest.mark.parametrize("second, passed", [(11.95, True), (12.05, False)])
+def test_a_state_just_past_the_bound_fails_alone(second, passed):
+    # the bound is 1 fJ below 20 fJ, so the second state lies just inside or just past it
+    items = power_points.probe_items(_clear_probe(11.0), _clear_runs(11.0, second))
+    for item in items:
+        print(f"{'PASS' if item['passed'] else 'FAIL'} {item['name']}: {item['figures']}")
+    assert [item["passed"] for item in items] == [True, passed]
+
+
+def test_a_failed_state_run_fails_its_item_alone():
+    runs = _clear_runs(11.0, 11.0)
+    runs[1][(1.5, 15.0)] = "sg13g2_dlhrq_1 RESET_B fall: the outputs did not settle"
+    items = power_points.probe_items(_clear_probe(11.0), runs)
+    print([(item["passed"], item["figures"]) for item in items])
+    assert [item["passed"] for item in items] == [True, False]
+    assert "run failed" in items[1]["figures"]
 
 
 def test_missing_library_fails(tmp_path):
@@ -445,11 +499,16 @@ def test_latch_library_against_direct_runs(tmp_path, monkeypatch):
         found = [name for name in names if name.startswith(prefix)]
         assert found, f"no item for {prefix}"
 
-    # compare every readable table at its points, each with a finite direct value
+    # compare every side state of every readable table at its points, each with a finite direct value
+    description = characterize.description(CELL)
+    produced = power_points.expected_tables(description)
     points = [item for item in items if "error" in item]
-    expected = sum(len(power_points.unseen_points(record["indexes"])) for record in records
-                   if "error" not in record)
-    print(f"{len(points)} points compared of {expected} planned")
+    expected = 0
+    for record in records:
+        key = (record["kind"], record["pin"], record["related_pin"], record["when"], record["table"])
+        states = len(power_points.table_edges(description, key, produced[key]))
+        expected += len(power_points.unseen_points(record["indexes"])) * states
+    print(f"{len(points)} state points compared of {expected} planned")
     assert len(points) == expected
     assert all(math.isfinite(item["direct"]) for item in points)
     missed = [item["name"] for item in points if not item["passed"]]

@@ -67,7 +67,7 @@ class ArcResult:
     tables: dict = field(default_factory=dict)
     worst_error: dict = field(default_factory=dict)
     inserted: dict = field(default_factory=dict)
-    power: dict = field(default_factory=dict)
+    power: list = field(default_factory=list)
 
 
 def _run_job(job):
@@ -242,6 +242,12 @@ class ArcCharacterizer:
         self.slews, self.loads = grid["slews"], grid["loads"]
         self.template = grid["template"]
 
+        # give each side state to its power group
+        try:
+            self.power_groups = power.arc_power_groups(self.description, arc)
+        except power.PowerError as error:
+            raise CharacterizationError(str(error)) from None
+
         # render one deck for every edge and side state, each under its kind's first admitted history
         self.decks = []
         for edge_index, key in arc_edges(self.description, arc):
@@ -271,8 +277,8 @@ class ArcCharacterizer:
         return (max(values["delay"] for values in candidates),
                 max(values["transition"] for values in candidates))
 
-    def energy(self, point, edge_index, leakages=None):
-        """Internal energy of an edge at a point, the mean over side states.
+    def energy(self, point, edge_index, states, leakages=None):
+        """Internal energy of an edge at a point, the mean over the given side states.
 
         Without leakages the end state's leakage is left in, which moves no
         value by more than a few hundredths of a femtojoule and serves
@@ -280,7 +286,7 @@ class ArcCharacterizer:
         """
         shares = []
         for number, (index, deck) in enumerate(self.decks):
-            if index != edge_index:
+            if index != edge_index or deck.edge.index not in states:
                 continue
             values = self.measured[point][number]
             leakage = 0.0
@@ -291,14 +297,21 @@ class ArcCharacterizer:
         return float(np.mean(shares))
 
     def power_tables(self, leakages):
-        """Output power tables of every edge on the refined grid, in joules."""
-        result = {}
-        for edge_index, edge in enumerate(self.arc["edge"]):
-            table = np.zeros((len(self.slews), len(self.loads)))
-            for i, slew in enumerate(self.slews):
-                for j, load in enumerate(self.loads):
-                    table[i, j] = self.energy((slew, load), edge_index, leakages)
-            result[f"{edge['output']}_power"] = table
+        """Output power tables of every power group on the refined grid, in joules.
+
+        Returns the when and tables of each group. A group takes a table
+        for each edge that has a state of its own.
+        """
+        result = []
+        for when, edges in self.power_groups:
+            tables = {}
+            for edge_index, states in edges.items():
+                table = np.zeros((len(self.slews), len(self.loads)))
+                for i, slew in enumerate(self.slews):
+                    for j, load in enumerate(self.loads):
+                        table[i, j] = self.energy((slew, load), edge_index, states, leakages)
+                tables[f"{self.arc['edge'][edge_index]['output']}_power"] = table
+            result.append({"when": when, "tables": tables})
         return result
 
     def tables(self, slews, loads):
@@ -324,8 +337,9 @@ class ArcCharacterizer:
                       for interval in intervals}
         self.measure([point for group in points.values() for point in group])
         tables = self.tables(self.slews, self.loads)
-        energies = [np.array([[self.energy((slew, load), edge_index) for load in self.loads]
-                              for slew in self.slews]) for edge_index in range(len(self.arc["edge"]))]
+        energies = [(edge_index, states, np.array([[self.energy((slew, load), edge_index, states)
+                                                    for load in self.loads] for slew in self.slews]))
+                    for _, edges in self.power_groups for edge_index, states in edges.items()]
         worst = {}
         for interval, group in points.items():
             excess = 0.0
@@ -335,8 +349,9 @@ class ArcCharacterizer:
                     for name, value in zip(table_names(edge), measured):
                         interpolated = _bilinear(self.slews, self.loads, tables[name], *point)
                         excess = max(excess, _excess(interpolated, value, REFINE_PERCENT, REFINE_SECONDS))
-                    interpolated = _bilinear(self.slews, self.loads, energies[edge_index], *point)
-                    excess = max(excess, _excess(interpolated, self.energy(point, edge_index),
+                for edge_index, states, table in energies:
+                    interpolated = _bilinear(self.slews, self.loads, table, *point)
+                    excess = max(excess, _excess(interpolated, self.energy(point, edge_index, states),
                                                  REFINE_PERCENT, REFINE_JOULES))
             worst[interval] = excess
         return worst

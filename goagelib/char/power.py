@@ -45,6 +45,58 @@ def internal_energy(values, leakage):
     return energy / max(values["switched"], 1)
 
 
+def state_levels(description, state):
+    """Level of every input and output in a start state, each output by its function."""
+    values = {pin: int(level) for pin, level in state.items() if pin != "IQ"}
+    stored = {"IQ": int(state["IQ"]), "IQN": 1 - int(state["IQ"])}
+    for name, pin in description["pins"].items():
+        if pin["direction"] == "output":
+            values[name] = logic.evaluate(pin["function"], {**values, **stored})
+    return values
+
+
+def arc_power_groups(description, arc):
+    """When of every internal_power group of an arc, with the states of each edge that it takes.
+
+    Returns (when, {edge number: [state numbers]}) for each group. An arc
+    without power_when gives one group under its own when, which takes every
+    state. With power_when, each state goes to the one when that holds at
+    its levels before the edge, and each when must take a state.
+    """
+    cell = description["cell"]
+    name = f"{cell} {arc['pin']} from {arc['related_pin']}"
+    whens = arc.get("power_when")
+    if whens is None:
+        return [(arc.get("when"), {number: list(range(len(edge["states"])))
+                                   for number, edge in enumerate(arc["edge"])})]
+
+    # check the list before judging any state
+    if "when" in arc:
+        raise PowerError(f"{name}: the arc has both a when and power_when")
+    if not isinstance(whens, list) or not whens or not all(isinstance(when, str) and when for when in whens):
+        raise PowerError(f"{name}: power_when {whens!r} is not a list of conditions")
+    if len(set(whens)) != len(whens):
+        raise PowerError(f"{name}: power_when names a condition twice")
+
+    # give each state to the one when that holds before its edge
+    groups = {when: {} for when in whens}
+    for number, edge in enumerate(arc["edge"]):
+        for position, state in enumerate(edge["states"]):
+            levels = state_levels(description, state)
+            shown = " ".join(f"{pin}={level}" for pin, level in sorted(state.items()))
+            try:
+                holding = [when for when in whens if logic.evaluate(when, levels)]
+            except ValueError as error:
+                raise PowerError(f"{name}: power_when can't be judged at {shown}: {error}") from None
+            if len(holding) != 1:
+                raise PowerError(f"{name}: {len(holding)} conditions of power_when hold at {shown}, not one")
+            groups[holding[0]].setdefault(number, []).append(position)
+    unused = [when for when in whens if not groups[when]]
+    if unused:
+        raise PowerError(f"{name}: power_when {', '.join(unused)} holds at no state of the arc")
+    return list(groups.items())
+
+
 def output_template(header):
     """Name of the kit's power template indexed by slew and load."""
     return _power_template(header, 2)

@@ -102,13 +102,14 @@ def render(data, run, aging=None):
         loads = [value / capacitance_scale for value in result.loads]
         template = power.output_template(header)
         indexes = template_indexes[template]
-        tables = [{"name": name, "template": template,
-                   "index_1": None if _same(slews, indexes[0]) else index_text(slews),
-                   "index_2": None if _same(loads, indexes[1]) else index_text(loads),
-                   "rows": rows_text(result.power[name] / energy_scale)}
-                  for name in ("rise_power", "fall_power") if name in result.power]
-        powers.setdefault(arc["pin"], []).append({"when": arc.get("when"), "related_pin": arc["related_pin"],
-                                                  "tables": tables})
+        for group in result.power:
+            tables = [{"name": name, "template": template,
+                       "index_1": None if _same(slews, indexes[0]) else index_text(slews),
+                       "index_2": None if _same(loads, indexes[1]) else index_text(loads),
+                       "rows": rows_text(group["tables"][name] / energy_scale)}
+                      for name in ("rise_power", "fall_power") if name in group["tables"]]
+            powers.setdefault(arc["pin"], []).append({"when": group["when"], "related_pin": arc["related_pin"],
+                                                      "tables": tables})
 
     # build hidden power groups on the toggling input pins
     for result in data.get("hidden", []):

@@ -4,8 +4,6 @@ import os
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import numpy as np
-
 from goagelib import corners, ngspice
 from goagelib.char import bench, characterize, kitdata, lookup, power
 from goagelib.liberty import LibertyError, get, parse, unquote
@@ -259,16 +257,21 @@ def label(key):
 def expected_tables(description):
     """Power tables that a description produces, each with the edges whose runs give it.
 
-    Output tables map to their arc and edge, hidden tables to their entry and
-    the edge direction.
+    Output tables map to their arc, edge number and the side states of their
+    power group, hidden tables to their entry and the edge direction.
     """
     expected = {}
     for arc in description.get("arc", []):
-        for edge in arc["edge"]:
-            key = ("output", arc["pin"], arc["related_pin"], arc.get("when"), f"{edge['output']}_power")
-            if key in expected:
-                raise PowerCheckError(f"two edges of the description give {label(key)}")
-            expected[key] = (arc, edge)
+        try:
+            groups = power.arc_power_groups(description, arc)
+        except power.PowerError as error:
+            raise PowerCheckError(str(error)) from None
+        for when, edges in groups:
+            for number, states in edges.items():
+                key = ("output", arc["pin"], arc["related_pin"], when, f"{arc['edge'][number]['output']}_power")
+                if key in expected:
+                    raise PowerCheckError(f"two edges of the description give {label(key)}")
+                expected[key] = (arc, number, states)
     for entry in description.get("hidden", []):
         for direction in entry["edges"]:
             if direction not in ("rise", "fall"):
@@ -284,10 +287,10 @@ def expected_tables(description):
 def table_edges(description, key, source):
     """Edges whose runs give a table, one for each side state, with the histories characterization takes."""
     if key[0] == "output":
-        arc, edge = source
-        number = arc["edge"].index(edge)
+        arc, number, states = source
         try:
-            return [key_edge for index, key_edge in characterize.arc_edges(description, arc) if index == number]
+            return [edge for index, edge in characterize.arc_edges(description, arc)
+                    if index == number and edge.index in states]
         except characterize.CharacterizationError as error:
             raise PowerCheckError(str(error)) from None
     entry, direction = source
@@ -420,19 +423,43 @@ def point_text(probe, point):
     return f"slew {slew * 1e9:.4g} ns, load {load * 1e12:.4g} pF"
 
 
-def direct_energy(probe, results):
-    """Internal energy at a point from the runs of every side state, the mean over states."""
-    shares = []
-    for deck, values in zip(probe.decks, results):
-        if isinstance(values, str):
-            raise PowerCheckError(f"run failed: {values}")
-        try:
-            leakage = power.state_leakage(probe.leakages,
-                                          power.end_values(probe.description, deck.edge, values["levels"]))
-        except power.PowerError as error:
-            raise PowerCheckError(str(error)) from error
-        shares.append(power.internal_energy(values, leakage))
-    return float(np.mean(shares))
+def state_text(edge):
+    """Levels of a run's start state."""
+    return " ".join(f"{pin}={level}" for pin, level in edge.state)
+
+
+def direct_energy(probe, deck, values):
+    """Internal energy of one side state's run at a point, less its end state's leakage."""
+    if isinstance(values, str):
+        raise PowerCheckError(f"run failed: {values}")
+    try:
+        leakage = power.state_leakage(probe.leakages, power.end_values(probe.description, deck.edge, values["levels"]))
+    except power.PowerError as error:
+        raise PowerCheckError(str(error)) from error
+    return power.internal_energy(values, leakage)
+
+
+def probe_items(probe, measured):
+    """Items of one table, each side state's run at each point against the table's interpolation.
+
+    `measured` holds the results of each deck by slew and load, or the
+    message of a failed run.
+    """
+    items = []
+    for point in probe.points:
+        for deck, values in zip(probe.decks, measured):
+            name = (f"{probe.cell} {label(probe.key)} at {point_text(probe, point)}, "
+                    f"state {state_text(deck.edge)}, {direct.history_text([deck.edge.history])}")
+            try:
+                energy = direct_energy(probe, deck, values[run_at(probe, point)])
+                table = interpolate(probe.indexes, probe.rows, point)
+            except PowerCheckError as error:
+                items.append(_item(name, False, str(error), kind=probe.key[0]))
+                continue
+            record = compare(table, energy)
+            items.append(_item(name, record.pop("passed"), _figures(record), kind=probe.key[0],
+                               point=point, **record))
+    return items
 
 
 def _figures(record):
@@ -461,8 +488,10 @@ def summary(kind, items):
 def check(library_path, corner_name, netlist=None, workers=None):
     """Items comparing every power table of a library with direct runs at unseen points.
 
-    The netlist defaults to build/netlist/CORNER/CELL.sp of each cell. Raises
-    PowerCheckError when the library itself can't be read.
+    Each side state's run at a point is compared with the table of the
+    group that its state selects. The netlist defaults to
+    build/netlist/CORNER/CELL.sp of each cell. Raises PowerCheckError when
+    the library itself can't be read.
     """
     library = read_library(library_path)
     scales = library_scales(library)
@@ -497,23 +526,11 @@ def check(library_path, corner_name, netlist=None, workers=None):
         with characterize.Runner(workers or os.cpu_count() or 1) as runner:
             results = runner.map(_run_deck, tasks)
 
-    # compare each point with the table's interpolation
+    # compare each probe's runs with its table
     position = 0
     for probe in probes:
-        measured = results[position:position + len(probe.tasks)]
+        items.extend(probe_items(probe, results[position:position + len(probe.tasks)]))
         position += len(probe.tasks)
-        for point in probe.points:
-            histories = direct.history_text(deck.edge.history for deck in probe.decks)
-            name = f"{probe.cell} {label(probe.key)} at {point_text(probe, point)}, {histories}"
-            try:
-                energy = direct_energy(probe, [values[run_at(probe, point)] for values in measured])
-                table = interpolate(probe.indexes, probe.rows, point)
-            except PowerCheckError as error:
-                items.append(_item(name, False, str(error), kind=probe.key[0]))
-                continue
-            record = compare(table, energy)
-            items.append(_item(name, record.pop("passed"), _figures(record), kind=probe.key[0],
-                               point=point, **record))
 
     # give the worst point of each kind
     items.extend([summary(kind, items) for kind in KINDS])

@@ -42,11 +42,22 @@ values ("15,16,18",\
 }
 internal_power () {
 related_pin : "RESET_B";
+when : "!GATE";
 fall_power (POWER_3x3) {
 index_2 ("0.5,8,40");
 values ("8,9,10",\
 "9,10,11",\
 "12,13,15");
+}
+}
+internal_power () {
+related_pin : "RESET_B";
+when : "GATE";
+fall_power (POWER_3x3) {
+index_2 ("0.5,8,40");
+values ("5,6,7",\
+"6,7,8",\
+"9,10,12");
 }
 }
 internal_power () {

@@ -92,7 +92,7 @@ The header comment of a library at an aged corner names the profile, the probabi
 
 ## Runs and the cache
 
-`characterize`, `refine` and `sample` run one ngspice simulation in each worker process, and `-j` sets the number of workers. It defaults to the core count. The characterization that wrote this version's files took 79 s for `sg13g2_dfrbp_2` at `typ_1p20V_25C` and 368 s at `typ_1p20V_25C_eol` on 7 workers, with the runs of a stopped run on one worker in the cache at `typ_1p20V_25C`, and 156 s and 274 s for `sg13g2_dlhrq_1`, which refines its arcs, on 7 workers, with the runs of its history measurement and of `goagelib refine` in the cache. That refinement of the latch at `typ_1p20V_25C` took 33 min 7 s on 7 workers from an empty cache. It added no value in its fifth round, and no axis of the latch's constraint tables reached more than 14 values.
+`characterize`, `refine` and `sample` run one ngspice simulation in each worker process, and `-j` sets the number of workers. It defaults to the core count. The characterization that wrote this version's files of `sg13g2_dfrbp_2` took 79 s at `typ_1p20V_25C` and 368 s at `typ_1p20V_25C_eol` on 7 workers, with the runs of a stopped run on one worker in the cache at `typ_1p20V_25C`. That of `sg13g2_dlhrq_1`, which refines its arcs, took 271 s and 283 s on 8 workers from an empty cache, into another folder, and wrote files equal to the committed ones. The `goagelib refine` of the latch at `typ_1p20V_25C` that gave its constraint index values took 33 min 7 s on 7 workers from an empty cache. It added no value in its fifth round, and no axis of the latch's constraint tables reached more than 14 values.
 
 | `make sample`, from an empty cache | runs | time points | steps taken | time on 2 workers |
 |---|---|---|---|---|
@@ -129,17 +129,17 @@ When a non-interactive shell starts the command in the background with `&`, the 
 | clock to output | `rising_edge` timing on Q and Q_N (GATE to Q of the latch), cell_rise, cell_fall and both transitions | one edge of CLK or GATE from a switched start, every output loaded alike |
 | latch data to output | `combinational`, `positive_unate` | one edge of D while the latch is open |
 | asynchronous clear and preset | `clear` on Q and `preset` on Q_N, each one group over both clock phases | one edge of RESET_B from a switched start with CLK low and one with CLK high, each table taking the larger value |
-| output internal power | `internal_power` on each output with `related_pin`, rise_power and fall_power by input slew and output load | the same runs as the timing arcs, the mean over the arc's states |
+| output internal power | `internal_power` on each output with `related_pin`, rise_power and fall_power by input slew and output load, and on the latch's Q from RESET_B one group for each GATE level with a `when` | the same runs as the timing arcs, the mean over the states of the group |
 | hidden power | `internal_power` on CLK, GATE, D and RESET_B with a `when`, rise_power and fall_power by input slew | one edge of the pin from each state that its `when` allows, no output switching |
 | constraints | setup and hold of D, recovery and removal of RESET_B, pulse widths of CLK or GATE and of RESET_B | a bracketed secant to 1 ps, on the output's push-out past 10% for the flip-flop and on the value held after closing for the latch |
 | pin capacitance | `capacitance`, `rise_capacitance`, `fall_capacitance` | charge over swing in a state where no output moves |
 | leakage | `leakage_power` with `when` for every state, and `cell_leakage_power` | operating point, with a `.nodeset` that picks the side of each storage loop |
 
-Every timing group carries the keys of one timing group of the kit's cell (related pin, type, sense, `when` and `sdf_cond`), and the writer refuses a group under any other key, or two under one. Where goagelib measures more states than one kit group covers, as the two clock phases of the clear arc, the group takes the strictest of them, the larger delay and the larger transition at each point. The kit's groups carry no `when` on these cells, so neither do goagelib's. The next section shows why the keys matter.
+Every timing group carries the keys of one timing group of the kit's cell (related pin, type, sense, `when` and `sdf_cond`), and the writer refuses a group under any other key, or two under one. Where goagelib measures more states than one kit group covers, as the two clock phases of the clear arc, the group takes the strictest of them, the larger delay and the larger transition at each point. The kit's timing groups carry no `when` on these cells, so neither do goagelib's. The next section shows why the keys matter.
 
 Thresholds, units and index vectors come from the kit's shipped library of the matching corner. Every run but leakage reaches its start state by switching the cell's inputs, as the next section describes. Leakage is a DC operating point, the state that the inputs hold after any history has died out. Its `.nodeset` lines only choose which of the two stable solutions of each storage loop Newton's method lands in, and the bench refuses a solution whose storage nodes sit away from their levels.
 
-Energy is taken from the supply over a window that starts with the swept edge and ends once every output has settled and at least 1 ns has passed since the input ramp ended. The window's energy less the end state's leakage over the window, less the charge that each rising output's load drew times VDD, is the internal energy. That charge is C VDD squared once the output has settled. Values are in pJ, the capacitance unit times the voltage unit squared. A capture of `sg13g2_dfrbp_2` switches Q and Q_N in one event, so each of their tables holds half of it, and OpenSTA counts the event once. A hidden-power table is the mean over the states that its `when` allows. The groups on CLK cover D equal to Q, reset, and CLK falling with D unlike Q, which switches the master while Q holds.
+Energy is taken from the supply over a window that starts with the swept edge and ends once every output has settled and at least 1 ns has passed since the input ramp ended. The window's energy less the end state's leakage over the window, less the charge that each rising output's load drew times VDD, is the internal energy. That charge is C VDD squared once the output has settled. Values are in pJ, the capacitance unit times the voltage unit squared. A capture of `sg13g2_dfrbp_2` switches Q and Q_N in one event, so each of their tables holds half of it, and OpenSTA counts the event once. A hidden-power table is the mean over the states that its `when` allows. The groups on CLK cover D equal to Q, reset, and CLK falling with D unlike Q, which switches the master while Q holds. An output power table is likewise the mean over the states of its group. An arc's power is one group without a `when` over all of the arc's states, unless the arc's description lists `power_when`, which gives each state to the one `when` that holds before its edge. The clear of `sg13g2_dlhrq_1` lists `!GATE` and `GATE`, since the open latch does not flip its storage loop as the closed one does.
 
 ### Constraints of a latch
 
@@ -335,7 +335,7 @@ A constraint table is searched again at fixed points 35% into its intervals, alo
 | power at unseen points | `power` | 5% or 1 fJ, whichever is larger |
 | total power of one toggling flip-flop | `sta_power` | OpenSTA within 12% of ngspice on `sta/designs/toggle.v` |
 
-The power check runs every power table again at fixed points 35% into its intervals, in both axes and in the last interval, where no characterization run lies. The power and constraint checks write their own decks, whose prologues place the write steps later and twice as far apart as the characterizer's, with the same start step and history, and every line names the history of its runs. The timed path check names the history of ff1's data. The total-power check catches an event written whole on both Q and Q_N, which every table-by-table comparison would pass. Its bound of 12% holds the share by which OpenSTA's weighting of the hidden-power `when` conditions by signal probability differs from the run, where D equals Q at every clock fall. The check computes that share from the library's tables and prints it, 5.41% for `sg13g2_dfrbp_2` at `typ_1p20V_25C` in the `make verify` of this version.
+The power check runs every power table again at fixed points 35% into its intervals, in both axes and in the last interval, where no characterization run lies. It compares the run of each state with the table of the group that the state selects, so a group whose states differ fails where its mean lies too far from one of them. The power and constraint checks write their own decks, whose prologues place the write steps later and twice as far apart as the characterizer's, with the same start step and history, and every line names the history of its runs. The timed path check names the history of ff1's data. The total-power check catches an event written whole on both Q and Q_N, which every table-by-table comparison would pass. Its bound of 12% holds the share by which OpenSTA's weighting of the hidden-power `when` conditions by signal probability differs from the run, where D equals Q at every clock fall. The check computes that share from the library's tables and prints it, 5.41% for `sg13g2_dfrbp_2` at `typ_1p20V_25C` in the `make verify` of this version.
 
 ### Fresh power against the kit
 
@@ -381,20 +381,20 @@ The figures below are those of `doc/degradation.rst`, which `make report` wrote 
 
 | comparison | netlists | both cells | `sg13g2_dfrbp_2` | `sg13g2_dlhrq_1` |
 |---|---|---|---|---|
-| table by table | plain | 38.89% | 10.40% | 99.87% |
-| by event, a two-output event counted on each output | plain | 39.15% | 39.15% | 40.17% |
-| by event, each kit convention applied (the gate) | plain | 16.60% | 13.57% | 40.17% |
-| by event under OpenSTA's reading | plain | 69.82% | 77.44% | 61.17% |
-| by event, each kit convention applied | extracted | 41.38% | 41.38% | 40.44% |
-| by event, each kit convention applied | extracted, `pre_layout=0` | 17.02% | 15.26% | 35.74% |
+| table by table | plain | 37.46% | 10.40% | 98.67% |
+| by event, a two-output event counted on each output | plain | 38.74% | 39.15% | 29.08% |
+| by event, each kit convention applied (the gate) | plain | 16.60% | 13.57% | 29.08% |
+| by event under OpenSTA's reading | plain | 68.92% | 77.44% | 38.63% |
+| by event, each kit convention applied | extracted | 40.17% | 41.38% | 31.96% |
+| by event, each kit convention applied | extracted, `pre_layout=0` | 16.95% | 15.26% | 22.07% |
 
-Summing whole events, with the kit's capture counted once as its sibling shows it is held, takes the median from 38.89% to 16.60%. Wiring capacitance does not narrow it further. The report also times one toggling `sg13g2_dfrbp_2` in OpenSTA with either library against the ngspice run of the `sta_power` check. OpenSTA gives 77.476 uW with the kit's library and 35.268 uW with goagelib's, against 33.558 uW in ngspice. Two kit conventions count twice there: the kit's output tables hold half of the load's C VDD^2, which OpenSTA charges again as switching power, and Q and Q_N each hold a whole capture, which OpenSTA adds.
+Summing whole events, with the kit's capture counted once as its sibling shows it is held, takes the median from 37.46% to 16.60%. Wiring capacitance does not narrow it further. The report also times one toggling `sg13g2_dfrbp_2` in OpenSTA with either library against the ngspice run of the `sta_power` check. OpenSTA gives 77.476 uW with the kit's library and 35.268 uW with goagelib's, against 33.558 uW in ngspice. Two kit conventions count twice there: the kit's output tables hold half of the load's C VDD^2, which OpenSTA charges again as switching power, and Q and Q_N each hold a whole capture, which OpenSTA adds.
 
 The extracted totals are 17.721 fF for `sg13g2_dfrbp_2` and 8.150 fF for `sg13g2_dlhrq_1`, and one extraction takes about a second.
 
 ## Sample
 
-`make sample` characterizes `sg13g2_dfrbp_2` at `typ_1p20V_25C_eol` into `build/sample/` from an empty cache, on the index values of its description, prints its run count, time points, steps and time, and fails past 2,800 runs. It leaves out the characterizer's searches at unseen points, which `make verify` runs in CI at the same points on every committed library. A table that those searches would leave out of a committed file therefore shows as a difference in the rebuilt check. The `make sample` of this version's files, from an empty cache, took 2,520 runs of 0.931 million time points in 263 s on 8 workers and wrote a file equal to the committed one. `[[rebuilt]]` in `signoff/goagelib.toml` compares it with the committed file. Its run count and times are given under Runs and the cache. `sg13g2_dlhrq_1` stays out of the sample, because its characterization would take the sum past the budget. The characterization of the latch at `typ_1p20V_25C_eol` that wrote this version's file took 5,046 runs of 1.650 million time points in 274 s on 7 workers, with no run of that corner in the cache but those of `goagelib history`.
+`make sample` characterizes `sg13g2_dfrbp_2` at `typ_1p20V_25C_eol` into `build/sample/` from an empty cache, on the index values of its description, prints its run count, time points, steps and time, and fails past 2,800 runs. It leaves out the characterizer's searches at unseen points, which `make verify` runs in CI at the same points on every committed library. A table that those searches would leave out of a committed file therefore shows as a difference in the rebuilt check. The `make sample` of this version's files, from an empty cache, took 2,520 runs of 0.931 million time points in 263 s on 8 workers and wrote a file equal to the committed one. `[[rebuilt]]` in `signoff/goagelib.toml` compares it with the committed file. Its run count and times are given under Runs and the cache. `sg13g2_dlhrq_1` stays out of the sample, because its characterization would take the sum past the budget. The characterization of the latch at `typ_1p20V_25C_eol` of this version took 5,241 runs of 1.718 million time points in 283 s on 8 workers from an empty cache.
 
 ## Corners
 
