@@ -9,6 +9,24 @@ import pytest
 
 PENDING = Path(__file__).resolve().parents[1] / "signoff" / "pending"
 
+# Deck of the direct latch benches that the tests write, with the kit's
+# models, the cell's netlist, the sources of one run and a load on Q
+LATCH_DECK = """\
+* {title}
+.lib cornerMOSlv.lib {models}
+.include {netlist}
+.temp {temp}
+.options {tolerances}
+
+Vvdd VDD 0 {vdd}
+Vvss VSS 0 0
+{sources}
+
+Xdut {ports} {cell}
+Cq Q 0 {load:g}
+.end
+"""
+
 
 def pytest_collection_modifyitems(config, items):
     """Refuse a listed miss whose row is not in signoff/pending."""

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 import pytest
-from conftest import built_netlist, pwl
+from conftest import LATCH_DECK, built_netlist, pwl
 
 from goagelib import corners, kit, logic, ngspice, project
 from goagelib.char.lookup import interpolate
@@ -46,22 +46,6 @@ SETTLED = 0.01
 # bound of the specification, 5% of the direct value or 1 fJ, whichever is larger
 RELATIVE_BOUND = 0.05
 ABSOLUTE_BOUND = 1e-15
-
-DECK = """\
-* {title}
-.lib cornerMOSlv.lib {models}
-.include {netlist}
-.temp {temp}
-.options {tolerances}
-
-Vvdd VDD 0 {vdd}
-Vvss VSS 0 0
-{sources}
-
-Xdut {ports} {cell}
-Cq Q 0 {load:g}
-.end
-"""
 
 
 @dataclass(frozen=True)
@@ -118,7 +102,7 @@ class ClearBench:
             if pin == "RESET_B":
                 edges.append((EVENT, self.ramp, 0))
             sources.append(f"V{pin} {pin} 0 pwl({pwl(start, edges, self.vdd)})")
-        self.text = DECK.format(
+        self.text = LATCH_DECK.format(
             title=f"{CELL} RESET_B falling at slew {slew * 1e9:g} ns and load {load * 1e15:g} fF "
                   f"after {history.name}",
             **kit.deck_corner(corner, built_netlist(CELL, corner_name)), sources="\n".join(sources),

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 import numpy as np
 import pytest
-from conftest import built_netlist, pwl
+from conftest import LATCH_DECK, built_netlist, pwl
 
 from goagelib import corners, kit, ngspice, project
 from goagelib.char import measure
@@ -60,22 +60,6 @@ RESOLUTION = 0.25e-12
 # largest gap allowed between the table and this bench, 5% of the direct value or 2 ps
 RELATIVE_BOUND = 0.05
 ABSOLUTE_BOUND = 2e-12
-
-DECK = """\
-* {title}
-.lib cornerMOSlv.lib {models}
-.include {netlist}
-.temp {temp}
-.options {tolerances}
-
-Vvdd VDD 0 {vdd}
-Vvss VSS 0 0
-{sources}
-
-Xdut {ports} {cell}
-Cq Q 0 {load:g}
-.end
-"""
 
 
 @dataclass(frozen=True)
@@ -178,7 +162,7 @@ class ClockedStartBench:
         # write the deck with the sources of a trial at zero offset
         sources = "\n".join(f"V{pin} {pin} 0 pwl({self.source(pin, 0.0, GATE_MIDDLE)})"
                             for pin in history.starts)
-        self.text = DECK.format(
+        self.text = LATCH_DECK.format(
             title=f"{CELL} {case.pin} against GATE falling after {history.name}",
             **kit.deck_corner(corner, built_netlist(CELL, corner_name)), sources=sources,
             ports=" ".join(kit.subcircuit_ports(CELL)), cell=CELL, load=LOAD, tolerances=TOLERANCES)
