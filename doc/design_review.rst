@@ -251,7 +251,7 @@ This case came from direct searches of the written latch tables.
 Latch clear power
 -----------------
 
-This case came from direct runs of the latch's clear at unseen points.
+This case came from the direct runs of the latch's clear at unseen points in ``tests/test_latch_clear_energy.py``, on the latch files of commit dda5521.
 
 .. list-table::
    :header-rows: 1
