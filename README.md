@@ -131,7 +131,7 @@ When a non-interactive shell starts the command in the background with `&`, the 
 | asynchronous clear and preset | `clear` on Q and `preset` on Q_N, each one group over both clock phases | one edge of RESET_B from a switched start with CLK low and one with CLK high, each table taking the larger value |
 | output internal power | `internal_power` on each output with `related_pin`, rise_power and fall_power by input slew and output load, and on the latch's Q from RESET_B one group for each GATE level with a `when` | the same runs as the timing arcs, the mean over the states of the group |
 | hidden power | `internal_power` on CLK, GATE, D and RESET_B with a `when`, rise_power and fall_power by input slew | one edge of the pin from each state that its `when` allows, no output switching |
-| constraints | setup and hold of D, recovery and removal of RESET_B, pulse widths of CLK or GATE and of RESET_B | a bracketed secant to 1 ps, on the output's push-out past 10% for the flip-flop and on the value held after closing for the latch |
+| constraints | setup and hold of D, recovery and removal of RESET_B, pulse widths of CLK or GATE and of RESET_B | a bracketed secant to 1 ps with 1 fF on every output, on the output's push-out past 10% for the flip-flop and on the value held after closing for the latch |
 | pin capacitance | `capacitance`, `rise_capacitance`, `fall_capacitance` | charge over swing in a state where no output moves |
 | leakage | `leakage_power` with `when` for every state, and `cell_leakage_power` | operating point, with a `.nodeset` that picks the side of each storage loop |
 
